@@ -1,0 +1,26 @@
+* putbackpll closed loop on transistors: the top level (spice/pll.sp) with the logic's outputs
+* held by ideal sources as the sequencer leaves them in lock: band and gain codes, r for N = 24,
+* presets off, pfd_en = 1 (the helper runs, silenced by its dead zone), divn's reset released at
+* trel. Included by bench/pll.py after the corner's header, the cells and spice/pll.sp; the script
+* adds the parameters (bb*, gg*, rr*, pdcp, pfden, trel, cw), the reference source (refin) and the
+* initial conditions.
+Vdd   vdd 0 {vdd}
+Vlo   lo 0 0
+Vpdcp pd_cp 0 {vdd*pdcp}
+Ven   pfd_en 0 {vdd*pfden}
+Vrst  div_rst 0 PWL(0 {vdd} {trel} {vdd} {trel+10p} 0)
+Vb0 b0 0 {vdd*bb0}
+Vb1 b1 0 {vdd*bb1}
+Vb2 b2 0 {vdd*bb2}
+Vb3 b3 0 {vdd*bb3}
+Vg0 g0 0 {vdd*gg0}
+Vg1 g1 0 {vdd*gg1}
+Vg2 g2 0 {vdd*gg2}
+Vg3 g3 0 {vdd*gg3}
+Vr0 r0 0 {vdd*rr0}
+Vr1 r1 0 {vdd*rr1}
+Vr2 r2 0 {vdd*rr2}
+Xpll refin lo lo lo pd_cp pfd_en div_rst b0 b1 b2 b3 g0 g1 g2 g3 r0 r1 r2 lo lo lo
++ clk fb refd lk vctl p0 out vdd 0 pll
+* converter clock load
+Cload out 0 50f

@@ -1,0 +1,24 @@
+* putbackpll oscillator run with the loads as in use (design review R6): the vco with the
+* bias, the reference buffer and the sampler clocked as in use, div2 and divn dividing, and the
+* output buffer into the converter's 50 fF clock load. The control voltage is held by an ideal
+* source. Included by bench/pll.py after the corner's header and the cells; the script adds the
+* parameters (vtune, bb0..bb3, rr0..rr2, cw) and the reference source (refin).
+Vdd   vdd 0 {vdd}
+Vlo   lo 0 0
+Vtune vctl 0 {vtune}
+Vb0 b0 0 {vdd*bb0}
+Vb1 b1 0 {vdd*bb1}
+Vb2 b2 0 {vdd*bb2}
+Vb3 b3 0 {vdd*bb3}
+Vr0 r0 0 {vdd*rr0}
+Vr1 r1 0 {vdd*rr1}
+Vr2 r2 0 {vdd*rr2}
+Xbias   lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias
+Xrefbuf refin ck ckb clk lo vdd 0 refbuf
+Xsspd   p0 ck ckb ib_sspd vap van vbp vbn lo vdd 0 sspd
+Xvco    vctl ib_vco b0 b1 b2 b3 lo p0 p1 p2 vdd 0 vco
+Xdiv2   p0 q vdd 0 div2
+Xdivn   q r0 r1 r2 lo fb vdd 0 divn
+Xoutbuf p1 out lo vdd 0 outbuf
+* converter clock load
+Cload out 0 50f

@@ -1,0 +1,118 @@
+"""Running ngspice from the project's benches and reading what it wrote.
+
+Shared by the loop bench (bench/pll.py) and the behavioural loop (bench/behavioural/run.py).
+Every run gets its own deck and log in the run folder; a run that ngspice did not finish, or
+that wrote no data up to its stop time, raises SimFailed, so the calling bench exits non-zero.
+"""
+import os
+import subprocess
+
+import numpy as np
+
+OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
+
+
+class SimFailed(RuntimeError):
+    pass
+
+
+def spiceinit(folder, osdi=True):
+    """One thread a ngspice run; the BSIM-CMG model compiled for OSDI."""
+    lines = ["set num_threads=1"]
+    if osdi:
+        if not os.path.exists(OSDI):
+            raise SimFailed("missing OSDI model " + OSDI)
+        lines.append("osdi " + OSDI)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run(folder, name, deck, tstop):
+    """Write NAME.sp in FOLDER, run it in batch mode there, return its vectors (dict of arrays).
+
+    The deck's control block must write NAME.raw (binary). The run fails unless ngspice exits 0,
+    its log shows no error or abort, and the data reach tstop.
+    """
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as lf:
+        rc = subprocess.call(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = open(log, errors="replace").read()
+    bad = [ln for ln in text.splitlines()
+           if any(k in ln.lower() for k in ("error", "aborted", "timestep too small",
+                                             "simulation interrupted",
+                                             "no such", "unknown subckt", "could not find"))]
+    if rc != 0 or bad:
+        raise SimFailed("%s: ngspice exit %d; %s (see %s)" % (name, rc, "; ".join(bad[:3]), log))
+    raw = os.path.join(folder, name + ".raw")
+    if not os.path.exists(raw):
+        raise SimFailed("%s: no data written (see %s)" % (name, log))
+    data = read_raw(raw)
+    t = data.get("time")
+    if t is None or t[-1] < tstop * (1 - 1e-6):
+        raise SimFailed("%s: the analysis stopped at %.4g s of %.4g s (see %s)"
+                        % (name, -1 if t is None else t[-1], tstop, log))
+    return data
+
+
+def read_raw(path):
+    """ngspice binary raw file, real transient data: {vector name (lower case): array}."""
+    with open(path, "rb") as f:
+        blob = f.read()
+    head, sep, body = blob.partition(b"Binary:\n")
+    if not sep:
+        raise SimFailed("%s is not a binary raw file" % path)
+    lines = head.decode(errors="replace").splitlines()
+    nvar = npts = None
+    names = []
+    for i, ln in enumerate(lines):
+        if ln.startswith("No. Variables:"):
+            nvar = int(ln.split(":")[1])
+        elif ln.startswith("No. Points:"):
+            npts = int(ln.split(":")[1])
+        elif ln.startswith("Variables:"):
+            for v in lines[i + 1:i + 1 + nvar]:
+                names.append(v.split()[1].lower())
+    if nvar is None or npts is None or len(names) != nvar:
+        raise SimFailed("%s: unreadable raw header" % path)
+    arr = np.frombuffer(body[:8 * nvar * npts], dtype=np.float64)
+    if arr.size != nvar * npts:
+        raise SimFailed("%s: truncated raw data" % path)
+    arr = arr.reshape(npts, nvar)
+    return {n: arr[:, k].copy() for k, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), by linear interpolation."""
+    a = v - level
+    if rising:
+        k = np.nonzero((a[:-1] < 0) & (a[1:] >= 0))[0]
+    else:
+        k = np.nonzero((a[:-1] > 0) & (a[1:] <= 0))[0]
+    return t[k] - a[k] * (t[k + 1] - t[k]) / (a[k + 1] - a[k])
+
+
+def pwl_clock(period, t_first, t_stop, vhigh, edge, shift_at=None, shift=0.0):
+    """A 50 % clock as PWL points: rising edges at t_first + k period (+ shift after shift_at),
+    linear edges of EDGE seconds (0 to 100 %)."""
+    pts = [(0.0, 0.0)]
+    k = 0
+    while True:
+        t0 = t_first + k * period
+        if shift_at is not None and t0 >= shift_at:
+            t0 += shift
+        if t0 > t_stop:
+            break
+        for tr, lo, hi in ((t0, 0.0, vhigh), (t0 + period / 2, vhigh, 0.0)):
+            pts.append((tr, lo))
+            pts.append((tr + edge, hi))
+        k += 1
+    out, last = [], -1.0
+    for tp, vp in pts:
+        if tp > last:
+            out.append("%.6e %.6g" % (tp, vp))
+            last = tp
+    return "PWL(" + " ".join(out) + ")"
