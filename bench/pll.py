@@ -37,15 +37,15 @@ T_STOP = 600e-9             # loop run length
 T_STEP = 250e-9             # reference step time
 D_STEP = 10e-12             # reference step (later)
 PHI0 = 20e-12               # initial ring lead against the reference
-TMAX = 3e-12                # largest time step
+TMAX = 3.3e-12              # largest time step: 50.5 steps a 6 GHz ring cycle
 T_FIRST = 0.5e-9            # first reference edge before any shift
 T_REL = 3e-9                # divn reset release
 REF_EDGE = 50e-12           # reference source edges (0 to 100 %)
 REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
 N_LAST = 32                 # reference periods judged at the end
 GAIN_CODE = 8               # pump finger code (Gm at its nominal)
-OSC_STOP = 9.5e-9           # oscillator run: settle 1.5 ns, then two reference periods
-OSC_WIN = (1.5e-9, 9.5e-9)
+OSC_STOP = 5.5e-9           # oscillator run: settle 1.5 ns, then one reference period
+OSC_WIN = (1.5e-9, 5.5e-9)
 FREE_STOP = 14e-9
 
 
@@ -69,18 +69,18 @@ class Bench:
         spicerun.spiceinit(self.dir)
 
     # --- decks -------------------------------------------------------------------------------
-    def deck(self, title, body, params, extra, tstop, saves, name):
+    def deck(self, title, body, params, extra, tstop, saves, name, tops=()):
         p = " ".join("%s=%s" % kv for kv in params.items())
         return "\n".join([
             "* %s (%s)" % (title, self.corner),
             ".include %s" % self.header,
             ".include %s" % self.netlist,
-            ".include %s" % os.path.join(ROOT, "spice", "pll.sp") if "loop" in body else "",
+            "".join(".include %s\n" % os.path.join(ROOT, "spice", f) for f in tops),
             ".param cw=%s" % self.cw,
             ".param %s" % p,
             ".include %s" % os.path.join(ROOT, "bench", body),
             extra,
-            ".options method=trap",
+            ".options {OPTIONS}",       # solver options from spicerun.OPTION_SETS
             ".save %s" % " ".join(saves),
             ".tran 1p %.6e 0 %.3e" % (tstop, TMAX),
             ".control",
@@ -153,12 +153,12 @@ class Bench:
             params["gg%d" % k] = b
         for k, b in enumerate(bits(R_CODE, 3)):
             params["rr%d" % k] = b
-        ic = ".ic v(p0)=0 v(xpll.p1)=%g v(vctl)=%.6f v(xpll.xlf.nc1)=%.6f" % (self.vdd, vctl, vctl)
+        ic = ".ic v(p0)=0 v(xpll.p1)=%g v(vctl)=%.6f v(xpll.xlf.c1n)=%.6f" % (self.vdd, vctl, vctl)
         saves = ["v(p0)", "v(out)", "v(xpll.ck)", "v(fb)", "v(refd)", "v(lk)", "v(vctl)",
                  "i(vdd)", "i(v.xpll.vhelp)", "i(v.xpll.vcp)"]
         deck = self.deck("loop deck, band %d, %s" % (band, "closed" if closed else "free run"),
                          "loop.sp", params, self.refin(delay, tstop, step) + "\n" + ic,
-                         tstop, saves, name)
+                         tstop, saves, name, tops=["pll.sp"])
         return spicerun.run(self.dir, name, deck, tstop)
 
 

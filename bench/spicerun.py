@@ -27,12 +27,35 @@ def spiceinit(folder, osdi=True):
         f.write("\n".join(lines) + "\n")
 
 
+# Solver options, tried in this order when a run fails. rshunt (1 GOhm from every node to
+# ground) gives the flops' dynamic nodes and the hold capacitors an operating point: 0.35 nA at
+# vdd/2, against 19 nA a picosecond of static phase on vctl. noopiter goes straight to gmin
+# stepping: the plain Newton start ran into NaN at ss and ff in some oscillator runs, and so did
+# 10 GOhm. The second set (0.5 GOhm) is the fallback that served where the first did not.
+OPTION_SETS = ["method=trap rshunt=1e9 noopiter", "method=trap rshunt=5e8 noopiter"]
+
+
 def run(folder, name, deck, tstop):
     """Write NAME.sp in FOLDER, run it in batch mode there, return its vectors (dict of arrays).
 
-    The deck's control block must write NAME.raw (binary). The run fails unless ngspice exits 0,
-    its log shows no error or abort, and the data reach tstop.
+    The deck holds the placeholder line `.options {OPTIONS}`, filled from OPTION_SETS; its control
+    block must write NAME.raw (binary). A run fails unless ngspice exits 0, its log shows no error
+    or abort, and the data reach tstop; a failed run is tried once more with the next option set,
+    and the retry is printed.
     """
+    err = None
+    for k, opts in enumerate(OPTION_SETS):
+        try:
+            return _run_once(folder, name, deck.replace("{OPTIONS}", opts), tstop)
+        except SimFailed as e:
+            err = e
+            if k + 1 < len(OPTION_SETS):
+                print("note: %s failed with options '%s' (%s); retried with '%s'"
+                      % (name, opts, e, OPTION_SETS[k + 1]))
+    raise err
+
+
+def _run_once(folder, name, deck, tstop):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)

@@ -44,7 +44,7 @@ def deck(title, header, files, params, extra, tstop, name):
         ".param cw=0.15f",
         ".param " + " ".join("%s=%s" % kv for kv in params.items()),
         ".include %s" % os.path.join(HERE, "core.sp"), extra,
-        ".options method=trap",
+        ".options {OPTIONS}",
         ".save v(p0) v(ck) v(vctl)",
         ".tran 1p %.6e 0 %.3e" % (tstop, TMAX),
         ".control", "set filetype=binary", "run", "write %s.raw" % name, ".endc", ".end", ""])
@@ -73,9 +73,9 @@ def main():
         params["bb%d" % k] = v
     for k, v in enumerate(bits(GAIN_CODE, 4)):
         params["gg%d" % k] = v
-    ic = ".ic v(p0)=0 v(xvco.p1)=%g v(vctl)=%.5f v(xlf.nc1)=%.5f" % (vdd, a.vctl, a.vctl)
+    ic = ".ic v(p0)=0 v(p1)=%g v(vctl)=%.5f v(xlf.c1n)=%.5f" % (vdd, a.vctl, a.vctl)
     if "vco" not in swap:
-        ic = ".ic v(vctl)=%.5f v(xlf.nc1)=%.5f v(xvco.psi)=0" % (a.vctl, a.vctl)
+        ic = ".ic v(vctl)=%.5f v(xlf.c1n)=%.5f v(xvco.psi)=0" % (a.vctl, a.vctl)
 
     def refin(delay, tstop, step):
         pwl = spicerun.pwl_clock(TREF, T_FIRST + delay, tstop, vdd, REF_EDGE,
