@@ -1,13 +1,15 @@
 * putbackpll closed loop on transistors: the top level (spice/pll.sp) with the logic's outputs
 * held by ideal sources as the sequencer leaves them in lock: band and gain codes, r for N = 24,
-* presets off, pfd_en = 1 (the helper runs, silenced by its dead zone), divn's reset released at
-* trel. Included by bench/pll.py after the corner's header, the cells and spice/pll.sp; the script
+* presets off, divn's reset released at trel and pfd_en = 1 from then on (the helper runs,
+* silenced by its dead zone). Included by bench/pll.py after the corner's header, the cells and spice/pll.sp; the script
 * adds the parameters (bb*, gg*, rr*, pdcp, pfden, trel, cw), the reference source (refin) and the
 * initial conditions.
 Vdd   vdd 0 {vdd}
 Vlo   lo 0 0
 Vpdcp pd_cp 0 {vdd*pdcp}
-Ven   pfd_en 0 {vdd*pfden}
+* the helper is enabled on the edge that releases divn (the sequencer's acquire step), so it
+* never sees refd without fb
+Ven   pfd_en 0 PWL(0 0 {trel} 0 {trel+10p} {vdd*pfden})
 Vrst  div_rst 0 PWL(0 {vdd} {trel} {vdd} {trel+10p} 0)
 Vb0 b0 0 {vdd*bb0}
 Vb1 b1 0 {vdd*bb1}

@@ -10,9 +10,10 @@ It reads the corner's model header and the cells' netlist that signoff hands ove
  2. the free run: the whole loop deck (bench/loop.sp) with the pump powered down and the helper
     disabled, at that band and control voltage: its frequency against the oscillator run's (R6 test),
     and the timing of fb against refd that places the reference for the closed-loop start;
- 3. the loop run: the same deck closed, started with the ring about 20 ps early against the
-    reference, the reference stepped 10 ps later at 250 ns, 600 ns of trap with a step of at most
-    3 ps (>= 50 steps a ring cycle up to 6.6 GHz).
+ 3. the loop run: the same deck closed, with the pump code that a stand-in for the gain trim
+    takes from the oscillator run's ring gain (gain_code), started with the ring about 20 ps early
+    against the reference, the reference stepped 10 ps later at 250 ns, 600 ns of trap with a step
+    of at most 3.3 ps (50.5 steps a 6 GHz ring cycle).
 
 From the last 32 reference periods it prints: locked, spur250_dbc, spur500_dbc, power_mw, the
 helper's charge per cycle and lk (design review R1 test), and the run's time points. It exits
@@ -43,7 +44,9 @@ T_REL = 3e-9                # divn reset release
 REF_EDGE = 50e-12           # reference source edges (0 to 100 %)
 REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
 N_LAST = 32                 # reference periods judged at the end
-GAIN_CODE = 8               # pump finger code (Gm at its nominal)
+GAIN_CODE = 8               # pump finger code of Gm's nominal (1.05 uS)
+KVCO_NOM = 2.6e9            # ring gain of the loop budget, Hz/V
+CODE_STEP = 1.07            # Gm ratio of one pump code (1.060 to 1.079 over codes and corners)
 OSC_STOP = 5.5e-9           # oscillator run: settle 1.5 ns, then one reference period
 OSC_WIN = (1.5e-9, 5.5e-9)
 FREE_STOP = 14e-9
@@ -144,12 +147,12 @@ class Bench:
         return band, v, f, kvco, seen
 
     # --- 2./3. the loop deck -------------------------------------------------------------------
-    def loop_deck(self, name, band, vctl, delay, tstop, closed, step):
+    def loop_deck(self, name, band, vctl, delay, tstop, closed, step, code=GAIN_CODE):
         params = {"pdcp": 0 if closed else 1, "pfden": 1 if closed else 0,
                   "trel": "%.4e" % T_REL}
         for k, b in enumerate(bits(band, 4)):
             params["bb%d" % k] = b
-        for k, b in enumerate(bits(GAIN_CODE, 4)):
+        for k, b in enumerate(bits(code, 4)):
             params["gg%d" % k] = b
         for k, b in enumerate(bits(R_CODE, 3)):
             params["rr%d" % k] = b
@@ -160,6 +163,16 @@ class Bench:
                          "loop.sp", params, self.refin(delay, tstop, step) + "\n" + ic,
                          tstop, saves, name, tops=["pll.sp"])
         return spicerun.run(self.dir, name, deck, tstop)
+
+
+def gain_code(kvco):
+    """Stand-in for the gain trim of stage 2: the pump code that brings Gm x Kvco back to the
+    loop budget's, from the ring gain that the oscillator run measured (the trim will measure it
+    with count windows at two presets and read a table by N)."""
+    if not kvco > 0:
+        raise spicerun.SimFailed("oscillator run: no ring gain to trim with (%r)" % kvco)
+    code = GAIN_CODE + int(round(np.log(KVCO_NOM / kvco) / np.log(CODE_STEP)))
+    return min(max(code, 0), 15)
 
 
 def ring_frequency(t, v, level, win):
@@ -202,6 +215,8 @@ def main():
         print("vctl_start_v = %.4f" % vctl)
         print("fosc_ghz = %.5f" % (f_osc / 1e9))
         print("kvco_ghz_per_v = %.3f" % (kvco / 1e9))
+        code = gain_code(kvco)
+        print("gain_code = %d" % code)
         for code in sorted(table):
             print("osc band %2d at vdd/2: %.4f GHz" % (code, table[code] / 1e9))
         # 2. free run of the whole deck (pump off, helper off)
@@ -221,7 +236,7 @@ def main():
         print("ref_delay_ns = %.4f" % (delay * 1e9))
         # 3. closed loop
         t0 = time.time()
-        lp = b.loop_deck("loop", band, vctl, delay, T_STOP, closed=True, step=True)
+        lp = b.loop_deck("loop", band, vctl, delay, T_STOP, closed=True, step=True, code=code)
         print("loop_wall_s = %.0f" % (time.time() - t0))
         report(lp, vdd, delay)
     except spicerun.SimFailed as e:
@@ -231,23 +246,28 @@ def main():
     return 0
 
 
-def report(d, vdd, delay):
-    t = d["time"]
+def phase_report(t, p0v, ckv, vdd, delay, folder):
+    """Lock and step-response figures from the ring node and the sampling clock of a loop run.
+
+    Prints them, writes step.csv in FOLDER, and returns the ring edges, the judged window
+    (the last N_LAST reference periods) and `locked`.
+    """
     print("timepoints = %d" % len(t))
-    p0 = spicerun.crossings(t, d["v(p0)"], vdd / 2)
-    ck = spicerun.crossings(t, d["v(xpll.ck)"], vdd / 2)
+    p0 = spicerun.crossings(t, p0v, vdd / 2)
+    ck = spicerun.crossings(t, ckv, vdd / 2)
     ck = ck[ck > 5e-9]
-    # ring edge against each sampling edge (ck rising), and the number of ring cycles a period
+    # ring edge against each sampling edge (ck rising), and the number of ring cycles a period,
+    # counted in windows half a ring period early so that a ring edge sitting on ck counts once
     e = np.array([nearest(p0, c) - c for c in ck])
-    cycles = np.array([np.sum((p0 >= ck[i]) & (p0 < ck[i + 1])) for i in range(len(ck) - 1)])
+    h = 0.5 / F_TARGET
+    cycles = np.array([np.sum((p0 >= ck[i] - h) & (p0 < ck[i + 1] - h)) for i in range(len(ck) - 1)])
     last = slice(len(ck) - N_LAST - 1, len(ck) - 1)
     t_a, t_b = ck[last][0], ck[last][-1] + TREF
     print("judged_from_ns = %.2f" % (t_a * 1e9))
     el = e[last]
     drift = abs(el[-8:].mean() - el[:8].mean())
     spread = el.max() - el.min()
-    all_n = bool(np.all(cycles[last] == N))
-    locked = int(all_n and drift < 1e-12 and spread < 3e-12)
+    locked = int(bool(np.all(cycles[last] == N)) and drift < 1e-12 and spread < 3e-12)
     print("ring_cycles_per_period_min = %d" % cycles[last].min())
     print("ring_cycles_per_period_max = %d" % cycles[last].max())
     print("phase_to_ck_ps = %.3f" % (el.mean() * 1e12))
@@ -255,17 +275,23 @@ def report(d, vdd, delay):
     print("phase_spread_ps = %.3f" % (spread * 1e12))
     print("initial_phase_to_ck_ps = %.3f" % (e[0] * 1e12))
     # response to the reference step: ring edge against the unstepped reference grid
-    stepped = ck > T_STEP + T_FIRST + delay
+    t_step = T_STEP + T_FIRST + delay
+    stepped = ck > t_step
     r = e + np.where(stepped, D_STEP, 0.0)
     before = r[(~stepped) & (ck > T_STEP - 40e-9)].mean()
     resp = (r[stepped] - before) / D_STEP
     print("step_peak_pct = %.1f" % (100 * resp.max()))
-    settle = ck[stepped][np.nonzero(abs(resp - 1) > 0.1)[0][-1]] - (T_STEP + T_FIRST + delay) \
-        if np.any(abs(resp - 1) > 0.1) else 0.0
-    print("step_settle10_ns = %.1f" % (settle * 1e9))
-    np.savetxt(os.path.join(os.environ["SIGNOFF_DIR"], "step.csv"),
-               np.column_stack([ck, e, r]), delimiter=",",
+    bad = np.nonzero(abs(resp - 1) > 0.1)[0]
+    print("step_settle10_ns = %.1f" % ((ck[stepped][bad[-1]] - t_step) * 1e9 if len(bad) else 0))
+    np.savetxt(os.path.join(folder, "step.csv"), np.column_stack([ck, e, r]), delimiter=",",
                header="ck_rise_s,ring_minus_ck_s,ring_vs_unstepped_grid_s")
+    return p0, t_a, t_b, locked
+
+
+def report(d, vdd, delay):
+    t = d["time"]
+    _, t_a, t_b, locked = phase_report(t, d["v(p0)"], d["v(xpll.ck)"], vdd, delay,
+                                       os.environ["SIGNOFF_DIR"])
     # spurs on the converter clock
     out = spicerun.crossings(t, d["v(out)"], vdd / 2)
     out = out[(out >= t_a) & (out < t_b)]

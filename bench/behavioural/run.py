@@ -15,13 +15,12 @@ import sys
 import time
 import tomllib
 
-import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 import spicerun  # noqa: E402
-from pll import (N, FREF, TREF, T_STOP, T_STEP, D_STEP, PHI0, TMAX, T_FIRST, REF_EDGE, REF_RS,  # noqa: E402
-                 N_LAST, GAIN_CODE, bits, nearest, pm_spurs, ring_frequency)
+from pll import (FREF, TREF, T_STOP, T_STEP, D_STEP, PHI0, TMAX, T_FIRST, REF_EDGE, REF_RS,  # noqa: E402
+                 GAIN_CODE, bits, phase_report, pm_spurs, ring_frequency)
 
 ROOT = os.path.dirname(os.path.dirname(HERE))
 BLOCKS = ["bias", "refbuf", "sspd", "cp", "lf", "vco", "div2"]
@@ -102,37 +101,13 @@ def main():
     except spicerun.SimFailed as e:
         print("core loop failed: %s" % e)
         return 1
-    t = d["time"]
-    print("timepoints = %d" % len(t))
-    p0 = spicerun.crossings(t, d["v(p0)"], vdd / 2)
-    ck = spicerun.crossings(t, d["v(ck)"], vdd / 2)
-    ck = ck[ck > 2e-9]
-    e = np.array([nearest(p0, c) - c for c in ck])
-    cycles = np.array([np.sum((p0 >= ck[i]) & (p0 < ck[i + 1])) for i in range(len(ck) - 1)])
-    last = slice(len(ck) - N_LAST - 1, len(ck) - 1)
-    el = e[last]
-    drift = abs(el[-8:].mean() - el[:8].mean())
-    print("phase_to_ck_ps = %.3f" % (el.mean() * 1e12))
-    print("phase_drift_ps = %.3f" % (drift * 1e12))
-    print("phase_spread_ps = %.3f" % ((el.max() - el.min()) * 1e12))
-    print("locked = %d" % int(np.all(cycles[last] == N) and drift < 1e-12
-                              and el.max() - el.min() < 3e-12))
-    tstep = T_STEP + T_FIRST + delay
-    stepped = ck > tstep
-    r = e + np.where(stepped, D_STEP, 0.0)
-    before = r[(~stepped) & (ck > T_STEP - 40e-9)].mean()
-    resp = (r[stepped] - before) / D_STEP
-    print("step_peak_pct = %.1f" % (100 * resp.max()))
-    bad = np.nonzero(abs(resp - 1) > 0.1)[0]
-    print("step_settle10_ns = %.1f" % ((ck[stepped][bad[-1]] - tstep) * 1e9 if len(bad) else 0))
-    t_a, t_b = ck[last][0], ck[last][-1] + TREF
+    p0, t_a, t_b, locked = phase_report(d["time"], d["v(p0)"], d["v(ck)"], vdd, delay, folder)
+    print("locked = %d" % locked)
     pe = p0[(p0 >= t_a) & (p0 < t_b)]
     (s250, s500), f_out = pm_spurs(pe, [FREF, 2 * FREF])
     print("spur250_p0_dbc = %.2f" % s250)
     print("spur500_p0_dbc = %.2f" % s500)
     print("vctl_end_v = %.4f" % d["v(vctl)"][-1])
-    np.savetxt(os.path.join(folder, "step.csv"), np.column_stack([ck, e, r]), delimiter=",",
-               header="ck_rise_s,ring_minus_ck_s,ring_vs_unstepped_grid_s")
     print("data: %s" % folder)
     return 0
 
