@@ -10,10 +10,10 @@ It reads the corner's model header and the cells' netlist that signoff hands ove
  2. the free run: the whole loop deck (bench/loop.sp) with the pump powered down and the helper
     disabled, at that band and control voltage: its frequency against the oscillator run's (R6 test),
     and the timing of fb against refd that places the reference for the closed-loop start;
- 3. the loop run: the same deck closed, with the pump code that a stand-in for the gain trim
-    takes from the oscillator run's ring gain (gain_code), started with the ring about 20 ps early
-    against the reference, the reference stepped 10 ps later at 250 ns, 600 ns of trap with a step
-    of at most 3.3 ps (50.5 steps a 6 GHz ring cycle).
+ 3. the loop run: the same deck closed, at the pump's nominal code 8 (the gain trim that sets it
+    in the product is stage 2), started with the ring about 20 ps early against the reference, the
+    reference stepped 10 ps later at 250 ns, 600 ns of trap with a step of at most 3.3 ps
+    (50.5 steps a 6 GHz ring cycle).
 
 From the last 32 reference periods it prints: locked, spur250_dbc, spur500_dbc, power_mw, the
 helper's charge per cycle and lk (design review R1 test), and the run's time points. It exits
@@ -44,9 +44,8 @@ T_REL = 3e-9                # divn reset release
 REF_EDGE = 50e-12           # reference source edges (0 to 100 %)
 REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
 N_LAST = 32                 # reference periods judged at the end
-GAIN_CODE = 8               # pump finger code of Gm's nominal (1.05 uS)
-KVCO_NOM = 2.6e9            # ring gain of the loop budget, Hz/V
-CODE_STEP = 1.07            # Gm ratio of one pump code (1.060 to 1.079 over codes and corners)
+CW = "0.15f"                # wire load on every local net
+GAIN_CODE = 8               # pump finger code of Gm's nominal (1.05 uS); the gain trim is stage 2
 OSC_STOP = 5.5e-9           # oscillator run: settle 1.5 ns, then one reference period
 OSC_WIN = (1.5e-9, 5.5e-9)
 FREE_STOP = 14e-9
@@ -67,8 +66,6 @@ class Bench:
         self.dir = os.environ["SIGNOFF_DIR"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ["SIGNOFF_CORNER"]
-        self.res_scale = float(os.environ.get("SIGNOFF_RES_SCALE", "1"))
-        self.cw = os.environ.get("PUTBACKPLL_CW", "0.15f")
         spicerun.spiceinit(self.dir)
 
     # --- decks -------------------------------------------------------------------------------
@@ -79,7 +76,7 @@ class Bench:
             ".include %s" % self.header,
             ".include %s" % self.netlist,
             "".join(".include %s\n" % os.path.join(ROOT, "spice", f) for f in tops),
-            ".param cw=%s" % self.cw,
+            ".param cw=%s" % CW,
             ".param %s" % p,
             ".include %s" % os.path.join(ROOT, "bench", body),
             extra,
@@ -165,16 +162,6 @@ class Bench:
         return spicerun.run(self.dir, name, deck, tstop)
 
 
-def gain_code(kvco):
-    """Stand-in for the gain trim of stage 2: the pump code that brings Gm x Kvco back to the
-    loop budget's, from the ring gain that the oscillator run measured (the trim will measure it
-    with count windows at two presets and read a table by N)."""
-    if not kvco > 0:
-        raise spicerun.SimFailed("oscillator run: no ring gain to trim with (%r)" % kvco)
-    code = GAIN_CODE + int(round(np.log(KVCO_NOM / kvco) / np.log(CODE_STEP)))
-    return min(max(code, 0), 15)
-
-
 def ring_frequency(t, v, level, win):
     c = spicerun.crossings(t, v, level)
     c = c[(c >= win[0]) & (c <= win[1])]
@@ -215,10 +202,10 @@ def main():
         print("vctl_start_v = %.4f" % vctl)
         print("fosc_ghz = %.5f" % (f_osc / 1e9))
         print("kvco_ghz_per_v = %.3f" % (kvco / 1e9))
-        code = gain_code(kvco)
+        code = GAIN_CODE
         print("gain_code = %d" % code)
-        for code in sorted(table):
-            print("osc band %2d at vdd/2: %.4f GHz" % (code, table[code] / 1e9))
+        for bc in sorted(table):
+            print("osc band %2d at vdd/2: %.4f GHz" % (bc, table[bc] / 1e9))
         # 2. free run of the whole deck (pump off, helper off)
         fr = b.loop_deck("free", band, vctl, 0.0, FREE_STOP, closed=False, step=False)
         t = fr["time"]

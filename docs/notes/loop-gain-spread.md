@@ -17,10 +17,7 @@ band 5, ff band 9).
 The spread is x11 from ss to ff, mostly the ring's gain (x4.4) and the sampler's slope (x1.6). The
 16 pump codes span 1.06^15 to 1.08^15, about x2.4 to x3.2, so the gain trim of stage 2 cannot bring
 the bandwidth into 7 to 14 MHz at every corner with these blocks (design review R2 sets the spread
-after trim to x1.37). The closed transistor loop still locks at all three corners at code 8 (loop
-bench), but its bandwidth is far from the window at ss and ff.
-
-What to change (stage 2, with the model that will measure it): a V-to-I in the vco whose gain does
-not collapse with headroom at ss and rise at ff (the block's note vco-vtoi-headroom.md), a Kpd that
-follows a ratio rather than the tap's drive (sspd-kpd-corner-spread.md), and a gain trim that
-measures the whole product (the plan's trim measures Kvco only).
+after trim to x1.37). At code 8 the closed transistor loop locked at tt and ff and was still
+settling at ss 350 ns after the step (docs/notes/loop-bench-first-runs.md). Even the codes a trim
+would pick from the ring gain (3 at tt, 15 at ss, 0 at ff) leave the product at about 0.87, 0.52 and
+2.15 of the budget's: still outside x1.37.
