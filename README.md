@@ -71,7 +71,7 @@ Figures from the run named in each line (CI rehearsal of 2026-12-20 (.ci/run on 
 | bw_max_stretch | at most 12 MHz | - | - | - | stretch; pending: not measured |
 | jitter | at most 4 ps | - | - | - | pending: not built: the model bench (noise from .noise and the ring's impulse sensitivity) comes with stage 2 |
 | jitter_stretch | at most 3 ps | - | - | - | stretch; pending: not measured |
-| locked | at least 1  | 0 | ss | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | pending: unmet at ss: the loop holds 24 ring cycles every period but is still settling 350 ns after the 10 ps reference step (phase drift 2.07 ps over the last 32 periods against the bench's 1 ps; output 22 ppm off 6 GHz); its gain is about 0.5 of the budget even at the top pump code (ring gain 1.54 GHz/V in band 5). Met at tt and ff. Two attempts recorded in docs/notes/loop-bench-first-runs.md |
+| locked | at least 1  | 0 | ss | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | pending: unmet at ss: at the nominal pump code 8 (no gain trim yet) the ss loop gain is 0.33 of the budget's and the loop is still settling 350 ns after the 10 ps reference step; measured 2.07 ps of phase drift over the last 32 periods at code 7 (CI rehearsal) and 4.3 ps at code 8 with the helper enabled early, against the bench's 1 ps. Met at tt and ff. Attempts recorded in docs/notes/loop-bench-first-runs.md |
 | spur_250m | at most -35 dBc | -79.94 dBc | ff | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | met at tt, ss, ff |
 | spur_500m | at most -35 dBc | -71.51 dBc | tt | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | met at tt, ss, ff |
 | power | at most 20 mW | 1.099 mW | tt | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | met at tt |
