@@ -40,7 +40,7 @@
 *     -187 -184 -176 -153 -110 -55 +5 +65 +119 +161 +184 +192 +195 (chord at +-0.1 V: 94 % of Gm)
 *   pd = 1 (cp_pd_tt.sp): |current into out| <= 35 pA over out = 0.18 .. 0.52 V.
 * ff at -40 C needs .option rshunt=1e10 for the DC operating point (rshunt=1e12 was not enough); the
-* ff transient decks start with uic instead. See docs/notes/cp-switching-offset-and-ff-convergence.md.
+* ff transient decks start with uic instead. See doc/notes/cp-switching-offset-and-ff-convergence.md.
 *
 .subckt cp vap van vbp vbn ck ckb g0 g1 g2 g3 ib out pd vdd vss
 * --- power down -------------------------------------------------------------------------------------

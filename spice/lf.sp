@@ -25,7 +25,7 @@
 *   leakage onto out + c1n, presets low, out 0.18 .. vdd-0.18 V (lf_leak_*.sp):
 *                                         ss <= 3.9 nA (at the top), tt <= 2.6 nA, ff <= 4.4 nA
 *   idle supply current (leakage)         tt 49 nA, ss 1.5 uA, ff 16 nA
-* Benches need a maximum step of 5 ps or less (see docs/notes/lf-timestep.md).
+* Benches need a maximum step of 5 ps or less (see doc/notes/lf-timestep.md).
 *
 .subckt lf out pre_lo pre_mid pre_hi vdd vss rf=8k c1=10p c2=0.5p
 * --- the filter -------------------------------------------------------------------------------

@@ -17,7 +17,7 @@
 * -> two-inverter buffers; clk from its own buffer on the ck NAND, with a dummy on the ckb side.
 * The rising edges of ck and ckb come straight from the two refin edges, so a refin duty error
 * moves ckb against ck one for one: 40.0 ps of spacing error per 1 % of duty (tt, measured at 51 %
-* and 55 %). No duty-cycle correction is built in (docs/notes/refbuf-duty-correction.md).
+* and 55 %). No duty-cycle correction is built in (doc/notes/refbuf-duty-correction.md).
 * Measured (decks scratch/rb_tt.sp, rb_ss.sp, rb_ff.sp: 200 Ohm*res_scale source, 50 ps
 * edges, 50 % duty, 2 fF on ck, ckb and clk; spacing = ckb rising - ck rising - 2 ns):
 *   corner              spacing err  refin->ck  ck/ckb low gap  power

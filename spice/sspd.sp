@@ -29,7 +29,7 @@
 *   zero: p0's rising crossing this long AFTER the clock's rising edge (negative = after); B-A is
 *   measured against each T/H's own clock, so refbuf's ck-to-ckb spacing error (+1.0 ps tt) adds
 *   to it in the loop. Kpd spread -22 % / +24 % about tt: not within +-10 %
-*   (docs/notes/sspd-kpd-corner-spread.md). Exact 6 GHz check at tt (kick_tt_0_-11.sp): zero at
+*   (doc/notes/sspd-kpd-corner-spread.md). Exact 6 GHz check at tt (kick_tt_0_-11.sp): zero at
 *   -1.08 ps (A) and -1.12 ps (B). Kickback at tt (kick_tt_*): net charge into p0 0.05 aC per clock
 *   edge, p0 crossing times move by 0.4 fs peak to peak with the clock phase (100 Ohm source).
 *   Wire load doubled (cw = 0.3 fF, tt, ss_tt_cw03.sp): Kpd 0.243 V/rad (-8 %), zero -1.8 ps.

@@ -51,7 +51,7 @@ vco) on behavioural blocks with the named transistor blocks swapped in.
 ## Results
 
 The figures below come from the CI rehearsal of 2026-12-20, whose loop bench ran the pump at codes
-11 / 7 / 11 at tt / ss / ff through a bug in the bench (docs/notes/loop-bench-first-runs.md); the
+11 / 7 / 11 at tt / ss / ff through a bug in the bench (doc/notes/loop-bench-first-runs.md); the
 bench now runs at the nominal code 8 at every corner, and the next CI run gives the figures at that
 code.
 
@@ -71,7 +71,7 @@ Figures from the run named in each line (CI rehearsal of 2026-12-20 (.ci/run on 
 | bw_max_stretch | at most 12 MHz | - | - | - | stretch; pending: not measured |
 | jitter | at most 4 ps | - | - | - | pending: not built: the model bench (noise from .noise and the ring's impulse sensitivity) comes with stage 2 |
 | jitter_stretch | at most 3 ps | - | - | - | stretch; pending: not measured |
-| locked | at least 1  | 0 | ss | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | pending: unmet at ss: at the nominal pump code 8 (no gain trim yet) the ss loop gain is 0.33 of the budget's and the loop is still settling 350 ns after the 10 ps reference step; measured 2.07 ps of phase drift over the last 32 periods at code 7 (CI rehearsal) and 4.3 ps at code 8 with the helper enabled early, against the bench's 1 ps. Met at tt and ff. Attempts recorded in docs/notes/loop-bench-first-runs.md |
+| locked | at least 1  | 0 | ss | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | pending: unmet at ss: at the nominal pump code 8 (no gain trim yet) the ss loop gain is 0.33 of the budget's and the loop is still settling 350 ns after the 10 ps reference step; measured 2.07 ps of phase drift over the last 32 periods at code 7 (CI rehearsal) and 4.3 ps at code 8 with the helper enabled early, against the bench's 1 ps. Met at tt and ff. Attempts recorded in doc/notes/loop-bench-first-runs.md |
 | spur_250m | at most -35 dBc | -79.94 dBc | ff | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | met at tt, ss, ff |
 | spur_500m | at most -35 dBc | -71.51 dBc | tt | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | met at tt, ss, ff |
 | power | at most 20 mW | 1.099 mW | tt | CI rehearsal of 2026-12-20 (.ci/run on a clean clone, make test) | met at tt |
@@ -135,9 +135,9 @@ The loop bench (bench/pll.py) at each corner, N = 24, from the same run (CI rehe
 | bench/behavioural/ | behavioural blocks with the leaf blocks' ports, the core loop deck and its runner |
 | signoff/putbackpll.toml | the sign-off configuration (cells, benches), including the locked limits |
 | signoff/pending | what is not met or not built yet, with its reason |
-| docs/review.md | the review table: each design-review finding and second-review case with its test and status |
-| docs/notes/ | one note a design failure met on the way, with its cause and fix |
+| doc/design_review.rst | the review table: each design-review finding and second-review case with its test and status |
+| doc/notes/ | one note a design failure met on the way, with its cause and fix |
 | tools/readme_results.py | writes the README's results tables from a sign-off run's folder |
 
 Figures in a block's header whose deck is named scratch/... come from one-off decks run while the
-block was first designed; those decks are not kept (docs/notes/README.md).
+block was first designed; those decks are not kept (doc/notes/README.md).

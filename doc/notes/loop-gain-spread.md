@@ -18,6 +18,6 @@ The spread is x11 from ss to ff, mostly the ring's gain (x4.4) and the sampler's
 16 pump codes span 1.06^15 to 1.08^15, about x2.4 to x3.2, so the gain trim of stage 2 cannot bring
 the bandwidth into 7 to 14 MHz at every corner with these blocks (design review R2 sets the spread
 after trim to x1.37). At code 8 the closed transistor loop locked at tt and ff and was still
-settling at ss 350 ns after the step (docs/notes/loop-bench-first-runs.md). Even the codes a trim
+settling at ss 350 ns after the step (doc/notes/loop-bench-first-runs.md). Even the codes a trim
 would pick from the ring gain (3 at tt, 15 at ss, 0 at ff) leave the product at about 0.87, 0.52 and
 2.15 of the budget's: still outside x1.37.

@@ -11,7 +11,7 @@ one run failed later, at 0.57 ns, with timestep too small.
 Cause: the divider, PFD and lock-detector flops have dynamic nodes and the sampler has hold
 capacitors with no DC path, so the operating point is underdetermined, and the plain Newton start
 of some runs stepped into a region where the BSIM-CMG evaluation gave NaN. The block designers saw
-the same in their own decks (docs/notes/sspd-ff-operating-point.md, cp-switching-offset-and-ff-convergence.md,
+the same in their own decks (doc/notes/sspd-ff-operating-point.md, cp-switching-offset-and-ff-convergence.md,
 vco-op-convergence.md).
 
 Fix: every deck of the loop bench runs with rshunt = 1 GOhm (0.35 nA at vdd/2 onto every node:

@@ -25,7 +25,7 @@ What it shows:
   for these values (unity gain 6.4 MHz, phase margin 62 degrees, -3 dB at 9.8 MHz, from the same
   L(s) evaluated with NumPy). The slow tail after the peak is the filter zero at 2.0 MHz.
 - R, C1 and C2 stay at the architecture's values and the pump's Gm target at 1.05 uS at code 8.
-  What the transistor blocks give against this loop's gain is in docs/notes/loop-gain-spread.md.
+  What the transistor blocks give against this loop's gain is in doc/notes/loop-gain-spread.md.
 
 First failure on the way: the first deck had the A switch driven by ck, so A tracked while its pump
 was on and the loop drifted open (psi stayed at 20 ps). Cause: the sw element conducts when its

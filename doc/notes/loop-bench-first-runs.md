@@ -15,7 +15,7 @@ Causes:
    the helper on the clk edge that releases divn (architecture, acquire step); the deck did not.
    Fix: pfd_en rises with divn's release in bench/loop.sp.
 2. With the pump at code 8 the ss loop gain is a third of the budget's (Kvco 1.54 GHz/V in the
-   band it locks in, Kpd 0.21 V/rad, Gm 0.84 uS: docs/notes/loop-gain-spread.md), so its bandwidth
+   band it locks in, Kpd 0.21 V/rad, Gm 0.84 uS: doc/notes/loop-gain-spread.md), so its bandwidth
    is near the filter zero and a 10 ps step had not settled 350 ns later. The product runs with the
    code that the gain trim sets, and the trim is stage 2. A stand-in for it in the bench (a code
    from the oscillator run's ring gain) was tried and taken out again (below); the bench runs at
@@ -51,7 +51,7 @@ helper also leaks 3.0 nA onto vctl at ss with en = 1 (the pfd's note gives 1.2 t
 en = 0).
 
 Cause, as far as these runs show: too little loop gain at ss (ring gain and sampled slope both low
-there, docs/notes/loop-gain-spread.md). At code 8 the ss gain is 0.33 of the budget's; even the top
+there, doc/notes/loop-gain-spread.md). At code 8 the ss gain is 0.33 of the budget's; even the top
 code 15 gives only about 0.52. The behavioural core loop with the ss spread of R and C (make
 behavioural CORNER=ss, rerun by hand with the behavioural pump's Gm scaled) drifts 1.35 ps at 0.33 and 0.84 ps at 0.52 of the
 gain over the same judged window, against 1.37 ps at 0.31 where the transistors drifted 2.07 ps.

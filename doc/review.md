@@ -25,6 +25,6 @@ signoff/pending. Figures name the run that made them.
 
 | case | what was run here | result | status |
 |---|---|---|---|
-| 1 Reference duty error moves B's sampling edge against A's | refbuf with a 51 % and a 55 % reference (the refbuf block's decks, tt) | ck-to-ckb rising-edge spacing moves 40.0 ps per 1 % of duty error: the case holds | still open, listed: refbuf has no duty correction yet. Rule for the block: hold the ck and ckb rising edges half a reference period apart within about 2 ps over a stated refin duty range, and run the offset and loop benches at both ends of that range. The block's note (docs/notes/refbuf-duty-correction.md) records why a plain analog integrator was not taken |
-| 2 Band chosen cold has too little tuning left for warming while locked | the loop bench's oscillator deck at tt process, 0.70 V, band 8, vctl = 0.35 V, at -40, 25 and 125 C | 6.140, 6.036 and 5.778 GHz: 6.0 % drift, against +5.8 to +7.5 % of upward tuning at tt and +2.8 to +4.3 % at ss: the case holds (docs/notes/vco-band-drift-over-temperature.md) | still open, listed: the vco bench (stage 2) must budget the drift at a fixed band over temperature and supply and show per-band tuning >= that drift plus the band-selection error |
+| 1 Reference duty error moves B's sampling edge against A's | refbuf with a 51 % and a 55 % reference (the refbuf block's decks, tt) | ck-to-ckb rising-edge spacing moves 40.0 ps per 1 % of duty error: the case holds | still open, listed: refbuf has no duty correction yet. Rule for the block: hold the ck and ckb rising edges half a reference period apart within about 2 ps over a stated refin duty range, and run the offset and loop benches at both ends of that range. The block's note (doc/notes/refbuf-duty-correction.md) records why a plain analog integrator was not taken |
+| 2 Band chosen cold has too little tuning left for warming while locked | the loop bench's oscillator deck at tt process, 0.70 V, band 8, vctl = 0.35 V, at -40, 25 and 125 C | 6.140, 6.036 and 5.778 GHz: 6.0 % drift, against +5.8 to +7.5 % of upward tuning at tt and +2.8 to +4.3 % at ss: the case holds (doc/notes/vco-band-drift-over-temperature.md) | still open, listed: the vco bench (stage 2) must budget the drift at a fixed band over temperature and supply and show per-band tuning >= that drift plus the band-selection error |
 | 3 The offset bench does not set the pump's output voltage | the pump alone at code 8 (the cp block's decks): offset 11.3 nA at out = 0.18 V, 4.8 nA at vdd/2, -1.3 nA at vdd - 0.18 V (tt) | the offset moves by 12.6 nA over the range, about 1 ps of static phase: the case holds in kind | not built yet, listed: rule for the offset bench: run with the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V, with the trimmed gain code for each N, and report the worst |

@@ -32,7 +32,7 @@ What broke on the way, its cause and its fix:
 3. Every swap with a transistor block first failed its operating point (NaN) at some corners in the
    loop bench's decks: the flops' dynamic nodes and the hold capacitors have no DC path. Fix: the
    solver options of bench/spicerun.py (1 GOhm rshunt, noopiter, one retry with 0.5 GOhm), see
-   docs/notes/loop-operating-point.md.
+   doc/notes/loop-operating-point.md.
 
 The lock point moves with the blocks: the behavioural T/H's RC puts the ring 9.5 ps before ck; the
 transistor reference buffer delays ck by about 46 ps against refin, and the transistor sampler
