@@ -1,33 +1,40 @@
-# putbackpll: make loop [CORNER=tt|ss|ff] runs the transistor loop at N = 24 and prints lock,
-# spurs and power; make test runs the whole sign-off (what .ci/run calls).
+# putbackpll: make loop [CORNER=tt|ss|ff] runs the whole transistor loop at N = 24 and prints lock,
+# spurs and power; make model fits the phase-domain model at a corner; make test runs the tests of
+# the measurement code and then the whole sign-off (what .ci/run calls).
 CORNER ?= tt
 PYTHON ?= python3
 CFG := signoff/putbackpll.toml
-SIMDIR := build/signoff/putbackpll.sim.loop/spec/loop/$(CORNER)
+SIM = build/signoff/putbackpll.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps loop behavioural test clean
+.PHONY: all deps loop model unit test clean
 
 all: loop
 
-# Python packages the benches import, installed once a machine (stamp in build/).
+# Python packages the benches, the model and the tests import, installed once a machine.
 deps: build/.deps
 build/.deps: requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The closed transistor loop at one corner, through signoff's own bench runner.
+# The whole 600 ns transistor loop at one corner, through signoff's own bench runner.
 loop: deps
-	signoff sim $(CFG) loop --corner $(CORNER)
-	@echo "== loop at $(CORNER) (from $(SIMDIR)/command.log)"
-	@grep -E '^(locked|spur250_dbc|spur500_dbc|power_mw|helper_charge_fc|lk_high_share|fosc_ghz|ffree_ghz|r6_error_pct|timepoints|loop_wall_s) = ' $(SIMDIR)/command.log
+	PUTBACKPLL_WHOLE=1 signoff sim $(CFG) loop --corner $(CORNER)
+	@echo "== loop at $(CORNER) (from $(call SIM,loop)/command.log)"
+	@grep -E '^(locked|spur250_dbc|spur500_dbc|power_mw|helper_charge_fc|lk_high_share|fosc_ghz|ffree_ghz|r6_error_pct|timepoints|loop_wall_s) = ' $(call SIM,loop)/command.log
 
-# The core loop on behavioural blocks, with transistor blocks swapped in: SWAP=sspd,cp,...
-behavioural: deps
-	$(PYTHON) bench/behavioural/run.py --corner $(CORNER) --swap "$(SWAP)"
+# The phase-domain model fitted to the corner's block benches.
+model: deps
+	signoff sim $(CFG) model --corner $(CORNER)
+	@echo "== model at $(CORNER) (from $(call SIM,model)/command.log)"
+	@grep -E '^(bw_min_mhz|bw_max_mhz|pm_min_deg|jitter_ps) = ' $(call SIM,model)/command.log
 
-# The sign-off: every row, at every corner. Only its last line SIGNOFF PASS is signed off.
-test: deps
+# Tests of the measurement code: synthetic signals with known answers, no simulator.
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+# The tests, then the sign-off: every row at every corner. Only its last line SIGNOFF PASS is signed off.
+test: unit
 	signoff run $(CFG)
 
 clean:

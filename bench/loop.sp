@@ -1,15 +1,16 @@
-* putbackpll closed loop on transistors: the top level (spice/pll.sp) with the logic's outputs
-* held by ideal sources as the sequencer leaves them in lock: band and gain codes, r for N = 24,
-* presets off, divn's reset released at trel and pfd_en = 1 from then on (the helper runs,
-* silenced by its dead zone). Included by bench/pll.py after the corner's header, the cells and spice/pll.sp; the script
-* adds the parameters (bb*, gg*, rr*, pdcp, pfden, trel, cw), the reference source (refin) and the
-* initial conditions.
+* putbackpll whole transistor loop at N = 24
+* The top level (spice/pll.sp) with the logic's outputs held by ideal sources as the sequencer
+* leaves them in lock: band and gain codes, r for N = 24, presets off. Included by bench/pll.py
+* after the corner's header, the cells and spice/pll.sp; the script adds the parameters (bb*, gg*,
+* rr*, pdcp0, pdcp, tcp, pfden, trel, ten, cw), the reference source (refin), the initial
+* conditions and, for the open-loop runs, a source that holds vctl.
 Vdd   vdd 0 {vdd}
 Vlo   lo 0 0
-Vpdcp pd_cp 0 {vdd*pdcp}
-* the helper is enabled on the edge that releases divn (the sequencer's acquire step), so it
-* never sees refd without fb
-Ven   pfd_en 0 PWL(0 0 {trel} 0 {trel+10p} {vdd*pfden})
+* pump powered down until tcp
+Vpdcp pd_cp 0 PWL(0 {vdd*pdcp0} {tcp} {vdd*pdcp0} {tcp+10p} {vdd*pdcp})
+* The helper is enabled at ten, no earlier than the edge that releases divn (the sequencer's
+* acquire step), so it never sees refd without fb.
+Ven   pfd_en 0 PWL(0 0 {ten} 0 {ten+10p} {vdd*pfden})
 Vrst  div_rst 0 PWL(0 {vdd} {trel} {vdd} {trel+10p} 0)
 Vb0 b0 0 {vdd*bb0}
 Vb1 b1 0 {vdd*bb1}

@@ -1,8 +1,8 @@
-* putbackpll oscillator run with the loads as in use (design review R6): the vco with the
-* bias, the reference buffer and the sampler clocked as in use, div2 and divn dividing, and the
-* output buffer into the converter's 50 fF clock load. The control voltage is held by an ideal
-* source. Included by bench/pll.py after the corner's header and the cells; the script adds the
-* parameters (vtune, bb0..bb3, rr0..rr2, cw) and the reference source (refin).
+* putbackpll oscillator deck, loads as in use
+* The ring with its bias, the reference buffer and the sampler clocked as in use, div2 and divn
+* dividing, and the output buffer into the converter's 50 fF clock load (design review R6).
+* bench/vcosweep.py reads it into a deck after the corner's header and the cells, holds Vtune and
+* Vb0..Vb3 in turn and adds the reference source (refin) through its source resistance.
 Vdd   vdd 0 {vdd}
 Vlo   lo 0 0
 Vtune vctl 0 {vtune}

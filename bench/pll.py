@@ -1,41 +1,54 @@
 #!/usr/bin/env python3
-"""putbackpll loop bench: the whole transistor loop at N = 24, at one corner.
+"""putbackpll loop bench at N = 24, at one corner.
 
-Run by signoff as the command bench `loop` (and by `make loop CORNER=...` through `signoff sim`).
-It reads the corner's model header and the cells' netlist that signoff hands over
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and simulates, in $SIGNOFF_DIR:
+Run by signoff as the command bench `loop`. It reads the corner's model header and the cells'
+netlist that signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and simulates, in $SIGNOFF_DIR:
 
- 1. the oscillator run (bench/osc.sp, loads as in use, design review R6): finds the band whose
-    frequency at vdd/2 is nearest N x 250 MHz, then the control voltage for exactly that frequency;
- 2. the free run: the whole loop deck (bench/loop.sp) with the pump powered down and the helper
-    disabled, at that band and control voltage: its frequency against the oscillator run's (R6 test),
-    and the timing of fb against refd that places the reference for the closed-loop start;
- 3. the loop run: the same deck closed, at the pump's nominal code 8 (the gain trim that sets it
-    in the product is stage 2), started with the ring about 20 ps early against the reference, the
-    reference stepped 10 ps later at 250 ns, 600 ns of trap with a step of at most 3.3 ps
-    (50.5 steps a 6 GHz ring cycle).
+ 1. the oscillator run (bench/vcosweep.py on the loads in use): the band nearest N x 250 MHz at
+    vdd/2, its frequency at pre_lo and pre_hi (the count difference of the gain trim, and the
+    pump code that model/trim.py gives for it), and the control voltage for N x 250 MHz;
+ 2. the fit: open-loop runs of the whole transistor deck (pump and helper off, vctl held) at and
+    beside that control voltage, which give the ring's frequency and Kvco at the lock point, the
+    p0 waveform and the divider's delay;
+ 3. the settling run (bench/settle.sp): the fitted behavioural ring and divider with every other
+    block on transistors, started at the preset codes with the ring 20 ps early, the reference
+    stepped 10 ps later once settled; lock, the step response and the hand-over state;
+ 4. ten reference cycles of the whole transistor deck, twice, started in lock from the settling
+    run's end with the ring 3 ps early and 3 ps late: ring cycles a period, the pump's correction,
+    the phase walk, spurs and power;
+ 5. the model's response (model/loop.py, with Kpd Gm from the settling run and Kvco from the fit)
+    against the settling run's after the reference step.
 
-From the last 32 reference periods it prints: locked, spur250_dbc, spur500_dbc, power_mw, the
-helper's charge per cycle and lk (design review R1 test), and the run's time points. It exits
-non-zero when a simulation fails or a figure cannot be measured.
+With --whole (or PUTBACKPLL_WHOLE=1, what `make loop` sets) it runs instead the whole transistor
+loop for 600 ns after the oscillator run and a free run, and prints its progress every tenth.
+Each figure names its run. The bench exits non-zero when a simulation fails or a figure cannot be
+measured.
 """
 import os
+import re
 import sys
+import threading
 import time
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(1, os.path.dirname(HERE))
+import benchlib  # noqa: E402
+import loopmeasure as lm  # noqa: E402
 import spicerun  # noqa: E402
+from loopmeasure import nearest, pm_spurs, ring_frequency  # noqa: E402,F401
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(HERE)
+bits = benchlib.bits
 N = 24                      # the loop bench's ratio
 R_CODE = N // 2 - 10        # divn divides by 10 + r
 FREF = 250e6
 TREF = 1 / FREF
 F_TARGET = N * FREF
-T_STOP = 600e-9             # loop run length
-T_STEP = 250e-9             # reference step time
+T_STOP = 600e-9             # whole run length
+T_STEP = 250e-9             # whole run: reference step time
 D_STEP = 10e-12             # reference step (later)
 PHI0 = 20e-12               # initial ring lead against the reference
 TMAX = 3.3e-12              # largest time step: 50.5 steps a 6 GHz ring cycle
@@ -44,222 +57,644 @@ T_REL = 3e-9                # divn reset release
 REF_EDGE = 50e-12           # reference source edges (0 to 100 %)
 REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
 N_LAST = 32                 # reference periods judged at the end
-CW = "0.15f"                # wire load on every local net
-GAIN_CODE = 8               # pump finger code of Gm's nominal (1.05 uS); the gain trim is stage 2
-OSC_STOP = 5.5e-9           # oscillator run: settle 1.5 ns, then one reference period
-OSC_WIN = (1.5e-9, 5.5e-9)
-FREE_STOP = 14e-9
+GAIN_CODE = 8               # pump finger code of Gm's nominal, used when no trim table is there
+PRESET_LOW = 0.30           # pre_lo and pre_hi, shares of vdd (the gain trim's two counts)
+PRESET_HIGH = 0.70
+FREE_STOP = 14e-9           # whole run: free run length
+PIECES = 10                 # whole run: progress reports
+FIT_STOP = 5e-9             # fit runs: length (fb comes 0.3 ns after divn's release)
+FIT_FROM = 1.5e-9           # fit runs: ring settled from here
+FIT_DV = 0.015              # fit runs: vctl either side of the oscillator run's
+FIT_TOLERANCE = 5e-4        # fit: close enough for the fitted line (its error is second order)
+HARMONICS = 7               # p0 waveform: Fourier terms (bench/behavioural/ring.sp)
+SETTLE_STEP = 98e-9         # settling run: reference step from here (mid-period) on
+SETTLE_STOP = 400e-9        # settling run: length (the filter zero's tail sets it)
+SETTLE_TEN = 2e-9           # settling run: helper enabled (mid-period)
+HANDOVER_LIMIT = 2e-4       # hand-over frequency error allowed (design review R16)
+CYCLES = 10                 # transistor cycles a run
+OFFSET = 3e-12              # transistor cycles: ring placed this far off the settled phase
 
 
-def bits(value, n):
-    return [(value >> k) & 1 for k in range(n)]
+def whole_requested():
+    return "--whole" in sys.argv[1:] or os.environ.get("PUTBACKPLL_WHOLE", "") == "1"
 
 
-class Bench:
-    def __init__(self):
-        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-        miss = [k for k in need if not os.environ.get(k)]
-        if miss:
-            raise spicerun.SimFailed("not run by signoff: %s unset" % ", ".join(miss))
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.dir = os.environ["SIGNOFF_DIR"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.corner = os.environ["SIGNOFF_CORNER"]
-        spicerun.spiceinit(self.dir)
-
-    # --- decks -------------------------------------------------------------------------------
-    def deck(self, title, body, params, extra, tstop, saves, name, tops=()):
-        p = " ".join("%s=%s" % kv for kv in params.items())
-        return "\n".join([
-            "* %s (%s)" % (title, self.corner),
-            ".include %s" % self.header,
-            ".include %s" % self.netlist,
-            "".join(".include %s\n" % os.path.join(ROOT, "spice", f) for f in tops),
-            ".param cw=%s" % CW,
-            ".param %s" % p,
-            ".include %s" % os.path.join(ROOT, "bench", body),
-            extra,
-            ".options {OPTIONS}",       # solver options from spicerun.OPTION_SETS
-            ".save %s" % " ".join(saves),
-            ".tran 1p %.6e 0 %.3e" % (tstop, TMAX),
-            ".control",
-            "set filetype=binary",
-            "run",
-            "write %s.raw" % name,
-            ".endc",
-            ".end", ""])
-
-    def refin(self, delay, tstop, step=False):
-        pwl = spicerun.pwl_clock(TREF, T_FIRST + delay, tstop, self.vdd, REF_EDGE,
-                                 shift_at=T_STEP + T_FIRST + delay if step else None,
-                                 shift=D_STEP)
-        return "Vref refsrc 0 %s\nRref refsrc refin {%d*res_scale}" % (pwl, REF_RS)
-
-    # --- 1. oscillator run ---------------------------------------------------------------------
-    def osc(self, band, vtune, tag):
-        params = {"vtune": "%.6f" % vtune}
-        for k, b in enumerate(bits(band, 4)):
-            params["bb%d" % k] = b
-        for k, b in enumerate(bits(R_CODE, 3)):
-            params["rr%d" % k] = b
-        name = "osc_%s" % tag
-        deck = self.deck("oscillator run, band %d, vctl %.4f V" % (band, vtune), "osc.sp", params,
-                         self.refin(0.0, OSC_STOP) + "\n.ic v(p0)=0 v(p1)=%g" % self.vdd,
-                         OSC_STOP, ["v(p0)"], name)
-        d = spicerun.run(self.dir, name, deck, OSC_STOP)
-        return ring_frequency(d["time"], d["v(p0)"], self.vdd / 2, OSC_WIN)
-
-    def find_band_and_vctl(self):
-        vmid = self.vdd / 2
-        seen = {}
-
-        def f_at(band):
-            if band not in seen:
-                seen[band] = self.osc(band, vmid, "b%02d" % band)
-            return seen[band]
-        lo, hi = 0, 15                       # code 15 is the slowest band
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if f_at(mid) > F_TARGET:
-                lo = mid
-            else:
-                hi = mid
-        band = min((lo, hi), key=lambda b: abs(f_at(b) - F_TARGET))
-        # control voltage for F_TARGET in that band: secant steps from vdd/2
-        v0, f0 = vmid, f_at(band)
-        v1 = vmid + (0.05 if f0 < F_TARGET else -0.05)
-        f1 = self.osc(band, v1, "v1")
-        v, f = v1, f1
-        for k in range(3):
-            if f1 == f0:
-                raise spicerun.SimFailed("oscillator run: frequency does not move with vctl")
-            v = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-            v = min(max(v, 0.05), self.vdd - 0.05)
-            f = self.osc(band, v, "v%d" % (k + 2))
-            if abs(f / F_TARGET - 1) < 2e-4:
-                break
-            v0, f0, v1, f1 = v1, f1, v, f
-        kvco = (f1 - f0) / (v1 - v0) if v1 != v0 else float("nan")
-        return band, v, f, kvco, seen
-
-    # --- 2./3. the loop deck -------------------------------------------------------------------
-    def loop_deck(self, name, band, vctl, delay, tstop, closed, step, code=GAIN_CODE):
-        params = {"pdcp": 0 if closed else 1, "pfden": 1 if closed else 0,
-                  "trel": "%.4e" % T_REL}
-        for k, b in enumerate(bits(band, 4)):
-            params["bb%d" % k] = b
-        for k, b in enumerate(bits(code, 4)):
-            params["gg%d" % k] = b
-        for k, b in enumerate(bits(R_CODE, 3)):
-            params["rr%d" % k] = b
-        ic = ".ic v(p0)=0 v(xpll.p1)=%g v(vctl)=%.6f v(xpll.xlf.c1n)=%.6f" % (self.vdd, vctl, vctl)
-        saves = ["v(p0)", "v(out)", "v(xpll.ck)", "v(fb)", "v(refd)", "v(lk)", "v(vctl)",
-                 "i(vdd)", "i(v.xpll.vhelp)", "i(v.xpll.vcp)"]
-        deck = self.deck("loop deck, band %d, %s" % (band, "closed" if closed else "free run"),
-                         "loop.sp", params, self.refin(delay, tstop, step) + "\n" + ic,
-                         tstop, saves, name, tops=["pll.sp"])
-        return spicerun.run(self.dir, name, deck, tstop)
+def refin(ctx, delay, tstop, step_at=None):
+    """Reference source: first edge at T_FIRST + delay, D_STEP later from step_at on."""
+    pwl = spicerun.pwl_clock(TREF, T_FIRST + delay, tstop, ctx.vdd, REF_EDGE,
+                             shift_at=step_at, shift=D_STEP)
+    return "Vref refsrc 0 %s\nRref refsrc refin {%d*res_scale}" % (pwl, REF_RS)
 
 
-def ring_frequency(t, v, level, win):
-    c = spicerun.crossings(t, v, level)
-    c = c[(c >= win[0]) & (c <= win[1])]
-    if len(c) < 10:
-        raise spicerun.SimFailed("the ring did not oscillate (%d edges in the window)" % len(c))
-    return (len(c) - 1) / (c[-1] - c[0])
+def code_params(band, code):
+    params = {}
+    for k, b in enumerate(benchlib.bits(band, 4)):
+        params["bb%d" % k] = b
+    for k, b in enumerate(benchlib.bits(code, 4)):
+        params["gg%d" % k] = b
+    for k, b in enumerate(benchlib.bits(R_CODE, 3)):
+        params["rr%d" % k] = b
+    return params
 
 
-def nearest(edges, t):
-    return edges[np.argmin(abs(edges - t))]
+def report_run(name, d, wall):
+    """Time points and wall time of one run."""
+    print("%s_timepoints = %d" % (name, len(d["time"])))
+    print("%s_wall_s = %.0f" % (name, wall))
 
 
-def pm_spurs(edges, fm_list):
-    """Sideband levels (dBc) of the phase modulation seen on a clock's rising edges.
-
-    The edge times are fitted with a straight line (mean period); the residuals, as phase in
-    radians of the carrier, are the phase modulation sampled once a cycle. For phase modulation
-    beta cos(2 pi fm t) each sideband is 20 log10(beta / 2) dBc.
-    """
-    k = np.arange(len(edges))
-    a, b = np.polyfit(k, edges, 1)
-    phase = 2 * np.pi * (edges - (a * k + b)) / a
-    out = []
-    for fm in fm_list:
-        beta = 2 * abs(np.sum(phase * np.exp(-2j * np.pi * fm * edges))) / len(edges)
-        out.append(20 * np.log10(max(beta, 1e-12) / 2))
-    return out, 1 / a
+def timed_run(ctx, name, deck, tstop):
+    t0 = time.time()
+    d = ctx.run(name, deck, tstop)
+    return d, time.time() - t0
 
 
-def main():
-    t_start = time.time()
+# --- 1. oscillator run --------------------------------------------------------------------------
+
+def oscillator(ctx):
+    """Band nearest F_TARGET at vdd/2, the frequencies at pre_lo and pre_hi, and the control
+    voltage for F_TARGET from a quadratic through the three (vcosweep's oscillator runs on the
+    loads in use, two side by side)."""
+    import vcosweep
+    vdd = ctx.vdd
+    vmid = vdd / 2
+    seen = {}
+
+    def measure(bands):
+        bands = [b for b in bands if b not in seen]
+        for b, f in zip(bands, vcosweep.frequencies(ctx, [(b, vmid) for b in bands])):
+            seen[b] = f
+    # guess the band from one run: the bands step about 5.5 % (code 15 is the slowest)
+    measure([7])
+    guess = int(np.floor(7 + np.log(seen[7] / F_TARGET) / np.log(1.055)))
+    lo = min(max(guess, 0), 14)
+    for _ in range(8):
+        measure([lo, lo + 1])
+        if seen[lo] < F_TARGET and lo > 0:
+            lo -= 1
+        elif seen[lo + 1] > F_TARGET and lo < 14:
+            lo += 1
+        else:
+            break
+    band = min((lo, lo + 1), key=lambda b: abs(seen[b] - F_TARGET))
+    v_lo, v_hi = PRESET_LOW * vdd, PRESET_HIGH * vdd
+    f_lo, f_hi = vcosweep.frequencies(ctx, [(band, v_lo), (band, v_hi)])
+    points = [(v_lo, f_lo), (vmid, seen[band]), (v_hi, f_hi)]
+    low, high = vcosweep.usable(vdd)
+    v = vctl_for(points, F_TARGET, low, high)
+    curve = np.polyfit([p[0] for p in points], [p[1] for p in points], 2)
+    return band, v, curve, (f_lo, f_hi), seen
+
+
+def vctl_for(points, f_want, low, high):
+    """Control voltage for f_want from (vctl, f) points: a quadratic through the three nearest
+    to f_want (a line through two), clipped to [low, high]."""
+    pts = sorted(points, key=lambda p: abs(p[1] - f_want))[:3]
+    v = np.array([p[0] for p in pts])
+    f = np.array([p[1] for p in pts])
+    if len(set(v)) < 2 or np.ptp(f) == 0:
+        raise spicerun.SimFailed("the frequency does not move with vctl")
+    if len(set(v)) == 3:
+        c = np.polyfit(v, f - f_want, 2)
+        roots = np.roots(c)
+        roots = roots[np.isreal(roots)].real
+        if roots.size:
+            r = roots[np.argmin(abs(roots - v[0]))]
+            return float(min(max(r, low), high))
+    k = np.argsort(abs(f - f_want))[:2]
+    r = v[k[0]] + (f_want - f[k[0]]) * (v[k[1]] - v[k[0]]) / (f[k[1]] - f[k[0]])
+    return float(min(max(r, low), high))
+
+
+def model_module(name):
+    """model/NAME.py of the project's model package (bench/model.py, the model bench, has the
+    same top-level name, so the package is looked up from the project root)."""
+    import importlib
+    held = sys.modules.get("model")
+    if held is not None and not hasattr(held, "__path__"):
+        del sys.modules["model"]
+    sys.path.insert(0, ROOT)
     try:
-        b = Bench()
-        vdd = b.vdd
-        # 1. oscillator run
-        band, vctl, f_osc, kvco, table = b.find_band_and_vctl()
-        print("band = %d" % band)
-        print("vctl_start_v = %.4f" % vctl)
-        print("fosc_ghz = %.5f" % (f_osc / 1e9))
-        print("kvco_ghz_per_v = %.3f" % (kvco / 1e9))
-        code = GAIN_CODE
-        print("gain_code = %d" % code)
-        for bc in sorted(table):
-            print("osc band %2d at vdd/2: %.4f GHz" % (bc, table[bc] / 1e9))
-        # 2. free run of the whole deck (pump off, helper off)
-        fr = b.loop_deck("free", band, vctl, 0.0, FREE_STOP, closed=False, step=False)
-        t = fr["time"]
-        f_free = ring_frequency(t, fr["v(p0)"], vdd / 2, (T_REL, FREE_STOP))
-        print("ffree_ghz = %.5f" % (f_free / 1e9))
-        print("r6_error_pct = %.3f" % abs(100 * (f_free / f_osc - 1)))
-        fb = spicerun.crossings(t, fr["v(fb)"], vdd / 2)
-        fb = fb[fb > T_REL]
-        refd = spicerun.crossings(t, fr["v(refd)"], vdd / 2)
-        if len(fb) < 1 or len(refd) < 1:
-            raise spicerun.SimFailed("free run: no fb or refd edge (fb %d, refd %d)"
-                                     % (len(fb), len(refd)))
-        # place the reference so that refd lags fb by PHI0: the ring starts PHI0 early
-        delay = (fb[0] - refd[0] + PHI0) % TREF
-        print("ref_delay_ns = %.4f" % (delay * 1e9))
-        # 3. closed loop
-        t0 = time.time()
-        lp = b.loop_deck("loop", band, vctl, delay, T_STOP, closed=True, step=True, code=code)
-        print("loop_wall_s = %.0f" % (time.time() - t0))
-        report(lp, vdd, delay)
-    except spicerun.SimFailed as e:
-        print("loop bench failed: %s" % e)
-        return 1
-    print("bench_wall_s = %.0f" % (time.time() - t_start))
-    return 0
+        return importlib.import_module("model." + name)
+    finally:
+        sys.path.remove(ROOT)
+
+
+def gain_code(f_lo, f_hi):
+    """Pump code from the gain trim's table for the count difference; the nominal when there is
+    no table yet. A table that is there but garbled fails the bench."""
+    try:
+        trim = model_module("trim")
+    except ImportError as e:
+        return GAIN_CODE, "nominal (no trim: %s)" % e
+    difference = int(round(trim.ideal_difference(f_lo, f_hi)))
+    print("count_difference = %d" % difference)
+    if not os.path.exists(trim.TABLE):
+        return GAIN_CODE, "nominal (no trim table at %s)" % trim.TABLE
+    try:
+        return trim.code_for(N, difference), "model/trim.py code_for(%d, %d)" % (N, difference)
+    except ValueError as e:
+        raise spicerun.SimFailed("gain trim: %s" % e) from None
+
+
+# --- whole transistor deck ----------------------------------------------------------------------
+
+def whole_deck(ctx, name, band, code, tstop, delay=0.0, step_at=None, hold=None, ic=None,
+               pump_from=None, helper_at=None, saves=(), holds=False):
+    """The whole loop deck (bench/loop.sp). hold: vctl held there (pump and helper off);
+    pump_from: pump powered up at this time; helper_at: helper enabled at this time (else at
+    divn's release)."""
+    params = code_params(band, code)
+    closed = hold is None
+    params.update({"pdcp0": 0 if closed and pump_from is None else 1,
+                   "pdcp": 0 if closed else 1,
+                   "tcp": "%.4e" % (pump_from if pump_from is not None else 1e-9),
+                   "pfden": 1 if closed else 0, "trel": "%.4e" % T_REL,
+                   "ten": "%.4e" % (helper_at if helper_at is not None else T_REL)})
+    lines = [".include %s" % os.path.join(HERE, "loop.sp"), refin(ctx, delay, tstop, step_at)]
+    if hold is not None:
+        lines.append("Vhold vctl 0 %.6f" % hold)
+        lines.append(".ic v(p0)=0 v(xpll.p1)=%g" % ctx.vdd)
+    else:
+        vctl, c1n = ic
+        lines.append(".ic v(p0)=0 v(xpll.p1)=%g v(vctl)=%.6f v(xpll.xlf.c1n)=%.6f"
+                     % (ctx.vdd, vctl, c1n))
+        if holds:
+            # start the sampler's holds at the mid-level: B holds from t = 0 and pumps nothing
+            # before its first sample
+            lines.append(".ic " + " ".join("v(xpll.%s)=%g" % (n, ctx.vdd / 2)
+                                           for n in ("vap", "van", "vbp", "vbn")))
+    title = "whole loop deck, band %d, code %d, %s" % (
+        band, code, "vctl held at %.5f V" % hold if hold is not None else "closed")
+    return ctx.deck(title, "\n".join(lines), tstop=tstop, tmax=TMAX, saves=list(saves),
+                    name=name, params=params, tops=["pll.sp"])
+
+
+# --- 2. fit -------------------------------------------------------------------------------------
+
+FIT_SAVES = ["v(p0)", "v(xpll.q)", "v(fb)", "v(xpll.ck)", "v(refd)"]
+
+
+def fit_run(ctx, band, code, v):
+    name = "fit_v%05d" % round(v * 1e5)
+    t0 = time.time()
+    d = ctx.run(name, whole_deck(ctx, name, band, code, FIT_STOP, hold=v, saves=FIT_SAVES),
+                FIT_STOP)
+    d["wall"] = time.time() - t0
+    d["name"] = name
+    d["vctl"] = v
+    d["f"] = lm.ring_frequency(d["time"], d["v(p0)"], ctx.vdd / 2, (FIT_FROM, FIT_STOP))
+    return d
+
+
+def fit(ctx, band, code, v_osc):
+    """Open-loop runs of the whole deck until one sits within FIT_TOLERANCE of F_TARGET."""
+    runs = benchlib.run_all(lambda v: fit_run(ctx, band, code, v), [v_osc - FIT_DV, v_osc + FIT_DV])
+    for d in runs:
+        benchlib.progress("fit run %s: vctl %.5f V, %.6f GHz" % (d["name"], d["vctl"], d["f"] / 1e9))
+    for _ in range(3):
+        v = vctl_for([(d["vctl"], d["f"]) for d in runs], F_TARGET, 0.05, ctx.vdd - 0.05)
+        d = fit_run(ctx, band, code, v)
+        runs.append(d)
+        benchlib.progress("fit run %s: vctl %.5f V, %.6f GHz" % (d["name"], d["vctl"], d["f"] / 1e9))
+        if abs(d["f"] / F_TARGET - 1) < FIT_TOLERANCE:
+            break
+    best = min(runs, key=lambda d: abs(d["f"] - F_TARGET))
+    # local Kvco: slope at the lock point of a quadratic through every run (runs a fraction of a
+    # millivolt apart would make a quadratic through the nearest three ill-conditioned)
+    vv = np.array([d["vctl"] for d in runs])
+    ff = np.array([d["f"] for d in runs])
+    c = np.polyfit(vv, ff, min(2, len(runs) - 1))
+    kvco = np.polyval(np.polyder(c), best["vctl"])
+    if not kvco > 0:
+        raise spicerun.SimFailed("fit: Kvco %.3g Hz/V is not positive" % kvco)
+    return best, kvco, runs
+
+
+def shape(ctx, d):
+    """The p0 waveform, the divider's timing and the reference path from one fit run."""
+    vdd = ctx.vdd
+    t = d["time"]
+    m = t >= FIT_FROM
+    p0 = lm.rising_edges(t, d["v(p0)"], vdd / 2, "fit p0", 20)
+    c0, a, b, rms = lm.fourier_fit(t[m], d["v(p0)"][m], p0[p0 >= FIT_FROM], HARMONICS)
+    phase_c, slope_fit = lm.fourier_crossing(c0, a, b, vdd / 2)
+    slope = lm.slope_at_crossings(t[m], d["v(p0)"][m], vdd / 2)
+    f = d["f"]
+    ck = lm.rising_edges(t, d["v(xpll.ck)"], vdd / 2, "fit ck")
+    refd = lm.rising_edges(t, d["v(refd)"], vdd / 2, "fit refd")
+    fb = lm.rising_edges(t, d["v(fb)"], vdd / 2, "fit fb", 1)
+    fb = fb[fb > T_REL]
+    if fb.size < 1:
+        raise spicerun.SimFailed("fit: no fb edge after divn's release")
+    fb_fall = spicerun.crossings(t, d["v(fb)"], vdd / 2, rising=False)
+    fb_fall = fb_fall[fb_fall > fb[0]]
+    duty = (fb_fall[0] - fb[0]) / TREF if fb_fall.size else 0.5
+    k = np.nonzero((d["v(fb)"][:-1] < vdd / 2) & (d["v(fb)"][1:] >= vdd / 2))[0]
+    k = k[t[k] > T_REL]
+    fb_slope = np.mean((d["v(fb)"][k + 1] - d["v(fb)"][k]) / (t[k + 1] - t[k]))
+    return {"c0": c0, "a": a, "b": b, "rms": rms, "phase_c": phase_c,
+            "slope_fit": slope_fit * f, "slope": slope,
+            "latency": lm.wrap(ck[0] - T_FIRST, TREF) % TREF,
+            "refd_after_ck": float(np.mean(lm.wrap(refd[:3] - ck[:3], TREF))),
+            "fb_delay": lm.delay_after(fb, p0, 1 / f), "fb_first": fb[0], "fb": fb,
+            "fb_duty": duty, "fb_slope": fb_slope, "p0": p0}
+
+
+# --- 3. settling run ----------------------------------------------------------------------------
+
+def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
+    """The settling run's deck; returns it with the placement it made."""
+    f = F_TARGET
+    period = 1 / f
+    ck0 = T_FIRST + sh["latency"]
+    # place the ring PHI0 early: p0 crosses at phase_c
+    t_edge = ck0 - PHI0
+    psi0 = sh["phase_c"] - f * t_edge
+    # put fb on the ring edge that brings it nearest refd in lock
+    m = round((sh["refd_after_ck"] - sh["fb_delay"]) * f)
+    div_phase = sh["phase_c"] + (sh["fb_delay"] + m * period) * f
+    sharp = sh["fb_slope"] / (ctx.vdd * 0.5 * 2 * np.pi * np.sin(np.pi * sh["fb_duty"]) * f / N)
+    params = {"fnom": "%.10e" % f, "ring_f0": "%.10e" % f0, "ring_kv": "%.6e" % kvco,
+              "ring_v0": "%.7f" % v0, "p0_c0": "%.7e" % sh["c0"], "div_n": N,
+              "div_phase": "%.9f" % div_phase, "div_duty": "%.5f" % sh["fb_duty"],
+              "div_sharp": "%.4f" % sharp, "ten": "%.4e" % SETTLE_TEN}
+    for k in range(HARMONICS):
+        params["p0_a%d" % (k + 1)] = "%.7e" % sh["a"][k]
+        params["p0_b%d" % (k + 1)] = "%.7e" % sh["b"][k]
+    for k, b in enumerate(benchlib.bits(code, 4)):
+        params["gg%d" % k] = b
+    step_at = T_FIRST + SETTLE_STEP
+    body = "\n".join([
+        ".include %s" % os.path.join(HERE, "behavioural", "ring.sp"),
+        ".include %s" % os.path.join(HERE, "behavioural", "divider.sp"),
+        ".include %s" % os.path.join(HERE, "settle.sp"),
+        refin(ctx, 0.0, SETTLE_STOP, step_at),
+        ".ic v(psi)=%.9f v(vctl)=%.6f v(xlf.c1n)=%.6f" % (psi0, vctl0, vctl0)])
+    saves = ["v(p0)", "v(ck)", "v(vctl)", "v(xlf.c1n)", "v(fb)", "v(refd)", "v(psi)",
+             "i(vcp)", "i(vhelp)", "v(lk)"]
+    deck = ctx.deck("settling run, code %d, fitted ring and divider" % code, body,
+                    tstop=SETTLE_STOP, tmax=TMAX, saves=saves, name=name, params=params)
+    return deck, step_at
+
+
+def settle_report(ctx, d, step_at, folder):
+    """Lock, step response and hand-over state of the settling run."""
+    vdd = ctx.vdd
+    t = d["time"]
+    p0 = lm.rising_edges(t, d["v(p0)"], vdd / 2, "settle p0", 100)
+    ck = lm.rising_edges(t, d["v(ck)"], vdd / 2, "settle ck", N_LAST + 10)
+    ck = ck[ck > T_FIRST]
+    e = lm.phase_to_clock(p0, ck)
+    cycles = lm.cycles_per_period(p0, ck, F_TARGET)
+    last = slice(len(ck) - N_LAST - 1, len(ck) - 1)
+    s = lm.settling(e[last], cycles[last], N)
+    print("settle_judged_from_ns = %.2f" % (ck[last][0] * 1e9))
+    print("settle_ring_cycles_per_period_min = %d" % s["cycles_min"])
+    print("settle_ring_cycles_per_period_max = %d" % s["cycles_max"])
+    print("settle_phase_to_ck_ps = %.3f" % (s["phase"] * 1e12))
+    print("settle_phase_drift_ps = %.3f" % (s["drift"] * 1e12))
+    print("settle_phase_spread_ps = %.3f" % (s["spread"] * 1e12))
+    print("settle_initial_phase_to_ck_ps = %.3f" % (e[0] * 1e12))
+    print("settle_settled = %d" % s["settled"])
+    # step response: the ring edge against the unstepped reference grid, at each ck edge
+    stepped = ck > step_at
+    r = e + np.where(stepped, D_STEP, 0.0)
+    before = r[(~stepped) & (ck > step_at - 8 * TREF)].mean()
+    resp = (r[stepped] - before) / D_STEP
+    peak, settle10 = lm.step_figures(ck[stepped] - ck[stepped][0], resp)
+    print("settle_step_peak_pct = %.1f" % (100 * peak))
+    print("settle_step_settle10_ns = %.1f" % (settle10 * 1e9))
+    np.savetxt(os.path.join(folder, "step.csv"), np.column_stack([ck, e, r]), delimiter=",",
+               header="ck_rise_s,ring_minus_ck_s,ring_vs_unstepped_grid_s")
+    # state at the hand-over and the pump's mean current once settled
+    t_a, t_b = ck[last][0], ck[last][-1] + TREF
+    i_pump = lm.mean_over(t, d["i(vcp)"], t_a, t_b)
+    fbe = lm.rising_edges(t, d["v(fb)"], vdd / 2, "settle fb", 2)
+    refd = lm.rising_edges(t, d["v(refd)"], vdd / 2, "settle refd", 2)
+    refd = refd[refd > t_a]
+    fb_refd = float(np.mean([nearest(fbe, x) - x for x in refd]))
+    print("settle_fb_minus_refd_ps = %.2f" % (fb_refd * 1e12))
+    # Kpd Gm: each period's mean pump current against the ring phase at its start, from the step
+    # on (the sampler and pump are the transistor ones)
+    i_k = np.array([lm.mean_over(t, d["i(vcp)"], ck[j], ck[j + 1]) for j in range(len(ck) - 1)])
+    after = np.nonzero(stepped[:-1])[0]
+    kpd_gm = lm.gain_slope(2 * np.pi * F_TARGET * (e[after] - s["phase"]), i_k[after])
+    print("settle_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
+    print("settle_pump_mean_na = %.3f" % (i_pump * 1e9))
+    print("settle_vctl_end_v = %.5f" % d["v(vctl)"][-1])
+    return {"settled": s["settled"], "phase": s["phase"], "e_end": e[-1],
+            "vctl": float(d["v(vctl)"][-1]), "c1n": float(d["v(xlf.c1n)"][-1]),
+            "fb_refd": fb_refd, "i_pump": i_pump, "p0": p0, "ck": ck, "e": e,
+            "step_at": step_at, "stepped": stepped, "before": before, "kpd_gm": kpd_gm}
+
+
+# --- 4. ten transistor cycles -------------------------------------------------------------------
+
+def placement(sh, sh_other, v_hand, v_fit, v_other, e_target, fb_refd):
+    """Reference delay that puts the whole deck's ring E_TARGET from ck at the first judged edge
+    with fb nearest refd as in the settling run, from the fit runs' edges (interpolated to the
+    hand-over vctl). Returns (delay, first judged ck edge, helper enable time, None)."""
+    n = min(len(sh["p0"]), len(sh_other["p0"]))
+    w = (v_hand - v_fit) / (v_other - v_fit) if v_other != v_fit else 0.0
+    p0 = sh["p0"][:n] + w * (sh_other["p0"][:n] - sh["p0"][:n])
+    # carry the edges on past the fit runs' end at their last period
+    period = p0[-1] - p0[-2]
+    p0 = np.concatenate([p0, p0[-1] + period * np.arange(1, 8 * N + 1)])
+    fb0 = sh["fb_first"] + w * (sh_other["fb_first"] - sh["fb_first"])
+    # enable the helper once the first fb and refd pair has passed
+    helper_at = fb0 + 0.3e-9
+    # The pump runs from t = 0: after a power-up it takes about 15 ns to follow the phase. The
+    # first judged edge comes once the helper runs.
+    t_lo = helper_at + 0.2e-9
+    ck_base = T_FIRST + sh["latency"]
+    best = None
+    for p in p0[(p0 > t_lo) & (p0 < t_lo + TREF)]:
+        ck = p - e_target
+        delay = (ck - ck_base) % TREF
+        refd = ck + sh["refd_after_ck"]
+        miss = abs(lm.wrap(fb0 - refd - fb_refd, TREF))
+        if best is None or miss < best[0]:
+            best = (miss, delay, ck)
+    if best is None:
+        raise spicerun.SimFailed("placement: no ring edge to place")
+    _, delay, ck_first = best
+    return delay, ck_first, helper_at, None
+
+
+CYCLE_SAVES = ["v(p0)", "v(out)", "v(xpll.ck)", "v(fb)", "v(refd)", "v(vctl)", "i(vdd)",
+               "i(v.xpll.vhelp)", "i(v.xpll.vcp)"]
+
+
+def cycles_run(ctx, tag, band, code, hand, place):
+    delay, ck_first, helper_at, pump_from = place
+    tstop = ck_first + CYCLES * TREF + 0.3e-9
+    name = "cycles_%s" % tag
+    deck = whole_deck(ctx, name, band, code, tstop, delay=delay, ic=(hand["vctl"], hand["c1n"]),
+                      helper_at=helper_at, saves=CYCLE_SAVES, holds=True)
+    t0 = time.time()
+    d = ctx.run(name, deck, tstop)
+    d["wall"] = time.time() - t0
+    d["name"] = name
+    d["ck_first"] = ck_first
+    return d
+
+
+def cycles_report(ctx, d, hand):
+    """Figures of one ten-cycle run."""
+    vdd = ctx.vdd
+    t = d["time"]
+    name = d["name"]
+    p0 = lm.rising_edges(t, d["v(p0)"], vdd / 2, name + " p0", 50)
+    ck = lm.rising_edges(t, d["v(xpll.ck)"], vdd / 2, name + " ck", 2)
+    ck = ck[ck > d["ck_first"] - 0.1e-9][:CYCLES + 1]
+    if len(ck) < CYCLES + 1:
+        raise spicerun.SimFailed("%s: %d ck edges, need %d" % (name, len(ck), CYCLES + 1))
+    e = lm.phase_to_clock(p0, ck)
+    cycles = lm.cycles_per_period(p0, ck, F_TARGET)
+    t_a, t_b = ck[0], ck[-1]
+    offset = e[0] - hand["phase"]
+    i_pump = lm.mean_over(t, d["i(v.xpll.vcp)"], t_a, t_b)
+    correction = i_pump - hand["i_pump"]
+    right = lm.correction_right(offset, correction)
+    out = lm.rising_edges(t, d["v(out)"], vdd / 2, name + " out", 50)
+    out = out[(out >= t_a) & (out < t_b)]
+    (s250, s500), f_out = pm_spurs(out, [FREF, 2 * FREF])
+    power = vdd * lm.mean_over(t, -d["i(vdd)"], t_a, t_b)
+    q_help = np.trapezoid(d["i(v.xpll.vhelp)"][(t >= t_a) & (t <= t_b)],
+                          t[(t >= t_a) & (t <= t_b)]) / CYCLES
+    print("%s_offset_ps = %.3f" % (name, offset * 1e12))
+    print("%s_phase_walk_ps = %s" % (name, " ".join("%.2f" % x for x in e * 1e12)))
+    print("%s_walk_ps = %.3f" % (name, (e[-1] - e[0]) * 1e12))
+    print("%s_ring_cycles_min = %d" % (name, cycles.min()))
+    print("%s_ring_cycles_max = %d" % (name, cycles.max()))
+    print("%s_pump_mean_na = %.3f" % (name, i_pump * 1e9))
+    print("%s_correction_na = %.3f" % (name, correction * 1e9))
+    print("%s_correction_right = %d" % (name, right))
+    print("%s_vctl_start_v = %.5f" % (name, d["v(vctl)"][0]))
+    print("%s_vctl_end_v = %.5f" % (name, d["v(vctl)"][-1]))
+    print("%s_helper_charge_fc = %.4f" % (name, q_help * 1e15))
+    print("%s_fout_ghz = %.5f" % (name, f_out / 1e9))
+    print("%s_spur250_dbc = %.2f" % (name, s250))
+    print("%s_spur500_dbc = %.2f" % (name, s500))
+    print("%s_power_mw = %.3f" % (name, power * 1e3))
+    return {"ok": bool(np.all(cycles == N)) and right, "s250": s250, "s500": s500,
+            "power": power}
+
+
+# --- 5. model comparison ------------------------------------------------------------------------
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number: digits, an optional scale letter, and any unit letters after it, which
+    SPICE ignores (10pF is 10 pF, 8kOhm 8 kOhm)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise spicerun.SimFailed("not a SPICE number: %r" % text)
+    return float(m.group(1)) * SCALES.get(m.group(2), 1.0)
+
+
+def filter_values(netlist, res_scale, cap_scale):
+    """R, C1 and C2 of the lf subcircuit's parameters in the cells' netlist, scaled."""
+    for line in open(netlist):
+        if line.lower().startswith(".subckt lf "):
+            vals = {}
+            for word in line.split():
+                if "=" in word:
+                    key, val = word.lower().split("=", 1)
+                    vals[key] = spice_number(val)
+            try:
+                return vals["rf"] * res_scale, vals["c1"] * cap_scale, vals["c2"] * cap_scale
+            except KeyError as e:
+                raise spicerun.SimFailed("lf subcircuit without %s" % e) from None
+    raise spicerun.SimFailed("no lf subcircuit in %s" % netlist)
+
+
+def model_compare(loop, ctx, hand, kvco, kpd_gm):
+    """model_error_pct: the model's response against the settling run's after the reference step,
+    both averaged over every reference period after it, as a share of the step.
+
+    The model is model/loop.py's step response used twice, as the loop is linear: the ring
+    starts x0 off its settled place at the first ck edge (a step of -x0), and the reference steps
+    D_STEP later at the first stepped ck edge. The first transient's slow tail is still there when
+    the reference steps, so the model carries it rather than a baseline taken before the step."""
+    r, c1, c2 = filter_values(ctx.netlist, ctx.res_scale, ctx.cap_scale)
+    params = loop.Loop(kpd=1.0, gm=kpd_gm, r=r, c1=c1, c2=c2, kvco=2 * np.pi * kvco, n=N,
+                       t_ref=TREF)
+    ck = hand["ck"]
+    stepped = ck[hand["stepped"]]
+    t_s = stepped[0]
+    p0 = hand["p0"]
+    # each ring edge against the unstepped reference grid, and the model of it
+    x = lm.grid_offsets(p0, ck[0], F_TARGET)
+    x0 = hand["e"][0] - hand["phase"]
+    m = p0 >= t_s
+    model = (hand["phase"] + x0 * (1 - loop.step_response(params, p0[m] - ck[0]))
+             + D_STEP * loop.step_response(params, p0[m] - t_s))
+    err = lm.model_error_pct(p0[m], x[m] / D_STEP, model / D_STEP, stepped)
+    print("model_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
+    print("model_bandwidth_mhz = %.2f" % (loop.bandwidth(params) / 1e6))
+    print("model_phase_margin_deg = %.1f" % loop.phase_margin(params))
+    return err
+
+
+def kpd_gm_from(cycle_runs):
+    """Kpd Gm (A per rad of ring phase) from runs' per-period phase "e" (s) and mean pump
+    current "i" (A): loopmeasure.gain_slope over all of them."""
+    e = np.concatenate([c["e"] for c in cycle_runs])
+    i = np.concatenate([c["i"] for c in cycle_runs])
+    return lm.gain_slope(2 * np.pi * F_TARGET * e, i)
+
+
+def main_ci(ctx):
+    vdd = ctx.vdd
+    # 1. oscillator run
+    benchlib.progress("oscillator run (vcosweep): band search and control voltage")
+    t0 = time.time()
+    band, v_osc, curve, (f_lo, f_hi), table = oscillator(ctx)
+    code, source = gain_code(f_lo, f_hi)
+    print("osc_wall_s = %.0f" % (time.time() - t0))
+    print("band = %d" % band)
+    for bc in sorted(table):
+        print("osc band %2d at vdd/2: %.4f GHz" % (bc, table[bc] / 1e9))
+    print("osc_vctl_v = %.5f" % v_osc)
+    print("osc_f_pre_lo_ghz = %.5f" % (f_lo / 1e9))
+    print("osc_f_pre_hi_ghz = %.5f" % (f_hi / 1e9))
+    print("gain_code = %d" % code)
+    print("gain code from %s" % source)
+    # 2. fit
+    benchlib.progress("fit: open-loop runs of the whole deck about vctl %.4f V" % v_osc)
+    best, kvco, runs = fit(ctx, band, code, v_osc)
+    for d in runs:
+        report_run(d["name"], d, d["wall"])
+    sh = shape(ctx, best)
+    other = min((d for d in runs if d is not best), key=lambda d: abs(d["vctl"] - best["vctl"]))
+    sh_other = shape(ctx, other)
+    v_lock, f_lock = best["vctl"], best["f"]
+    print("fit_run = %s" % best["name"])
+    print("fit_vctl_v = %.5f" % v_lock)
+    print("fit_f_ghz = %.6f" % (f_lock / 1e9))
+    print("fit_error_ppm = %.1f" % (1e6 * (f_lock / F_TARGET - 1)))
+    print("fit_kvco_ghz_per_v = %.4f" % (kvco / 1e9))
+    print("fit_r6_error_pct = %.3f" % (100 * (f_lock / np.polyval(curve, v_lock) - 1)))
+    print("fit_p0_slope_v_per_ps = %.5f" % (sh["slope"] * 1e-12))
+    print("fit_p0_model_slope_v_per_ps = %.5f" % (sh["slope_fit"] * 1e-12))
+    print("fit_p0_rms_mv = %.2f" % (sh["rms"] * 1e3))
+    print("fit_divider_delay_ps = %.2f" % (sh["fb_delay"] * 1e12))
+    print("fit_fb_duty = %.4f" % sh["fb_duty"])
+    print("fit_refd_after_ck_ps = %.2f" % (sh["refd_after_ck"] * 1e12))
+    print("fit_ck_latency_ps = %.2f" % (sh["latency"] * 1e12))
+    # 3. settling run
+    benchlib.progress("settling run: %.0f ns, fitted ring and divider, code %d"
+                      % (SETTLE_STOP * 1e9, code))
+    deck, step_at = settle_deck(ctx, "settle", code, f_lock, kvco, v_lock, sh, v_lock)
+    d, wall = run_with_progress(ctx, "settle", deck, SETTLE_STOP, "settling run")
+    report_run("settle", d, wall)
+    hand = settle_report(ctx, d, step_at, ctx.dir)
+    # hand-over: the whole deck's ring at the settling run's end vctl, from the fit runs
+    near = sorted(runs, key=lambda r: abs(r["vctl"] - hand["vctl"]))[:2]
+    f_hand = near[0]["f"] + (hand["vctl"] - near[0]["vctl"]) * kvco
+    handover = f_hand / F_TARGET - 1
+    print("handover_error_ppm = %.1f" % (1e6 * handover))
+    # 4. ten transistor cycles, ring early and late
+    benchlib.progress("transistor cycles: %d reference periods, ring %.0f ps early and late"
+                      % (CYCLES, OFFSET * 1e12))
+    places = [placement(sh, sh_other, hand["vctl"], best["vctl"], other["vctl"],
+                        hand["phase"] + s * OFFSET, hand["fb_refd"]) for s in (-1, +1)]
+    cruns = benchlib.run_all(lambda item: cycles_run(ctx, item[0], band, code, hand, item[1]),
+                             [("early", places[0]), ("late", places[1])])
+    figures = []
+    for c in cruns:
+        report_run(c["name"], c, c["wall"])
+        figures.append(cycles_report(ctx, c, hand))
+    # figures judged by the rows
+    locked = int(hand["settled"] and abs(handover) < HANDOVER_LIMIT
+                 and all(f["ok"] for f in figures))
+    print("locked: settling run settled %d, hand-over %.1f ppm, transistor cycles %s"
+          % (hand["settled"], 1e6 * handover, " ".join(str(int(f["ok"])) for f in figures)))
+    print("locked = %d" % locked)
+    print("spurs and power from runs cycles_early and cycles_late (the worse spur, the mean power)")
+    print("spur250_dbc = %.2f" % max(f["s250"] for f in figures))
+    print("spur500_dbc = %.2f" % max(f["s500"] for f in figures))
+    print("power_mw = %.3f" % (1e3 * np.mean([f["power"] for f in figures])))
+    # 5. model comparison: Kpd Gm from the settling run, Kvco from the fit
+    benchlib.progress("model comparison: model/loop.py step_response against the settling run")
+    try:
+        loop = model_module("loop")
+    except ImportError as e:
+        print("model_error_pct not measured: %s" % e)
+        return
+    error = model_compare(loop, ctx, hand, kvco, hand["kpd_gm"])
+    print("model_error_pct from the settling run against model/loop.py step_response")
+    print("model_error_pct = %.2f" % error)
+
+
+# --- whole run (make loop) ----------------------------------------------------------------------
+
+def run_with_progress(ctx, name, deck, tstop, label, pieces=PIECES):
+    """Run DECK and print the simulated time every tenth of tstop as it runs, read from the
+    "Reference value" lines that ngspice writes to its log while the transient goes on (the run
+    itself is untouched)."""
+    log = os.path.join(ctx.dir, name + ".log")
+    result = {}
+
+    def work():
+        try:
+            result["data"] = ctx.run(name, deck, tstop)
+        except Exception as e:          # handed to the caller below
+            result["error"] = e
+    worker = threading.Thread(target=work)
+    t0 = time.time()
+    worker.start()
+    seen = 0
+    while worker.is_alive():
+        worker.join(5)
+        try:
+            with open(log, "rb") as f:
+                f.seek(max(0, os.path.getsize(log) - 200))
+                tail = f.read().decode(errors="replace")
+        except OSError:
+            continue
+        values = tail.split("Reference value :")
+        try:
+            now = float(values[-1].split()[0]) if len(values) > 1 else 0.0
+        except (ValueError, IndexError):
+            continue
+        while seen < pieces - 1 and now >= (seen + 1) * tstop / pieces:
+            seen += 1
+            benchlib.progress("%s: %.0f ns of %.0f ns simulated, %.0f s"
+                              % (label, seen * tstop / pieces * 1e9, tstop * 1e9, time.time() - t0))
+    if "error" in result:
+        raise result["error"]
+    benchlib.progress("%s: %.0f ns simulated, %.0f s" % (label, tstop * 1e9, time.time() - t0))
+    return result["data"], time.time() - t0
 
 
 def phase_report(t, p0v, ckv, vdd, delay, folder):
-    """Lock and step-response figures from the ring node and the sampling clock of a loop run.
+    """Lock and step-response figures from the ring node and the sampling clock of a whole run.
 
     Prints them, writes step.csv in FOLDER, and returns the ring edges, the judged window
     (the last N_LAST reference periods) and `locked`.
     """
     print("timepoints = %d" % len(t))
-    p0 = spicerun.crossings(t, p0v, vdd / 2)
-    ck = spicerun.crossings(t, ckv, vdd / 2)
+    p0 = lm.rising_edges(t, p0v, vdd / 2, "p0", 100)
+    ck = lm.rising_edges(t, ckv, vdd / 2, "ck", N_LAST + 10)
     ck = ck[ck > 5e-9]
-    # ring edge against each sampling edge (ck rising), and the number of ring cycles a period,
-    # counted in windows half a ring period early so that a ring edge sitting on ck counts once
-    e = np.array([nearest(p0, c) - c for c in ck])
-    h = 0.5 / F_TARGET
-    cycles = np.array([np.sum((p0 >= ck[i] - h) & (p0 < ck[i + 1] - h)) for i in range(len(ck) - 1)])
+    e = lm.phase_to_clock(p0, ck)
+    cycles = lm.cycles_per_period(p0, ck, F_TARGET)
     last = slice(len(ck) - N_LAST - 1, len(ck) - 1)
     t_a, t_b = ck[last][0], ck[last][-1] + TREF
     print("judged_from_ns = %.2f" % (t_a * 1e9))
-    el = e[last]
-    drift = abs(el[-8:].mean() - el[:8].mean())
-    spread = el.max() - el.min()
-    locked = int(bool(np.all(cycles[last] == N)) and drift < 1e-12 and spread < 3e-12)
-    print("ring_cycles_per_period_min = %d" % cycles[last].min())
-    print("ring_cycles_per_period_max = %d" % cycles[last].max())
-    print("phase_to_ck_ps = %.3f" % (el.mean() * 1e12))
-    print("phase_drift_ps = %.3f" % (drift * 1e12))
-    print("phase_spread_ps = %.3f" % (spread * 1e12))
+    s = lm.settling(e[last], cycles[last], N)
+    print("ring_cycles_per_period_min = %d" % s["cycles_min"])
+    print("ring_cycles_per_period_max = %d" % s["cycles_max"])
+    print("phase_to_ck_ps = %.3f" % (s["phase"] * 1e12))
+    print("phase_drift_ps = %.3f" % (s["drift"] * 1e12))
+    print("phase_spread_ps = %.3f" % (s["spread"] * 1e12))
     print("initial_phase_to_ck_ps = %.3f" % (e[0] * 1e12))
     # response to the reference step: ring edge against the unstepped reference grid
     t_step = T_STEP + T_FIRST + delay
@@ -267,30 +702,25 @@ def phase_report(t, p0v, ckv, vdd, delay, folder):
     r = e + np.where(stepped, D_STEP, 0.0)
     before = r[(~stepped) & (ck > T_STEP - 40e-9)].mean()
     resp = (r[stepped] - before) / D_STEP
-    print("step_peak_pct = %.1f" % (100 * resp.max()))
-    bad = np.nonzero(abs(resp - 1) > 0.1)[0]
-    print("step_settle10_ns = %.1f" % ((ck[stepped][bad[-1]] - t_step) * 1e9 if len(bad) else 0))
+    peak, settle10 = lm.step_figures(ck[stepped] - t_step, resp)
+    print("step_peak_pct = %.1f" % (100 * peak))
+    print("step_settle10_ns = %.1f" % (settle10 * 1e9))
     np.savetxt(os.path.join(folder, "step.csv"), np.column_stack([ck, e, r]), delimiter=",",
                header="ck_rise_s,ring_minus_ck_s,ring_vs_unstepped_grid_s")
-    return p0, t_a, t_b, locked
+    return p0, t_a, t_b, int(s["settled"])
 
 
-def report(d, vdd, delay):
+def whole_report(d, vdd, delay, folder):
     t = d["time"]
-    _, t_a, t_b, locked = phase_report(t, d["v(p0)"], d["v(xpll.ck)"], vdd, delay,
-                                       os.environ["SIGNOFF_DIR"])
-    # spurs on the converter clock
-    out = spicerun.crossings(t, d["v(out)"], vdd / 2)
+    _, t_a, t_b, locked = phase_report(t, d["v(p0)"], d["v(xpll.ck)"], vdd, delay, folder)
+    out = lm.rising_edges(t, d["v(out)"], vdd / 2, "out", 50)
     out = out[(out >= t_a) & (out < t_b)]
     (s250, s500), f_out = pm_spurs(out, [FREF, 2 * FREF])
     print("fout_ghz = %.5f" % (f_out / 1e9))
     print("spur250_dbc = %.2f" % s250)
     print("spur500_dbc = %.2f" % s500)
-    # power over the judged periods
+    print("power_mw = %.3f" % (1e3 * vdd * lm.mean_over(t, -d["i(vdd)"], t_a, t_b)))
     w = (t >= t_a) & (t <= t_b)
-    i_avg = np.trapezoid(-d["i(vdd)"][w], t[w]) / (t[w][-1] - t[w][0])
-    print("power_mw = %.3f" % (1e3 * vdd * i_avg))
-    # helper (design review R1): charge a reference cycle, and lk sampled at refd
     q_help = np.trapezoid(d["i(v.xpll.vhelp)"][w], t[w]) / N_LAST
     q_abs = np.trapezoid(abs(d["i(v.xpll.vhelp)"][w]), t[w]) / N_LAST
     print("helper_charge_fc = %.4f" % (q_help * 1e15))
@@ -303,6 +733,59 @@ def report(d, vdd, delay):
     dl = np.array([nearest(fbe, x) - x for x in refd]) if len(refd) and len(fbe) else [np.nan]
     print("fb_minus_refd_ps = %.2f" % (1e12 * np.mean(dl)))
     print("locked = %d" % locked)
+
+
+def main_whole(ctx):
+    vdd = ctx.vdd
+    benchlib.progress("stage 1 of 3: oscillator run (vcosweep)")
+    band, vctl, curve, (f_lo, f_hi), table = oscillator(ctx)
+    f_osc = np.polyval(curve, vctl)
+    code, source = gain_code(f_lo, f_hi)
+    print("band = %d" % band)
+    print("vctl_start_v = %.4f" % vctl)
+    print("fosc_ghz = %.5f" % (f_osc / 1e9))
+    print("gain_code = %d" % code)
+    print("gain code from %s" % source)
+    for bc in sorted(table):
+        print("osc band %2d at vdd/2: %.4f GHz" % (bc, table[bc] / 1e9))
+    benchlib.progress("stage 2 of 3: free run of the whole deck, %.0f ns" % (FREE_STOP * 1e9))
+    saves = ["v(p0)", "v(fb)", "v(refd)"]
+    fr = ctx.run("free", whole_deck(ctx, "free", band, code, FREE_STOP, hold=vctl, saves=saves),
+                 FREE_STOP)
+    t = fr["time"]
+    f_free = lm.ring_frequency(t, fr["v(p0)"], vdd / 2, (T_REL, FREE_STOP))
+    print("ffree_ghz = %.5f" % (f_free / 1e9))
+    print("r6_error_pct = %.3f" % abs(100 * (f_free / f_osc - 1)))
+    fb = lm.rising_edges(t, fr["v(fb)"], vdd / 2, "free fb", 1)
+    fb = fb[fb > T_REL]
+    refd = lm.rising_edges(t, fr["v(refd)"], vdd / 2, "free refd", 1)
+    if len(fb) < 1:
+        raise spicerun.SimFailed("free run: no fb edge after divn's release")
+    # place the reference so that refd lags fb by PHI0: the ring starts PHI0 early
+    delay = (fb[0] - refd[0] + PHI0) % TREF
+    print("ref_delay_ns = %.4f" % (delay * 1e9))
+    benchlib.progress("stage 3 of 3: whole loop, %.0f ns, progress every tenth" % (T_STOP * 1e9))
+    saves = ["v(p0)", "v(out)", "v(xpll.ck)", "v(fb)", "v(refd)", "v(lk)", "v(vctl)", "i(vdd)",
+             "i(v.xpll.vhelp)", "i(v.xpll.vcp)"]
+    deck = whole_deck(ctx, "loop", band, code, T_STOP, delay=delay,
+                      step_at=T_STEP + T_FIRST + delay, ic=(vctl, vctl), saves=saves)
+    d, wall = run_with_progress(ctx, "loop", deck, T_STOP, "whole run")
+    print("loop_wall_s = %.0f" % wall)
+    whole_report(d, vdd, delay, ctx.dir)
+
+
+def main():
+    try:
+        ctx = benchlib.Context()
+        if whole_requested():
+            main_whole(ctx)
+        else:
+            main_ci(ctx)
+    except spicerun.SimFailed as e:
+        print("loop bench failed: %s" % e)
+        return 1
+    print("bench_wall_s = %.0f" % ctx.wall())
+    return 0
 
 
 if __name__ == "__main__":

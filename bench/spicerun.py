@@ -50,8 +50,9 @@ def run(folder, name, deck, tstop):
         except SimFailed as e:
             err = e
             if k + 1 < len(OPTION_SETS):
-                print("note: %s failed with options '%s' (%s); retried with '%s'"
-                      % (name, opts, e, OPTION_SETS[k + 1]))
+                # Name the log only: its text would read as a simulator error in the bench's output.
+                print("note: %s did not finish with options '%s' (see %s.log); retried with '%s'"
+                      % (name, opts, name, OPTION_SETS[k + 1]))
     raise err
 
 
@@ -59,6 +60,10 @@ def _run_once(folder, name, deck, tstop):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(deck)
+    # Remove what an earlier run of this name left, so that only this run's data are read.
+    raw = os.path.join(folder, name + ".raw")
+    if os.path.exists(raw):
+        os.remove(raw)
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as lf:
         rc = subprocess.call(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf,
@@ -70,7 +75,6 @@ def _run_once(folder, name, deck, tstop):
                                              "no such", "unknown subckt", "could not find"))]
     if rc != 0 or bad:
         raise SimFailed("%s: ngspice exit %d; %s (see %s)" % (name, rc, "; ".join(bad[:3]), log))
-    raw = os.path.join(folder, name + ".raw")
     if not os.path.exists(raw):
         raise SimFailed("%s: no data written (see %s)" % (name, log))
     data = read_raw(raw)
@@ -90,20 +94,28 @@ def read_raw(path):
         raise SimFailed("%s is not a binary raw file" % path)
     lines = head.decode(errors="replace").splitlines()
     nvar = npts = None
+    flags = ""
     names = []
-    for i, ln in enumerate(lines):
-        if ln.startswith("No. Variables:"):
-            nvar = int(ln.split(":")[1])
-        elif ln.startswith("No. Points:"):
-            npts = int(ln.split(":")[1])
-        elif ln.startswith("Variables:"):
-            for v in lines[i + 1:i + 1 + nvar]:
-                names.append(v.split()[1].lower())
+    try:
+        for i, ln in enumerate(lines):
+            if ln.startswith("No. Variables:"):
+                nvar = int(ln.split(":")[1])
+            elif ln.startswith("No. Points:"):
+                npts = int(ln.split(":")[1])
+            elif ln.startswith("Flags:"):
+                flags = ln.split(":", 1)[1].strip().lower()
+            elif ln.startswith("Variables:") and nvar is not None:
+                for v in lines[i + 1:i + 1 + nvar]:
+                    names.append(v.split()[1].lower())
+    except (ValueError, IndexError) as e:
+        raise SimFailed("%s: unreadable raw header (%s)" % (path, e)) from None
     if nvar is None or npts is None or len(names) != nvar:
         raise SimFailed("%s: unreadable raw header" % path)
-    arr = np.frombuffer(body[:8 * nvar * npts], dtype=np.float64)
-    if arr.size != nvar * npts:
+    if "complex" in flags:
+        raise SimFailed("%s: complex data (flags '%s'); only real plots are read" % (path, flags))
+    if len(body) < 8 * nvar * npts:
         raise SimFailed("%s: truncated raw data" % path)
+    arr = np.frombuffer(body[:8 * nvar * npts], dtype=np.float64)
     arr = arr.reshape(npts, nvar)
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
@@ -121,6 +133,8 @@ def crossings(t, v, level, rising=True):
 def pwl_clock(period, t_first, t_stop, vhigh, edge, shift_at=None, shift=0.0):
     """A 50 % clock as PWL points: rising edges at t_first + k period (+ shift after shift_at),
     linear edges of EDGE seconds (0 to 100 %)."""
+    if not period > 0 or not 0 <= edge < period / 2:
+        raise ValueError("pwl_clock: period %g s and edge %g s make no 50 %% clock" % (period, edge))
     pts = [(0.0, 0.0)]
     k = 0
     while True:

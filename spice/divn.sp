@@ -1,30 +1,4 @@
-* divn: divide-by-(10 + r) counter, r = r2 r1 r0 = 0..4 (putbackpll)
-* Figures whose deck is named scratch/... come from the one-off decks run while this block was first
-* designed (2026-12-20); those decks are not kept in the repository: the stage-2 block benches replace them.
-* Ports: clk  in   div2's q, 2.5..4 GHz, full swing
-*        r0 r1 r2  in  ratio code r (static CMOS levels; change it only while rst = 1)
-*        rst  in   1 = reset (synchronous: zeros flush through the counter within 7 clk
-*                  cycles; hold it >= 7 clk cycles); fb's first rise is one clk-to-q after
-*                  the first clk rising edge that sees rst = 0
-*        fb   out  clk/(10 + r); fb RISES one flop clk-to-q (+ a two-inverter buffer) after
-*                  a clk RISING edge; high for 5 (r = 0, 1), 6 (r = 2, 3) or 7 (r = 4) clk cycles
-*        vdd, vss  supply
-* Structure: 7-stage Johnson counter of inverting 9-transistor TSPC flops (x_i = not d_i at
-* clk rise; x_i is the Johnson state Q_i for even i and not(Q_i) for odd i). Q0's next value
-* is NOR over the selected taps: r=0: Q4 (/10), r=1: Q4,Q5 (/11), r=2: Q5 (/12),
-* r=3: Q5,Q6 (/13), r=4: Q6 (/14). fb = buffered x0 = Q0.
-* pfd.sp holds a replica of flop 0 + the fb buffer; keep the two in step when sizes change.
-* fb's load in the benches: the pfd and lockdet inputs (b_delta.py) or 1 fF (b_div.py); refd in
-* pfd has the same buffer, so a load on fb that refd does not see (the logic's input) moves
-* delta by its extra delay: give the logic a minimum inverter on fb, or the same dummy on refd.
-* Measured (scratch/b_div.py: div2 + divn, ideal 6 GHz p0, rst released at 3 ns, 1 fF on fb):
-*   ratio N = 2 x (10 + r) = 20, 22, 24, 26, 28 for r = 0..4 at tt, ss and ff
-*   q rise -> fb rise: tt 30.8, ss 43.0, ff 22.6 ps (1 fF); with the pfd and lockdet on fb
-*   (b_delta.py): tt 28.0, ss 38.4, ff 20.7 ps
-*   fb high time: 1.67 / 1.67 / 2.00 / 2.00 / 2.34 ns for r = 0..4 at 6 GHz
-*   first fb rise after reset: one clk-to-q after the first clk rise that sees rst = 0 (tt)
-*   supply current, div2 + divn at 6 GHz: tt 15.0..15.6 uA, ss 13.7..14.3 uA, ff 17.1..17.7 uA
-*   (about 11 uW at tt)
+* Divide-by-10-to-14 counter
 .subckt divn clk r0 r1 r2 rst fb vdd vss
 * ---- static ratio decode (r is static: minimum devices)
 Nd1p1 d1a r2 vdd vdd pmos_rvt l=20n nfin=1 $ decode, static: minimum
@@ -47,9 +21,13 @@ Nd4n2 d4b r0 vss vss nmos_rvt l=20n nfin=1 $ decode, static: minimum
 Nd4n3 s6b r2 vss vss nmos_rvt l=20n nfin=1 $ s6b = not(r1 r0 + r2)
 Nd5p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 $ decode, static: minimum
 Nd5n s6 s6b vss vss nmos_rvt l=20n nfin=1 $ s6 = not(s6b)
+* Change r only while rst is high. The reset is synchronous and flushes the counter in 7 clk
+* cycles, so hold rst for at least 7.
 Nrsp rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ reset inverter, static: minimum
 Nrsn rstb rst vss vss nmos_rvt l=20n nfin=1 $ rstb = not(rst)
 * ---- feedback: d0 = s4 x4 + s5 not(x5) + s6 x6 + rst (must settle within one clk period)
+* Q0's next value is the NOR of the taps that r selects: Q4 for /10, Q4 and Q5 for /11, Q5 for
+* /12, Q5 and Q6 for /13, Q6 for /14.
 Nf5p x5b x5 vdd vdd pmos_rvt l=20n nfin=1 $ minimum: one gate load
 Nf5n x5b x5 vss vss nmos_rvt l=20n nfin=1 $ x5b = not(x5) = Q5
 Nfa1 fa s4 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: three pmos groups in series
@@ -69,6 +47,7 @@ Nfo2 d0 rstb vdd vdd pmos_rvt l=20n nfin=1 $ minimum
 Nfo3 d0 d0b fo1 vss nmos_rvt l=20n nfin=2 $ 2 fins: two in series
 Nfo4 fo1 rstb vss vss nmos_rvt l=20n nfin=2 $ 2 fins; d0 = nand(d0b, rstb)
 * ---- Johnson counter
+* The flops invert, so x_i holds Q_i for even i and not(Q_i) for odd i.
 Xf0 d0 clk x0 vdd vss divn_ff
 Xf1 x0 clk x1 vdd vss divn_ff
 Xf2 x1 clk x2 vdd vss divn_ff
@@ -76,7 +55,9 @@ Xf3 x2 clk x3 vdd vss divn_ff
 Xf4 x3 clk x4 vdd vss divn_ff
 Xf5 x4 clk x5 vdd vss divn_ff
 Xf6 x5 clk x6 vdd vss divn_ff
-* ---- fb buffer (replicated in pfd for refd)
+* ---- fb buffer
+* The pfd replicates flop 0 and this buffer for refd. Change both together, and put no load on fb
+* that refd does not also see: an extra load delays fb against refd.
 Nb1p xo x0 vdd vdd pmos_rvt l=20n nfin=1 $ minimum: keeps x0's load small
 Nb1n xo x0 vss vss nmos_rvt l=20n nfin=1 $ minimum
 Nb2p fb xo vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: fb rise drives pfd, lockdet and logic

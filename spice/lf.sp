@@ -1,38 +1,13 @@
-* lf: putbackpll loop filter with preset switches
-* Figures whose deck is named scratch/... come from the one-off decks run while this block was first
-* designed (2026-12-20); those decks are not kept in the repository: the stage-2 block benches replace them.
-*
-* Series rf + c1 from out (= vctl) to vss, shunt c2 on out; all ideal and spread with the corner.
-* Preset: while pre_lo, pre_mid or pre_hi is high, an enabled resistor ladder drives out and the
-* c1 node (c1n) to 0.30, 0.50 or 0.70 x vdd through T-switches. While every preset is low the ladder
-* is cut off at both ends (no static current) and the middle node of every T-switch is pulled to the
-* rail that turns its inner device hard off (Vgs <= -0.18 V for out within 0.18 .. vdd-0.18 V), so the
-* inner rvt devices leak only picoamperes onto out and c1n.
-*
-* Ports
-*   out      inout   control voltage vctl (pump output, vco input); usable 0.18 .. vdd-0.18 V
-*   pre_lo   input   CMOS, 1 = preset out and c1n to 0.30 x vdd
-*   pre_mid  input   CMOS, 1 = preset to 0.50 x vdd
-*   pre_hi   input   CMOS, 1 = preset to 0.70 x vdd   (only one preset high at a time)
-*   vdd vss  supply
-* Parameters: rf (8k), c1 (10p), c2 (0.5p), the filter's values before spread.
-*
-* Measured (decks in scratch/; tt 0.70 V 25 C, ss 0.665 V 125 C x1.2 R/C, ff 0.735 V -40 C x0.8 R/C)
-*   preset level / vdd (lo, mid, hi)      tt 0.3000 0.5000 0.7000  ss 0.3004 0.4993 0.6981  ff 0.2999 0.5003 0.7008
-*   error 32 ns after the preset edge, from the far end of the usable range (lf_settle_*.sp):
-*                                         tt < 0.02 mV, ss <= 0.43 mV (pre_hi), ff < 0.01 mV
-*   supply current while a preset is on   tt 0.86 mA, ss 0.67 mA, ff 1.13 mA (ladder; none when off)
-*   leakage onto out + c1n, presets low, out 0.18 .. vdd-0.18 V (lf_leak_*.sp):
-*                                         ss <= 3.9 nA (at the top), tt <= 2.6 nA, ff <= 4.4 nA
-*   idle supply current (leakage)         tt 49 nA, ss 1.5 uA, ff 16 nA
-* Benches need a maximum step of 5 ps or less (see doc/notes/lf-timestep.md).
-*
+* Loop filter with presets
 .subckt lf out pre_lo pre_mid pre_hi vdd vss rf=8k c1=10p c2=0.5p
 * --- the filter -------------------------------------------------------------------------------
+* Run benches of this block with a maximum time step of 5 ps or less: the preset edges abort
+* the transient with a longer one.
 Rf   out c1n {rf*res_scale}
 C1   c1n vss {c1*cap_scale}
 C2   out vss {c2*cap_scale}
 * --- preset decode: inverted presets and ladder enable -----------------------------------------
+* Raise only one preset at a time.
 * each preset input: small inverter (light port load), then wide inverters for the switch gates
 Nlo_p1 plob pre_lo vdd vdd pmos_rvt l=20n nfin=2 $ input inverter: light load on the logic
 Nlo_n1 plob pre_lo vss vss nmos_rvt l=20n nfin=2 $ input inverter
@@ -69,7 +44,9 @@ Rl1  lt t7 {235.5*res_scale} $ ladder ~ 800 ohm: 200 ohm at the taps for 32 ns s
 Rl2  t7 t5 {163.6*res_scale}
 Rl3  t5 t3 {163.6*res_scale}
 Rl4  t3 lb {237.3*res_scale}
-* --- T-switches: outer slvt device to the tap, inner rvt devices to c1n (big) and to out (small) -
+* --- T-switches: outer lvt device to the tap, inner rvt devices to c1n (big) and to out (small) -
+* While a preset is off, its mid node is pulled to the rail that turns the inner devices hard off
+* over the whole usable range of out, so they leak only picoamperes onto out and c1n.
 * 0.30 x vdd: nmos path; mid node ml pulled to vdd while ploi = 0
 Nlo_o  ml ploi t3 vss nmos_lvt l=20n nfin=200 $ outer: lvt for low on-resistance; its leakage only loads the pull-up
 Nlo_c  c1n ploi ml vss nmos_rvt l=40n nfin=480 $ inner to c1n: 480 fins for 32 ns settling of c1 at ss; l=40n leaks 37 % less per ohm

@@ -1,21 +1,6 @@
-* lockdet: lock window detector (putbackpll)
-* Figures whose deck is named scratch/... come from the one-off decks run while this block was first
-* designed (2026-12-20); those decks are not kept in the repository: the stage-2 block benches replace them.
-* Ports: refd in   pfd's refd (250 MHz, full swing)
-*        fb   in   divn's fb
-*        lk   out  1 when fb's rising edge fell inside refd +- w in the last reference cycle,
-*                  i.e. fb low at refd - w and high at refd + w; updated on refd's falling edge
-*                  (held dynamically while refd is high: read it on the logic's clk)
-*        vdd, vss  supply
-* Structure: one input inverter pair on each input (equal loads on refd and fb); the window
-* delay w is an RC stage of the pfd's dead-zone kind (pull-down through R) and an inverter;
-* TSPC flop s1 reads fb delayed by w at refd (fb at refd - w), s2 reads fb at refd delayed by w
-* (fb at refd + w); lkb = nand(not s1, s2) is retimed by a falling-edge TSPC flop.
-* Measured (scratch/b_lk.py; ideal 250 MHz refd and fb, 15 ps edges; fb offset stepped):
-*   lk = 1 for fb - refd inside: tt -46..-42 to 42..46 ps (w = 44), ss -54..-50 to 50..54 ps
-*   (w = 52), ff -38..-34 to 34..38 ps (w = 36) (bounds bracket the edge; 4 ps steps)
-*   supply current: tt 1.3 uA, ss 1.4 uA, ff 1.5 uA (about 1 uW)
+* Lock window detector
 .subckt lockdet refd fb lk vdd vss
+* input inverters: equal loads on refd and fb
 Ni1p r1 refd vdd vdd pmos_rvt l=20n nfin=1 $ input inverter: minimum load on refd
 Ni1n r1 refd vss vss nmos_rvt l=20n nfin=1 $ input inverter
 Ni2p rc r1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: drives two flop clocks and the chain
@@ -49,6 +34,7 @@ Ndy1p dy1 fcd vdd vdd pmos_rvt l=20n nfin=1 $ as Ndx1p
 Ndy1n dy1 fcd vss vss nmos_rvt l=20n nfin=1 $ as Ndx1n
 Ndy2p fcdx dy1 vdd vdd pmos_rvt l=20n nfin=1 $ as Ndx2p
 Ndy2n fcdx dy1 vss vss nmos_rvt l=20n nfin=1 $ as Ndx2n
+* sample fb at refd - w and at refd + w
 Xs1 fcdx rc e1 vdd vss lockdet_ff
 Xs2 fcx rcd e2 vdd vss lockdet_ff
 * lkb = not(e1 and not e2) = nand(e1, e2b)
@@ -59,6 +45,7 @@ Ng2q lkb e2b vdd vdd pmos_rvt l=20n nfin=1 $ minimum
 Ng2n lkb e1 g2s vss nmos_rvt l=20n nfin=1 $ minimum
 Ng2m g2s e2b vss vss nmos_rvt l=20n nfin=1 $ minimum
 * retime on refd falling (negative-edge TSPC, y = not(lkb) = lk)
+* lk is held dynamically while refd is high. Read it on the logic's clk.
 Nt1p tn1 lkb vdd vdd pmos_rvt l=20n nfin=1 $ minimum: 2 ns to settle
 Nt1n tn1 rc ts1 vss nmos_rvt l=20n nfin=1 $ minimum
 Nt1d ts1 lkb vss vss nmos_rvt l=20n nfin=1 $ minimum

@@ -1,34 +1,4 @@
-* pfd: dead-zone tri-state PFD with a 60 uA helper pump, and the refd replica (putbackpll)
-* Figures whose deck is named scratch/... come from the one-off decks run while this block was first
-* designed (2026-12-20); those decks are not kept in the repository: the stage-2 block benches replace them.
-* Ports: ref  in   buffered reference clk, 250 MHz, full swing (refbuf's clk)
-*        fb   in   divn's fb
-*        en   in   1 = run; 0 = flops held in reset, both switches off, UP mirror cut
-*        ib   in   10 uA sourced by the bias into this block's NMOS diode
-*        out  out  helper pump output onto the loop filter node vctl
-*        refd out  ref delayed by a replica of p0 -> fb (tap inverter + div2's TSPC stage and
-*                  output inverter + divn's flop 0 and fb buffer, with their loads); also to lockdet
-*        vdd, vss  supply
-* Function: UP/DN flops set on refd/fb rising edges, reset together through a delay (tr,
-* about 6 inverters of 2 x minimum length, longer than dz so rstb masks both pulse ends);
-* the helper sources ~60 uA (7 x ib) into out when fb lags refd by more than dz, sinks ~60 uA
-* (6.5 x ib) when fb leads by more than dz, and does nothing inside +-dz. dz is set by one
-* stage per side that rises through R x res_scale into a gate-cap load (Rup 25k, Rdn 18k).
-* Measured (scratch/; ref and fb ideal 15 ps edges, out held by a source, ib = 10u/res_scale):
-*   ref -> refd: tt 58.7, ss 80.1, ff 44.1 ps (b_delta.py, with lockdet on refd and fb);
-*   delta = (p0 -> fb of div2 + divn) - (ref -> refd) at 6 GHz, N = 24: tt 2.7, ss 2.0, ff 2.4 ps
-*   (tt: 0.1 / 2.7 / 4.8 ps for p0 edges of 25 / 42 / 58 ps; 1.8 ps at 7 GHz N = 28; 4.0 ps at
-*   5 GHz N = 20)
-*   dead zone, offset where helper charge exceeds 0.06 fC (b_pfd.py, out = 0.35 V):
-*   UP (fb late) tt 33.5, ss 41.5, ff 26 ps; DN (fb early) tt 35, ss 41.5, ff 29 ps.
-*   Outside it the charge is about I x (|offset| - dz) plus 1 to 2 fC of switch-node charge
-*   sharing at turn-on (tt: +100 ps -> 5.0 fC, -100 ps -> -5.8 fC).
-*   helper current at out = 0.18 / 0.35 / 0.52 V (b_ih.py): tt UP 61.6 / 60.2 / 51.1 uA,
-*   DN 55.9 / 61.5 / 62.2 uA; ss UP 48.7 / 45.8 / 31.9, DN 44.1 / 50.5 / 51.2 uA (ib 8.3 uA;
-*   0.52 V is above vdd - 0.18 at ss); ff UP 79.3 / 78.5 / 72.9, DN 71.5 / 77.6 / 78.4 uA
-*   (ib 12.5 uA). en = 0: 0.4 to 0.6 nA into out at tt and ff, 1.2 to 2.5 nA at ss (125 C).
-*   supply current (including the 10 uA ib) over the offset sweep: tt 23.6 uA; en = 0: tt 11.2 uA,
-*   ss 9.4 uA, ff 13.9 uA.
+* pfd: dead-zone PFD, helper pump and refd replica
 .subckt pfd ref fb en ib out refd vdd vss
 * ===== replica of div2 (p0 -> q): tap inverter, then the div2 TSPC with d tied high
 * (n1 held low) and stage 3's clocked pmos always on, so yr falls on every ref rise
@@ -148,6 +118,9 @@ Nhd6 hd2 rstb vss vss nmos_rvt l=20n nfin=2 $ as Nhu6
 Nhip hdn hdnb vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: drives the DN switch gate
 Nhin hdn hdnb vss vss nmos_rvt l=20n nfin=1 $ minimum: switch turn-off
 * ===== helper pump: ib (10 uA) x 6 = 60 uA, drain-switched
+* With en = 0 both mirrors are cut and the far side of each switch is pulled to the rail that
+* reverse-biases it (pu to vss, ndr to vdd). A switch that is merely off, with its far side at
+* the mirror's level, leaks nanoamperes onto out at 125 C.
 Nib ib ib vss vss nmos_rvt l=40n nfin=4 $ bias diode: 4 fins at 2 x min length, low overdrive
 Nim pm ib vss vss nmos_rvt l=40n nfin=4 $ 1:1 copy of ib into the pmos diode
 Nie pg en pm vss nmos_rvt l=20n nfin=2 $ en switch of the pmos diode branch
@@ -155,7 +128,14 @@ Nid pg pg vdd vdd pmos_rvt l=40n nfin=4 $ pmos diode: 10 uA
 Nio pg en vdd vdd pmos_rvt l=20n nfin=1 $ en = 0: pmos mirror gate to vdd (off)
 Npo pu pg vdd vdd pmos_rvt l=40n nfin=28 $ 7 x the pmos diode: 60 uA UP source at mid-range vctl (switch drop, low Vds)
 Nsu out hupb pu vdd pmos_rvt l=20n nfin=8 $ 8 fins: small drop at out = vdd - 0.18
-Nno ndr ib vss vss nmos_rvt l=40n nfin=26 $ 6.5 x the bias diode: 60 uA DN sink at mid-range vctl
+Nenp enb en vdd vdd pmos_rvt l=20n nfin=1 $ minimum: en changes only at acquire and lock
+Nenn enb en vss vss nmos_rvt l=20n nfin=1 $ minimum
+Npuo pu enb vss vss nmos_rvt l=20n nfin=1 $ en = 0: pu to vss, so Nsu is reverse biased
+Nnbs nb en ib vss nmos_slvt l=20n nfin=2 $ gate switch of the DN sink, slvt: a few kohm, so nb stays tied to the ib diode during DN pulses
+Nnbp nb enb ib vdd pmos_slvt l=20n nfin=2 $ pmos half of the gate switch
+Nnbd nb enb vss vss nmos_rvt l=20n nfin=1 $ en = 0: DN sink off
+Nndu ndr en vdd vdd pmos_rvt l=20n nfin=1 $ en = 0: ndr to vdd, so Nsd is reverse biased
+Nno ndr nb vss vss nmos_rvt l=40n nfin=26 $ 6.5 x the bias diode: 60 uA DN sink at mid-range vctl
 Nsd out hdn ndr vss nmos_rvt l=20n nfin=8 $ 8 fins: small drop at out = 0.18
 Cw_xr xr vss {cw}
 Cw_rn1 rn1 vss {cw}
@@ -212,4 +192,6 @@ Cw_pg pg vss {cw}
 Cw_pu pu vss {cw}
 Cw_ndr ndr vss {cw}
 Cw_out out vss {cw}
+Cw_enb enb vss {cw}
+Cw_nb nb vss {cw}
 .ends pfd

@@ -1,31 +1,4 @@
-* refbuf: reference buffer and non-overlapping clock generator of putbackpll.
-* Figures whose deck is named scratch/... come from the one-off decks run while this block was first
-* designed (2026-12-20); those decks are not kept in the repository: the stage-2 block benches replace them.
-* Ports (in order):
-*   refin in   250 MHz reference from a resistive source with finite edges (0..vdd); the input
-*              gate is 2 n fins + 3 p fins (about 0.2 fF on the source)
-*   ck    out  sampler clock A, in phase with refin, full swing; sspd's A holds while ck is high;
-*              ck rising = sample instant of A, 46.5 ps after refin's mid crossing (tt)
-*   ckb   out  complement of ck; B holds while ckb is high; ckb rising = sample instant of B
-*              The LOWS of ck and ckb never overlap: each falls about 25 ps (tt; 34 ss, 18 ff)
-*              after the other one rises (break before make for the tracking switches)
-*   clk   out  buffered copy of ck for the logic and the pfd (2 fF assumed), rises 2.2 ps after ck
-*   pd    in   1 = power down: input gated; ck = 1, ckb = 0, clk = 1, static (3.7 nA tt, 33 nA ss)
-*   vdd, vss   supplies
-* Structure: NOR input gate (refin, pd) -> inverter -> phase splitter (inverter for rb, always-on
-* pass gate for r) -> NAND pair with cross feedback from the outputs (non-overlap of the lows)
-* -> two-inverter buffers; clk from its own buffer on the ck NAND, with a dummy on the ckb side.
-* The rising edges of ck and ckb come straight from the two refin edges, so a refin duty error
-* moves ckb against ck one for one: 40.0 ps of spacing error per 1 % of duty (tt, measured at 51 %
-* and 55 %). No duty-cycle correction is built in (doc/notes/refbuf-duty-correction.md).
-* Measured (decks scratch/rb_tt.sp, rb_ss.sp, rb_ff.sp: 200 Ohm*res_scale source, 50 ps
-* edges, 50 % duty, 2 fF on ck, ckb and clk; spacing = ckb rising - ck rising - 2 ns):
-*   corner              spacing err  refin->ck  ck/ckb low gap  power
-*   tt  0.70 V  25 C     +1.0 ps      46.5 ps    24.8/24.4 ps    1.8 uW
-*   ss  0.665 V 125 C    +0.8 ps      60.6 ps    34.5/34.0 ps    1.6 uW
-*   ff  0.735 V -40 C    +0.8 ps      36.2 ps    18.3/18.1 ps    2.2 uW
-*   (edge times interpolated from a 1 ps maximum step; resolution about 0.1 ps)
-*   Added jitter: not measured.
+* Reference buffer
 .subckt refbuf refin ck ckb clk pd vdd vss
 * input gate: n1 = not(refin) while pd = 0; n1 = 0 when pd = 1
 Nmp1a n1a refin vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: series pair against 2 n fins puts the threshold at vdd/2 (rise and fall delays equal)
@@ -40,6 +13,8 @@ Nmp3 rb n2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: splitter inverter, delay matc
 Nmn3 rb n2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: splitter inverter
 Nmpt r vss n2 vdd pmos_rvt l=20n nfin=2 $ 2 fins p, 1 fin n: always-on pass gate, the r edge matches the rb inverter within 1 ps
 Nmnt r vdd n2 vss nmos_rvt l=20n nfin=1 $ 1 fin: the falling r edge passes through this device; sized for the skew
+* The rising edges of ck and ckb come straight from the two refin edges, so a refin duty error
+* moves ckb against ck one for one. Nothing in this block corrects the duty.
 * NAND non-overlap pair: y1 rises when rb falls (refin rises), falls only once ckb is high
 Nmp4a y1 rb vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: the rising edge of y1 is the sample edge, fast pull-up
 Nmp4b y1 ckb vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: symmetric NAND

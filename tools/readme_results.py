@@ -21,27 +21,26 @@ END = "<!-- end of results -->"
 
 LOOP_FIGURES = [
     ("band", "band found by the oscillator run", ""),
-    ("vctl_start_v", "vctl for 6.0 GHz", "V"),
-    ("fosc_ghz", "oscillator run (R6 loads)", "GHz"),
-    ("ffree_ghz", "whole deck, pump off (free run)", "GHz"),
-    ("r6_error_pct", "R6: free run against oscillator run", "%"),
-    ("kvco_ghz_per_v", "ring gain there (secant)", "GHz/V"),
-    ("initial_phase_to_ck_ps", "ring edge - ck at the first sampling edge", "ps"),
+    ("gain_code", "pump code from the trim table", ""),
+    ("count_difference", "trim count difference", ""),
+    ("fit_vctl_v", "fit: vctl at N x 250 MHz", "V"),
+    ("fit_kvco_ghz_per_v", "fit: ring gain there", "GHz/V"),
+    ("fit_r6_error_pct", "fit: whole deck against the oscillator run (R6)", "%"),
+    ("settle_settled", "settling run: settled", ""),
+    ("settle_phase_drift_ps", "settling run: phase drift, last periods", "ps"),
+    ("settle_phase_to_ck_ps", "settling run: ring edge - ck", "ps"),
+    ("settle_step_peak_pct", "settling run: 10 ps step peak", "% of step"),
+    ("handover_error_ppm", "hand-over frequency error (R16)", "ppm"),
+    ("cycles_early_correction_right", "ten cycles, ring 3 ps early: correction sign right", ""),
+    ("cycles_late_correction_right", "ten cycles, ring 3 ps late: correction sign right", ""),
     ("locked", "locked", ""),
-    ("phase_to_ck_ps", "ring edge - ck in lock", "ps"),
-    ("phase_drift_ps", "phase drift over the last 32 periods", "ps"),
-    ("phase_spread_ps", "phase spread over the last 32 periods", "ps"),
-    ("step_peak_pct", "10 ps reference step: peak", "% of step"),
-    ("step_settle10_ns", "10 ps reference step: within 10 % after", "ns"),
-    ("spur250_dbc", "spur at 250 MHz", "dBc"),
-    ("spur500_dbc", "spur at 500 MHz", "dBc"),
-    ("power_mw", "power, every block", "mW"),
-    ("helper_charge_fc", "R1: helper charge a reference cycle, net", "fC"),
-    ("helper_abs_charge_fc", "R1: helper charge a reference cycle, absolute", "fC"),
-    ("lk_high_share", "R1: share of refd edges with lk = 1", ""),
-    ("fb_minus_refd_ps", "fb - refd in lock", "ps"),
-    ("timepoints", "time points of the 600 ns run", ""),
-    ("loop_wall_s", "wall time of the 600 ns run", "s"),
+    ("spur250_dbc", "spur at 250 MHz (ten cycles)", "dBc"),
+    ("spur500_dbc", "spur at 500 MHz (ten cycles)", "dBc"),
+    ("power_mw", "power, every block (ten cycles)", "mW"),
+    ("model_error_pct", "model against the settling run", "%"),
+    ("settle_timepoints", "settling run: time points", ""),
+    ("settle_wall_s", "settling run: wall time", "s"),
+    ("bench_wall_s", "whole bench: wall time", "s"),
 ]
 
 
@@ -90,7 +89,9 @@ def main():
              "Figures from the run named in each line (%s unless said otherwise); worst over the "
              "corners that ran. Rows marked stretch gate nothing." % a.run, "",
              "| row | limit | worst measured | at | run | status |", "|---|---|---|---|---|---|"]
-    for s in lim["spec"]:
+    with open(os.path.join(ROOT, "signoff/putbackpll.toml"), "rb") as f:
+        own = tomllib.load(f).get("spec", [])
+    for s in lim["spec"] + own:
         name = s["name"]
         unit = s.get("unit", "")
         limit = " to ".join(x for x in (

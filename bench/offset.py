@@ -1,0 +1,811 @@
+#!/usr/bin/env python3
+"""putbackpll offset bench"""
+# Static phase error from the sampler's ck under mismatch, at N = 20 and 28, the pump output held
+# at 0.18 V, vdd/2 and vdd - 0.18 V (design review R7, R12, second review case 3). It prints
+# spe3s_ps, the worst |mean| + 3 sigma over the seeds of the six cases, and every case's figures.
+#
+# Method, per corner:
+#  1. Ring edge. Short oscillator runs of bench/osc.sp (the vco on its loads in use) find the band
+#     nearest N x 250 MHz at vctl = vdd/2. One period of p0 there, time-scaled to exactly
+#     N x 250 MHz, gives the ring source as a Fourier series to harmonic 9: the ring's own edge
+#     shape, rail to rail, with no PWL breakpoints to slow the solver.
+#  2. Timing. A short run of the nominal deck without a ring finds ck's rising crossing, the
+#     sampler's mid-level and how long after a reference edge the clocks settle.
+#  3. Static decks. lf (presets off) and pfd (en = 0) put only a static leakage onto the held node;
+#     the nominal netlist gives it at the three levels (over seeds 1 to 3 it moved by 0.03 nA at
+#     tt). The pump's output against its own voltage comes from each instance's pump at the three
+#     levels, with A's pair on and then B's, inputs at the mid-level: the mean of the two, less its
+#     value at vdd/2, agreed within 0.5 nA with transient copies of the pump in use (tt, nominal
+#     and seeds 1 to 3, both phases).
+#  4. Transient passes. Each seed is an instance of its own: bias, refbuf from a shared reference
+#     source through its own 200 Ohm, sspd with vin fed from its own ring source through RING_RS and
+#     loaded by a second tap inverter (div2's), and the pump with out held at vdd/2. The first pass
+#     puts every ring edge on the nominal ck, and the nominal a second time 6 ps later for the
+#     slope. Each later pass puts an instance's edge 1.3 times past the zero that this slope
+#     predicts, until the zero of every case is bracketed.
+#  5. Figure. The current into the held node is the pump's mean over one whole reference period at
+#     vdd/2, plus its static change at the level, plus the leakage. Linear interpolation between
+#     the two phases that bracket its zero gives the static phase error of that seed and case: p0's
+#     rising crossing against ck's, positive when p0 is late.
+#
+# Mismatch: no ASAP7 model has mismatch, so every device of bias, refbuf, sspd, cp, lf and pfd gets
+# delvtrand = 15 mV / sqrt(nfin) x a normal draw from numpy's default_rng(seed). On BSIM-CMG a
+# positive delvtrand lowers |Vth| by that amount on nmos and pmos alike; a tiny deck checks it at
+# each corner first and the bench stops unless the shift is within 10 % of the value given.
+# The deck's own sources, the tap load and the bias loads carry none.
+#
+# Gain code: model/trim.py's code_for(n, count_difference) needs the trim's counts, which this
+# bench does not make, so it runs the pump's nominal code 8 as a stand-in and prints it.
+#
+# Cost: a transient instance takes about 11 s a pass on KLU (1214 time points of about 200
+# devices), and every instance needs two passes at each N, some three; 20 seeds took 22
+# core-minutes at ss, against the bench's budget of 20. bench_cpu_s prints what the runs used.
+import argparse
+import os
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+import spicerun  # noqa: E402
+
+FREF = 250e6
+TREF = 1 / FREF
+RATIOS = (20, 28)
+SIGMA_ONE_FIN = 15e-3       # delvtrand sigma of a one-fin device, V
+SEEDS = tuple(range(1, 21))
+BLOCKS = ("bias", "refbuf", "sspd", "cp", "lf", "pfd")
+GAIN_CODE = 8               # nominal pump code, stand-in for the trimmed code
+HEADROOM = 0.18             # usable control range ends, V from each rail
+REF_EDGE = 50e-12           # reference source edges, 0 to 100 %
+REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
+# The ring node carries the 128-fin ring inverters and the band capacitors, so the sampler's tap
+# barely loads it. 100 Ohm stands for that stiff node; it is an estimate, not a measured
+# impedance, and a model of transistors, so it does not spread with res_scale.
+RING_RS = 100
+# KLU: these decks otherwise run on Sparse 1.3, 1.75 times slower with the same results
+SOLVER = ".options klu"
+HARMONICS = 9               # Fourier terms of the ring source
+# Step: the sampling edges need fine steps (a 10 ps step across ck's edge moves it by 3 ps), the
+# rest of the period does not, so breakpoints every FINE_STEP from each reference edge to past the
+# last clock edge it makes force them there, and TMAX holds elsewhere.
+TMAX = 10e-12
+FINE_STEP = 4e-12
+FINE_SPAN = (-5e-12, 170e-12)   # the timing run's; the rest take theirs from it
+# Reference timing: a short first pulse so that A and B both hold a real sample early, then a
+# regular 250 MHz reference. The pump's mirrors settle with a tail of about 0.6 ns, so the figure
+# is read over the whole period that starts WINDOW_DELAY after B's first sample. B's held nodes
+# start at A's mid-level (from the timing run), which halves that settling: at tt the window's
+# mean is then within 0.6 nA (0.08 ps) of its final value.
+T_A0 = 0.1e-9               # first refin rising edge (A samples)
+T_B0 = 0.5e-9               # first refin falling edge (B samples)
+WINDOW_DELAY = 1.55e-9      # window start after T_B0
+SEEDS_PER_DECK = 7          # instances a transient deck
+STATIC_PER_DECK = 4         # instances a static deck (an operating point's cost grows faster)
+OSC_SETTLE = 0.7e-9         # oscillator run: ring settling
+OSC_WINDOW = 0.7e-9         # oscillator run: periods measured
+OSC_TMAX = 2e-12
+BAND_STEP = 1.055           # approximate frequency ratio of adjacent bands, for the first guess
+
+
+# --- figure: plain functions on arrays -------------------------------------------------------------
+def zero_phase(phases, currents):
+    """Phase of zero mean current by linear interpolation between the two input phases that
+    bracket it, with a rising current (the lock point). PHASES and CURRENTS are (P,) or (P, M)
+    arrays, row j at input phase j; returns (M,) phases (or a scalar)."""
+    p = np.asarray(phases, dtype=float)
+    i = np.asarray(currents, dtype=float)
+    scalar = i.ndim == 1
+    if scalar:
+        i = i[:, None]
+    if p.ndim == 1:
+        p = np.repeat(p[:, None], i.shape[1], axis=1)
+    if p.shape != i.shape or p.shape[0] < 2:
+        raise ValueError("need at least two phases and one current per phase")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(i))):
+        raise ValueError("phase or current is not a number")
+    out = np.empty(i.shape[1])
+    for m in range(i.shape[1]):
+        order = np.argsort(p[:, m])
+        pm, im = p[order, m], i[order, m]
+        if np.any(np.diff(pm) <= 0):
+            raise ValueError("input phases are not distinct")
+        up = np.nonzero((im[:-1] <= 0) & (im[1:] > 0))[0]
+        if up.size == 0:
+            raise ValueError("no rising sign change of the current over the phases (column %d)" % m)
+        k = up[0]
+        out[m] = pm[k] - im[k] * (pm[k + 1] - pm[k]) / (im[k + 1] - im[k])
+    return out[0] if scalar else out
+
+
+def spread(errors):
+    """(mean, sigma, |mean| + 3 sigma) of per-seed errors; sigma with n - 1."""
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 1 or e.size < 2:
+        raise ValueError("need at least two seeds")
+    if not np.all(np.isfinite(e)):
+        raise ValueError("an error is not a number")
+    mean = float(np.mean(e))
+    sigma = float(np.std(e, ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def worst(figures):
+    """(key, value) of the largest value in a dict of case -> figure."""
+    if not figures:
+        raise ValueError("no cases")
+    vals = np.array(list(figures.values()), dtype=float)
+    if not np.all(np.isfinite(vals)):
+        raise ValueError("a case's figure is not a number")
+    key = max(figures, key=lambda k: figures[k])
+    return key, figures[key]
+
+
+def window_mean(t, y, t0, t1):
+    """Mean of y over [t0, t1] by the trapezoid rule on the solver's own points."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t1 <= t0 or t[0] > t0 or t[-1] < t1:
+        raise ValueError("window [%g, %g] outside the data" % (t0, t1))
+    if not np.all(np.isfinite(y)):
+        raise ValueError("data not a number")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+
+
+def fourier(t, v, period, harmonics=HARMONICS):
+    """Cosine and sine coefficients of one period of v from t = 0; a0 first."""
+    if t[0] > 0 or t[-1] < period:
+        raise ValueError("the data do not cover one period from t = 0")
+    grid = np.arange(512) * period / 512
+    w = np.interp(grid, t, v)
+    spectrum = np.fft.rfft(w) / w.size
+    a = 2 * spectrum.real[:harmonics + 1]
+    b = -2 * spectrum.imag[:harmonics + 1]
+    a[0] /= 2
+    return a, b
+
+
+# --- netlist: blocks and mismatch ----------------------------------------------------------------
+def logical_lines(text):
+    """Lines with continuations joined, comments and inline $ comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subcircuits(text):
+    """{name: (ports, params text, body lines)} of the netlist's subcircuits (lower case)."""
+    cells, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1].lower()
+            ports = [w.lower() for w in words[2:] if "=" not in w]
+            params = " ".join(w for w in words[2:] if "=" in w)
+            cells[name] = (ports, params, [])
+        elif key == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][2].append(line)
+    return cells
+
+
+def _model_index(words):
+    for k, w in enumerate(words[1:], 1):
+        if re.match(r"^[np]mos_\w+$", w, re.I):
+            return k
+    raise spicerun.SimFailed("device without an nmos_/pmos_ model: %s" % " ".join(words))
+
+
+def _nfin(words):
+    for w in words:
+        m = re.match(r"^nfin\s*=\s*([0-9.eE+-]+)$", w, re.I)
+        if m:
+            return float(m.group(1))
+    raise spicerun.SimFailed("device without a numeric nfin: %s" % " ".join(words))
+
+
+def varied(cells, seed, sigma=SIGMA_ONE_FIN, blocks=BLOCKS, vary=BLOCKS):
+    """Subcircuit text of BLOCKS renamed NAME_sSEED, every device of the blocks in VARY with its
+    delvtrand. Children that a block instantiates are copied once per instance, so each gets its
+    own draw. Every device takes its draw, varied or not, so a block's draws do not depend on
+    VARY. Returns (text, devices varied)."""
+    rng = np.random.default_rng(seed)
+    out, count = [], 0
+
+    def copy(cell, new, apply):
+        nonlocal count
+        if cell not in cells:
+            raise spicerun.SimFailed("no subcircuit %s in the cells' netlist" % cell)
+        ports, params, body = cells[cell]
+        lines = [".subckt %s %s %s" % (new, " ".join(ports), params)]
+        for k, line in enumerate(body):
+            words = line.split()
+            first = words[0][0].lower()
+            if first == "n":
+                m = _model_index(words)
+                dv = sigma / np.sqrt(_nfin(words)) * rng.standard_normal()
+                if apply:
+                    words.insert(m + 1, "delvtrand=%.6e" % dv)
+                    count += 1
+            elif first == "x":
+                child = [w for w in words[1:] if "=" not in w][-1].lower()
+                name = "%s_%d" % (new, k)
+                words[words.index([w for w in words[1:] if "=" not in w][-1])] = name
+                copy(child, name, apply)
+            lines.append(" ".join(words))
+        lines.append(".ends %s" % new)
+        out.append("\n".join(lines))
+
+    for b in blocks:
+        copy(b, "%s_s%d" % (b, seed), b in vary)
+    return "\n".join(out) + "\n", count
+
+
+def instance(cells, block, name, nets, suffix):
+    """An X line for BLOCK with its ports mapped by name from NETS ({port: net}); a net name
+    ending in _ gets SUFFIX, and so does the instance's name."""
+    ports = cells[block][0]
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise spicerun.SimFailed("%s port(s) %s unknown to the offset bench"
+                                 % (block, " ".join(missing)))
+    wired = [nets[p] + suffix if nets[p].endswith("_") else nets[p] for p in ports]
+    return "X%s_%s %s %s" % (block, suffix, " ".join(wired), name)
+
+
+def code_nets(code, prefix, bits):
+    return {"%s%d" % (prefix, k): ("hi" if b else "lo")
+            for k, b in enumerate(benchlib.bits(code, bits))}
+
+
+# --- 0. the mismatch parameter ------------------------------------------------------------------
+CHECK_SHIFT = 15e-3         # delvtrand of the check, V
+CHECK_CURRENT = 1e-6        # drain current at which the check reads the gate voltage, A
+
+
+def check_delvtrand(ctx):
+    """Gate voltage shift, at CHECK_CURRENT and |vds| = 50 mV, that delvtrand = CHECK_SHIFT
+    gives an nmos_rvt and a pmos_rvt of 2 fins: (nmos, pmos) in V, positive when |Vth| rises."""
+    tstop = 1e-9
+    body = "\n".join([
+        "Vg g 0 PWL(0 0 %g {vdd})" % tstop, "Egp gp 0 g 0 -1",
+        "Vn0 dn0 0 0.05", "Vn1 dn1 0 0.05", "Vp0 dp0 0 -0.05", "Vp1 dp1 0 -0.05",
+        "Nn0 dn0 g 0 0 nmos_rvt l=20n nfin=2",
+        "Nn1 dn1 g 0 0 nmos_rvt l=20n nfin=2 delvtrand=%g" % CHECK_SHIFT,
+        "Np0 dp0 gp 0 0 pmos_rvt l=20n nfin=2",
+        "Np1 dp1 gp 0 0 pmos_rvt l=20n nfin=2 delvtrand=%g" % CHECK_SHIFT])
+    deck = ctx.deck("delvtrand check", body, tstop=tstop, tmax=1e-12,
+                    saves=["v(g)", "i(vn0)", "i(vn1)", "i(vp0)", "i(vp1)"], name="delvtrand")
+    d = ctx.run("delvtrand", deck, tstop)
+    shifts = []
+    for a, b in (("vn0", "vn1"), ("vp0", "vp1")):
+        at = [np.interp(np.log(CHECK_CURRENT), np.log(np.abs(d["i(%s)" % v]) + 1e-30), d["v(g)"])
+              for v in (a, b)]
+        shifts.append(at[1] - at[0])
+    for shift in shifts:
+        if not 0.9 < abs(shift) / CHECK_SHIFT < 1.1:
+            raise spicerun.SimFailed("delvtrand = %g V moved the threshold by %g V"
+                                     % (CHECK_SHIFT, shift))
+    return shifts
+
+
+# --- 1. ring edge --------------------------------------------------------------------------------
+def osc_run(ctx, band, tag):
+    """Oscillator run on the loads in use at BAND and vdd/2: (frequency, t, p0) of its window."""
+    tstop = OSC_SETTLE + OSC_WINDOW
+    params = {"vtune": "%.6f" % (ctx.vdd / 2)}
+    params.update({"bb%d" % k: b for k, b in enumerate(benchlib.bits(band, 4))})
+    params.update({"rr%d" % k: b for k, b in enumerate(benchlib.bits(2, 3))})
+    pwl = spicerun.pwl_clock(TREF, 0.2e-9, tstop, ctx.vdd, REF_EDGE)
+    body = "\n".join([SOLVER, ".include %s" % os.path.join(benchlib.ROOT, "bench", "osc.sp"),
+                      "Vref refsrc 0 %s" % pwl,
+                      "Rref refsrc refin {%d*res_scale}" % REF_RS,
+                      ".ic v(p0)=0 v(p1)=%g" % ctx.vdd])
+    name = "osc_%s_b%02d" % (tag, band)
+    deck = ctx.deck("oscillator run, band %d, vctl vdd/2" % band, body, tstop=tstop,
+                    tmax=OSC_TMAX, saves=["v(p0)"], name=name, params=params)
+    d = run_solvers(ctx, name, deck, tstop)
+    t, v = d["time"], d["v(p0)"]
+    c = spicerun.crossings(t, v, ctx.vdd / 2)
+    c = c[c >= OSC_SETTLE]
+    if len(c) < 3:
+        raise spicerun.SimFailed("%s: the ring did not oscillate" % name)
+    return (len(c) - 1) / (c[-1] - c[0]), t, v, c
+
+
+def ring_edge(ctx, n, seen):
+    """Fourier coefficients of p0 over one period, from the band nearest N x 250 MHz, with its
+    rising crossing at t = 0. SEEN caches runs by band. Returns (a, b, band, f_band)."""
+    target = n * FREF
+
+    def at(band):
+        if band not in seen:
+            seen[band] = osc_run(ctx, band, "n%d" % n)
+            benchlib.progress("ring edge: band %d runs at %.3f GHz" % (band, seen[band][0] / 1e9))
+        return seen[band]
+
+    band = 8
+    for _ in range(5):
+        f = at(band)[0]
+        guess = int(round(band + np.log(f / target) / np.log(BAND_STEP)))
+        guess = min(max(guess, 0), 15)
+        if guess == band:
+            break
+        band = guess
+    near = min((b for b in seen), key=lambda b: abs(np.log(seen[b][0] / target)))
+    f, t, v, c = seen[near]
+    k = len(c) - 2
+    period = c[k + 1] - c[k]
+    sel = (t >= c[k] - 5e-12) & (t <= c[k + 1] + 5e-12)
+    a, b = fourier(t[sel] - c[k], v[sel], period)
+    return a, b, near, f
+
+
+def ring_source(a, b, n, t_edge):
+    """Expression of the ring at exactly N x 250 MHz, rising mid crossing at T_EDGE + k T."""
+    w = 2 * np.pi * n * FREF
+    terms = ["%.6e" % a[0]]
+    for k in range(1, len(a)):
+        arg = "%.10e*(time-%.6e)" % (k * w, t_edge)
+        terms.append("%+.6e*cos(%s)%+.6e*sin(%s)" % (a[k], arg, b[k], arg))
+    return " ".join(terms)
+
+
+# --- 2./3. transient decks -----------------------------------------------------------------------
+def refin_pwl(ctx, tstop):
+    """Short first pulse (A samples after T_A0, B after T_B0), then a 50 % reference."""
+    vh, e = ctx.vdd, REF_EDGE
+    pts = [(0, 0), (T_A0, 0), (T_A0 + e, vh), (T_B0, vh), (T_B0 + e, 0)]
+    t = T_B0 + TREF / 2
+    while t < tstop + TREF:
+        pts += [(t, 0), (t + e, vh), (t + TREF / 2, vh), (t + TREF / 2 + e, 0)]
+        t += TREF
+    return "PWL(" + " ".join("%.6e %.6g" % p for p in pts) + ")"
+
+
+def fine_lines(tstop, span):
+    """A source with breakpoints every FINE_STEP over SPAN (start, end) from each reference edge,
+    into a resistor. A's first sample needs them only to converge, but at ff twice the step
+    there failed on every solver."""
+    edges = [(T_A0, FINE_STEP), (T_B0, FINE_STEP)]
+    t = T_B0 + TREF / 2
+    while t < tstop:
+        edges += [(t, FINE_STEP), (t + TREF / 2, FINE_STEP)]
+        t += TREF
+    pts = []
+    for e, step in edges:
+        grid = np.arange(e + span[0], min(e + span[1], tstop), step)
+        pts += [(g, 0.5 * (k % 2)) for k, g in enumerate(grid)]
+    pwl = " ".join("%.6e %g" % p for p in [(0, 0)] + pts)
+    return ["* breakpoints for fine steps about the clock edges",
+            "Vfine fine 0 PWL(%s)" % pwl, "Rfine fine 0 1k"]
+
+
+def window():
+    """The whole reference period that the figure reads: B's hold, A's, then B's again."""
+    t0 = T_B0 + WINDOW_DELAY
+    return t0, t0 + TREF
+
+
+def sampler_nets():
+    nets = {"vin": "p0_", "ck": "ck_", "ckb": "ckb_", "ib": "ibs_", "vap": "vap_",
+            "van": "van_", "vbp": "vbp_", "vbn": "vbn_", "pd": "lo", "vdd": "vdd", "vss": "0",
+            "refin": "refin_", "clk": "clk_", "ib_sspd": "ibs_", "ib_cp": "ibc_",
+            "ib_pfd": "ibp_", "ib_vco": "ibv_"}
+    nets.update(code_nets(128, "d", 8))      # refbuf's ckb trim, once it has one: mid code
+    return nets
+
+
+def pump_nets(code, **over):
+    nets = {"vap": "vap_", "van": "van_", "vbp": "vbp_", "vbn": "vbn_", "ck": "ck_",
+            "ckb": "ckb_", "ib": "ibc_", "out": "out_", "pd": "lo", "ben": "hi", "vdd": "vdd",
+            "vss": "0"}
+    nets.update(code_nets(code, "g", 4))
+    nets.update(over)
+    return nets
+
+
+def instance_lines(cells, tag, s, code, ring):
+    """One seed's transient instance: nets end in _S, subcircuits in TAG ('' for nominal).
+    RING is its ring source's expression."""
+    lines = ["* instance %s" % s,
+             "Rref_%s refsrc refin_%s {%d*res_scale}" % (s, s, REF_RS),
+             "Bring_%s ring_%s 0 V = %s" % (s, s, ring),
+             "Rring_%s ring_%s p0_%s %d" % (s, s, s, RING_RS),
+             "* div2's tap inverter on p0, into about its flop's input",
+             "Ntapp_%s tap_%s p0_%s vdd vdd pmos_rvt l=20n nfin=2" % (s, s, s),
+             "Ntapn_%s tap_%s p0_%s 0 0 nmos_rvt l=20n nfin=2" % (s, s, s),
+             "Ctap_%s tap_%s 0 0.3f" % (s, s),
+             "* bias outputs that the deck does not use, into consumer diodes; clk's logic load",
+             "Nibv_%s ibv_%s ibv_%s 0 0 nmos_rvt l=40n nfin=2" % (s, s, s),
+             "Nibp_%s ibp_%s ibp_%s 0 0 nmos_rvt l=40n nfin=2" % (s, s, s),
+             "Cclk_%s clk_%s 0 2f" % (s, s)]
+    sn = sampler_nets()
+    for block in ("bias", "refbuf", "sspd"):
+        lines.append(instance(cells, block, block + tag, sn, s))
+    lines.append(instance(cells, "cp", "cp" + tag, pump_nets(code), s))
+    lines.append("Vout_%s out_%s 0 {vmid}" % (s, s))
+    return lines
+
+
+def instance_saves(s):
+    return ["v(p0_%s)" % s, "v(ck_%s)" % s, "v(ckb_%s)" % s, "v(van_%s)" % s, "i(vout_%s)" % s]
+
+
+def write_cells(ctx, name, base, texts):
+    """The deck's netlist: the cells as handed over, then the varied copies of its seeds."""
+    path = os.path.join(ctx.dir, name + "_cells.spice")
+    with open(path, "w") as f:
+        f.write(base + "\n" + "".join(texts))
+    return path
+
+
+def transient(ctx, name, cells_file, members, tstop, code, span, held=None):
+    """Run one transient deck. MEMBERS: [(tag, suffix, ring expression or None)]. HELD, when
+    given, starts B's held nodes there; SPAN is the fine-step span about each reference edge."""
+    cells = subcircuits(open(cells_file).read())
+    body = [SOLVER, "Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}", ".param vmid={vdd/2}",
+            "Vref refsrc 0 %s" % refin_pwl(ctx, tstop)] + fine_lines(tstop, span)
+    saves = []
+    for tag, s, ring in members:
+        body += instance_lines(cells, tag, s, code, ring or "0")
+        saves += instance_saves(s)
+        if held is not None:
+            body.append(".ic v(vbp_%s)=%.6f v(vbn_%s)=%.6f" % (s, held, s, held))
+    deck = ctx.deck(name, "\n".join(body), tstop=tstop, tmax=TMAX, saves=saves, name=name,
+                    netlist=cells_file)
+    return run_solvers(ctx, name, deck, tstop)
+
+
+def run_solvers(ctx, name, deck, tstop):
+    """Run with KLU, and once more with Sparse 1.3 when every option set failed on KLU."""
+    try:
+        return ctx.run(name, deck, tstop)
+    except spicerun.SimFailed as e:
+        print("note: %s failed on KLU (%s); retried on Sparse 1.3" % (name, e), flush=True)
+        return ctx.run(name, deck.replace(SOLVER + "\n", "", 1), tstop)
+
+
+def read_instance(ctx, data, s, t0, t1):
+    """(p0's phase from ck, p0's phase from ckb, mean current into out at vmid)."""
+    t = data["time"]
+    half = ctx.vdd / 2
+    ck = spicerun.crossings(t, data["v(ck_%s)" % s], half)
+    ckb = spicerun.crossings(t, data["v(ckb_%s)" % s], half)
+    p0 = spicerun.crossings(t, data["v(p0_%s)" % s], half)
+    ck = ck[(ck > t0) & (ck < t1)]
+    ckb = ckb[(ckb > t0 - 0.3e-9) & (ckb < t1)]
+    if len(ck) != 1 or len(ckb) < 1 or len(p0) < 2:
+        raise spicerun.SimFailed("instance %s: clock or ring edges missing in the window" % s)
+    phase = p0[np.argmin(abs(p0 - ck[0]))] - ck[0]
+    phase_b = p0[np.argmin(abs(p0 - ckb[0]))] - ckb[0]
+    # the held source's branch current runs from out through it: the current into out
+    return phase, phase_b, window_mean(t, data["i(vout_%s)" % s], t0, t1)
+
+
+# --- 4. static deck: leakage, and the pump's output against its voltage ---------------------------
+STATIC_STOP = 2e-12         # the static run: its operating point, held for two steps
+LEVELS = ("vmid", "vlow", "vhigh")      # the three cases, in the order of the data's columns
+
+
+def static_lines(cells, tag, s, code, held, leak=True, pump=True):
+    """One seed's bias, its lf and pfd (en = 0) with out at each level, and its pump at each
+    level with A's pair on and then B's, inputs at the held mid-level. Copies get ideal copies
+    of the first one's bias node."""
+    nets = {"pd": "lo", "ib_sspd": "ibs_", "ib_cp": "ibc_", "ib_pfd": "ibp_", "ib_vco": "ibv_",
+            "vdd": "vdd", "vss": "0", "pre_lo": "lo", "pre_mid": "lo", "pre_hi": "lo",
+            "ref": "lo", "fb": "lo", "en": "lo"}
+    lines = ["* instance %s" % s, instance(cells, "bias", "bias" + tag, nets, s)]
+    for net in ("ibs", "ibv"):
+        lines.append("N%s_%s %s_%s %s_%s 0 0 nmos_rvt l=40n nfin=2" % (net, s, net, s, net, s))
+    for k, level in enumerate(LEVELS):
+        c = "%d_%s" % (k, s)
+        ibp = "ibp_%s" % s if k == 0 else "ibp%s" % c
+        if k:
+            lines.append("Eibp%s %s 0 ibp_%s 0 1" % (c, ibp, s))
+        lf = instance(cells, "lf", "lf" + tag, dict(nets, out="lout%d_" % k), s)
+        pfd = instance(cells, "pfd", "pfd" + tag,
+                       dict(nets, out="pout%d_" % k, ib=ibp, refd="refd%d_" % k), s)
+        if leak:
+            lines += [lf.replace("Xlf_", "Xlf%d_" % k, 1), pfd.replace("Xpfd_", "Xpfd%d_" % k, 1),
+                      "Vlf%s lout%s held%s 0" % (c, c, c), "Vpfd%s pout%s held%s 0" % (c, c, c),
+                      "Vheld%s held%s 0 {%s}" % (c, c, level)]
+        elif k == 0:
+            lines.append("Nibp_%s ibp_%s ibp_%s 0 0 nmos_rvt l=40n nfin=2" % (s, s, s))
+        for pair, (ck, ckb) in enumerate((("hi", "lo"), ("lo", "hi"))):
+            if not pump:
+                if (k, pair) == (0, 0):
+                    lines.append("Nibc_%s ibc_%s ibc_%s 0 0 nmos_rvt l=40n nfin=2" % (s, s, s))
+                continue
+            cc = "%d%d_%s" % (k, pair, s)
+            ibc = "ibc_%s" % s if (k, pair) == (0, 0) else "ibc%s" % cc
+            if ibc != "ibc_%s" % s:
+                lines.append("Eibc%s %s 0 ibc_%s 0 1" % (cc, ibc, s))
+            x = instance(cells, "cp", "cp" + tag, pump_nets(
+                code, vap="mid", van="mid", vbp="mid", vbn="mid", ck=ck, ckb=ckb, ib=ibc,
+                out="cout%d%d_" % (k, pair)), s)
+            lines += [x.replace("Xcp_", "Xcp%d%d_" % (k, pair), 1),
+                      "Vcp%s cout%s 0 {%s}" % (cc, cc, level)]
+    return lines
+
+
+def static_saves(s, leak=True, pump=True):
+    out = ["i(v%s%d_%s)" % (b, k, s) for b in ("lf", "pfd") for k in range(3)] if leak else []
+    return out + (["i(vcp%d%d_%s)" % (k, p, s) for k in range(3) for p in range(2)] if pump else [])
+
+
+def static(ctx, name, cells_file, members, code, held, leak=True, pump=True):
+    """Per member, (leak, pump): the current that lf and pfd put into the held node, and the
+    pump's output current less its value at vmid, each (3,) at vmid, vlow, vhigh."""
+    cells = subcircuits(open(cells_file).read())
+    body = [SOLVER, "Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}", "Vmid mid 0 %.6f" % held,
+            ".param vmid={vdd/2} vlow=%g vhigh={vdd-%g}" % (HEADROOM, HEADROOM)]
+    saves = []
+    for tag, s, _ in members:
+        body += static_lines(cells, tag, s, code, held, leak, pump)
+        saves += static_saves(s, leak, pump)
+    deck = ctx.deck(name, "\n".join(body), tstop=STATIC_STOP, tmax=1e-12, saves=saves,
+                    name=name, netlist=cells_file)
+    data = run_solvers(ctx, name, deck, STATIC_STOP)
+    out = {}
+    for tag, s, _ in members:
+        # each 0 V source carries its block's current from out into the held node; a pump's
+        # held source carries the current into out
+        lk = np.zeros(3)
+        if leak:
+            lk = np.array([data["i(vlf%d_%s)" % (k, s)][-1] + data["i(vpfd%d_%s)" % (k, s)][-1]
+                           for k in range(3)])
+        pm = np.zeros(3)
+        if pump:
+            pm = np.array([np.mean([data["i(vcp%d%d_%s)" % (k, p, s)][-1] for p in range(2)])
+                           for k in range(3)])
+        out[s] = (lk, pm - pm[0])
+    return out
+
+
+# --- 5. the bench --------------------------------------------------------------------------------
+SLOPE_STEP = 6e-12          # the nominal's second phase in the first pass
+OVERSHOOT = 1.3             # next phase beyond the zero that the nominal slope predicts
+MARGIN = 1e-12              # and this much further
+PHASE_LIMIT = 25e-12        # no input phase beyond this from ck
+PASSES = 4
+
+
+def ck_time(ctx, base):
+    """ck's rising crossing that opens A's hold in the window, A's held mid-level at the
+    operating point (A tracks there), and the fine-step span: nominal deck with no ring."""
+    t0, t1 = window()
+    tstop = T_B0 + TREF / 2 + 0.3e-9
+    path = write_cells(ctx, "timing", base, [])
+    data = transient(ctx, "timing", path, [("", "n", None)], tstop, GAIN_CODE, FINE_SPAN)
+    t = data["time"]
+    ck = spicerun.crossings(t, data["v(ck_n)"], ctx.vdd / 2)
+    ck = ck[(ck > T_B0) & (ck < tstop)]
+    ckb = spicerun.crossings(t, data["v(ckb_n)"], ctx.vdd / 2, rising=False)
+    ckb = ckb[(ckb > T_B0 + TREF / 2) & (ckb < tstop)]
+    if len(ck) != 1 or len(ckb) != 1:
+        raise spicerun.SimFailed("timing run: ck or ckb edge missing in the window")
+    if not t0 < ck[0] < t1:
+        raise spicerun.SimFailed("timing run: ck crossing at %g s outside the window" % ck[0])
+    span = (-5e-12, max(ck[0], ckb[0]) - (T_B0 + TREF / 2) + 60e-12)
+    return float(ck[0]), float(data["v(van_n)"][0]), span
+
+
+def next_phases(phases, currents, slope):
+    """The next input phases for one instance: none when every case is bracketed, else the zero
+    that the nominal SLOPE predicts from the nearest point, overshot, on each side still open.
+    PHASES (P,), CURRENTS (P, 3)."""
+    order = np.argsort(phases)
+    p, i = np.asarray(phases, dtype=float)[order], np.asarray(currents, dtype=float)[order]
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(i))) or slope <= 0:
+        raise ValueError("phase, current or slope is not usable")
+    below, above = [], []
+    for c in range(i.shape[1]):
+        if np.any((i[:-1, c] <= 0) & (i[1:, c] > 0)):
+            continue
+        if np.all(i[:, c] > 0):
+            below.append(p[0] - i[0, c] / slope)
+        else:
+            above.append(p[-1] - i[-1, c] / slope)
+    out = []
+    if below:
+        out.append(max(p[0] - OVERSHOOT * (p[0] - min(below)) - MARGIN, -PHASE_LIMIT))
+    if above:
+        out.append(min(p[-1] + OVERSHOOT * (max(above) - p[-1]) + MARGIN, PHASE_LIMIT))
+    return out
+
+
+def arguments():
+    """Options for a study by hand; sign-off runs the defaults."""
+    parser = argparse.ArgumentParser(description="putbackpll offset bench")
+    parser.add_argument("--vary", default=",".join(BLOCKS),
+                        help="blocks whose devices get mismatch, comma-separated (default all)")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS),
+                        help="the first this many seeds of the fixed list (default all)")
+    args = parser.parse_args()
+    vary = tuple(b.strip() for b in args.vary.split(",") if b.strip())
+    if not vary or any(b not in BLOCKS for b in vary):
+        parser.error("--vary takes blocks of %s" % ",".join(BLOCKS))
+    if not 2 <= args.seeds <= len(SEEDS):
+        parser.error("--seeds takes 2 to %d" % len(SEEDS))
+    return vary, SEEDS[:args.seeds]
+
+
+def main():
+    started = time.time()
+    vary, chosen = arguments()
+    try:
+        ctx = benchlib.Context()
+        base = open(ctx.netlist).read()
+        cells = subcircuits(base)
+        missing = [b for b in BLOCKS if b not in cells]
+        if missing:
+            raise spicerun.SimFailed("cells' netlist lacks %s" % " ".join(missing))
+        texts, counts = {}, set()
+        for s in chosen:
+            texts[s], count = varied(cells, s, vary=vary)
+            counts.add(count)
+        if len(counts) != 1:
+            raise spicerun.SimFailed("seeds varied different device counts")
+        print("seeds = %s" % ",".join(str(s) for s in chosen))
+        print("n_seeds = %d" % len(chosen))
+        if vary != BLOCKS:
+            benchlib.progress("mismatch in %s only" % ", ".join(vary))
+        print("sigma_mv_one_fin = %g" % (SIGMA_ONE_FIN * 1e3))
+        print("devices_varied = %d" % counts.pop())
+        print("gain_code = %d" % GAIN_CODE)
+        benchlib.progress("corner %s, %g V, %g C" % (ctx.corner, ctx.vdd, ctx.temp))
+        shift_n, shift_p = check_delvtrand(ctx)
+        print("delvtrand_nmos_mv = %.2f" % (shift_n * 1e3))
+        print("delvtrand_pmos_mv = %.2f" % (shift_p * 1e3))
+        benchlib.progress("delvtrand = %g mV moves |Vth| by %+.2f mV (nmos) and %+.2f mV (pmos)"
+                          % (CHECK_SHIFT * 1e3, shift_n * 1e3, shift_p * 1e3))
+
+        # 1. ring edges
+        seen, edges = {}, {}
+        for n in RATIOS:
+            a, b, band, f = ring_edge(ctx, n, seen)
+            edges[n] = (a, b)
+            benchlib.progress("N = %d: ring edge from band %d at %.3f GHz, time-scaled x %.4f"
+                              % (n, band, f / 1e9, f / (n * FREF)))
+        # 2. timing
+        t_ck, held, span = ck_time(ctx, base)
+        benchlib.progress("nominal ck crossing at %.2f ps, mid-level %.4f V, fine steps from "
+                          "%.0f to %.0f ps about each reference edge"
+                          % (t_ck * 1e12, held, span[0] * 1e12, span[1] * 1e12))
+
+        # 4. static decks: the nominal's leakage, every instance's pump against out
+        nominal = [("", "n", None)]
+        seeds = [("_s%d" % s, "s%d" % s, None) for s in chosen]
+
+        def seed_texts(members):
+            tags = sorted({m[0] for m in members if m[0]})
+            return [texts[int(tag[2:])] for tag in tags]
+
+        def static_one(job):
+            g, members = job
+            name = "static%d" % g
+            path = write_cells(ctx, name, base, seed_texts(members))
+            if g < 0:
+                return static(ctx, name, path, members, GAIN_CODE, held, pump=False)
+            return static(ctx, name, path, members, GAIN_CODE, held, leak=False)
+        everyone = nominal + seeds
+        jobs = [(-1, nominal)] + [(g, everyone[k:k + STATIC_PER_DECK]) for g, k in
+                                  enumerate(range(0, len(everyone), STATIC_PER_DECK))]
+        parts = benchlib.run_all(static_one, jobs)
+        leak = parts[0]["n"][0]
+        statics = {}
+        for part in parts[1:]:
+            for s, (_, pump) in part.items():
+                statics[s] = (leak, pump)
+        benchlib.progress("static decks done, %.0f s" % (time.time() - started))
+
+        # 3. transient passes: (tag, suffix, phase to place, key of the instance's data)
+        t0, t1 = window()
+        tstop = t1 + 0.02e-9
+        zeros = {}
+        for n in RATIOS:
+            a, b = edges[n]
+            points = {s: [] for _, s, _ in nominal + seeds}
+            offsets = {}
+            plan = [(tag, s, 0.0, s) for tag, s, _ in nominal + seeds]
+            plan.append(("", "ns", SLOPE_STEP, "n"))
+            slope = None
+            for number in range(PASSES):
+                if not plan:
+                    break
+                plan.sort(key=lambda x: x[2])
+                count = -(-len(plan) // SEEDS_PER_DECK)
+                decks = [plan[k::count] for k in range(count)]
+
+                def one(job):
+                    g, members = job
+                    name = "n%d_pass%d_g%d" % (n, number, g)
+                    rows = [(tag, s, ring_source(a, b, n, t_ck + phase + offsets.get(key, 0)))
+                            for tag, s, phase, key in members]
+                    path = write_cells(ctx, name, base, seed_texts(rows))
+                    data = transient(ctx, name, path, rows, tstop, GAIN_CODE, span, held)
+                    out = [(key, phase, read_instance(ctx, data, s, t0, t1))
+                           for _, s, phase, key in members]
+                    benchlib.progress("%s: %d instances, %d time points, %.0f s"
+                                      % (name, len(members), len(data["time"]),
+                                         time.time() - started))
+                    return out
+                for part in benchlib.run_all(one, list(enumerate(decks))):
+                    for key, placed, (phase, phase_b, current) in part:
+                        leak, pump = statics[key]
+                        points[key].append((phase, current + pump + leak))
+                        # the instance's own ck sits this far from the nominal's
+                        offsets.setdefault(key, placed - phase)
+                if slope is None:
+                    (p0, i0), (p1, i1) = points["n"][:2]
+                    slope = (i1[0] - i0[0]) / (p1 - p0)
+                    print("n%d_slope_na_per_ps = %.3f" % (n, slope * 1e-3))
+                    if slope <= 0:
+                        raise spicerun.SimFailed("N = %d: the pump current falls with the "
+                                                 "ring's phase" % n)
+                plan = []
+                for tag, s, _ in nominal + seeds:
+                    ph = np.array([p for p, _ in points[s]])
+                    cur = np.array([c for _, c in points[s]])
+                    for k, phase in enumerate(next_phases(ph, cur, slope)):
+                        plan.append((tag, s + "abcdefgh"[k], phase, s))
+                benchlib.progress("N = %d: pass %d done, %d instance runs to go"
+                                  % (n, number + 1, len(plan)))
+            for tag, s, _ in nominal + seeds:
+                ph = np.array([p for p, _ in points[s]])
+                cur = np.array([c for _, c in points[s]])
+                zeros[(n, s)] = zero_phase(ph, cur) * 1e12
+                benchlib.progress("N = %d, %s: zero at %s ps from %d phases"
+                                  % (n, s, " ".join("%.2f" % z for z in zeros[(n, s)]), len(ph)))
+        report(zeros, statics, chosen)
+        print("bench_wall_s = %.1f" % (time.time() - started))
+        print("bench_cpu_s = %.1f" % cpu_seconds())
+    except (spicerun.SimFailed, ValueError) as e:
+        print("error: %s" % e, flush=True)
+        print("bench_wall_s = %.1f" % (time.time() - started))
+        sys.exit(1)
+
+
+def cpu_seconds():
+    """Processor time of the ngspice runs so far: the budget's core-seconds."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def report(zeros, statics, chosen):
+    """Per case: the nominal zero, the seeds' mean, sigma and |mean| + 3 sigma; the worst."""
+    figures = {}
+    for n in RATIOS:
+        for c, level in enumerate(LEVELS):
+            key = "n%d_%s" % (n, level)
+            errors = np.array([zeros[(n, "s%d" % s)][c] for s in chosen])
+            mean, sigma, figure = spread(errors)
+            figures[key] = figure
+            print("%s_nominal_ps = %.3f" % (key, zeros[(n, "n")][c]))
+            print("%s_mean_ps = %.3f" % (key, mean))
+            print("%s_sigma_ps = %.3f" % (key, sigma))
+            print("%s_spe3s_ps = %.3f" % (key, figure))
+    for c, level in enumerate(LEVELS):
+        print("leak_%s_na = %.3f" % (level, statics["n"][0][c] * 1e9))
+    key, value = worst(figures)
+    benchlib.progress("worst case %s" % key)
+    print("spe3s_ps = %.3f" % value)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,393 @@
+#!/usr/bin/env python3
+"""putbackpll pump bench: the transconductance pump and the helper's leakage, at one corner.
+
+Run by signoff as a command bench, or imported by the model bench (gm_per_code). Every deck holds
+the bias block, refbuf driven from a 250 MHz source through its source resistance with finite
+edges, and pump instances, one a code, each with its output held by its own source. Pair A of
+every pump sees ck and ckb as refbuf drives them into one pump. Held inputs come from ideal
+sources at the sampler's common level, and each p input tracks a 6 GHz wave while its clock is
+low, as the sampler's tap does. The figures are mean currents over whole reference periods.
+
+    gm_per_code(ctx, vout)       16 Gm values in S, from held differences of both signs
+    offset_current(ctx, vout)    current into out at zero held difference, code 8, in A
+    helper_leak(ctx, vout)       current into out from the pfd with en = 0, in A
+    helper_charges(ctx, vout)    the helper's charge a cycle against fb's offset from refd, en = 1
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+import spicerun  # noqa: E402
+
+CODES = 16
+NOMINAL_CODE = 8
+FREF = 250e6
+TREF = 1 / FREF
+T_FIRST = 0.2e-9            # first reference edge
+REF_EDGE = 50e-12           # reference source edges (0 to 100 %)
+REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
+REF_C = "5f"                # reference input's pad and trace; without it refin is stiff and trap fails
+SETTLE = 0.3e-9             # from the first reference edge to the window (settled within 0.2 %)
+MEAN_PERIODS = 1            # reference periods averaged
+TMAX = 3e-12                # largest time step: the 200 Ohm source node rings at larger steps
+VD = 0.02                   # held difference for Gm, each sign
+TRACK_AMPLITUDE = 0.15      # tap wave on a p input while its clock is low (0.3 V peak to peak)
+TRACK_FREQUENCY = 6e9
+FILTER_R = 8e3              # loop filter R before spread
+RSHUNT = "1e10"             # shunt from every node, in place of the solver sets' 1 GOhm (see _analysis)
+PUMP_PORTS = "vap van vbp vbn ck ckb g0 g1 g2 g3 ib out pd vdd vss"
+
+
+# --- fits: plain functions on arrays ---------------------------------------------------------------
+def _finite(name, *arrays):
+    for a in arrays:
+        a = np.asarray(a, dtype=float)
+        if a.size == 0 or not np.all(np.isfinite(a)):
+            raise ValueError("%s: empty or non-finite input" % name)
+
+
+def mean_over(t, i, t_start, t_stop):
+    """Time average of i over [t_start, t_stop], trapezoidal on the simulator's own points."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    _finite("mean_over", t, i)
+    if t.shape != i.shape or t.ndim != 1:
+        raise ValueError("mean_over: time and current differ in shape")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("mean_over: time is not monotonic")
+    if not t[0] <= t_start < t_stop <= t[-1] * (1 + 1e-9):
+        raise ValueError("mean_over: window %.4g..%.4g s outside the data" % (t_start, t_stop))
+    grid = np.concatenate(([t_start], t[(t > t_start) & (t < t_stop)], [t_stop]))
+    values = np.interp(grid, t, i)
+    return float(np.trapezoid(values, grid) / (t_stop - t_start))
+
+
+def gm_from_pair(i_plus, i_minus, vd):
+    """Gm from the mean currents at held differences +vd and -vd; a common offset cancels."""
+    i_plus = np.asarray(i_plus, dtype=float)
+    i_minus = np.asarray(i_minus, dtype=float)
+    _finite("gm_from_pair", i_plus, i_minus)
+    if i_plus.shape != i_minus.shape:
+        raise ValueError("gm_from_pair: the two signs differ in shape")
+    if not np.isfinite(vd) or vd <= 0:
+        raise ValueError("gm_from_pair: held difference must be positive")
+    return (i_plus - i_minus) / (2 * vd)
+
+
+def step_ratios(gm):
+    """Ratios of adjacent codes' Gm; raises unless every Gm is positive."""
+    gm = np.asarray(gm, dtype=float)
+    _finite("step_ratios", gm)
+    if gm.ndim != 1 or gm.size < 2:
+        raise ValueError("step_ratios: need a list of at least two Gm values")
+    if np.any(gm <= 0):
+        raise ValueError("step_ratios: Gm not positive (sign swapped or pump dead)")
+    return gm[1:] / gm[:-1]
+
+
+def span(gm):
+    """Ratio of the largest code's Gm to the smallest's."""
+    gm = np.asarray(gm, dtype=float)
+    step_ratios(gm)
+    return float(gm[-1] / gm[0])
+
+
+# --- decks ---------------------------------------------------------------------------------------
+def _window():
+    t0 = T_FIRST + SETTLE
+    return t0, t0 + MEAN_PERIODS * TREF
+
+
+def _stop():
+    return _window()[1]
+
+
+def _common(ctx, tstop, first=T_FIRST):
+    """Supply, reference source, refbuf and bias with its outputs into consumer diodes."""
+    pwl = spicerun.pwl_clock(TREF, first, tstop, ctx.vdd, REF_EDGE)
+    return "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Vlo lo 0 0",
+        "Vhi hi 0 {vdd}",
+        "Vref refsrc 0 %s" % pwl,
+        "Rref refsrc refin {%d*res_scale}" % REF_RS,
+        "Cref refin 0 {%s*cap_scale}" % REF_C,
+        "Xrefbuf refin ck ckb clk lo vdd 0 refbuf",
+        "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
+        "* bias outputs into their consumers' diodes; the cp and pfd copies are read through sources",
+        "Nd_sspd ib_sspd ib_sspd 0 0 nmos_rvt l=40n nfin=2",
+        "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
+        "Vib_cp ib_cp ibd_cp 0",
+        "Nd_cp ibd_cp ibd_cp 0 0 nmos_rvt l=40n nfin=2",
+        "Vib_pfd ib_pfd ibd_pfd 0",
+        "Nd_pfd ibd_pfd ibd_pfd 0 0 nmos_rvt l=40n nfin=2",
+        "* clocks as copies, so every instance sees refbuf's edges into one pump",
+        "Eck ckc 0 ck 0 1",
+        "Eckb ckbc 0 ckb 0 1",
+        "Eclk clkc 0 clk 0 1",
+    ])
+
+
+def _analysis(tstop):
+    """The transient, after a shunt of 1 TOhm that replaces spicerun's 1 GOhm. At 1 GOhm the
+    shunts on the pump's low-current internal nodes move its output by 2 to 5 nA, a third of a
+    picosecond of static phase that the circuit does not have."""
+    return ".options rshunt=%s\n.tran 1p %.6e 0 %.3e" % (RSHUNT, tstop, TMAX)
+
+
+def _inputs(ctx, vd):
+    """Held inputs at vdd/2 +- vd/2; each p input tracks the tap wave while its clock is low."""
+    vcm = ctx.vdd / 2
+    wave = "%g*sin(%.10g*time)" % (TRACK_AMPLITUDE, 2 * np.pi * TRACK_FREQUENCY)
+    return "\n".join([
+        "Bap vap 0 V = %.6g + %s*(1 - v(ckc)/%.6g)" % (vcm + vd / 2, wave, ctx.vdd),
+        "Van van 0 %.6g" % (vcm - vd / 2),
+        "Bbp vbp 0 V = %.6g + %s*(1 - v(ckbc)/%.6g)" % (vcm + vd / 2, wave, ctx.vdd),
+        "Vbn vbn 0 %.6g" % (vcm - vd / 2),
+    ])
+
+
+def _copy(node, supply, sense):
+    """The bias output's current copied into NODE from SUPPLY; like the bias's pmos output, it
+    gives out as NODE comes within 50 mV of the supply (an ideal copy would drive the node above
+    vdd once power down opens its path)."""
+    return ("B%s %s %s I = i(%s) * max(0, min(1, (v(%s) - v(%s)) / 0.05))"
+            % (node, supply, node, sense, supply, node))
+
+
+def _pump(k, code, vout, pd=0, direct=False):
+    """One pump instance at CODE, out held at VOUT, with its own supply and ib copy."""
+    g = ["hi" if b else "lo" for b in benchlib.bits(code, 4)]
+    ck, ckb = ("ck", "ckb") if direct else ("ckc", "ckbc")
+    return "\n".join([
+        "Vdp%d vdp%d 0 {vdd}" % (k, k),
+        _copy("ib%d" % k, "vdp%d" % k, "vib_cp"),
+        "Vo%d o%d 0 %.6g" % (k, k, vout),
+        "Xcp%d vap van vbp vbn %s %s %s ib%d o%d %s vdp%d 0 cp"
+        % (k, ck, ckb, " ".join(g), k, k, "hi" if pd else "lo", k),
+    ])
+
+
+def _run_pumps(ctx, name, cases, vd):
+    """Mean current into out and from the supply of each (code, vout, pd) case at held VD."""
+    tstop = _stop()
+    body = [_common(ctx, tstop), _inputs(ctx, vd)]
+    body += [_pump(k, c, v, pd, direct=(k == 0)) for k, (c, v, pd) in enumerate(cases)]
+    saves = ["i(vo%d)" % k for k in range(len(cases))] + ["i(vdp%d)" % k for k in range(len(cases))]
+    deck = ctx.deck("pump %s" % name, "\n".join(body), saves=saves, name=name,
+                    analysis=_analysis(tstop))
+    benchlib.progress("%s: %d pump instances, held difference %+.0f mV" % (name, len(cases), vd * 1e3))
+    data = ctx.run(name, deck, tstop)
+    t = data["time"]
+    t0, t1 = _window()
+    out, supply = [], []
+    for k in range(len(cases)):
+        # the source's branch current runs from its + node through it, so it is the current into out
+        out.append(mean_over(t, _vector(data, "vo%d" % k), t0, t1))
+        supply.append(-mean_over(t, _vector(data, "vdp%d" % k), t0, t1))
+    return np.array(out), np.array(supply)
+
+
+def _vector(data, source):
+    for key in ("i(%s)" % source, "%s#branch" % source):
+        if key in data:
+            return data[key]
+    raise spicerun.SimFailed("no current of %s in the results" % source)
+
+
+def gm_of(ctx, cases, tag="gm"):
+    """Gm of each (code, vout) case from two decks at +VD and -VD, run side by side."""
+    cases = [(c, v, 0) for c, v in cases]
+    plus, minus = benchlib.run_all(lambda s: _run_pumps(ctx, "%s_%s" % (tag, s[0]), cases, s[1]),
+                                   [("plus", VD), ("minus", -VD)])
+    return gm_from_pair(plus[0], minus[0], VD), plus, minus
+
+
+def gm_per_code(ctx, vout):
+    """16 Gm values in S, code 0 to 15, the pump in use with out held at VOUT."""
+    gm, _, _ = gm_of(ctx, [(c, vout) for c in range(CODES)], tag="gm%03d" % round(vout * 1e3))
+    return gm
+
+
+def offset_current(ctx, vout, code=NOMINAL_CODE):
+    """Mean current into out held at VOUT with zero held difference, in A."""
+    out, _ = _run_pumps(ctx, "offset%03d" % round(vout * 1e3), [(code, vout, 0)], 0.0)
+    return float(out[0])
+
+
+def _helper_deck(ctx, name, vouts):
+    tstop = _stop()
+    fb = spicerun.pwl_clock(TREF, T_FIRST + 0.25e-9, tstop, ctx.vdd, 20e-12)
+    body = [_common(ctx, tstop), "Vfb fb 0 %s" % fb]
+    for k, v in enumerate(vouts):
+        body.append(_copy("ih%d" % k, "vdd", "vib_pfd"))
+        body.append("Vh%d h%d 0 %.6g" % (k, k, v))
+        body.append("Xpfd%d clkc fb lo ih%d h%d refd%d vdd 0 pfd" % (k, k, k, k))
+    saves = ["i(vh%d)" % k for k in range(len(vouts))]
+    deck = ctx.deck("helper leak", "\n".join(body), saves=saves, name=name,
+                    analysis=_analysis(tstop))
+    benchlib.progress("%s: pfd with en = 0 at %s V" % (name, ", ".join("%.3f" % v for v in vouts)))
+    data = ctx.run(name, deck, tstop)
+    t0, t1 = _window()
+    return [mean_over(data["time"], _vector(data, "vh%d" % k), t0, t1) for k in range(len(vouts))]
+
+
+def helper_leaks(ctx, vouts):
+    """Mean current into out from the pfd with en = 0, ref and fb clocked, at each of VOUTS."""
+    return _helper_deck(ctx, "leak", list(vouts))
+
+
+def helper_leak(ctx, vout):
+    return helper_leaks(ctx, [vout])[0]
+
+
+HELPER_OFFSETS = (-250e-12, -150e-12, -50e-12, -40e-12, -30e-12, -20e-12,
+                  20e-12, 30e-12, 40e-12, 50e-12, 150e-12, 250e-12)
+HELPER_THRESHOLD = 0.06e-15  # charge a cycle that ends the dead zone, about 1 ps of 60 uA
+FB_EDGE = 20e-12            # divn's fb edges (0 to 100 %)
+HELPER_FIRST = 0.6e-9       # first reference edge of the helper deck: the flops re-arm after en
+REFD_GUESS = {"tt": 105e-12, "ss": 141e-12, "ff": 80e-12}   # refin to refd, to place fb
+
+
+def deadzone(offsets, charges, threshold=HELPER_THRESHOLD):
+    """Half-widths of the dead zone on each side (fb late: positive charge): the offset at which
+    the helper's charge a cycle passes THRESHOLD, found from the first offset past it and the
+    helper current, the slope between the two outermost offsets."""
+    x = np.asarray(offsets, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    _finite("deadzone", x, q)
+    if x.shape != q.shape or x.ndim != 1 or np.any(np.diff(x) <= 0):
+        raise ValueError("deadzone: offsets must rise and match the charges")
+    if not (x[0] < 0 < x[-1]):
+        raise ValueError("deadzone: offsets must take both signs")
+    sides = []
+    for sign, idx in ((1, np.nonzero(x > 0)[0]), (-1, np.nonzero(x < 0)[0][::-1])):
+        xs, qs = np.abs(x[idx]), sign * q[idx]
+        k = np.nonzero(qs > threshold)[0]
+        if k.size == 0 or k[0] == 0:
+            raise ValueError("deadzone: the %s side never or always passes the threshold"
+                             % ("late" if sign > 0 else "early"))
+        # step back from the first point past it along the slope of the two outermost points
+        j = k[0]
+        slope = (qs[-1] - qs[-2]) / (xs[-1] - xs[-2])
+        if slope <= 0:
+            raise ValueError("deadzone: the helper's charge does not grow with the offset")
+        sides.append(float(max(xs[j - 1], xs[j] - (qs[j] - threshold) / slope)))
+    return sides[0], sides[1]
+
+
+def helper_charges(ctx, vout, offsets=HELPER_OFFSETS):
+    """The helper's charge into out held at VOUT over one reference cycle, en = 1, for fb at each
+    of OFFSETS from refd (positive: fb late); also refd's delay from the reference source."""
+    tstop = HELPER_FIRST + 2 * TREF + 0.3e-9
+    guess = REFD_GUESS.get(ctx.corner, REFD_GUESS["tt"])
+    # raise en after the operating point (en = 1 there fails to converge), well before any edge
+    en = "PWL(0 0 20p %.6g)" % ctx.vdd
+    body = [_common(ctx, tstop, HELPER_FIRST), "Ven en 0 %s" % en]
+    for k, off in enumerate(offsets):
+        first = HELPER_FIRST + guess + off
+        body.append("Vfb%d fb%d 0 %s" % (k, k, spicerun.pwl_clock(TREF, first, tstop, ctx.vdd,
+                                                                   FB_EDGE)))
+        body.append(_copy("ih%d" % k, "vdd", "vib_pfd"))
+        body.append("Vh%d h%d 0 %.6g" % (k, k, vout))
+        body.append("Xpfd%d clkc fb%d en ih%d h%d refd%d vdd 0 pfd" % (k, k, k, k, k))
+    saves = ["i(vh%d)" % k for k in range(len(offsets))] + ["v(refd0)", "v(refin)"]
+    saves += ["v(fb%d)" % k for k in range(len(offsets))]
+    name = "helper%03d" % round(vout * 1e3)
+    # keep the solver sets' shunts here: with en rising the operating point needs them, and
+    # their error is attocoulombs a cycle against the femtocoulombs measured
+    deck = ctx.deck("helper charge", "\n".join(body), tstop=tstop, tmax=TMAX, saves=saves,
+                    name=name)
+    benchlib.progress("%s: pfd with en = 1, fb at %d offsets from refd" % (name, len(offsets)))
+    data = ctx.run(name, deck, tstop)
+    t = data["time"]
+    t0, t1 = HELPER_FIRST + TREF - 0.2e-9, HELPER_FIRST + 2 * TREF - 0.2e-9
+    level = ctx.vdd / 2
+    refd = spicerun.crossings(t, data["v(refd0)"], level)
+    refin = spicerun.crossings(t, data["v(refin)"], level)
+    refd = refd[(refd > t0) & (refd < t1)]
+    refin = refin[(refin > t0 - TREF / 2) & (refin < t1)]
+    if refd.size != 1 or refin.size == 0:
+        raise spicerun.SimFailed("%s: no single refd edge in the judged cycle" % name)
+    delay = float(refd[0] - refin[refin < refd[0]][-1])
+    actual, charge = [], []
+    for k in range(len(offsets)):
+        fb = spicerun.crossings(t, data["v(fb%d)" % k], level)
+        fb = fb[np.argmin(np.abs(fb - refd[0]))]
+        actual.append(float(fb - refd[0]))
+        charge.append(mean_over(t, _vector(data, "vh%d" % k), t0, t1) * TREF)
+    order = np.argsort(actual)
+    return np.array(actual)[order], np.array(charge)[order], delay
+
+
+# --- the bench -----------------------------------------------------------------------------------
+def main():
+    ctx = benchlib.Context()
+    lo, hi, mid = 0.18, ctx.vdd - 0.18, ctx.vdd / 2
+    rfilter = FILTER_R * ctx.res_scale
+    benchlib.progress("pump bench at %s, %.3f V, %g C" % (ctx.corner, ctx.vdd, ctx.temp))
+    cases = [(c, mid) for c in range(CODES)] + [(NOMINAL_CODE, lo), (NOMINAL_CODE, hi)]
+    gm, plus, minus = gm_of(ctx, cases)
+    codes = gm[:CODES]
+    ratios = step_ratios(codes)
+    for c in range(CODES):
+        print("gm_code%02d_us = %.4f" % (c, codes[c] * 1e6))
+    for c, r in enumerate(ratios):
+        print("step_%02d_%02d = %.4f" % (c, c + 1, r))
+    print("step_min = %.4f" % ratios.min())
+    print("step_max = %.4f" % ratios.max())
+    print("monotonic = %d" % int(np.all(ratios > 1)))
+    print("span = %.3f" % span(codes))
+    print("gm_nominal_us = %.4f" % (codes[NOMINAL_CODE] * 1e6))
+    print("gm_r_nominal = %.5f" % (codes[NOMINAL_CODE] * rfilter))
+    gm_lo, gm_hi = gm[CODES], gm[CODES + 1]
+    spread = max(gm_lo, codes[NOMINAL_CODE], gm_hi) / min(gm_lo, codes[NOMINAL_CODE], gm_hi) - 1
+    print("gm_nominal_lo_us = %.4f" % (gm_lo * 1e6))
+    print("gm_nominal_hi_us = %.4f" % (gm_hi * 1e6))
+    print("gm_range_spread_pct = %.2f" % (spread * 100))
+
+    benchlib.progress("offset and power down at %.3f, %.3f, %.3f V" % (lo, mid, hi))
+    held = [(NOMINAL_CODE, lo, 0), (NOMINAL_CODE, mid, 0), (NOMINAL_CODE, hi, 0),
+            (NOMINAL_CODE, lo, 1), (NOMINAL_CODE, hi, 1)]
+    out, supply = _run_pumps(ctx, "offset", held, 0.0)
+    for tag, value in zip(("lo", "mid", "hi"), out[:3]):
+        print("offset_%s_na = %.3f" % (tag, value * 1e9))
+    print("offset_worst_na = %.3f" % (np.max(np.abs(out[:3])) * 1e9))
+    print("pd_leak_na = %.4f" % (np.max(np.abs(out[3:])) * 1e9))
+    # the pump's supply and its ib copy both come from its own source
+    print("power_uw = %.2f" % (supply[1] * ctx.vdd * 1e6))
+
+    leaks = helper_leaks(ctx, [lo, mid, hi])
+    for tag, value in zip(("lo", "mid", "hi"), leaks):
+        print("helper_leak_%s_na = %.4f" % (tag, value * 1e9))
+    print("helper_leak_worst_na = %.4f" % (max(abs(v) for v in leaks) * 1e9))
+
+    offsets, charges, delay = helper_charges(ctx, mid)
+    for off, q in zip(offsets, charges):
+        print("helper_charge_%+04.0fps_fc = %.3f" % (off * 1e12, q * 1e15))
+    early, late = offsets[:2], offsets[-2:]
+    print("helper_up_ua = %.2f" % (np.diff(charges[-2:])[0] / np.diff(late)[0] * 1e6))
+    print("helper_dn_ua = %.2f" % (np.diff(charges[:2])[0] / np.diff(early)[0] * 1e6))
+    # bracket the dead zone's ends on the offset grid; deadzone() estimates them more finely
+    for tag, side in (("late", offsets > 0), ("early", offsets < 0)):
+        x, q = np.abs(offsets[side]), np.abs(charges[side])
+        order = np.argsort(x)
+        x, q = x[order], q[order]
+        past = np.nonzero(q > HELPER_THRESHOLD)[0]
+        if past.size == 0 or past[0] == 0:
+            raise spicerun.SimFailed("helper: the %s side's dead zone is off the offset grid" % tag)
+        print("deadzone_%s_above_ps = %.1f" % (tag, x[past[0] - 1] * 1e12))
+        print("deadzone_%s_below_ps = %.1f" % (tag, x[past[0]] * 1e12))
+    print("refd_delay_ps = %.2f" % (delay * 1e12))
+    print("wall_s = %.0f" % ctx.wall())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimFailed, ValueError) as e:
+        print("error: %s" % e, file=sys.stderr)
+        sys.exit(1)

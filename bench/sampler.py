@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+"""putbackpll sampler bench: the sub-sampling phase detector's characteristic on the ring in use.
+
+Run by signoff as a command bench, or imported by the model bench (characteristic).
+
+A free transistor ring can only slide its phase past the clock at one sample a reference period,
+and the whole transistor deck costs about 10 s a simulated ns, so the bench takes the ring's edge
+and the sampler's clock from their own decks and brings them together in a third:
+
+ 1. The oscillator run (bench/osc.sp: the transistor vco with its loads as in use,
+    div2 and divn on p0, outbuf into 50 fF on p1, the bias, refbuf clocked from a 250 MHz source
+    through its source resistance with finite edges, the sampler on p0) finds the band and control
+    voltage for N x 250 MHz, and its last run records p0.
+ 2. p0's waveform is fitted by a Fourier series of HARMONICS harmonics of the run's own frequency.
+ 3. The bank run holds refbuf, clocked as above, the bias, and several samplers. The first sampler
+    takes ck, ckb and ib straight from refbuf and the bias and drives the pump (out held at
+    vdd/2), so refbuf sees its load as in use. The others take copies of ck, ckb and ib, and each
+    reads the recorded ring waveform, played back at exactly N x 250 MHz with its own delay, so one
+    reference period gives one sample of the characteristic a sampler. COARSE samplers cover the
+    ring period and FINE more lie about the falling zero; a second bank follows only when the zero
+    lies outside them.
+
+After ck's first rising edge the bench reads T/H A's held difference vap - van, averaged over
+HOLD_READ of the hold from HOLD_START after the edge (over the whole hold in the bench's own run
+at N = 24), against the phase of the input's last rising mid-supply crossing before that edge,
+positive when the crossing leads the edge. B is read in the same way after ckb's first rising
+edge.
+
+    characteristic(ctx, n)      dict: phase_rad, vdiff_v, kpd_v_per_rad, zero_ps, and B's
+    locking_zero(phase, v)      falling zero and slope of a sampled characteristic
+
+Kpd is the magnitude of the slope at the zero where the loop locks, the falling zero (p0 rising at
+the sample edge). zero_ps is the time from p0's rising crossing to the clock edge at that zero.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib  # noqa: E402
+import spicerun  # noqa: E402
+
+FREF = 250e6
+TREF = 1 / FREF
+T_FIRST = 0.5e-9            # first reference edge
+REF_EDGE = 50e-12           # reference source edges, 0 to 100 %
+REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
+BANDS = 16
+HEADROOM = 0.18             # usable control range ends, V from each rail (design review R3)
+SCAN_BANDS = (3, 12)        # bands run first at mid range to place N x 250 MHz
+OSC_SETTLE = 0.6e-9         # oscillator run: ring settling before the window
+OSC_WINDOW = 1.0e-9         # oscillator run: window for frequency and waveform
+OSC_TMAX = 1.6e-12          # oscillator run: largest step, 50 steps a cycle at 12.5 GHz
+FREQ_TOLERANCE = 0.01       # ring within 1 % of N x 250 MHz before it is played back
+HARMONICS = 15              # Fourier series of the recorded ring waveform
+WAVE_RMS_LIMIT = 0.01       # V: largest rms misfit of the series to the recorded ring
+COARSE = 10                 # samplers spread over the ring period
+FINE = 7                    # samplers about the falling zero
+FINE_HALFWIDTH = 0.5        # rad either side of the expected zero for the fine samplers
+BANK_TMAX = 2.5e-12         # bank run: largest step, 57 a cycle at 7 GHz
+HOLD_START = 150e-12        # held value averaged from this long after the clock's rising edge
+HOLD_END = 100e-12          # and at most to this long before its falling edge
+HOLD_READ = 0.6e-9          # length of the averaged part of the hold (the whole hold: None)
+FIT_HALFWIDTH = 0.6         # rad about the zero used for the slope
+PUMP_CODE = 8               # pump finger code on the first sampler's outputs (its nominal)
+PUMP_NETS = {"vap": "vap0", "van": "van0", "vbp": "vbp0", "vbn": "vbn0", "ck": "ck", "ckb": "ckb",
+             "ib": "ib_cp", "out": "cpout", "pd": "lo", "ben": "hi", "vdd": "vdd", "vss": "0"}
+
+
+# --- fits: plain functions on arrays ---------------------------------------------------------------
+def _wrap(phase):
+    """Phase folded into [-pi, pi)."""
+    return (np.asarray(phase, dtype=float) + np.pi) % (2 * np.pi) - np.pi
+
+
+def _checked(phase, v):
+    phase = np.asarray(phase, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if phase.ndim != 1 or phase.shape != v.shape:
+        raise ValueError("phase and value arrays differ in shape: %s, %s" % (phase.shape, v.shape))
+    if phase.size < 6:
+        raise ValueError("too few samples for a characteristic (%d)" % phase.size)
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite sample in the characteristic")
+    return phase, v
+
+
+def negative_zeros(phase, v):
+    """Phases (rad, in [-pi, pi)) where the periodic characteristic v(phase) falls through zero,
+    by linear interpolation between neighbouring samples."""
+    phase, v = _checked(phase, v)
+    order = np.argsort(_wrap(phase))
+    p = _wrap(phase)[order]
+    w = v[order]
+    p_next = np.append(p[1:], p[0] + 2 * np.pi)
+    w_next = np.append(w[1:], w[0])
+    k = np.nonzero((w > 0) & (w_next <= 0))[0]
+    return _wrap(p[k] + w[k] * (p_next[k] - p[k]) / (w[k] - w_next[k]))
+
+
+def locking_zero(phase, v, halfwidth=FIT_HALFWIDTH):
+    """The zero of negative slope of a sampled periodic characteristic, and the slope there.
+
+    Each falling zero is fitted by a polynomial (cubic with 6 or more samples within HALFWIDTH rad,
+    else a line) and the steepest is taken. Returns (zero in rad in [-pi, pi), slope in units of v
+    per rad, negative). Raises ValueError on garbled input: mismatched or non-finite arrays, no
+    falling zero, too few samples about it, or a fit whose zero or slope is not a falling one."""
+    phase, v = _checked(phase, v)
+    zeros = negative_zeros(phase, v)
+    if zeros.size == 0:
+        raise ValueError("the characteristic has no falling zero crossing")
+    best = None
+    for z in zeros:
+        x = _wrap(phase - z)
+        near = np.abs(x) <= halfwidth
+        if np.count_nonzero(near) < 3:
+            continue
+        deg = 3 if np.count_nonzero(near) >= 6 else 1
+        poly = np.polynomial.Polynomial.fit(x[near], v[near], deg).convert()
+        roots = [r.real for r in poly.roots() if abs(r.imag) < 1e-12 and abs(r.real) <= halfwidth]
+        if not roots:
+            continue
+        r = min(roots, key=abs)
+        slope = poly.deriv()(r)
+        if slope < 0 and (best is None or slope < best[1]):
+            best = (float(_wrap(z + r)), float(slope))
+    if best is None:
+        raise ValueError("no falling zero with enough samples about it for a fit")
+    return best
+
+
+def phases_at_edges(t_edges, t_ring):
+    """Phase (rad, [-pi, pi)) of the last ring crossing at or before each edge, positive when the
+    crossing leads the edge, and the local ring period there. Raises ValueError when an edge has
+    no ring crossing on both sides."""
+    t_edges = np.asarray(t_edges, dtype=float)
+    t_ring = np.asarray(t_ring, dtype=float)
+    if t_ring.size < 3 or not np.all(np.diff(t_ring) > 0):
+        raise ValueError("ring crossings missing or out of order")
+    k = np.searchsorted(t_ring, t_edges, side="right") - 1
+    if np.any(k < 0) or np.any(k + 1 >= t_ring.size):
+        raise ValueError("a clock edge lies outside the ring's crossings")
+    period = t_ring[k + 1] - t_ring[k]
+    return _wrap(2 * np.pi * (t_edges - t_ring[k]) / period), period
+
+
+def hold_means(t, v, rises, falls, start=HOLD_START, end=HOLD_END, length=None):
+    """Mean of v over each hold, from START after a rising clock edge for LENGTH, and at most to
+    END before the next falling edge, trapezoidal on the simulator's points."""
+    out = []
+    for r in rises:
+        f = falls[falls > r]
+        if f.size == 0:
+            raise ValueError("no falling clock edge after %.4g s" % r)
+        a, b = r + start, f[0] - end
+        if length is not None:
+            b = min(b, a + length)
+        if b <= a:
+            raise ValueError("hold window empty at %.4g s" % r)
+        grid = np.linspace(a, b, 200)
+        out.append(np.trapezoid(np.interp(grid, t, v), grid) / (b - a))
+    return np.array(out)
+
+
+# --- ring waveform -------------------------------------------------------------------------------
+def fourier_fit(t, v, frequency, harmonics=HARMONICS):
+    """Least-squares Fourier series of v(t) at FREQUENCY: (c, a, b) with
+    v = c + sum_h a[h] cos(h w t) + b[h] sin(h w t), h = 1..harmonics, and the rms misfit."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 4 * harmonics or not np.all(np.isfinite(v)):
+        raise ValueError("ring waveform missing, short or non-finite")
+    w = 2 * np.pi * frequency
+    h = np.arange(1, harmonics + 1)
+    basis = np.hstack([np.ones((t.size, 1)), np.cos(np.outer(t, h) * w), np.sin(np.outer(t, h) * w)])
+    coef, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    rms = float(np.sqrt(np.mean((basis @ coef - v) ** 2)))
+    return coef[0], coef[1:harmonics + 1], coef[harmonics + 1:], rms
+
+
+def wave_at(phase, c, a, b):
+    """The series at fundamental phase PHASE (rad)."""
+    phase = np.asarray(phase, dtype=float)
+    h = np.arange(1, len(a) + 1)
+    return c + np.cos(np.multiply.outer(phase, h)) @ a + np.sin(np.multiply.outer(phase, h)) @ b
+
+
+def rising_phase(c, a, b, level):
+    """Fundamental phase (rad, [0, 2 pi)) of the series' one rising crossing of LEVEL. Raises
+    ValueError when there is not exactly one."""
+    grid = np.linspace(0, 2 * np.pi, 20001)
+    v = wave_at(grid, c, a, b) - level
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if k.size != 1:
+        raise ValueError("ring waveform crosses mid supply rising %d times a period" % k.size)
+    k = k[0]
+    return float(grid[k] - v[k] * (grid[k + 1] - grid[k]) / (v[k + 1] - v[k]))
+
+
+def _osc(ctx, band, vctl, n, tag):
+    """Oscillator run of bench/osc.sp (the vco on its loads in use, refbuf clocked as in use):
+    ring frequency in Hz, the recorded p0 after OSC_SETTLE, and the first rising edge of ck."""
+    name = "sampler_osc_%s_b%02d_v%04d" % (tag, band, round(vctl * 1e4))
+    tstop = OSC_SETTLE + OSC_WINDOW
+    params = {"vtune": "%.6f" % vctl}
+    for k, bit in enumerate(benchlib.bits(band, 4)):
+        params["bb%d" % k] = bit
+    for k, bit in enumerate(benchlib.bits(n // 2 - 10, 3)):
+        params["rr%d" % k] = bit
+    body = "\n".join([
+        ".include %s" % os.path.join(benchlib.ROOT, "bench", "osc.sp"),
+        "Vref refsrc 0 %s" % spicerun.pwl_clock(TREF, T_FIRST, tstop, ctx.vdd, REF_EDGE),
+        "Rref refsrc refin {%d*res_scale}" % REF_RS,
+        ".ic v(p0)=0 v(p1)=%g" % ctx.vdd])
+    text = ctx.deck("oscillator run, band %d, vctl %.4f V" % (band, vctl), body, tstop=tstop,
+                    tmax=OSC_TMAX, saves=["v(p0)", "v(ck)"], name=name, params=params)
+    d = ctx.run(name, text, tstop)
+    t, v = d["time"], d["v(p0)"]
+    rises = spicerun.crossings(t, v, ctx.vdd / 2)
+    rises = rises[rises >= OSC_SETTLE]
+    if rises.size < 4:
+        raise spicerun.SimFailed("%s: %d ring edges in the window" % (name, rises.size))
+    periods = (rises.size - 1) - (rises.size - 1) % 2     # even: div2 loads alternate edges
+    f = periods / (rises[periods] - rises[0])
+    edges = spicerun.crossings(t, d["v(ck)"], ctx.vdd / 2)
+    edges = edges[edges > T_FIRST / 2]
+    if edges.size == 0:
+        raise spicerun.SimFailed("%s: ck did not rise" % name)
+    keep = t >= OSC_SETTLE
+    return f, t[keep], v[keep], float(edges[0])
+
+
+def tuning(ctx, n, band=None, vctl=None, scan=None):
+    """Band, control voltage, ring frequency, recorded p0 (t, v) and ck's first rising edge, with
+    the ring within FREQ_TOLERANCE of
+    N x 250 MHz, from oscillator runs on the loads in use. BAND and VCTL, when given, are tried
+    first; SCAN (dict band: frequency at mid range) is shared between calls."""
+    target = n * FREF
+    lo, hi = HEADROOM, ctx.vdd - HEADROOM
+    mid = ctx.vdd / 2
+    scan = {} if scan is None else scan
+    runs = {}
+
+    def at(b, v):
+        key = (b, round(v, 5))
+        if key not in runs:
+            try:
+                runs[key] = _osc(ctx, b, v, n, "n%d" % n)
+            except spicerun.SimFailed as e:
+                # The bias's operating point fails now and then at ff, -40 C; 1 mV away it
+                # converges, and 1 mV moves the ring by less than 0.1 %.
+                benchlib.progress("oscillator run failed (%s); again 1 mV higher" % e)
+                runs[key] = _osc(ctx, b, v + 0.001, n, "n%d" % n)
+            if abs(v - mid) < 1e-9:
+                scan[b] = runs[key][0]
+        return runs[key]
+
+    if band is not None:
+        run = at(band, mid if vctl is None else vctl)
+        if abs(run[0] / target - 1) <= FREQ_TOLERANCE:
+            return (band, mid if vctl is None else vctl) + run
+    # band nearest the target at mid range: geometric fit over what is known, then checked
+    for b in SCAN_BANDS:
+        if len(scan) < 2 and b not in scan:
+            at(b, mid)
+    known = sorted(scan)
+    fit = np.polyfit(known, np.log([scan[b] for b in known]), 1)
+    band = int(np.clip(round((np.log(target) - fit[1]) / fit[0]), 0, BANDS - 1))
+    for _ in range(3):
+        f_band = at(band, mid)[0]
+        nxt = band + (1 if f_band > target else -1)       # band 15 is the slowest
+        if not 0 <= nxt < BANDS:
+            break
+        if abs(np.log(at(nxt, mid)[0] / target)) < abs(np.log(f_band / target)):
+            band = nxt
+        else:
+            break
+    # control voltage by secant steps from mid range
+    v0 = mid
+    f0 = at(band, mid)[0]
+    if abs(f0 / target - 1) <= FREQ_TOLERANCE:
+        return (band, v0) + at(band, v0)
+    v1 = float(np.clip(mid + (0.04 if f0 < target else -0.04), lo, hi))
+    f1 = at(band, v1)[0]
+    for _ in range(3):
+        if abs(f1 / target - 1) <= FREQ_TOLERANCE:
+            return (band, v1) + at(band, v1)
+        if f1 == f0:
+            break
+        v2 = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), lo, hi))
+        v0, f0 = v1, f1
+        v1 = v2
+        f1 = at(band, v1)[0]
+    if abs(f1 / target - 1) <= FREQ_TOLERANCE:
+        return (band, v1) + at(band, v1)
+    raise spicerun.SimFailed("N = %d: no band and control voltage give %.4g Hz (nearest %.5g Hz in "
+                             "band %d at %.4f V)" % (n, target, f1, band, v1))
+
+
+# --- bank run --------------------------------------------------------------------------------------
+def _ports(netlist, name):
+    """Port names of subcircuit NAME in the cells' netlist."""
+    words, found = [], False
+    for line in open(netlist):
+        s = line.split()
+        if not found:
+            if len(s) > 1 and s[0].lower() == ".subckt" and s[1].lower() == name:
+                words, found = s[2:], True
+            continue
+        if s and s[0] == "+":
+            words += s[1:]
+        elif line.startswith("+"):
+            words += line[1:].split()
+        else:
+            break
+    if not found:
+        raise spicerun.SimFailed("no subcircuit %s in %s" % (name, netlist))
+    return [w for w in words if "=" not in w]
+
+
+def _pump_line(ctx):
+    nets = dict(PUMP_NETS)
+    for k, bit in enumerate(benchlib.bits(PUMP_CODE, 4)):
+        nets["g%d" % k] = "hi" if bit else "lo"
+    ports = _ports(ctx.netlist, "cp")
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise spicerun.SimFailed("pump port(s) %s unknown to the sampler bench" % " ".join(missing))
+    return "Xcp %s cp" % " ".join(nets[p] for p in ports)
+
+
+def _source(name, node, c, a, b, omega, delay):
+    """B source playing the series back at OMEGA, delayed by DELAY."""
+    arg = "%.12g*(time-%.9e)" % (omega, delay)
+    terms = ["%.7g" % c]
+    for h in range(len(a)):
+        terms.append("%+.7g*cos(%d*%s)%+.7g*sin(%d*%s)" % (a[h], h + 1, arg, b[h], h + 1, arg))
+    return "B%s %s 0 V = %s" % (name, node, "".join(terms))
+
+
+def _bank(ctx, n, wave, delays, name, with_b, hold, netlist=None, probes=()):
+    """Bank run: sampler k reads the wave delayed by delays[k]. Returns the data and its stop."""
+    c, a, b = wave
+    omega = 2 * np.pi * n * FREF
+    last = T_FIRST + (TREF / 2 if with_b else 0.0) + 0.1e-9       # the last clock edge read
+    tstop = last + HOLD_START + (TREF / 2 if hold is None else hold)
+    pwl = spicerun.pwl_clock(TREF, T_FIRST, tstop, ctx.vdd, REF_EDGE)
+    body = ["Vdd vdd 0 {vdd}",
+            "Vlo lo 0 0",
+            "Vhi hi 0 {vdd}",
+            "Vref refsrc 0 %s" % pwl,
+            "Rref refsrc refin {%d*res_scale}" % REF_RS,
+            "Xrefbuf refin ck ckb clk lo vdd 0 refbuf",
+            "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
+            "* bias outputs of other blocks into their consumers' diodes",
+            "Nd_pfd ib_pfd ib_pfd 0 0 nmos_rvt l=40n nfin=2",
+            "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
+            "* first sampler as in use: refbuf's clocks, the bias, the pump on its outputs",
+            "Vib0 ib_sspd ib0 0",
+            "Vdd0 vdd0 0 {vdd}",
+            "Vcpout cpout 0 {vdd/2}",
+            _pump_line(ctx),
+            "Xs0 in0 ck ckb ib0 vap0 van0 vbp0 vbn0 lo vdd0 0 sspd",
+            _source("in0", "in0", c, a, b, omega, delays[0]),
+            "* further samplers on copies of the clocks and of ib",
+            "Eck ckc 0 ck 0 1",
+            "Eckb ckbc 0 ckb 0 1"]
+    for k in range(1, len(delays)):
+        body += ["Fib%d vdd ib%d Vib0 1" % (k, k),
+                 "Xs%d in%d ckc ckbc ib%d vap%d van%d vbp%d vbn%d lo vdd 0 sspd"
+                 % (k, k, k, k, k, k, k),
+                 _source("in%d" % k, "in%d" % k, c, a, b, omega, delays[k])]
+    saves = ["v(ck)", "v(ckb)", "i(vdd0)", "i(vib0)", "i(bin0)"] + list(probes)
+    for k in range(len(delays)):
+        saves += ["v(vap%d)" % k, "v(van%d)" % k, "v(vbp%d)" % k, "v(vbn%d)" % k]
+    text = ctx.deck("sampler bank, N = %d, %d samplers" % (n, len(delays)), "\n".join(body),
+                    tstop=tstop, tmax=BANK_TMAX, saves=saves, name=name, netlist=netlist)
+    return ctx.run(name, text, tstop), tstop
+
+
+def _edges(t, v, level):
+    return (spicerun.crossings(t, v, level), spicerun.crossings(t, v, level, rising=False))
+
+
+def _read(ctx, data, delays, omega, phi_c, clock, p, m, hold):
+    """Phase and held difference of each sampler after the first rising edge of CLOCK."""
+    t = data["time"]
+    rises, falls = _edges(t, data["v(%s)" % clock], ctx.vdd / 2)
+    rises = rises[rises > T_FIRST / 2]
+    if rises.size == 0:
+        raise ValueError("no rising edge of %s" % clock)
+    edge = rises[:1]
+    if hold is not None:
+        falls = np.append(falls, t[-1] + TREF)      # the run may stop inside the hold
+    phase = np.array([float(_wrap(omega * (edge[0] - d) - phi_c)) for d in delays])
+    held = np.array([hold_means(t, data["v(%s%d)" % (p, k)] - data["v(%s%d)" % (m, k)], edge,
+                                falls, length=hold)[0] for k in range(len(delays))])
+    return edge[0], phase, held
+
+
+# --- characteristic --------------------------------------------------------------------------------
+def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, scan=None,
+                   centre=0.0, netlist=None, probes=()):
+    """The sampler's characteristic with the ring at N x 250 MHz.
+
+    Returns a dict: phase_rad and vdiff_v (T/H A, sorted by phase), kpd_v_per_rad and zero_ps
+    (A's falling zero), the same for B with the suffix _b when WITH_B, droop_v (largest change of
+    A's held difference over the part of its hold that is read), sampler_supply_a (the first
+    sampler's supply current over the run, ib included), band, vctl_v and ring_hz (the oscillator
+    run's frequency).
+
+    HOLD is the length of the hold averaged after HOLD_START (None: the whole hold, which makes
+    the run longer). BAND and VCTL are tried first when given, and SCAN is a dict that carries band
+    frequencies from one call to the next. The fine samplers lie about CENTRE (rad), and a second
+    bank lies about the zero when it falls outside them. NETLIST replaces the cells' netlist in the
+    bank runs (a sampler under development); PROBES are further vectors saved there, returned with
+    the run under 'bank'."""
+    target = n * FREF
+    omega = 2 * np.pi * target
+    benchlib.progress("sampler N = %d: band and control voltage" % n)
+    band, vctl, f_ring, t, v, t_ck = tuning(ctx, n, band, vctl, scan)
+    try:
+        c, a, b, rms = fourier_fit(t, v, f_ring, HARMONICS)
+        if rms > WAVE_RMS_LIMIT:
+            raise ValueError("the ring waveform is not periodic (rms misfit %.1f mV)" % (rms * 1e3))
+        wave = (c, a, b)
+        phi_c = rising_phase(c, a, b, ctx.vdd / 2)
+        benchlib.progress("sampler N = %d: band %d, vctl %.4f V, ring %.4f GHz; bank of %d"
+                          % (n, band, vctl, f_ring / 1e9, COARSE + FINE))
+        # one bank: phases spread over the period, and dense about CENTRE
+        phases = np.concatenate([2 * np.pi * np.arange(COARSE) / COARSE,
+                                 centre + np.linspace(-FINE_HALFWIDTH, FINE_HALFWIDTH, FINE)])
+        delays = [t_ck - (th + phi_c) / omega for th in phases]
+        data, _ = _bank(ctx, n, wave, delays, "sampler_n%d" % n, with_b, hold, netlist, probes)
+        _, phase, held = _read(ctx, data, delays, omega, phi_c, "ck", "vap", "van", hold)
+        zero, slope = locking_zero(phase, held)
+        if abs(_wrap(zero - centre)) > FINE_HALFWIDTH - 0.2:
+            # a second fine bank about the zero found, the first sampler kept as it was
+            benchlib.progress("sampler N = %d: zero at %.3f rad, outside the fine samplers; again"
+                              % (n, zero))
+            more = zero + np.linspace(-FINE_HALFWIDTH, FINE_HALFWIDTH, FINE)
+            delays2 = [delays[0]] + [t_ck - (th + phi_c) / omega for th in more]
+            data2, _ = _bank(ctx, n, wave, delays2, "sampler_n%d_again" % n, False, hold, netlist)
+            _, phase2, held2 = _read(ctx, data2, delays2, omega, phi_c, "ck", "vap", "van", hold)
+            phase = np.concatenate([phase, phase2[1:]])
+            held = np.concatenate([held, held2[1:]])
+            zero, slope = locking_zero(phase, held)
+        order = np.argsort(phase)
+        out = {"phase_rad": phase[order], "vdiff_v": held[order],
+               "kpd_v_per_rad": -slope, "zero_ps": zero / omega * 1e12,
+               "band": band, "vctl_v": vctl, "ring_hz": f_ring, "bank": data, "wave": wave}
+        # droop of A over the part of its hold that is read
+        t2 = data["time"]
+        rises, falls = _edges(t2, data["v(ck)"], ctx.vdd / 2)
+        r0 = rises[rises > T_FIRST / 2][0]
+        falls = falls[falls > r0]
+        f0 = falls[0] - HOLD_END if falls.size else t2[-1]
+        if hold is not None:
+            f0 = min(f0, r0 + HOLD_START + hold)
+        droop = [np.interp(f0, t2, data["v(vap%d)" % k] - data["v(van%d)" % k])
+                 - np.interp(r0 + HOLD_START, t2, data["v(vap%d)" % k] - data["v(van%d)" % k])
+                 for k in range(len(delays))]
+        out["droop_v"] = float(np.max(np.abs(droop)))
+        if with_b:
+            _, phase_b, held_b = _read(ctx, data, delays, omega, phi_c, "ckb", "vbp", "vbn", hold)
+            order = np.argsort(phase_b)
+            zero_b, slope_b = locking_zero(phase_b, held_b)
+            out.update({"phase_b_rad": phase_b[order], "vdiff_b_v": held_b[order],
+                        "kpd_b_v_per_rad": -slope_b, "zero_b_ps": zero_b / omega * 1e12})
+        # supply of the first sampler (its own vdd and ib) over the run
+        supply = -data["i(vdd0)"] + data["i(vib0)"]
+        out["sampler_supply_a"] = float(np.trapezoid(supply, t2) / (t2[-1] - t2[0]))
+    except ValueError as e:
+        raise spicerun.SimFailed("sampler N = %d: %s" % (n, e))
+    return out
+
+
+def main():
+    ctx = benchlib.Context()
+    scan = {}
+    kpd = {}
+    for n in (20, 24, 28):
+        # B and the whole hold at N = 24 only: they make the run about three times as long
+        full = n == 24
+        c = characteristic(ctx, n, with_b=full, hold=None if full else HOLD_READ, scan=scan)
+        kpd[n] = c["kpd_v_per_rad"]
+        print("kpd_n%d_v_per_rad = %.4f" % (n, c["kpd_v_per_rad"]))
+        print("zero_n%d_ps = %.3f" % (n, c["zero_ps"]))
+        print("vdiff_max_n%d_v = %.4f" % (n, c["vdiff_v"].max()))
+        print("vdiff_min_n%d_v = %.4f" % (n, c["vdiff_v"].min()))
+        print("power_n%d_uw = %.2f" % (n, c["sampler_supply_a"] * ctx.vdd * 1e6))
+        if full:
+            print("kpd_b_n%d_v_per_rad = %.4f" % (n, c["kpd_b_v_per_rad"]))
+            print("zero_b_n%d_ps = %.3f" % (n, c["zero_b_ps"]))
+            print("droop_n%d_mv = %.3f" % (n, c["droop_v"] * 1e3))
+        benchlib.progress("N = %d done: band %d, vctl %.4f V, ring %.4f GHz, wall %.0f s"
+                          % (n, c["band"], c["vctl_v"], c["ring_hz"] / 1e9, ctx.wall()))
+        for p, v in zip(c["phase_rad"], c["vdiff_v"]):
+            benchlib.progress("N = %d  A  phase %+.3f rad  held %+.4f V" % (n, p, v))
+    # Kvco grows about as f, so Kpd x N stands for Kpd x Kvco over N
+    product = np.array([kpd[n] * n for n in kpd])
+    print("kpd_times_n_spread_pct = %.2f" % (100 * (product.max() / product.min() - 1)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SimFailed as e:
+        print("error: %s" % e, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,283 @@
+putbackpll design review table
+==============================
+
+Use this table to follow each finding of the design review (putbackpll design review of the
+plan, findings R1 to R18) to the change it made in the design and to the test or run that shows
+the change works. Findings R10, R11 and R12 carry cases 1, 2 and 3 of the second review of the
+plan. The architecture marks the items of the plan that the findings changed.
+
+The severity says what a finding does to a binding row of the specification if you leave it
+unfixed:
+
+* **high**: the row fails.
+* **medium**: the row keeps little margin, or its check can pass on a wrong figure.
+* **low**: no binding row moves.
+
+Each figure names the run that made it and says whether it comes from the schematic or the model.
+Until its test has run, a figure reads "not yet run" and its status "open". The status "next
+stage" marks a test that is built with the control logic in the next stage of work, logic and the
+wire-load step.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 20 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - R1
+     - N = 20 and 28 at any corner, at cold start or wake. div2 followed p1 while the sampler read
+       p0, so fb sat 24 to 67 ps from the sampled crossing. The helper fired every cycle, lk stayed
+       0 at N = 20, and N = 28 could lock one ring period off.
+     - high
+     - div2 is clocked from p0 through a tap inverter equal to the sampler's, and every ring node
+       drives the same tap load. refd comes from a replica of tap, div2 stage, divn flop and
+       buffer. The dead zone and the lock window come from resistor-into-gate delays. The sampler
+       and pump start only after lk reads 1 for 8 cycles, and the helper stops once locked.
+     - The loop bench's whole transistor run prints the net helper charge a reference cycle, lk
+       at each refd edge and fb against refd over the last 32 periods. A delay bench sums tap,
+       replica, divider and clock delays at N = 20 and 28 against the dead zone and the window.
+       Model acquisition from 16 start phases, and a transistor acquisition at N = 28 started
+       one ring period off.
+     - Schematic, loop bench, CI rehearsal of 2026-12-20, tt / ss / ff. Net helper charge
+       −0.004 / +0.012 / −0.004 fC a cycle, lk = 1 at every refd edge, fb − refd 4.6 / 4.0 /
+       5.3 ps. The delay bench and the acquisition runs: not yet run.
+     - met in lock at tt, ss and ff, next stage (acquisition)
+   * - R2
+     - ff with Kpd +20 % and the code rounded up (14.9 MHz), and ss with the count error the other
+       way. A 256-cycle window over 0.21 V held only 11 to 13 counts of difference.
+     - high
+     - The nominal gain sits at the window's geometric centre, with code steps of at most 1.10 ×.
+       divn divides by 10 while counting. Two 256-cycle windows a preset at 0.30 and 0.70 of vdd
+       are summed. The table is indexed by N and the count difference, and the model uses the
+       local Kvco at lock.
+     - ``make model`` at tt, ss and ff replays the trim from quantised counts at seeded fb phases,
+       with Kpd at the ends of its measured spread. Bandwidth 7 to 14 MHz and phase margin
+       ≥ 50° at every N. The model's tests check the count quantisation and the table's edges.
+     - not yet run
+     - open
+   * - R3
+     - ss, an N whose target falls between two bands, band search one count off, then standby
+       with +1 % drift. Lock needs vctl outside the pump's linear range, where Gm collapses.
+     - high
+     - The usable range is 0.18 V to vdd − 0.18 V for the pump, the helper and the vco bench.
+       Per-band tuning is at least ±6.6 % about f(pre_mid) inside it, Gm about 1.05 µS, band steps
+       at most 6 %, and the span covers 5 to 7 GHz at every corner and temperature with 10 %
+       margin.
+     - The vco bench over the usable range at the three temperatures of every corner. Model
+       relock with the worst band residual, ±1 % drift and the pump's range modelled.
+     - not yet run
+     - open (vco bench), next stage (relock)
+   * - R4
+     - Standby at any N with ±1 % drift. A 20 µA helper gives a time constant of 210 to 233 ns,
+       so relock takes 1.25 to 1.4 µs.
+     - high
+     - The helper carries about 60 µA. divn's reset is released on the clk edge that enables the
+       helper, so fb starts aligned. The relock design target is 0.8 µs.
+     - ``make standby`` at N = 20 and 28, ss and ff, ±1 % drift, lock vctl at a band edge.
+       Relock within 800 ns.
+     - not yet run
+     - next stage
+   * - R5
+     - Locked at N = 20, a write of 28. N written in standby, or standby during band search.
+       Acquire had no time-out, and a band re-search skipped the trim.
+     - high
+     - An accepted N write restarts at band search and trim. A wake with a changed N or with codes
+       never validated runs the cold sequence. Acquire times out after 256 cycles and two
+       time-outs search the bands again. Loss of lock counts only while locked.
+     - RTL and model cases 20 → 28 and 28 → 20 while locked, N written in standby, standby during
+       band search and a ring held off-band. Each ends locked within the cold-start limit with a
+       cold start's codes.
+     - not yet run
+     - next stage
+   * - R6
+     - fmin, fmax, band overlap and the model's Kvco at every corner. An unloaded ring runs about
+       one band step fast, so fmax passes on the bench and misses 7.0 GHz in the product.
+     - high
+     - The oscillator deck holds vco, bias, refbuf, sspd, div2, divn and outbuf with its 50 fF,
+       clocked as in use, and sweeps only the usable range.
+     - The loop bench compares the oscillator run's frequency with the whole loop deck's
+       free-running frequency at the same band and vctl, within 1 %. The vco bench runs on the
+       same loads.
+     - Schematic, loop bench, CI rehearsal of 2026-12-20. 0.003 / 0.000 / 0.003 % at tt / ss /
+       ff. The vco bench: not yet run.
+     - met (oscillator run), open (vco bench)
+   * - R7
+     - Lesser findings on the reference point and the N of the static phase error, the block
+       ports, unsynchronised inputs, a numerical spur floor near −45 dBc under trapezoidal
+       integration, and the ring's share of jitter at 125 °C.
+     - medium
+     - Phase zero at the sampler's ck, with the offset bench at N = 20 and 28 holding lf and pfd.
+       Ports as the architecture's block table. lk, sleep and rst_n are synchronised. The jitter
+       design target is 2 ps.
+     - The offset bench at N = 20 and 28 with lf and pfd. The loop's spur figures once with the
+       time step halved. The logic's synchronisers and input constraints.
+     - not yet run
+     - open (offset bench, halved-step spurs), next stage (logic)
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 20 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - R8
+     - N = 24, pump code 8. Kpd · Gm · R · Kvco runs from 0.32 to 2.42 of tt (× 7.6) while the 16
+       codes span × 2.8. At ss the loop was still settling 350 ns after a 10 ps step.
+     - high
+     - The trim takes out Kvco only, so the codes span it in steps of 1.09 to 1.12 ×. What the
+       trim cannot see is held by design: Kpd within ±8 %, Gm · R within ±5 %, local Kvco within
+       ±6 % of the chord.
+     - The model bench prints the untrimmed and trimmed product, the bandwidth and the phase
+       margin at every N, at tt, ss and ff and at both temperature extremes. ``locked`` at every
+       corner.
+     - not yet run
+     - open
+   * - R9
+     - Every landing. 600 ns of the whole deck is 183,610 time points at about 20 ms each, so a
+       corner takes 65 minutes and CI 69, against an aim of 30.
+     - medium
+     - In CI a settling run with a behavioural ring and dividers fitted at that corner and every
+       other block on transistors, then ten reference cycles of the whole transistor deck started
+       in lock. ``make loop`` keeps the whole run for the user. Each bench has a CPU budget.
+     - The loop bench prints each run's time points and wall time. The CI log shows the whole
+       run's wall time on a clean clone. ``make loop`` at tt is recorded against the settling run.
+     - not yet run
+     - open
+   * - R10 (case 1)
+     - refin at 51 % duty moves ckb's rising edge 40 ps against ck (refbuf, tt). The loop settles
+       20 ps from ck, the detector gain falls to about 0.73 and a 250 MHz spur of about −38 dBc
+       appears. Every bench ran at exactly 50 %.
+     - high
+     - A skew calibration uses the ring as ruler. It locks on A alone, compares B's held
+       difference in a clocked comparator (skewcmp), searches a ckb delay trim in refbuf, and then
+       enables B. Accepted refin duty is 45 to 55 %. R14 and R18 revise this fix.
+     - The offset bench and the loop's settling run at refin duty 45 % and 55 % with the
+       calibrated code, as rows of the project's own configuration. The model's
+       reference-stepped mode runs the calibration.
+     - not yet run
+     - next stage
+   * - R11 (case 2)
+     - Band 8 at vctl = 0.35 V, tt process, runs at 6.140 / 6.036 / 5.778 GHz at −40 / 25 /
+       125 °C. That drift of 6.0 % meets +5.8 to +7.5 % of upward tuning at tt and +2.8 to +4.3 %
+       at ss, so a band chosen cold loses lock as the chip warms.
+     - high
+     - At a fixed band and vctl the frequency moves at most ±2.5 % over −40 to 125 °C and ±5 %
+       supply, for example through a bias current with a temperature slope. Per-band tuning is at
+       least ±8 % about f(pre_mid) inside the usable range at every corner.
+     - The vco bench prints the drift of each band over temperature and supply and the per-band
+       tuning (vco.drift_pct and vco.tuning_pct, rows of the project's own configuration). Model
+       relock with the worst residual plus the drift.
+     - not yet run
+     - open (vco bench), next stage (relock)
+   * - R12 (case 3)
+     - The pump alone at code 8 gives 11.3 / 4.8 / −1.3 nA of offset at 0.18 V, vdd/2 and
+       vdd − 0.18 V (tt). The 12.6 nA of movement, about 1 ps, is never seen by a bench at
+       mid-range.
+     - medium
+     - The offset bench holds the pump output at 0.18 V, vdd/2 and vdd − 0.18 V with each N's
+       trimmed code, and reports the worst.
+     - ``static_phase`` from the offset bench.
+     - not yet run
+     - open
+   * - R13
+     - Every block file began with a table of figures from one-off decks that are not kept. The
+       crossing, spur and settling code had no test, so a swapped sign or a factor of 2 would
+       pass CI.
+     - medium
+     - Block files begin with a title and carry only the reason for each size beside its
+       device. The benches print the figures and the datasheet gathers them. The measurement
+       code has short tests on synthetic signals with known answers, and each known fault stands
+       in them as an expected failure with its reason.
+     - ``make test`` runs the tests before the sign-off. Each figure in the documents names its
+       run.
+     - not yet run
+     - built (tests, block headers but two), open (headers of bias and vco, CI)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 20 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - R14
+     - ss, N = 20, locked near vdd − 0.18 V with about 12 nA flowing onto vctl. A comparator on
+       B alone sets B against zero, so after ben = 1 A still carries the whole offset, 4.5 to
+       6 ps of static phase error against 4 ps.
+     - high
+     - skewcmp decides B's held difference against a copy of A's. Common offset and wander
+       cancel, and the calibrated state is the symmetric ping-pong.
+     - The offset bench runs the calibration rule itself, with no ideal code, at refin duty 45 %
+       and 55 %.
+     - not yet run
+     - next stage
+   * - R15
+     - Standby, N = 24, tt, 1 % drift. The wake acquired with ben = 0 and calibrated again, so the
+       lock flag came at 546 cycles (2.2 µs), with the bandwidth below 7 MHz until then.
+     - high
+     - A wake with valid codes and an unchanged N keeps the skew code and starts with ben = 1.
+       Only the cold sequence and a change of N calibrate again, and relock takes about 188
+       cycles (0.75 µs).
+     - ``make standby`` at N = 20 and 28, ss and ff, ±1 % drift. Relock within 0.8 µs.
+     - not yet run
+     - next stage
+   * - R16
+     - Loop bench, tt, N = 24. A behavioural ring fitted to oscillator runs may sit 1 % from the
+       whole deck, so the phase walks 32 ps a period and slips a ring cycle within six periods.
+       The CPU budget left 6 core-minutes for a 400 ns settling run.
+     - high
+     - The behavioural ring is fitted to the whole deck's ring at the lock point by a few
+       open-loop runs of a few ns, so the settling run ends within 0.02 % of N · f_ref. Spurs and
+       power come from the transistor cycles. Loop 40 and wireload 70 core-minutes, CI within 75
+       minutes.
+     - The loop bench prints the frequency error at the hand-over and the phase walk over the
+       ten transistor cycles.
+     - not yet run
+     - open
+   * - R17
+     - ss and ff with Kvco at its spread limit. Kvco alone used × 4.3 of the × 4.5 codes, and
+       Kpd needs × 1.18 more at ss and ÷ 1.15 at ff, so the worst loops run at 6.2 and 14.8 MHz.
+       Kvco also grows × 1.4 from 5 to 7 GHz.
+     - high
+     - Kpd held within ±8 % by design, with no band index in the table. Kvco at a fixed N within
+       × 3.0. Kpd ∝ 1/f, so that Kpd · Kvco holds over N. Codes span at least × 4.2 in steps of
+       1.10 to 1.12.
+     - The model bench prints Kpd, Kvco and their product at every N, corner and temperature
+       extreme.
+     - not yet run
+     - open
+   * - R18
+     - At ff, N = 20 and refin duty 47.5 %, B samples 100 ps early. A delay step of 2.0 ps at ss is
+       about 1.25 ps at ff, so 63 steps reach only ±79 ps. The search stops at a rail with 21 ps
+       of skew, about 10 ps of static phase error.
+     - high
+     - An 8-bit trim d[7:0], code 128 nominal, step at most 2 ps at ss and span at least
+       ±110 ps at ff. B is out of the loop while ben = 0, so each step needs 4 cycles, not 32
+       (cold start about 7.4 µs).
+     - The refbuf trim's step and span printed at every corner. The duty cases of R10 at
+       N = 20.
+     - not yet run
+     - next stage

@@ -1,0 +1,1 @@
+"""putbackpll phase-domain model."""

@@ -1,0 +1,348 @@
+"""Tests of the loop bench (bench/pll.py) on synthetic runs: lock and step figures of the whole
+run, the control voltage search, the filter values, the Kpd Gm fit and the gain code."""
+import os
+
+import numpy as np
+import pytest
+
+import pll
+from spicerun import SimFailed
+from synth import clock_points, pm_edges, sample
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+VDD = 0.7
+TREF = 4e-9
+EDGE = 20e-12
+
+
+# phase_report ------------------------------------------------------------------------------------
+
+DELAY = 1.234e-9                 # reference placement, as the bench computes it
+LATENCY = 46.5e-12               # refin to ck
+PHI = -3e-12                     # ring edge against ck in lock (ring early)
+
+
+def loop_run(x, drop=None, extra=None, t_stop=600e-9):
+    """Ring p0 and sampling clock ck of a loop run, on a 1 ps grid.
+
+    x(t): the ring edge's offset against the unstepped reference grid; ck steps D_STEP later from
+    the bench's step time on. drop / extra: a ring edge taken out, or one put in, at that time.
+    """
+    t_step = pll.T_STEP + pll.T_FIRST + DELAY
+    k = np.arange(int((t_stop - pll.T_FIRST - DELAY) / TREF))
+    u = pll.T_FIRST + DELAY + LATENCY + k * TREF
+    ck = u + np.where(u - LATENCY >= t_step, pll.D_STEP, 0.0)
+    t_ring = 1 / (pll.N * pll.FREF)
+    j = np.arange(int((t_stop - u[0]) / t_ring) - 1)
+    base = u[0] + j * t_ring
+    p0 = base + x(base)
+    if drop is not None:
+        p0 = np.delete(p0, np.argmin(abs(p0 - drop)))
+    fall = p0 + t_ring / 2
+    if extra is not None:
+        i = np.searchsorted(p0, extra)
+        p0 = np.insert(p0, i, extra)
+        fall = np.insert(fall, i, extra + t_ring / 8)
+        fall[i - 1] = p0[i] - t_ring / 8
+    grid = np.arange(0, t_stop, 1e-12)
+    return (grid, sample(grid, clock_points(p0, fall, EDGE, VDD)),
+            sample(grid, clock_points(ck, ck + TREF / 2, EDGE, VDD)), t_step)
+
+
+def first_order(tau, t_step):
+    return lambda t: PHI + pll.D_STEP * np.where(t > t_step, 1 - np.exp(-(t - t_step) / tau), 0.0)
+
+
+def figures(text):
+    """The `name = number` lines of a bench's output."""
+    out = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            out[name.strip()] = float(value)
+        except ValueError:
+            continue
+    return out
+
+
+def report(tmp_path, capsys, *run):
+    grid, p0, ck, _ = run
+    _, t_a, t_b, locked = pll.phase_report(grid, p0, ck, VDD, DELAY, str(tmp_path))
+    fig = figures(capsys.readouterr().out)
+    return fig, locked, t_a, t_b
+
+
+T_STEP_AT = pll.T_STEP + pll.T_FIRST + DELAY
+
+
+def test_phase_report_settled_loop_locks(tmp_path, capsys):
+    """A loop that settles with a 20 ns time constant is locked, with its phase read at -3 ps
+    (ring early), N ring cycles a period and no drift or spread."""
+    fig, locked, t_a, t_b = report(tmp_path, capsys, *loop_run(first_order(20e-9, T_STEP_AT)))
+    assert locked == 1
+    assert fig["phase_to_ck_ps"] == pytest.approx(PHI * 1e12, abs=0.01)
+    assert fig["ring_cycles_per_period_min"] == pll.N == fig["ring_cycles_per_period_max"]
+    assert fig["phase_drift_ps"] < 0.01 and fig["phase_spread_ps"] < 0.01
+    assert t_b - t_a == pytest.approx(pll.N_LAST * TREF, rel=1e-3)
+    assert (tmp_path / "step.csv").exists()
+
+
+@pytest.mark.parametrize("tau", [20e-9, 40e-9])
+def test_phase_report_settling_time(tmp_path, capsys, tau):
+    """A first-order response is within 10 % of the step tau ln 10 after it (within one
+    reference period below), with no overshoot."""
+    fig, _, _, _ = report(tmp_path, capsys, *loop_run(first_order(tau, T_STEP_AT)))
+    settle = tau * np.log(10) * 1e9
+    assert settle - TREF * 1e9 < fig["step_settle10_ns"] <= settle + 0.06
+    assert fig["step_peak_pct"] == pytest.approx(100.0, abs=0.2)
+
+
+def test_phase_report_overshoot(tmp_path, capsys):
+    """A second-order step response with damping 0.3 peaks at 1 + exp(-pi 0.3 / sqrt(0.91)),
+    137.2 %."""
+    zeta, wd = 0.3, 2 * np.pi / 200e-9
+    a = zeta * wd / np.sqrt(1 - zeta ** 2)
+
+    def x(t):
+        s = t - T_STEP_AT
+        r = 1 - np.exp(-a * s) * (np.cos(wd * s) + a / wd * np.sin(wd * s))
+        return PHI + pll.D_STEP * np.where(s > 0, r, 0.0)
+    fig, _, _, _ = report(tmp_path, capsys, *loop_run(x))
+    assert fig["step_peak_pct"] == pytest.approx(100 * (1 + np.exp(-a * np.pi / wd)), abs=0.3)
+
+
+@pytest.mark.parametrize("rate", [+2e-12 / (32 * TREF), -2e-12 / (32 * TREF)])
+def test_phase_report_drift_unlocks(tmp_path, capsys, rate):
+    """A phase still walking 2 ps in 32 periods, either way, reads 1.5 ps of drift (the last 8
+    periods against the first 8 of the judged 32) and is not locked."""
+    settled = first_order(20e-9, T_STEP_AT)
+    fig, locked, _, _ = report(tmp_path, capsys, *loop_run(lambda t: settled(t) + rate * t))
+    assert fig["phase_drift_ps"] == pytest.approx(abs(rate) * 24 * TREF * 1e12, abs=0.01)
+    assert locked == 0
+
+
+def test_phase_report_spread_unlocks(tmp_path, capsys):
+    """A phase that alternates by +-2 ps each period spreads 4 ps and is not locked."""
+    settled = first_order(20e-9, T_STEP_AT)
+    wobble = lambda t: 2e-12 * np.cos(np.pi * np.round((t - T_STEP_AT) / TREF))  # noqa: E731
+    fig, locked, _, _ = report(tmp_path, capsys, *loop_run(lambda t: settled(t) + wobble(t)))
+    assert fig["phase_spread_ps"] == pytest.approx(4.0, abs=0.05)
+    assert fig["phase_drift_ps"] < 0.1
+    assert locked == 0
+
+
+@pytest.mark.parametrize("kind", ["drop", "extra"])
+def test_phase_report_cycle_slip_unlocks(tmp_path, capsys, kind):
+    """One ring cycle missing, or one extra, in a judged period reads N - 1 or N + 1 cycles and
+    is not locked."""
+    at = 560e-9 + 1.7e-9
+    grid, p0, ck, ts = loop_run(first_order(20e-9, T_STEP_AT), **{kind: at})
+    fig, locked, _, _ = report(tmp_path, capsys, grid, p0, ck, ts)
+    if kind == "drop":
+        assert fig["ring_cycles_per_period_min"] == pll.N - 1
+    else:
+        assert fig["ring_cycles_per_period_max"] == pll.N + 1
+    assert locked == 0
+
+
+def test_phase_report_late_ring_sign(tmp_path, capsys):
+    """A ring 5 ps late against ck reads +5 ps."""
+    fig, _, _, _ = report(tmp_path, capsys,
+                          *loop_run(lambda t: first_order(20e-9, T_STEP_AT)(t) - PHI + 5e-12))
+    assert fig["phase_to_ck_ps"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_phase_report_no_clock_fails(tmp_path, capsys):
+    """A run whose sampling clock never toggles fails."""
+    grid, p0, ck, ts = loop_run(first_order(20e-9, T_STEP_AT))
+    with pytest.raises(Exception):
+        pll.phase_report(grid, p0, np.zeros_like(ck), VDD, DELAY, str(tmp_path))
+
+
+# control voltage search --------------------------------------------------------------------------
+
+def quadratic(v):
+    return 6e9 + 2.6e9 * (v - 0.35) + 1e9 * (v - 0.35) ** 2
+
+
+def test_vctl_for_quadratic():
+    """Three points of a quadratic f(vctl) give its exact root for 6.1 GHz, 0.38791 V."""
+    points = [(v, quadratic(v)) for v in (0.21, 0.35, 0.49)]
+    expect = 0.35 + (-2.6 + np.sqrt(2.6 ** 2 + 4 * 0.1)) / 2
+    assert pll.vctl_for(points, 6.1e9, 0.18, 0.52) == pytest.approx(expect, abs=1e-9)
+
+
+def test_vctl_for_line_and_clip():
+    """Two points give the line's root, and a target beyond the range clips to its end."""
+    points = [(0.3, 5.9e9), (0.4, 6.1e9)]
+    assert pll.vctl_for(points, 6.0e9, 0.18, 0.52) == pytest.approx(0.35, abs=1e-12)
+    assert pll.vctl_for(points, 9.0e9, 0.18, 0.52) == 0.52
+    assert pll.vctl_for(points, 3.0e9, 0.18, 0.52) == 0.18
+
+
+def test_vctl_for_dead_oscillator_fails():
+    """A frequency that does not move with vctl, or one point twice, raises SimFailed."""
+    with pytest.raises(SimFailed):
+        pll.vctl_for([(0.3, 6e9), (0.4, 6e9)], 6.1e9, 0.18, 0.52)
+    with pytest.raises(SimFailed):
+        pll.vctl_for([(0.3, 6e9), (0.3, 6e9)], 6.1e9, 0.18, 0.52)
+
+
+# filter values -----------------------------------------------------------------------------------
+
+def netlist(tmp_path, line):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n.subckt vco a b\n.ends vco\n%s\nRf out c1n {rf*res_scale}\n.ends lf\n"
+                    % line)
+    return str(path)
+
+
+def test_filter_values_scaled(tmp_path):
+    """rf, c1 and c2 of the lf line come back with the corner's R and C scales."""
+    path = netlist(tmp_path, ".subckt lf out pre_lo pre_mid pre_hi vdd vss rf=8k c1=10p c2=0.5p")
+    assert pll.filter_values(path, 1.2, 0.8) == pytest.approx((9.6e3, 8e-12, 0.4e-12))
+
+
+def test_filter_values_no_filter_fails(tmp_path):
+    """A netlist without the lf subcircuit raises SimFailed."""
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n.subckt vco a b\n.ends vco\n")
+    with pytest.raises(SimFailed):
+        pll.filter_values(str(path), 1.0, 1.0)
+
+
+def test_filter_values_unit_letters(tmp_path):
+    """c1=10pF is 10 pF, as SPICE reads it."""
+    path = netlist(tmp_path, ".subckt lf out pre_lo pre_mid pre_hi vdd vss rf=8kOhm c1=10pF "
+                   "c2=0.5pF")
+    assert pll.filter_values(path, 1.0, 1.0) == pytest.approx((8e3, 10e-12, 0.5e-12))
+
+
+# Kpd Gm from the transistor cycles ---------------------------------------------------------------
+
+def cycle_runs(gain, offset=0.0):
+    w = 2 * np.pi * pll.F_TARGET
+    early = np.linspace(-3e-12, -1e-12, 10)
+    late = np.linspace(3e-12, 1e-12, 10)
+    return [{"e": early, "i": gain * w * early + offset},
+            {"e": late, "i": gain * w * late + offset}]
+
+
+def test_kpd_gm_from_known_slope():
+    """Pump current of Kpd Gm = 0.3 V/rad x 1.05 uS against ring phase reads 0.315 uA/rad, a
+    common offset aside."""
+    assert pll.kpd_gm_from(cycle_runs(0.315e-6, offset=4e-9)) == pytest.approx(0.315e-6, rel=1e-9)
+
+
+def test_kpd_gm_from_wrong_sign_fails():
+    """A pump that pushes the wrong way raises SimFailed."""
+    with pytest.raises(SimFailed):
+        pll.kpd_gm_from(cycle_runs(-0.315e-6))
+
+
+def test_kpd_gm_from_no_phase_step_fails():
+    """Runs at the same phase cannot give a slope and raise SimFailed."""
+    runs = [{"e": np.full(10, 1e-12), "i": np.ones(10)} for _ in range(2)]
+    with pytest.raises(SimFailed):
+        pll.kpd_gm_from(runs)
+
+
+# gain code from the trim table -------------------------------------------------------------------
+
+def use_table(monkeypatch, name):
+    from model import trim
+    monkeypatch.setattr(trim, "TABLE", os.path.join(CASES, name))
+    monkeypatch.setattr(trim, "_cache", {})
+
+
+def test_gain_code_from_table(monkeypatch):
+    """0.4 GHz between the presets is 41 counts, which the test table gives code 15 at N = 24."""
+    use_table(monkeypatch, "trim_table_small.csv")
+    code, source = pll.gain_code(5.8e9, 6.2e9)
+    assert code == 15 and "code_for(24, 41)" in source
+
+
+def test_gain_code_garbled_table_fails(monkeypatch):
+    """A garbled trim table fails the bench rather than run it at the nominal code."""
+    use_table(monkeypatch, "trim_table_garbled.csv")
+    with pytest.raises((SimFailed, ValueError)):
+        pll.gain_code(5.8e9, 6.2e9)
+
+
+def test_gain_code_without_table(monkeypatch):
+    """Before the trim table exists the bench runs at the nominal code and says so."""
+    use_table(monkeypatch, "no_such_table.csv")
+    code, source = pll.gain_code(5.8e9, 6.2e9)
+    assert code == pll.GAIN_CODE and "nominal" in source
+
+
+def test_filter_values_missing_value_fails(tmp_path):
+    """An lf line without c2 raises SimFailed."""
+    path = netlist(tmp_path, ".subckt lf out pre_lo pre_mid pre_hi vdd vss rf=8k c1=10p")
+    with pytest.raises(SimFailed):
+        pll.filter_values(path, 1.0, 1.0)
+
+
+# the ten transistor cycles -----------------------------------------------------------------------
+
+class Corner:
+    vdd = 0.7
+
+
+def ten_cycles(offset, correction, slip=False, beta=0.02):
+    """A ten-cycle run: the ring OFFSET from its settled phase (-1 ps) against ck, the pump
+    CORRECTION away from its settled current (2 nA), out phase-modulated by BETA at 250 MHz,
+    2.0 mW from the supply. SLIP drops one ring edge in the fifth period."""
+    ck_first, t_stop = 3e-9, 3e-9 + 11 * TREF
+    ck = ck_first + np.arange(12) * TREF
+    ring = 0.2e-9 + np.arange(int((t_stop - 0.3e-9) * pll.F_TARGET)) / pll.F_TARGET
+    ring = ring + (ck_first - 1e-12 + offset - ring[np.argmin(abs(ring - ck_first))])
+    if slip:
+        ring = np.delete(ring, np.argmin(abs(ring - (ck_first + 4.5 * TREF))))
+    out = pm_edges(pll.F_TARGET, int(t_stop * pll.F_TARGET) - 2, [beta], [pll.FREF], t0=0.1e-9)
+    t = np.arange(0, t_stop, 1e-12)
+    d = {"time": t, "name": "cycles_test", "ck_first": ck_first,
+         "v(p0)": sample(t, clock_points(ring, ring + 0.5 / pll.F_TARGET, EDGE, VDD)),
+         "v(xpll.ck)": sample(t, clock_points(ck, ck + TREF / 2, EDGE, VDD)),
+         "v(out)": sample(t, clock_points(out, out + 0.5 / pll.F_TARGET, EDGE, VDD)),
+         "i(v.xpll.vcp)": np.full_like(t, 2e-9 + correction),
+         "i(vdd)": np.full_like(t, -2e-3 / VDD), "i(v.xpll.vhelp)": np.zeros_like(t),
+         "v(vctl)": np.linspace(0.35, 0.351, t.size)}
+    return d, {"phase": -1e-12, "i_pump": 2e-9}
+
+
+@pytest.mark.parametrize("offset, correction", [(-3e-12, -1e-9), (3e-12, 1e-9)])
+def test_cycles_report_right_correction(capsys, offset, correction):
+    """A ring 3 ps early with the pump pulling vctl down, or 3 ps late with it pushing up, has N
+    cycles a period and the right correction; the offset, power and spur read as built."""
+    result = pll.cycles_report(Corner(), *ten_cycles(offset, correction))
+    fig = figures(capsys.readouterr().out)
+    assert result["ok"]
+    assert fig["cycles_test_offset_ps"] == pytest.approx(offset * 1e12, abs=0.01)
+    assert fig["cycles_test_correction_right"] == 1
+    assert fig["cycles_test_ring_cycles_min"] == fig["cycles_test_ring_cycles_max"] == pll.N
+    assert fig["cycles_test_power_mw"] == pytest.approx(2.0, abs=1e-3)
+    assert fig["cycles_test_spur250_dbc"] == pytest.approx(20 * np.log10(0.01), abs=0.3)
+
+
+@pytest.mark.parametrize("offset, correction", [(-3e-12, 1e-9), (3e-12, -1e-9)])
+def test_cycles_report_wrong_correction(capsys, offset, correction):
+    """A pump that pushes the ring further off is not right, either way round."""
+    result = pll.cycles_report(Corner(), *ten_cycles(offset, correction))
+    assert not result["ok"]
+    assert figures(capsys.readouterr().out)["cycles_test_correction_right"] == 0
+
+
+def test_cycles_report_slip(capsys):
+    """A ring cycle missing in one period fails the count, whatever the correction."""
+    result = pll.cycles_report(Corner(), *ten_cycles(-3e-12, -1e-9, slip=True))
+    assert not result["ok"]
+    assert figures(capsys.readouterr().out)["cycles_test_ring_cycles_min"] == pll.N - 1
+
+
+def test_cycles_report_short_run_fails():
+    """A run with fewer than eleven ck edges after the first judged one raises SimFailed."""
+    d, hand = ten_cycles(-3e-12, -1e-9)
+    d["ck_first"] = d["ck_first"] + 3 * TREF
+    with pytest.raises(SimFailed):
+        pll.cycles_report(Corner(), d, hand)

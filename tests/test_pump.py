@@ -1,0 +1,86 @@
+"""Tests of the pump bench's fits (bench/pump.py) on synthetic currents."""
+import numpy as np
+import pytest
+
+import pump
+
+
+def test_mean_over_ramp():
+    """The mean of i = t / 1 ns over 2 to 6 ns is 4, on uneven time points."""
+    t = np.array([0.0, 1e-9, 2.5e-9, 3e-9, 5.5e-9, 7e-9, 8e-9])
+    i = t / 1e-9
+    assert pump.mean_over(t, i, 2e-9, 6e-9) == pytest.approx(4.0, rel=1e-12)
+
+
+def test_mean_over_whole_periods():
+    """A 6 GHz ripple over whole periods averages out, leaving the -5 nA offset with its sign."""
+    t = np.linspace(0, 8e-9, 48001)
+    i = -5e-9 + 2e-6 * np.sin(2 * np.pi * 6e9 * t)
+    assert pump.mean_over(t, i, 1e-9, 1e-9 + 30 / 6e9) == pytest.approx(-5e-9, abs=1e-11)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 2e-9), (2e-9, 9e-9), (3e-9, 3e-9), (4e-9, 3e-9)])
+def test_mean_over_window_outside_fails(window):
+    """A window outside the data, or empty, raises."""
+    t = np.linspace(0, 8e-9, 81)
+    with pytest.raises(ValueError):
+        pump.mean_over(t, np.ones_like(t), *window)
+
+
+def test_mean_over_garbled_fails():
+    """Time and current of different lengths, time out of order or a NaN raise."""
+    t = np.linspace(0, 8e-9, 81)
+    with pytest.raises(ValueError):
+        pump.mean_over(t, np.ones(80), 1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        pump.mean_over(t[::-1], np.ones(81), 1e-9, 2e-9)
+    bad = np.ones(81)
+    bad[40] = np.nan
+    with pytest.raises(ValueError):
+        pump.mean_over(t, bad, 1e-9, 2e-9)
+
+
+def test_gm_from_pair():
+    """Gm is the current difference over twice the held difference; a common offset cancels:
+    +-21 nA about 4.8 nA at +-20 mV is 1.05 uS."""
+    gm = pump.gm_from_pair([4.8e-9 + 21e-9], [4.8e-9 - 21e-9], 0.02)
+    assert gm[0] == pytest.approx(1.05e-6, rel=1e-12)
+
+
+def test_gm_from_pair_swapped_sign():
+    """Swapped signs give a negative Gm, which step_ratios refuses."""
+    gm = pump.gm_from_pair([-21e-9, -30e-9], [21e-9, 30e-9], 0.02)
+    assert np.all(gm < 0)
+    with pytest.raises(ValueError):
+        pump.step_ratios(gm)
+
+
+@pytest.mark.parametrize("args", [([1e-9], [1e-9, 2e-9], 0.02), ([1e-9], [np.nan], 0.02),
+                                  ([], [], 0.02), ([1e-9], [0.0], 0.0), ([1e-9], [0.0], -0.02)])
+def test_gm_from_pair_garbled_fails(args):
+    """Mismatched, empty or non-finite currents, or a held difference not above zero, raise."""
+    with pytest.raises(ValueError):
+        pump.gm_from_pair(*args)
+
+
+def test_step_ratios_and_span():
+    """Sixteen codes 1.11 x apart have every step 1.11 and a span of 1.11^15 = 4.78."""
+    gm = 0.4e-6 * 1.11 ** np.arange(16)
+    assert np.allclose(pump.step_ratios(gm), 1.11, rtol=1e-12)
+    assert pump.span(gm) == pytest.approx(1.11 ** 15, rel=1e-12)
+
+
+def test_step_ratios_uneven():
+    """One short step shows as that step's ratio, at its place, either way round."""
+    gm = 0.4e-6 * 1.11 ** np.arange(16)
+    gm[9:] *= 1.05 / 1.11
+    ratios = pump.step_ratios(gm)
+    assert ratios[8] == pytest.approx(1.05) and ratios.min() == pytest.approx(1.05)
+    assert pump.step_ratios(gm[::-1])[6] == pytest.approx(1 / 1.05)
+
+
+@pytest.mark.parametrize("gm", [[1e-6], [], [1e-6, 0.0], [1e-6, np.inf], [[1e-6, 2e-6]]])
+def test_step_ratios_garbled_fails(gm):
+    """Fewer than two codes, a dead code, an infinite Gm or a table of the wrong shape raise."""
+    with pytest.raises(ValueError):
+        pump.step_ratios(gm)

@@ -1,0 +1,181 @@
+"""Tests of the sampler bench's fits (bench/sampler.py): the locking zero, Kpd and the phases."""
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+import sampler
+
+KPD = 0.265                      # V/rad, a known slope
+T_RING = 1 / 6e9
+
+
+def sine_characteristic(zero, amplitude=KPD, n=72, start=0.05):
+    """v(phase) = -amplitude sin(phase - zero) on n phases: falling zero at ZERO, slope -amplitude
+    there, rising zero at ZERO + pi."""
+    phase = sampler._wrap(start + np.arange(n) * 2 * np.pi / n)
+    return phase, -amplitude * np.sin(phase - zero)
+
+
+@pytest.mark.parametrize("zero", [0.4, -2.9, 3.0])
+def test_locking_zero_on_sine(zero):
+    """The falling zero and its slope come back within 1 mrad and 0.2 %, not the rising zero."""
+    z, slope = sampler.locking_zero(*sine_characteristic(zero))
+    assert abs(sampler._wrap(z - zero)) < 1e-3
+    assert slope == pytest.approx(-KPD, rel=2e-3)
+
+
+def test_locking_zero_scales_with_amplitude():
+    """Twice the amplitude reads twice the slope."""
+    _, slope = sampler.locking_zero(*sine_characteristic(0.4, amplitude=2 * KPD))
+    assert slope == pytest.approx(-2 * KPD, rel=2e-3)
+
+
+def two_zero_characteristic(first_slope, second_slope, n=181):
+    """A periodic piecewise-linear characteristic with falling zeros at -1.5 and +1.0 rad of the
+    given slopes, each straight for 0.6 rad on both sides."""
+    a, b = -1.5, 1.0
+    knots = [(a - 0.6, first_slope * -0.6), (a + 0.6, first_slope * 0.6),
+             (b - 0.6, second_slope * -0.6), (b + 0.6, second_slope * 0.6)]
+    kx = np.array([k[0] for k in knots])
+    ky = np.array([k[1] for k in knots])
+    kx = np.concatenate([kx - 2 * np.pi, kx, kx + 2 * np.pi])
+    ky = np.tile(ky, 3)
+    phase = sampler._wrap(0.013 + np.arange(n) * 2 * np.pi / n)
+    return phase, np.interp(phase, kx, ky)
+
+
+@pytest.mark.parametrize("slopes, zero", [((-1.0, -3.0), 1.0), ((-3.0, -1.0), -1.5)])
+def test_locking_zero_takes_steepest(slopes, zero):
+    """Of two falling zeros the steeper is taken, whichever comes first."""
+    z, slope = sampler.locking_zero(*two_zero_characteristic(*slopes))
+    assert z == pytest.approx(zero, abs=1e-6)
+    assert slope == pytest.approx(min(slopes), rel=1e-6)
+
+
+def test_negative_zeros():
+    """A sine has exactly one falling zero, at its known phase."""
+    phase, v = sine_characteristic(0.4)
+    zeros = sampler.negative_zeros(phase, v)
+    assert len(zeros) == 1 and zeros[0] == pytest.approx(0.4, abs=2e-3)
+
+
+@pytest.mark.parametrize("garble", ["short", "shape", "nan", "flat"])
+def test_locking_zero_garbled_fails(garble):
+    """Too few samples, mismatched arrays, a NaN or a characteristic with no falling zero raise."""
+    phase, v = sine_characteristic(0.4)
+    if garble == "short":
+        phase, v = phase[:5], v[:5]
+    elif garble == "shape":
+        v = v[:-1]
+    elif garble == "nan":
+        v = v.copy()
+        v[3] = np.nan
+    else:
+        v = np.full_like(phase, 0.01)
+    with pytest.raises(ValueError):
+        sampler.locking_zero(phase, v)
+
+
+def test_phases_at_edges_sign():
+    """A clock edge 20 ps after the ring's crossing reads +2 pi x 20 / 166.7 = 0.754 rad (the
+    crossing leads), 20 ps before it -0.754 rad, with the ring period beside it."""
+    ring = 0.1e-9 + np.arange(40) * T_RING
+    edges = np.array([ring[10] + 20e-12, ring[20] - 20e-12])
+    phase, period = sampler.phases_at_edges(edges, ring)
+    assert phase == pytest.approx([2 * np.pi * 20e-12 / T_RING, -2 * np.pi * 20e-12 / T_RING],
+                                  abs=1e-9)
+    assert period == pytest.approx([T_RING, T_RING], rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["before", "after", "order", "few"])
+def test_phases_at_edges_garbled_fails(garble):
+    """An edge outside the ring's crossings, crossings out of order or too few raise."""
+    ring = 0.1e-9 + np.arange(40) * T_RING
+    edges = np.array([ring[10] + 20e-12])
+    if garble == "before":
+        edges = np.array([0.05e-9])
+    elif garble == "after":
+        edges = np.array([ring[-1] + 1e-12])
+    elif garble == "order":
+        ring = ring[::-1]
+    else:
+        ring = ring[:2]
+    with pytest.raises(ValueError):
+        sampler.phases_at_edges(edges, ring)
+
+
+def held_wave(values, t_rise, t_fall, glitch=0.2):
+    """v(t) holding VALUES[k] from t_rise[k] to t_fall[k], with a GLITCH for the first 100 ps after
+    each rising edge and a ramp to the next value while tracking."""
+    t = np.arange(0, t_fall[-1] + 0.5e-9, 1e-12)
+    v = np.zeros_like(t)
+    for k, (a, b) in enumerate(zip(t_rise, t_fall)):
+        hold = (t >= a) & (t < b)
+        v[hold] = values[k]
+        v[hold & (t < a + 100e-12)] += glitch
+        nxt = values[k + 1] if k + 1 < len(values) else 0.0
+        track = (t >= b) & (t < (t_rise[k + 1] if k + 1 < len(values) else t[-1]))
+        v[track] = np.linspace(values[k], nxt, np.count_nonzero(track))
+    return t, v
+
+
+def test_hold_means():
+    """Each hold's mean is its held value: the settling glitch before 150 ps and the tracking
+    after the falling edge stay out."""
+    rises = 1e-9 + np.arange(4) * 4e-9
+    falls = rises + 2e-9
+    values = np.array([0.05, -0.03, 0.011, -0.2])
+    t, v = held_wave(values, rises, falls)
+    assert sampler.hold_means(t, v, rises, falls) == pytest.approx(values, abs=1e-6)
+
+
+def test_hold_means_no_fall_fails():
+    """A rising edge with no falling edge after it raises."""
+    rises = 1e-9 + np.arange(4) * 4e-9
+    falls = rises[:-1] + 2e-9
+    t, v = held_wave(np.zeros(3), rises[:3], falls)
+    with pytest.raises(ValueError):
+        sampler.hold_means(t, v, rises, falls)
+
+
+def test_hold_means_length():
+    """A hold length shorter than the hold averages only that stretch after START."""
+    t = np.arange(0, 4e-9, 1e-12)
+    v = np.where(t < 1.5e-9, 0.1, 0.3)
+    means = sampler.hold_means(t, v, np.array([1e-9]), np.array([3e-9]), start=0.15e-9,
+                               end=0.1e-9, length=0.2e-9)
+    assert means == pytest.approx([0.1], abs=1e-9)
+
+
+def test_ring_fourier_fit_and_rising_phase():
+    """A ring wave 0.35 + 0.3 sin(w t - 0.7) - 0.02 cos(3 w t) is fitted exactly, and its one
+    rising crossing of 0.35 V is found near 0.7 rad, not at the falling one near 0.7 + pi."""
+    f = 6e9
+    t = np.linspace(0, 5 / f, 3001)
+    w = 2 * np.pi * f
+    v = 0.35 + 0.3 * np.sin(w * t - 0.7) - 0.02 * np.cos(3 * w * t)
+    c, a, b, rms = sampler.fourier_fit(t, v, f, harmonics=4)
+    assert rms < 1e-9 and c == pytest.approx(0.35)
+    assert sampler.wave_at(np.array([0.0]), c, a, b)[0] == pytest.approx(v[0], abs=1e-9)
+    phase = sampler.rising_phase(c, a, b, 0.35)
+    exact = brentq(lambda x: 0.3 * np.sin(x - 0.7) - 0.02 * np.cos(3 * x), 0.4, 1.0)
+    assert phase == pytest.approx(exact, abs=1e-6)
+
+
+def test_rising_phase_twice_fails():
+    """A wave that crosses the level rising twice a period raises."""
+    with pytest.raises(ValueError):
+        sampler.rising_phase(0.35, np.array([0.0, 0.3]), np.array([0.0, 0.0]), 0.35)
+
+
+def test_ring_fourier_fit_garbled_fails():
+    """Too few samples, mismatched arrays or a NaN raise."""
+    t = np.linspace(0, 1e-9, 100)
+    v = np.sin(2 * np.pi * 6e9 * t)
+    with pytest.raises(ValueError):
+        sampler.fourier_fit(t[:10], v[:10], 6e9, harmonics=4)
+    with pytest.raises(ValueError):
+        sampler.fourier_fit(t, v[:-1], 6e9)
+    v[5] = np.nan
+    with pytest.raises(ValueError):
+        sampler.fourier_fit(t, v, 6e9)

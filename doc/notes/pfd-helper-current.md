@@ -10,7 +10,5 @@ headroom), and l = 40n FinFETs still lose current with Vds.
 Fix: pmos output 28 fins (7 x), nmos output 26 fins (6.5 x). tt: UP 61.6 / 60.2 / 51.1 uA,
 DN 55.9 / 61.5 / 62.2 uA at 0.18 / 0.35 / 0.52 V.
 
-Not fixed: with en = 0 about 0.4 to 0.6 nA (tt, ff) and 1.2 to 2.5 nA (ss, 125 C) flow into out,
-falling as out rises; the likely source is gate current of the off PMOS switch (gate at vdd,
-drain at out). This is above the ~1 nA asked for at ss. A smaller PMOS switch would cut it at the
-cost of UP current at the top of the range; not tried.
+Not fixed here: with en = 0 about 0.4 to 0.6 nA (tt, ff) and 1.2 to 2.5 nA (ss, 125 C) flowed
+into out. pfd-helper-leakage.md has the cause and the fix.

@@ -23,3 +23,5 @@ Not fixed. What is left to try: a gain set by a ratio that does not move with te
 corner is at 125 C, ff at -40 C), or a Kpd measurement in the gain trim (the trim measures Kvco
 only). The sampled input in this bench has fixed 30 ps edges; in the loop the ring's edges also
 move with corner, which this bench does not show.
+
+Measured again on the ring in use, with the repair that followed: sspd-kpd-on-the-ring.md.

@@ -22,3 +22,8 @@ code, for example a bias whose current rises with temperature) and to the vco be
 budget the drift at a fixed band over the full temperature and supply range and show per-band
 tuning of at least that drift plus the selection error. Listed in signoff/pending
 (review2-case2-band-drift).
+
+Status after the redesign (vco-redesign-drift-and-kvco.md): the vco bench (bench/vco.py) at ss
+on the redesigned block gave drift_pct = 2.885 over -40 to 125 C and vdd +-5 % together (band 7
+at 0.3325 V), against 6.0 % over temperature alone here, and a least per-band tuning of 8.81 %.
+The worst point is -40 C with vdd +5 %; 2.5 % is not yet met at ss.

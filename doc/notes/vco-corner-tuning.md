@@ -23,3 +23,7 @@ while ff grows. Not adopted.
 Next steps that were not run: a V-to-I whose current is summed in a diode with more headroom (e.g.
 a separate wide slvt diode for the vctl branch mirrored into vbp), and a fixed part of the ring
 current that does not scale with 1/R, to narrow the ss/ff spread of Kvco and steps.
+
+Status after the redesign (vco-redesign-drift-and-kvco.md): at ss the vco bench gave a least
+per-band tuning of 8.81 % and band steps of 2.53 to 3.94 %; the fixed current and the tuning
+current both scale as 1/R, which narrows the corner spread of Kvco/f.

@@ -12,3 +12,6 @@ Fix: every decoded enable is now a transmission-gate AND (the lower product pass
 transmission gate on the next bit, with an NMOS that holds the output low when that bit is 0) and an
 inverter for the complement. No node is left floating in any band code. The same reasoning added
 Nfz0..2, which hold the footer nodes at vss in power-down.
+
+Status after the redesign: the band bank is binary, each bit driving its own varactors through
+two inverters, so there is no decoder and no stacked gate left.

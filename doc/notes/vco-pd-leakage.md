@@ -12,3 +12,7 @@ largest off-current in the block.
 
 Not fixed. Possible fix: a series rvt PMOS power switch per stage (gate pd), or rvt headers with a
 larger rvt diode.
+
+Status after the redesign: the ring nodes and the header nodes are held at vdd in power-down, so
+each slvt header sits in series with an off inverter pmos, and every reference branch is cut. No
+kept bench measures the power-down current yet.

@@ -19,3 +19,8 @@ range, so the local gain in the upper half is about 0.65 of that in the lower ha
 branch that turns on above vdd/2 (tried: 24 fins, 3 kOhm) raised the tuning but left the top-end
 compression, because vbp still falls as the current rises. Local Kvco within +-7 % of the chord is
 not met.
+
+Status after the redesign: the V-to-I is now a flipped follower whose resistor current is
+copied into the footer diode (vco-vtoi-foot-curvature.md, vco-follower-switch-headroom.md). At ss
+the vco bench gave a local Kvco within 9.3 % of the chord (kvco_chord_err_pct), still above 6 %;
+the slope falls by about a tenth towards the top of the range.
