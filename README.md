@@ -6,8 +6,8 @@ ring-oscillator sub-sampling PLL that multiplies a 250 MHz reference by N = 20, 
 the reference at both reference edges and a pulser-free transconductance pump drives a series-RC
 filter, so in lock no divider is in the loop; a divider, a dead-zone PFD with a small helper pump and a
 lock detector serve acquisition. It is a pre-layout design on the ASAP7 predictive FinFET models in
-ngspice 45, 0.7 V +-5 %, -40 to 125 C, with SystemVerilog control logic and a Python phase-domain
-model (both still to come: see the pending list). The requirements are the specification's; its
+ngspice 45, 0.7 V +-5 %, -40 to 125 C, with a Python phase-domain model (model/) and SystemVerilog
+control logic (still to come: see the pending list). The requirements are the specification's; its
 check is the locked limits file signoff/putbackpll.limits.toml.
 
 ## Block diagram
@@ -28,32 +28,41 @@ check is the locked limits file signoff/putbackpll.limits.toml.
 
 ## Set-up on a fresh machine
 
-    make loop        # the main job: the closed transistor loop at N = 24, CORNER=tt (or ss, ff);
+    make loop        # the main job: the whole transistor loop at N = 24, CORNER=tt (or ss, ff);
                      # prints lock, spurs and power
-    make test        # the whole sign-off, what CI runs (.ci/run)
+    make test        # the tests of the measurement code, then the whole sign-off (what CI runs)
 
 The project needs `signoff`, the sign-off tool of this workplace (on PATH, with ngspice 45, the ASAP7
-models under $PDK_ROOT and Python 3 with NumPy, which `make` installs from requirements.txt). `make
-test` runs `signoff run signoff/putbackpll.toml`; the last line it prints is the verdict, and only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+models under $PDK_ROOT and Python 3 with NumPy, SciPy and pytest, which `make` installs from
+requirements.txt). `make test` runs the tests under tests/ and then `signoff run
+signoff/putbackpll.toml`. The last line that signoff prints is the verdict, and only **SIGNOFF PASS**
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which CI prints.
 
-`make loop` runs, at that corner and with the corner's netlists from signoff: an oscillator run on
-the loads in use that finds the band and control voltage for 6.0 GHz; a free run of the whole deck
-(pump off) against it (design review R6); then 600 ns of the closed loop started with the ring
-about 20 ps early, with a 10 ps reference step at 250 ns. The pump runs at its nominal code 8 (Gm
-about 1.05 uS) until the gain trim exists (stage 2). One corner takes about 65 minutes on one core (183,610 time points
-for the 600 ns; the CI rehearsal of 2026-12-20 ran the three corners side by side in 69 minutes).
+`make loop` finds the band and control voltage for 6.0 GHz in an oscillator run on the loads in use,
+checks a free run of the whole deck against it (design review R6), and then runs 600 ns of the
+closed whole transistor loop, started with the ring about 20 ps early and with a 10 ps reference
+step at 250 ns. It takes about an hour a corner on one core and prints its progress as it runs.
 
-Other targets: `make behavioural [SWAP=sspd,cp,...]` runs the core loop (bias, refbuf, sspd, cp, lf,
-vco) on behavioural blocks with the named transistor blocks swapped in.
+`make model CORNER=ff` measures the blocks at that corner (the sampler's characteristic at N = 20,
+24 and 28, the pump's Gm per code, the ring's bands and local gain, the noise of the ring, sampler,
+pump and filter) and prints the bandwidth, phase margin and jitter that the phase-domain model gives
+after the gain trim at every N. Cold start and relock come with the logic.
+
+## How the sign-off judges each row
+
+| bench | what it runs at each corner | rows |
+|---|---|---|
+| vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C; the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply at the corner's own temperature | fmin, fmax, band_overlap, vco_drift, vco_tuning, vco_kvco_chord |
+| offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V | static_phase |
+| model (bench/model.py) | the block measurements above and the phase-domain model (model/) with the gain trim replayed from quantised counts | bw_min, bw_max, phase_margin, jitter |
+| loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring, a settling run with that ring and behavioural dividers and every other block on transistors, then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late | locked_tt, locked, spur_250m, spur_500m, power, model_match |
+
+The rows vco_drift, vco_tuning and vco_kvco_chord are the project's own (design review R11 and R8);
+every other row is the specification's. The gain trim's table, model/trim_table.csv, is generated
+by model/make_trim_table.py from the model bench's block measurements at tt, ss and ff.
 
 ## Results
-
-The figures below come from the CI rehearsal of 2026-12-20, whose loop bench ran the pump at codes
-11 / 7 / 11 at tt / ss / ff through a bug in the bench (doc/notes/loop-bench-first-runs.md); the
-bench now runs at the nominal code 8 at every corner, and the next CI run gives the figures at that
-code.
 
 <!-- results: generated by tools/readme_results.py, do not edit by hand -->
 
@@ -129,15 +138,15 @@ The loop bench (bench/pll.py) at each corner, N = 24, from the same run (CI rehe
 |---|---|
 | spice/BLOCK.sp | the eleven leaf blocks, one hand-written subcircuit a file, ports in the architecture's order: bias, refbuf, sspd, cp, lf, vco, div2, divn, pfd, lockdet, outbuf |
 | spice/pll.sp | the top level, included by the benches (never listed as a cell) |
-| bench/pll.py | the loop bench (signoff command bench `loop`): oscillator run, free run, 600 ns closed loop |
-| bench/osc.sp, bench/loop.sp | the oscillator deck (loads as in use) and the loop deck, included by bench/pll.py |
-| bench/spicerun.py | runs ngspice, reads its binary output, finds crossings |
-| bench/behavioural/ | behavioural blocks with the leaf blocks' ports, the core loop deck and its runner |
-| signoff/putbackpll.toml | the sign-off configuration (cells, benches), including the locked limits |
+| bench/vco.py, bench/vcosweep.py, bench/osc.sp | the vco bench and its oscillator runs on the loads in use |
+| bench/offset.py | the static phase bench |
+| bench/model.py, bench/sampler.py, bench/pump.py, bench/noise.py | the model bench and its block measurements |
+| bench/pll.py, bench/loopmeasure.py, bench/loop.sp, bench/settle.sp, bench/behavioural/ | the loop bench: fit, settling run, ten transistor cycles, and the whole run of `make loop` |
+| bench/benchlib.py, bench/spicerun.py | the corner's context, deck writing and ngspice runs shared by the benches |
+| model/ | the phase-domain model: loop equations, trim replay and table, noise by source |
+| tests/ | tests of the measurement code on synthetic signals (inputs in tests/cases/) |
+| signoff/putbackpll.toml | the sign-off configuration (cells, benches, the project's own rows), including the locked limits |
 | signoff/pending | what is not met or not built yet, with its reason |
-| doc/design_review.rst | the review table: each design-review finding and second-review case with its test and status |
+| doc/design_review.rst | the review table: each design-review finding with its test, figure and status |
 | doc/notes/ | one note a design failure met on the way, with its cause and fix |
 | tools/readme_results.py | writes the README's results tables from a sign-off run's folder |
-
-Figures in a block's header whose deck is named scratch/... come from one-off decks run while the
-block was first designed; those decks are not kept (doc/notes/README.md).
