@@ -476,7 +476,9 @@ def run_solvers(ctx, name, deck, tstop):
     try:
         return ctx.run(name, deck, tstop)
     except spicerun.SimFailed as e:
-        print("note: %s failed on KLU (%s); retried on Sparse 1.3" % (name, e), flush=True)
+        # Name the log only: its text would read as a simulator error in the bench's output.
+        print("note: %s did not finish on KLU (see %s.log); retried on Sparse 1.3" % (name, name),
+              flush=True)
         return ctx.run(name, deck.replace(SOLVER + "\n", "", 1), tstop)
 
 

@@ -61,8 +61,10 @@ Review of the plan
      - ``make model`` at tt, ss and ff replays the trim from quantised counts at seeded fb phases,
        with Kpd at the ends of its measured spread. Bandwidth 7 to 14 MHz and phase margin
        ≥ 50° at every N. The model's tests check the count quantisation and the table's edges.
-     - not yet run
-     - open
+     - Model, model bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). After the trim, bandwidth 8.74 to 11.25 MHz (tt), 7.93 to
+       10.43 MHz (ss) and 9.71 to 11.12 MHz (ff) over N = 20 to 28 and Kpd at the ends of
+       its measured spread, phase margin at least 61.1 / 63.0 / 56.2 degrees.
+     - met at tt, ss and ff (each at its own temperature)
    * - R3
      - ss, an N whose target falls between two bands, band search one count off, then standby
        with +1 % drift. Lock needs vctl outside the pump's linear range, where Gm collapses.
@@ -73,8 +75,10 @@ Review of the plan
        margin.
      - The vco bench over the usable range at the three temperatures of every corner. Model
        relock with the worst band residual, ±1 % drift and the pump's range modelled.
-     - not yet run
-     - open (vco bench), next stage (relock)
+     - Schematic, vco bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone), at -40, 25 and 125 C of every corner. Span 4.16 to
+       9.63 GHz, per-band tuning at least 8.81 % (ss, 125 C), band steps at most 4.87 %,
+       overlap at least 389 % of a step.
+     - met (vco bench), next stage (relock)
    * - R4
      - Standby at any N with ±1 % drift. A 20 µA helper gives a time constant of 210 to 233 ns,
        so relock takes 1.25 to 1.4 µs.
@@ -106,9 +110,10 @@ Review of the plan
      - The loop bench compares the oscillator run's frequency with the whole loop deck's
        free-running frequency at the same band and vctl, within 1 %. The vco bench runs on the
        same loads.
-     - Schematic, loop bench, CI rehearsal of 2026-12-20. 0.003 / 0.000 / 0.003 % at tt / ss /
-       ff. The vco bench: not yet run.
-     - met (oscillator run), open (vco bench)
+     - Schematic, loop bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone).
+       The whole deck's free-running ring against the oscillator run on the loads in use:
+       -0.108 / -0.123 / -0.143 % at tt / ss / ff. The vco bench runs on the same loads.
+     - met
    * - R7
      - Lesser findings on the reference point and the N of the static phase error, the block
        ports, unsynchronised inputs, a numerical spur floor near −45 dBc under trapezoidal
@@ -146,8 +151,13 @@ Review of the first transistor loop
      - The model bench prints the untrimmed and trimmed product, the bandwidth and the phase
        margin at every N, at tt, ss and ff and at both temperature extremes. ``locked`` at every
        corner.
-     - not yet run
-     - open
+     - Model and schematic, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Trimmed product 0.92 to 1.07 of nominal at every N and
+       corner. Pump codes every step 1.108 to 1.111 x, span x4.8, Gm x R within 1.5 %
+       (pump bench, development runs). Kpd 0.182 to 0.193 V/rad over N at ss. Local Kvco
+       against the chord 5.4 / 9.2 / 15.4 % at tt / ss / ff. The model has not run at the
+       temperature extremes yet.
+     - met in bandwidth at tt, ss and ff; open (Kpd spread, chord at ss and ff, temperature
+       extremes)
    * - R9
      - Every landing. 600 ns of the whole deck is 183,610 time points at about 20 ms each, so a
        corner takes 65 minutes and CI 69, against an aim of 30.
@@ -157,8 +167,11 @@ Review of the first transistor loop
        in lock. ``make loop`` keeps the whole run for the user. Each bench has a CPU budget.
      - The loop bench prints each run's time points and wall time. The CI log shows the whole
        run's wall time on a clean clone. ``make loop`` at tt is recorded against the settling run.
-     - not yet run
-     - open
+     - Loop bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Settling run 122,414 time points in 2095 / 1979 / 1971 s at tt / ss
+       / ff, ten-cycle runs 14,558 points in about 500 s each, whole bench 3019 / 2732 /
+       2785 s. CI took 3741 s. The whole 600 ns run of ``make loop`` was not rerun on the
+       repaired blocks.
+     - built; open (CI over its 30-minute aim, whole run not recorded)
    * - R10 (case 1)
      - refin at 51 % duty moves ckb's rising edge 40 ps against ck (refbuf, tt). The loop settles
        20 ps from ck, the detector gain falls to about 0.73 and a 250 MHz spur of about −38 dBc
@@ -183,8 +196,10 @@ Review of the first transistor loop
      - The vco bench prints the drift of each band over temperature and supply and the per-band
        tuning (vco.drift_pct and vco.tuning_pct, rows of the project's own configuration). Model
        relock with the worst residual plus the drift.
-     - not yet run
-     - open (vco bench), next stage (relock)
+     - Schematic, vco bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Drift of a fixed band near 6 GHz over -40 to 125 C and
+       vdd +-5 %: 0.63 / 2.88 / 1.32 % at tt / ss / ff. Per-band tuning at least 12.07 /
+       8.81 / 13.93 %.
+     - open (drift at ss), met (tuning), next stage (relock)
    * - R12 (case 3)
      - The pump alone at code 8 gives 11.3 / 4.8 / −1.3 nA of offset at 0.18 V, vdd/2 and
        vdd − 0.18 V (tt). The 12.6 nA of movement, about 1 ps, is never seen by a bench at
@@ -193,8 +208,12 @@ Review of the first transistor loop
      - The offset bench holds the pump output at 0.18 V, vdd/2 and vdd − 0.18 V with each N's
        trimmed code, and reports the worst.
      - ``static_phase`` from the offset bench.
-     - not yet run
-     - open
+     - Schematic, offset bench, development runs of 2026-12-20 on the repaired blocks: the
+       zero-current phase of single seeds at N = 20 spreads from -12.0 to +14.5 ps (tt), far
+       over the limit, and the bench stops on a seed it cannot bracket. On the first-cut
+       blocks it gave 17.3 ps (tt) and 23.4 ps (ss), and the pump output level alone moved
+       the nominal by 2.8 ps.
+     - open (static_phase unmet)
    * - R13
      - Every block file began with a table of figures from one-off decks that are not kept. The
        crossing, spur and settling code had no test, so a swapped sign or a factor of 2 would
@@ -206,8 +225,8 @@ Review of the first transistor loop
        in them as an expected failure with its reason.
      - ``make test`` runs the tests before the sign-off. Each figure in the documents names its
        run.
-     - not yet run
-     - built (tests, block headers but two), open (headers of bias and vco, CI)
+     - CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone): 355 tests passed, none expected to fail. Every block file begins with its title.
+     - met
 
 Review of the revised plan
 --------------------------
@@ -255,8 +274,11 @@ Review of the revised plan
        minutes.
      - The loop bench prints the frequency error at the hand-over and the phase walk over the
        ten transistor cycles.
-     - not yet run
-     - open
+     - Loop bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Hand-over frequency error -1.9 / +1.1 / -3.7 ppm at tt / ss / ff.
+       Ten transistor cycles started 3 ps early and 3 ps late: 24 ring cycles in every
+       period, corrections of the right sign, phase walk +2.6 / -3.5 ps (tt). Model against
+       the settling run 4.7 / 10.9 / 2.4 %.
+     - met
    * - R17
      - ss and ff with Kvco at its spread limit. Kvco alone used × 4.3 of the × 4.5 codes, and
        Kpd needs × 1.18 more at ss and ÷ 1.15 at ff, so the worst loops run at 6.2 and 14.8 MHz.
@@ -267,8 +289,11 @@ Review of the revised plan
        1.10 to 1.12.
      - The model bench prints Kpd, Kvco and their product at every N, corner and temperature
        extreme.
-     - not yet run
-     - open
+     - Model bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Kpd at N = 20 / 24 / 28 at ss 0.193 / 0.188 / 0.182 V/rad, so Kpd is
+       nearly flat over N and Kpd x Kvco grows 1.35 x from N = 20 to 28. Kpd at N = 24 spreads
+       +-11.3 % over corners and temperature (sampler bench, development runs). The codes
+       span x4.8, which the table's N index uses to take out the growth.
+     - open (Kpd spread and Kpd over N), met (code span)
    * - R18
      - At ff, N = 20 and refin duty 47.5 %, B samples 100 ps early. A delay step of 2.0 ps at ss is
        about 1.25 ps at ff, so 63 steps reach only ±79 ps. The search stops at a rail with 21 ps

@@ -104,8 +104,12 @@ def main():
             where = worst[1]
             ok = all((("min" not in s) or x >= s["min"]) and (("max" not in s) or x <= s["max"])
                      for x, _ in v)
-            status = "met at %s" % ", ".join(w for _, w in v) if ok else \
-                "pending: " + pending.get(name, "unmet")
+            if ok:
+                status = "met at %s" % ", ".join(w for _, w in v)
+            elif s.get("stretch"):
+                status = "unmet"
+            else:
+                status = "pending: " + pending.get(name, "unmet")
             run = a.run
         else:
             shown, where, run = "-", "-", "-"
