@@ -1,5 +1,6 @@
 """Corner context and deck writing shared by the command benches."""
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +10,20 @@ import spicerun  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CW = "0.15f"                # wire load on every local net
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number: digits, an optional scale letter, and any unit letters after it, which
+    SPICE ignores (10pF is 10 pF, 8kOhm 8 kOhm). Raises ValueError on anything else."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                     text.strip().lower())
+    if not m:
+        raise ValueError("not a SPICE number: %r" % text)
+    return float(m.group(1)) * SCALES.get(m.group(2), 1.0)
 
 
 def bits(value, n):

@@ -24,16 +24,6 @@ BAND_WINDOW_CYCLES = 64             # clk cycles of a band-search count
 SLOPE_STEP = 0.02                   # V either side of the lock point for the local Kvco
 
 
-def spice_number(text):
-    """A SPICE value with its scale suffix: 8k, 10p, 0.5p."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt]?)[a-z]*", text.strip().lower())
-    if not m:
-        raise ValueError("not a SPICE number: %r" % text)
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9, "t": 1e12}[m.group(2)]
-    return float(m.group(1)) * scale
-
-
 def filter_design(path=os.path.join(benchlib.ROOT, "spice", "lf.sp")):
     """The filter's design values rf, c1, c2 from the .subckt line of spice/lf.sp."""
     text = open(path).read()
@@ -42,7 +32,7 @@ def filter_design(path=os.path.join(benchlib.ROOT, "spice", "lf.sp")):
         raise spicerun.SimFailed("no .subckt lf in %s" % path)
     values = dict(w.split("=", 1) for w in m.group(1).replace("\n+", " ").split() if "=" in w)
     try:
-        return {k: spice_number(values[k]) for k in ("rf", "c1", "c2")}
+        return {k: benchlib.spice_number(values[k]) for k in ("rf", "c1", "c2")}
     except (KeyError, ValueError) as e:
         raise spicerun.SimFailed("filter values in %s: %s" % (path, e))
 

@@ -25,7 +25,6 @@ Each figure names its run. The bench exits non-zero when a simulation fails or a
 measured.
 """
 import os
-import re
 import sys
 import threading
 import time
@@ -484,20 +483,6 @@ def cycles_report(ctx, d, hand):
 
 # --- 5. model comparison ------------------------------------------------------------------------
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """A SPICE number: digits, an optional scale letter, and any unit letters after it, which
-    SPICE ignores (10pF is 10 pF, 8kOhm 8 kOhm)."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*",
-                     text.strip().lower())
-    if not m:
-        raise spicerun.SimFailed("not a SPICE number: %r" % text)
-    return float(m.group(1)) * SCALES.get(m.group(2), 1.0)
-
-
 def filter_values(netlist, res_scale, cap_scale):
     """R, C1 and C2 of the lf subcircuit's parameters in the cells' netlist, scaled."""
     for line in open(netlist):
@@ -506,7 +491,10 @@ def filter_values(netlist, res_scale, cap_scale):
             for word in line.split():
                 if "=" in word:
                     key, val = word.lower().split("=", 1)
-                    vals[key] = spice_number(val)
+                    try:
+                        vals[key] = benchlib.spice_number(val)
+                    except ValueError as e:
+                        raise spicerun.SimFailed(str(e)) from None
             try:
                 return vals["rf"] * res_scale, vals["c1"] * cap_scale, vals["c2"] * cap_scale
             except KeyError as e:

@@ -63,3 +63,18 @@ def test_context_deck(monkeypatch, tmp_path):
     assert ".param bb0=1" in lines and ".options {OPTIONS}" in lines
     assert ".tran 1p 1.000000e-09 0 1.000e-12" in lines
     assert "set filetype=binary" in lines and "write t.raw" in lines
+
+
+@pytest.mark.parametrize("text, value", [("8k", 8e3), ("10p", 10e-12), ("0.5p", 0.5e-12),
+                                         ("10pF", 10e-12), ("1meg", 1e6), ("1Meg", 1e6),
+                                         ("2.5e-12", 2.5e-12), ("3m", 3e-3), ("-1.5u", -1.5e-6)])
+def test_spice_number(text, value):
+    """Scale letters are read as SPICE reads them, units after them ignored, meg before m."""
+    assert benchlib.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "k8", "ten", "1.2.3p"])
+def test_spice_number_garbled_fails(text):
+    """A value that is not a number raises."""
+    with pytest.raises(ValueError):
+        benchlib.spice_number(text)

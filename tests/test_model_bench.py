@@ -1,5 +1,5 @@
-"""Tests of the model bench's own measurements (bench/model.py): numbers, filter, band search and
-lock point."""
+"""Tests of the model bench's own measurements (bench/model.py): filter, band search and lock
+point."""
 import numpy as np
 import pytest
 
@@ -7,21 +7,6 @@ from conftest import load_bench
 from spicerun import SimFailed
 
 bench = load_bench("model")
-
-
-@pytest.mark.parametrize("text, value", [("8k", 8e3), ("10p", 10e-12), ("0.5p", 0.5e-12),
-                                         ("10pF", 10e-12), ("1meg", 1e6), ("1Meg", 1e6),
-                                         ("2.5e-12", 2.5e-12), ("3m", 3e-3), ("-1.5u", -1.5e-6)])
-def test_spice_number(text, value):
-    """Scale letters are read as SPICE reads them, units after them ignored, meg before m."""
-    assert bench.spice_number(text) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("text", ["", "k8", "ten", "1.2.3p"])
-def test_spice_number_garbled_fails(text):
-    """A value that is not a number raises."""
-    with pytest.raises(ValueError):
-        bench.spice_number(text)
 
 
 def test_filter_design_of_the_block():
