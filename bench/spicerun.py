@@ -1,8 +1,7 @@
-"""Running ngspice from the project's benches and reading what it wrote.
+"""ngspice runs of the benches and the data they write
 
-Shared by the loop bench (bench/pll.py) and the behavioural loop (bench/behavioural/run.py).
-Every run gets its own deck and log in the run folder; a run that ngspice did not finish, or
-that wrote no data up to its stop time, raises SimFailed, so the calling bench exits non-zero.
+Every run gets its own deck and log in the run folder. A run that ngspice did not finish, or that
+wrote no data up to its stop time, raises SimFailed, so the calling bench exits non-zero.
 """
 import os
 import subprocess
