@@ -46,7 +46,8 @@ Review of the plan
        replica, divider and clock delays at N = 20 and 28 against the dead zone and the window.
        Model acquisition from 16 start phases, and a transistor acquisition at N = 28 started
        one ring period off.
-     - Schematic, loop bench, CI rehearsal of 2026-12-20, tt / ss / ff. Net helper charge
+     - Schematic, the first stage's whole-run loop bench on the first-cut blocks, CI rehearsal
+       of 2026-12-20 before this stage, tt / ss / ff. Net helper charge
        −0.004 / +0.012 / −0.004 fC a cycle, lk = 1 at every refd edge, fb − refd 4.6 / 4.0 /
        5.3 ps. The delay bench and the acquisition runs: not yet run.
      - met in lock at tt, ss and ff, next stage (acquisition)
