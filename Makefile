@@ -4,7 +4,9 @@
 CORNER ?= tt
 PYTHON ?= python3
 CFG := signoff/putbackpll.toml
-SIM = build/signoff/putbackpll.sim.$(1)/spec/$(1)/$(CORNER)
+# One output folder a bench and corner, so that two corners can run side by side.
+OUT = build/signoff/$(1).$(CORNER)
+SIM = $(call OUT,$(1))/spec/$(1)/$(CORNER)
 
 .PHONY: all deps loop model unit test clean
 
@@ -19,13 +21,13 @@ build/.deps: requirements.txt
 
 # The whole 600 ns transistor loop at one corner, through signoff's own bench runner.
 loop: deps
-	PUTBACKPLL_WHOLE=1 signoff sim $(CFG) loop --corner $(CORNER)
+	PUTBACKPLL_WHOLE=1 signoff sim $(CFG) loop --corner $(CORNER) --out $(call OUT,loop)
 	@echo "== loop at $(CORNER) (from $(call SIM,loop)/command.log)"
 	@grep -E '^(locked|spur250_dbc|spur500_dbc|power_mw|helper_charge_fc|lk_high_share|fosc_ghz|ffree_ghz|r6_error_pct|timepoints|loop_wall_s) = ' $(call SIM,loop)/command.log
 
 # The phase-domain model fitted to the corner's block benches.
 model: deps
-	signoff sim $(CFG) model --corner $(CORNER)
+	signoff sim $(CFG) model --corner $(CORNER) --out $(call OUT,model)
 	@echo "== model at $(CORNER) (from $(call SIM,model)/command.log)"
 	@grep -E '^(bw_min_mhz|bw_max_mhz|pm_min_deg|jitter_ps) = ' $(call SIM,model)/command.log
 

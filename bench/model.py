@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import least_squares
 
 # Import the model package before benchlib puts bench/ (and this file, model.py) first on the path
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -17,11 +18,19 @@ import spicerun  # noqa: E402
 
 RATIOS = (20, 22, 24, 26, 28)
 SAMPLER_RATIOS = (20, 24, 28)       # the sampler's characteristic is measured at these
+# Read B at N = 24 only: its run holds a second reference half period, 2.5 times as long as A's
+SAMPLER_B_RATIO = 24
 F_REF = 250e6
 BANDS = 16
 PRESET_MID = 0.50                   # pre_mid, a share of vdd
 BAND_WINDOW_CYCLES = 64             # clk cycles of a band-search count
 SLOPE_STEP = 0.02                   # V either side of the lock point for the local Kvco
+# Run the oscillator at 2.5 ps, 50 steps a cycle up to 8 GHz, rather than vcosweep's 1.6 ps: it
+# reads every frequency a little low alike, and a run costs about a quarter less. A faster point
+# fails vcosweep's 50-step check and runs again at the default step.
+OSCILLATOR_TMAX = 2.5e-12
+FILTER_SWEEP = (1e5, 1e9, 10)       # filter's .ac sweep: Hz from, Hz to, points a decade
+FILTER_FIT_LIMIT = 0.02             # largest rms misfit of R, C1 and C2 to the filter's admittance
 
 
 def filter_design(path=os.path.join(benchlib.ROOT, "spice", "lf.sp")):
@@ -35,6 +44,72 @@ def filter_design(path=os.path.join(benchlib.ROOT, "spice", "lf.sp")):
         return {k: benchlib.spice_number(values[k]) for k in ("rf", "c1", "c2")}
     except (KeyError, ValueError) as e:
         raise spicerun.SimFailed("filter values in %s: %s" % (path, e))
+
+
+def filter_fit(frequency, admittance):
+    """R, C1 and C2 of a series R and C1 with C2 across them, from the admittance at FREQUENCY:
+    Y = j w C2 + j w C1 / (1 + j w R C1), by least squares on the relative error. Returns
+    ({'r_ohm', 'c1_f', 'c2_f'}, rms relative misfit). The sweep must reach below the zero, where
+    Y is about j w (C1 + C2), and above it, where Y is about 1 / R + j w C2."""
+    f = np.asarray(frequency, dtype=float)
+    y = np.asarray(admittance, dtype=complex)
+    if f.ndim != 1 or f.shape != y.shape or f.size < 6 or not np.all(np.isfinite(y)):
+        raise ValueError("filter admittance missing, short or non-finite")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("filter sweep frequencies not rising and positive")
+    w = 2 * np.pi * f
+    total, c2 = y[0].imag / w[0], y[-1].imag / w[-1]
+    r = 1 / y[-1].real if y[-1].real > 0 else -1.0
+    if not (total > c2 > 0 and r > 0):
+        raise ValueError("admittance is not that of a series RC with a shunt C "
+                         "(C %.3g F low, %.3g F high, G %.3g S high)" % (total, c2, y[-1].real))
+
+    def model(x):
+        r, c1, c2 = np.exp(x)
+        return 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+
+    def error(x):
+        e = (model(x) - y) / np.abs(y)
+        return np.concatenate((e.real, e.imag))
+    fit = least_squares(error, np.log([r, total - c2, c2]), x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    misfit = float(np.sqrt(np.mean(np.abs((model(fit.x) - y) / y) ** 2)))
+    r, c1, c2 = np.exp(fit.x)
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}, misfit
+
+
+def measure_filter(ctx):
+    """The filter's R, C1 and C2 as drawn in the cells' netlist, at the corner: its admittance at
+    out from an .ac sweep, presets off and out held at vdd / 2, fitted by filter_fit."""
+    import noise as noise_decks
+    start, stop, per_decade = FILTER_SWEEP
+    nets = {"out": "out", "pre_lo": "lo", "pre_mid": "lo", "pre_hi": "lo", "vdd": "vdd", "vss": "0"}
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vdrive out 0 dc {vdd/2} ac 1",
+                      noise_decks.instance(ctx, "Xlf", "lf", nets)])
+    # Copy the sweep into a real plot whose scale is named time, as spicerun reads it
+    analysis = "\n".join([
+        ".ac dec %d %g %g" % (per_decade, start, stop),
+        ".control", "set filetype=binary", "run",
+        "let fr = real(frequency)", "let yr = -real(vdrive#branch)",
+        "let yi = -imag(vdrive#branch)",
+        "setplot new", "let time = ac1.fr", "let yr = ac1.yr", "let yi = ac1.yi",
+        "write filter_ac.raw time yr yi", ".endc"])
+    deck = "\n".join(["* loop filter admittance (%s)" % ctx.corner, ".include %s" % ctx.header,
+                      ".include %s" % ctx.netlist, ".param cw=%s" % ctx.cw, body,
+                      ".options {OPTIONS}", analysis, ".end", ""])
+    benchlib.progress("filter: admittance from %.0e to %.0e Hz" % (start, stop))
+    data = ctx.run("filter_ac", deck, stop)
+    # The copies keep the branch current's type, which the raw file writes as i(name)
+    try:
+        values, misfit = filter_fit(data["time"], data["i(yr)"] + 1j * data["i(yi)"])
+    except (KeyError, ValueError) as e:
+        raise spicerun.SimFailed("filter admittance: %s" % e)
+    if misfit > FILTER_FIT_LIMIT:
+        raise spicerun.SimFailed("the filter is not a series RC with a shunt C: misfit %.1f %%"
+                                 % (100 * misfit))
+    benchlib.progress("filter: R %.4g kOhm, C1 %.4g pF, C2 %.4g pF, misfit %.2f %%"
+                      % (values["r_ohm"] / 1e3, values["c1_f"] * 1e12, values["c2_f"] * 1e12,
+                         100 * misfit))
+    return values
 
 
 # --- Band search and lock point ---------------------------------------------------------------
@@ -89,12 +164,22 @@ def measure_oscillator(ctx):
     usable = vcosweep.usable(vdd)
     known = {}                       # (band, vctl) -> Hz
 
+    def one(point):
+        try:
+            return vcosweep.frequencies(ctx, [point], tmax=OSCILLATOR_TMAX)[0]
+        except spicerun.SimFailed as e:
+            if "steps a cycle" not in str(e):
+                raise
+            benchlib.progress("band %d at %.4f V: again at %.1f ps (%s)"
+                              % (point + (vcosweep.TMAX * 1e12, e)))
+            return vcosweep.frequencies(ctx, [point])[0]
+
     def run(points):
         points = sorted(set(p for p in points if p not in known))
         if points:
             benchlib.progress("oscillator: %d runs: %s" % (len(points), ", ".join(
                 "band %d at %.4f V" % p for p in points)))
-            for p, f in zip(points, vcosweep.frequencies(ctx, points)):
+            for p, f in zip(points, benchlib.run_all(one, points)):
                 known[p] = float(f)
 
     # Search the bands of every N in step
@@ -148,13 +233,14 @@ def measure_oscillator(ctx):
 
 
 def measure_sampler(ctx, lock):
-    """Kpd and the characteristic at N = 20, 24 and 28, the ring at each N's lock point."""
+    """Kpd and the characteristic at N = 20, 24 and 28, the ring at each N's lock point, and B's
+    Kpd at SAMPLER_B_RATIO."""
     import sampler
     out = {}
     for n in SAMPLER_RATIOS:
         benchlib.progress("sampler: characteristic at N = %d" % n)
         c = sampler.characteristic(ctx, n, band=lock[n]["band"], vctl=lock[n]["vctl_lock_v"],
-                                   with_b=True)
+                                   with_b=n == SAMPLER_B_RATIO)
         out[n] = {"kpd_v_per_rad": float(c["kpd_v_per_rad"]), "zero_ps": float(c["zero_ps"]),
                   "phase_rad": [float(x) for x in c["phase_rad"]],
                   "vdiff_v": [float(x) for x in c["vdiff_v"]],
@@ -176,34 +262,64 @@ def measure_pump(ctx):
     return gm
 
 
+class Stopwatch:
+    """Wall and CPU time of the bench's stages, the simulator's runs included."""
+
+    def __init__(self):
+        self.start = self.last = self.now()
+        self.stages = []
+
+    @staticmethod
+    def now():
+        t = os.times()
+        return t.elapsed, t.user + t.system + t.children_user + t.children_system
+
+    def stage(self, name):
+        now = self.now()
+        wall, cpu = now[0] - self.last[0], now[1] - self.last[1]
+        self.stages.append((name, wall, cpu))
+        self.last = now
+        benchlib.progress("stage %s: wall %.1f s, cpu %.1f s" % (name, wall, cpu))
+
+    def total(self):
+        now = self.now()
+        return now[0] - self.start[0], now[1] - self.start[1]
+
+
 def main():
     ctx = benchlib.Context()
+    clock = Stopwatch()
     benchlib.progress("model bench at %s, %.3f V, %g C, R x %g, C x %g"
                       % (ctx.corner, ctx.vdd, ctx.temp, ctx.res_scale, ctx.cap_scale))
-    design = filter_design()
     blocks = {"corner": ctx.corner, "vdd": ctx.vdd, "temp": ctx.temp,
               "res_scale": ctx.res_scale, "cap_scale": ctx.cap_scale,
-              "filter_design": design,
-              "filter": {"r_ohm": design["rf"] * ctx.res_scale, "c1_f": design["c1"] * ctx.cap_scale,
-                         "c2_f": design["c2"] * ctx.cap_scale}}
+              "filter_design": filter_design()}
 
     # Measure the blocks
+    blocks["filter"] = measure_filter(ctx)
+    clock.stage("filter")
     blocks["lock"], blocks["oscillator_points"] = measure_oscillator(ctx)
     for n, p in blocks["lock"].items():
         benchlib.progress("N = %d: band %d, lock at %.4f V, Kvco %.3f GHz/V (chord %.3f)"
                           % (n, p["band"], p["vctl_lock_v"], p["kvco_hz_per_v"] / 1e9,
                              p["chord_hz_per_v"] / 1e9))
+    clock.stage("oscillator")
     blocks["gm_s"] = measure_pump(ctx)
+    clock.stage("pump")
     if os.environ.get("PUTBACKPLL_NOISE", "1") != "0":
         import noise as noise_decks
-        blocks["noise"] = noise_decks.measure(ctx, blocks)
+        blocks["noise"] = noise_decks.measure(ctx, blocks, clock)
     blocks["sampler"] = measure_sampler(ctx, blocks["lock"])
+    clock.stage("sampler")
     with open(os.path.join(ctx.dir, "blocks.json"), "w") as f:
         json.dump(blocks, f, indent=1, default=lambda x: x.tolist())
     benchlib.progress("blocks written to %s, wall %.0f s" % (os.path.join(ctx.dir, "blocks.json"),
                                                               ctx.wall()))
 
     # Print the blocks
+    print("filter_r_kohm = %.4f" % (blocks["filter"]["r_ohm"] / 1e3))
+    print("filter_c1_pf = %.4f" % (blocks["filter"]["c1_f"] * 1e12))
+    print("filter_c2_pf = %.4f" % (blocks["filter"]["c2_f"] * 1e12))
     # Print Kpd at every N, interpolated between the measured ratios
     for n in RATIOS:
         print("kpd_n%d_v_per_rad = %.4f" % (n, trim.kpd_at(blocks["sampler"], n)))
@@ -226,7 +342,10 @@ def main():
     benchlib.progress("model: trim replay, bandwidth, phase margin%s"
                       % (" and jitter" if "noise" in blocks else ""))
     corner.print_report(corner.report(blocks, table))
-    print("bench_wall_s = %.0f" % ctx.wall())
+    clock.stage("model")
+    wall, cpu = clock.total()
+    print("bench_wall_s = %.0f" % wall)
+    print("bench_cpu_s = %.0f" % cpu)
 
 
 if __name__ == "__main__":

@@ -13,11 +13,11 @@ NOISE_SWEEP = "dec 8 1e3 1e12"      # .noise sweep: flicker to well past the hol
 FREF = 250e6
 TREF = 1 / FREF
 KICKS = 20                          # charge kicks of the impulse sensitivity run
-KICK_SPACING = 7                    # ring cycles from one kick to the next: 3 to settle, 4 to fit
+KICK_SPACING = 5                    # ring cycles from one kick to the next: 3 to settle, 2 to fit
 KICK_CHARGE = 1e-15                 # C a kick: a few % of the node's charge swing
 KICK_WIDTH = 2e-12                  # triangle base of a kick's current
 SETTLE = 1.5e-9                     # bias and ring settling before the first kick
-ISF_TMAX = 1.5e-12                  # largest step: about 110 steps a 6 GHz cycle
+ISF_STEPS = 200                     # least steps a ring cycle, as a jitter figure needs
 BIAS_POINTS = 12                    # bias points of the ring's cycle for .noise, a multiple of 3
 SHARED_RATIO = 2.0                  # noise into p1 and p0 this close: a device of the bias path
 REF_EDGE = 50e-12                   # reference source edges, 0 to 100 %
@@ -162,7 +162,8 @@ def ring_isf(ctx, band, vctl, f_ring):
     kick = "* charge kicks into p0\nIkick 0 p0 PWL(%s)" % " ".join(pts)
     body, params = _ring_body(ctx, band, vctl, tstop, kick)
     deck = ctx.deck("ring impulse sensitivity, band %d, vctl %.4f V" % (band, vctl), body,
-                    tstop=tstop, tmax=ISF_TMAX, saves=["v(p0)", "v(p1)", "v(p2)"],
+                    tstop=tstop, tmax=1 / (ISF_STEPS * f_ring),
+                    saves=["v(p0)", "v(p1)", "v(p2)"],
                     name="noise_isf", params=params)
     benchlib.progress("noise: ring impulse sensitivity, %d kicks of %.2g C over %.1f ns"
                       % (KICKS, KICK_CHARGE, tstop * 1e9))
@@ -233,17 +234,25 @@ def ring_node_noise(ctx, band, vctl, nodes):
     return {"frequency_hz": f, "device_psd": device_psd, "shared": shared}
 
 
-def measure(ctx, blocks, n=24):
-    """Every noise measurement the jitter estimate uses, at the lock point of N."""
+def measure(ctx, blocks, clock=None, n=24):
+    """Every noise measurement the jitter estimate uses, at the lock point of N. CLOCK, when
+    given, times each part (its stage(name) is called after it)."""
+    def stage(name):
+        if clock is not None:
+            clock.stage(name)
     point = blocks["lock"][n]
     out = {"ratio": n, "sampler": sampler_variance(ctx)}
+    stage("noise sampler")
     code = trim_code(blocks, n)
     out["pump"] = pump_current_noise(ctx, code, point["vctl_lock_v"])
     out["pump"]["code"] = code
+    stage("noise pump")
     isf = ring_isf(ctx, point["band"], point["vctl_lock_v"], n * FREF)
     out["ring_isf"] = isf
+    stage("noise ring isf")
     out["ring_noise"] = ring_node_noise(ctx, point["band"], point["vctl_lock_v"],
                                         isf["bias_nodes_v"])
+    stage("noise ring devices")
     return out
 
 

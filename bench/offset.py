@@ -22,7 +22,9 @@
 #     loaded by a second tap inverter (div2's), and the pump with out held at vdd/2. The first pass
 #     puts every ring edge on the nominal ck, and the nominal a second time 6 ps later for the
 #     slope. Each later pass puts an instance's edge 1.3 times past the zero that this slope
-#     predicts, until the zero of every case is bracketed.
+#     predicts, and from its third phase on at least as far again as the phases it has tried span,
+#     until the zero of every case is bracketed. The search reaches 0.45 of a ring period either
+#     side of ck within PASSES passes; a seed not bracketed there stops the bench.
 #  5. Figure. The current into the held node is the pump's mean over one whole reference period at
 #     vdd/2, plus its static change at the level, plus the leakage. Linear interpolation between
 #     the two phases that bracket its zero gives the static phase error of that seed and case: p0's
@@ -34,12 +36,13 @@
 # each corner first and the bench stops unless the shift is within 10 % of the value given.
 # The deck's own sources, the tap load and the bias loads carry none.
 #
-# Gain code: model/trim.py's code_for(n, count_difference) needs the trim's counts, which this
-# bench does not make, so it runs the pump's nominal code 8 as a stand-in and prints it.
+# Gain code: each N runs the code that the trim gives it. Oscillator runs of bench/vcosweep on the
+# band of N's ring edge at pre_lo and pre_hi give the frequencies, and model/trim.replay counts
+# them as the logic does (fb phases from TRIM_SEED) and looks the code up in the trim table.
 #
-# Cost: a transient instance takes about 11 s a pass on KLU (1214 time points of about 200
-# devices), and every instance needs two passes at each N, some three; 20 seeds took 22
-# core-minutes at ss, against the bench's budget of 20. bench_cpu_s prints what the runs used.
+# Cost: a transient instance takes about 15 s a pass on KLU (1843 time points of about 200
+# devices at the 5 ps step), and every instance needs two passes at each N, some three.
+# bench_cpu_s prints the processor time of the ngspice runs, against a budget of 20 minutes.
 import argparse
 import os
 import re
@@ -49,6 +52,9 @@ import time
 
 import numpy as np
 
+# Import the model package before bench/ (which holds model.py, the model bench) comes first
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import trim  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
 import spicerun  # noqa: E402
@@ -59,7 +65,7 @@ RATIOS = (20, 28)
 SIGMA_ONE_FIN = 15e-3       # delvtrand sigma of a one-fin device, V
 SEEDS = tuple(range(1, 21))
 BLOCKS = ("bias", "refbuf", "sspd", "cp", "lf", "pfd")
-GAIN_CODE = 8               # nominal pump code, stand-in for the trimmed code
+TRIM_SEED = 1               # fb phases of the trim's counting windows (model/trim.replay)
 HEADROOM = 0.18             # usable control range ends, V from each rail
 REF_EDGE = 50e-12           # reference source edges, 0 to 100 %
 REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
@@ -70,10 +76,13 @@ RING_RS = 100
 # KLU: these decks otherwise run on Sparse 1.3, 1.75 times slower with the same results
 SOLVER = ".options klu"
 HARMONICS = 9               # Fourier terms of the ring source
-# Step: the sampling edges need fine steps (a 10 ps step across ck's edge moves it by 3 ps), the
-# rest of the period does not, so breakpoints every FINE_STEP from each reference edge to past the
-# last clock edge it makes force them there, and TMAX holds elsewhere.
-TMAX = 10e-12
+# Step: the sampling edges need fine steps (a 10 ps step across ck's edge moves it by 3 ps), so
+# breakpoints every FINE_STEP from each reference edge to past the last clock edge it makes force
+# them there. Elsewhere TMAX holds: with 10 ps, trap stepped across the ring's edges in one or two
+# steps and some placements stopped with "timestep too small" at the tap inverter (tt, N = 28) or
+# near refin (ff, -40 C) on every solver and option set; 5 ps ran both, and moved the current by
+# 0.2 nA at most against 3 ps.
+TMAX = 5e-12
 FINE_STEP = 4e-12
 FINE_SPAN = (-5e-12, 170e-12)   # the timing run's; the rest take theirs from it
 # Reference timing: a short first pulse so that A and B both hold a real sample early, then a
@@ -365,6 +374,26 @@ def ring_source(a, b, n, t_edge):
     return " ".join(terms)
 
 
+def trimmed_codes(ctx, bands):
+    """{n: pump code} that the trim gives at each N: the ring's frequency at pre_lo and pre_hi on
+    the band of N's ring edge, counted as the logic counts (model/trim.replay, TRIM_SEED)."""
+    import vcosweep
+    low, high = round(trim.PRESET_LOW * ctx.vdd, 6), round(trim.PRESET_HIGH * ctx.vdd, 6)
+    points = sorted({(bands[n], v) for n in RATIOS for v in (low, high)})
+    benchlib.progress("trim: %d oscillator runs at pre_lo and pre_hi" % len(points))
+    known = dict(zip(points, vcosweep.frequencies(ctx, points)))
+    codes = {}
+    for n in RATIOS:
+        f_low, f_high = known[(bands[n], low)], known[(bands[n], high)]
+        difference, codes[n] = trim.replay(n, f_low, f_high, TRIM_SEED)
+        print("n%d_count_difference = %d" % (n, difference))
+        print("n%d_gain_code = %d" % (n, codes[n]))
+        benchlib.progress("N = %d: band %d runs at %.3f and %.3f GHz at pre_lo and pre_hi, count "
+                          "difference %d, code %d" % (n, bands[n], f_low / 1e9, f_high / 1e9,
+                                                      difference, codes[n]))
+    return codes
+
+
 # --- 2./3. transient decks -----------------------------------------------------------------------
 def refin_pwl(ctx, tstop):
     """Short first pulse (A samples after T_A0, B after T_B0), then a 50 % reference."""
@@ -583,17 +612,35 @@ def static(ctx, name, cells_file, members, code, held, leak=True, pump=True):
 SLOPE_STEP = 6e-12          # the nominal's second phase in the first pass
 OVERSHOOT = 1.3             # next phase beyond the zero that the nominal slope predicts
 MARGIN = 1e-12              # and this much further
-PHASE_LIMIT = 25e-12        # no input phase beyond this from ck
-PASSES = 4
+# Search range: within half a ring period of ck the nearest rising p0 crossing is the one that
+# was placed. 0.45 leaves room for an instance's own ck offset. A zero past a quarter period is a
+# real result and counts in the figure as it is.
+LIMIT_SHARE = 0.45
+# From the third phase on, each pass at least doubles the span of the phases tried, so the limit
+# at N = 20 (90 ps) is reached within 9 passes; the nominal slope usually brackets in two.
+PASSES = 10
 
 
-def ck_time(ctx, base):
+class Unbracketed(ValueError):
+    pass
+
+
+def phase_limit(n):
+    """Largest input phase from ck at ratio N: LIMIT_SHARE of the ring period."""
+    return LIMIT_SHARE / (n * FREF)
+
+
+def quarter_period(n):
+    return 0.25 / (n * FREF)
+
+
+def ck_time(ctx, base, code):
     """ck's rising crossing that opens A's hold in the window, A's held mid-level at the
     operating point (A tracks there), and the fine-step span: nominal deck with no ring."""
     t0, t1 = window()
     tstop = T_B0 + TREF / 2 + 0.3e-9
     path = write_cells(ctx, "timing", base, [])
-    data = transient(ctx, "timing", path, [("", "n", None)], tstop, GAIN_CODE, FINE_SPAN)
+    data = transient(ctx, "timing", path, [("", "n", None)], tstop, code, FINE_SPAN)
     t = data["time"]
     ck = spicerun.crossings(t, data["v(ck_n)"], ctx.vdd / 2)
     ck = ck[(ck > T_B0) & (ck < tstop)]
@@ -607,28 +654,53 @@ def ck_time(ctx, base):
     return float(ck[0]), float(data["v(van_n)"][0]), span
 
 
-def next_phases(phases, currents, slope):
-    """The next input phases for one instance: none when every case is bracketed, else the zero
-    that the nominal SLOPE predicts from the nearest point, overshot, on each side still open.
-    PHASES (P,), CURRENTS (P, 3)."""
-    order = np.argsort(phases)
-    p, i = np.asarray(phases, dtype=float)[order], np.asarray(currents, dtype=float)[order]
-    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(i))) or slope <= 0:
-        raise ValueError("phase, current or slope is not usable")
-    below, above = [], []
+def next_phases(phases, currents, slope, limit):
+    """The next input phases for one instance: none when every case is bracketed. On each side
+    still open, the zero that the nominal SLOPE predicts from the outermost point, overshot; from
+    the third phase on, at least the span of the phases tried so far beyond it, so the span at
+    least doubles each pass; never past LIMIT. PHASES (P,), CURRENTS (P, C). Raises Unbracketed
+    when an open side's outermost phase already sits at LIMIT."""
+    p, i = np.asarray(phases, dtype=float), np.asarray(currents, dtype=float)
+    if p.ndim != 1 or i.ndim != 2 or i.shape[0] != p.size or p.size < 1:
+        raise ValueError("need one row of case currents per phase")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(i))) or slope <= 0 or limit <= 0:
+        raise ValueError("phase, current, slope or limit is not usable")
+    order = np.argsort(p)
+    p, i = p[order], i[order]
+    below, above, nearest = [], [], []
     for c in range(i.shape[1]):
         if np.any((i[:-1, c] <= 0) & (i[1:, c] > 0)):
             continue
+        k = np.argmin(np.abs(i[:, c]))
+        nearest.append("%.1f nA at %.1f ps" % (i[k, c] * 1e9, p[k] * 1e12))
         if np.all(i[:, c] > 0):
-            below.append(p[0] - i[0, c] / slope)
+            below.append(i[0, c] / slope)
         else:
-            above.append(p[-1] - i[-1, c] / slope)
+            above.append(-i[-1, c] / slope)
+    # widen by the span tried once the slope's prediction has missed (three phases or more)
+    span = p[-1] - p[0] if p.size >= 3 else 0.0
+    # an instance's measured phase falls short of the placed one by its own ck offset
+    edge = limit - MARGIN
     out = []
     if below:
-        out.append(max(p[0] - OVERSHOOT * (p[0] - min(below)) - MARGIN, -PHASE_LIMIT))
+        if p[0] <= -edge:
+            raise Unbracketed("no zero of the current from %.1f to %.1f ps, nearest %s"
+                              % (p[0] * 1e12, p[-1] * 1e12, ", ".join(nearest)))
+        out.append(max(p[0] - max(OVERSHOOT * max(below) + MARGIN, span), -limit))
     if above:
-        out.append(min(p[-1] + OVERSHOOT * (max(above) - p[-1]) + MARGIN, PHASE_LIMIT))
+        if p[-1] >= edge:
+            raise Unbracketed("no zero of the current from %.1f to %.1f ps, nearest %s"
+                              % (p[0] * 1e12, p[-1] * 1e12, ", ".join(nearest)))
+        out.append(min(p[-1] + max(OVERSHOOT * max(above) + MARGIN, span), limit))
     return out
+
+
+def far_zeros(zeros, quarter):
+    """Count of zeros (any shape) whose magnitude passes a quarter ring period QUARTER."""
+    z = np.asarray(zeros, dtype=float)
+    if not np.all(np.isfinite(z)) or quarter <= 0:
+        raise ValueError("zero or quarter period is not a number")
+    return int(np.count_nonzero(np.abs(z) > quarter))
 
 
 def arguments():
@@ -669,7 +741,6 @@ def main():
             benchlib.progress("mismatch in %s only" % ", ".join(vary))
         print("sigma_mv_one_fin = %g" % (SIGMA_ONE_FIN * 1e3))
         print("devices_varied = %d" % counts.pop())
-        print("gain_code = %d" % GAIN_CODE)
         benchlib.progress("corner %s, %g V, %g C" % (ctx.corner, ctx.vdd, ctx.temp))
         shift_n, shift_p = check_delvtrand(ctx)
         print("delvtrand_nmos_mv = %.2f" % (shift_n * 1e3))
@@ -678,14 +749,16 @@ def main():
                           % (CHECK_SHIFT * 1e3, shift_n * 1e3, shift_p * 1e3))
 
         # 1. ring edges
-        seen, edges = {}, {}
+        seen, edges, bands = {}, {}, {}
         for n in RATIOS:
-            a, b, band, f = ring_edge(ctx, n, seen)
+            a, b, bands[n], f = ring_edge(ctx, n, seen)
             edges[n] = (a, b)
             benchlib.progress("N = %d: ring edge from band %d at %.3f GHz, time-scaled x %.4f"
-                              % (n, band, f / 1e9, f / (n * FREF)))
+                              % (n, bands[n], f / 1e9, f / (n * FREF)))
+        # 1a. each N's trimmed pump code
+        codes = trimmed_codes(ctx, bands)
         # 2. timing
-        t_ck, held, span = ck_time(ctx, base)
+        t_ck, held, span = ck_time(ctx, base, codes[RATIOS[0]])
         benchlib.progress("nominal ck crossing at %.2f ps, mid-level %.4f V, fine steps from "
                           "%.0f to %.0f ps about each reference edge"
                           % (t_ck * 1e12, held, span[0] * 1e12, span[1] * 1e12))
@@ -699,27 +772,31 @@ def main():
             return [texts[int(tag[2:])] for tag in tags]
 
         def static_one(job):
-            g, members = job
-            name = "static%d" % g
+            code, g, members = job
+            name = "static%d" % g if code is None else "static_c%d_%d" % (code, g)
             path = write_cells(ctx, name, base, seed_texts(members))
-            if g < 0:
-                return static(ctx, name, path, members, GAIN_CODE, held, pump=False)
-            return static(ctx, name, path, members, GAIN_CODE, held, leak=False)
+            if code is None:
+                return code, static(ctx, name, path, members, 0, held, pump=False)
+            return code, static(ctx, name, path, members, code, held, leak=False)
         everyone = nominal + seeds
-        jobs = [(-1, nominal)] + [(g, everyone[k:k + STATIC_PER_DECK]) for g, k in
-                                  enumerate(range(0, len(everyone), STATIC_PER_DECK))]
+        jobs = [(None, -1, nominal)]
+        for code in sorted(set(codes.values())):
+            jobs += [(code, g, everyone[k:k + STATIC_PER_DECK]) for g, k in
+                     enumerate(range(0, len(everyone), STATIC_PER_DECK))]
         parts = benchlib.run_all(static_one, jobs)
-        leak = parts[0]["n"][0]
-        statics = {}
-        for part in parts[1:]:
+        leak = parts[0][1]["n"][0]
+        pumps = {}
+        for code, part in parts[1:]:
             for s, (_, pump) in part.items():
-                statics[s] = (leak, pump)
+                pumps[(code, s)] = pump
+        # (leakage, the pump's static change) of each N and instance
+        statics = {(n, s): (leak, pumps[(codes[n], s)]) for n in RATIOS for _, s, _ in everyone}
         benchlib.progress("static decks done, %.0f s" % (time.time() - started))
 
         # 3. transient passes: (tag, suffix, phase to place, key of the instance's data)
         t0, t1 = window()
         tstop = t1 + 0.02e-9
-        zeros = {}
+        zeros, missing = {}, []
         for n in RATIOS:
             a, b = edges[n]
             points = {s: [] for _, s, _ in nominal + seeds}
@@ -727,6 +804,8 @@ def main():
             plan = [(tag, s, 0.0, s) for tag, s, _ in nominal + seeds]
             plan.append(("", "ns", SLOPE_STEP, "n"))
             slope = None
+            limit = phase_limit(n)
+            lost = {}
             for number in range(PASSES):
                 if not plan:
                     break
@@ -740,7 +819,7 @@ def main():
                     rows = [(tag, s, ring_source(a, b, n, t_ck + phase + offsets.get(key, 0)))
                             for tag, s, phase, key in members]
                     path = write_cells(ctx, name, base, seed_texts(rows))
-                    data = transient(ctx, name, path, rows, tstop, GAIN_CODE, span, held)
+                    data = transient(ctx, name, path, rows, tstop, codes[n], span, held)
                     out = [(key, phase, read_instance(ctx, data, s, t0, t1))
                            for _, s, phase, key in members]
                     benchlib.progress("%s: %d instances, %d time points, %.0f s"
@@ -749,7 +828,7 @@ def main():
                     return out
                 for part in benchlib.run_all(one, list(enumerate(decks))):
                     for key, placed, (phase, phase_b, current) in part:
-                        leak, pump = statics[key]
+                        leak, pump = statics[(n, key)]
                         points[key].append((phase, current + pump + leak))
                         # the instance's own ck sits this far from the nominal's
                         offsets.setdefault(key, placed - phase)
@@ -762,24 +841,55 @@ def main():
                                                  "ring's phase" % n)
                 plan = []
                 for tag, s, _ in nominal + seeds:
+                    if s in lost:
+                        continue
                     ph = np.array([p for p, _ in points[s]])
                     cur = np.array([c for _, c in points[s]])
-                    for k, phase in enumerate(next_phases(ph, cur, slope)):
-                        plan.append((tag, s + "abcdefgh"[k], phase, s))
+                    try:
+                        wanted = next_phases(ph, cur, slope, limit)
+                    except Unbracketed as e:
+                        # no lock point: the other seeds go on, and the bench fails at the end
+                        lost[s] = "N = %d, %s: %s, after %d passes" % (n, s, e, number + 1)
+                        benchlib.progress(lost[s])
+                        continue
+                    for k, phase in enumerate(wanted):
+                        plan.append((tag, "%s%s%d" % (s, "ab"[k], number), phase, s))
                 benchlib.progress("N = %d: pass %d done, %d instance runs to go"
                                   % (n, number + 1, len(plan)))
+            if plan:
+                raise spicerun.SimFailed("N = %d: %s not bracketed after %d passes"
+                                         % (n, ", ".join(sorted({m[3] for m in plan})), PASSES))
+            far = 0
             for tag, s, _ in nominal + seeds:
+                if s in lost:
+                    continue
                 ph = np.array([p for p, _ in points[s]])
                 cur = np.array([c for _, c in points[s]])
                 zeros[(n, s)] = zero_phase(ph, cur) * 1e12
                 benchlib.progress("N = %d, %s: zero at %s ps from %d phases"
                                   % (n, s, " ".join("%.2f" % z for z in zeros[(n, s)]), len(ph)))
+                if s != "n" and far_zeros(zeros[(n, s)], quarter_period(n) * 1e12):
+                    far += 1
+                    benchlib.progress("N = %d, %s: a zero lies past a quarter ring period "
+                                      "(%.1f ps); it counts as it is" % (n, s,
+                                                                        quarter_period(n) * 1e12))
+            print("n%d_quarter_period_ps = %.2f" % (n, quarter_period(n) * 1e12))
+            print("n%d_seeds_past_quarter = %d" % (n, far))
+            print("n%d_seeds_without_zero = %d" % (n, len(lost)))
+            missing += list(lost.values())
+        if missing:
+            raise spicerun.SimFailed(
+                "%s. Within 0.45 of a ring period either side of ck the pump cannot cancel the "
+                "offset of %s, so %s no lock point and static_phase cannot be met"
+                % ("; ".join(missing), "this seed" if len(missing) == 1 else "these seeds",
+                   "it has" if len(missing) == 1 else "they have"))
         report(zeros, statics, chosen)
         print("bench_wall_s = %.1f" % (time.time() - started))
         print("bench_cpu_s = %.1f" % cpu_seconds())
     except (spicerun.SimFailed, ValueError) as e:
         print("error: %s" % e, flush=True)
         print("bench_wall_s = %.1f" % (time.time() - started))
+        print("bench_cpu_s = %.1f" % cpu_seconds())
         sys.exit(1)
 
 
@@ -803,7 +913,7 @@ def report(zeros, statics, chosen):
             print("%s_sigma_ps = %.3f" % (key, sigma))
             print("%s_spe3s_ps = %.3f" % (key, figure))
     for c, level in enumerate(LEVELS):
-        print("leak_%s_na = %.3f" % (level, statics["n"][0][c] * 1e9))
+        print("leak_%s_na = %.3f" % (level, statics[(RATIOS[0], "n")][0][c] * 1e9))
     key, value = worst(figures)
     benchlib.progress("worst case %s" % key)
     print("spe3s_ps = %.3f" % value)

@@ -12,6 +12,10 @@ low, as the sampler's tap does. The figures are mean currents over whole referen
     offset_current(ctx, vout)    current into out at zero held difference, code 8, in A
     helper_leak(ctx, vout)       current into out from the pfd with en = 0, in A
     helper_charges(ctx, vout)    the helper's charge a cycle against fb's offset from refd, en = 1
+    mismatch_offsets(ctx, vout)  each seed's offset with A's pair on and with B's, static decks
+    device_sensitivity(ctx, vout)  each device's share of the offset, one device at +1 sigma
+
+With --sensitivity it prints each device's share and the sigma that the shares predict.
 """
 import os
 import sys
@@ -20,6 +24,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
+import offset  # noqa: E402
 import spicerun  # noqa: E402
 
 CODES = 16
@@ -323,6 +328,177 @@ def helper_charges(ctx, vout, offsets=HELPER_OFFSETS):
     return np.array(actual)[order], np.array(charge)[order], delay
 
 
+# --- offset under mismatch -----------------------------------------------------------------------
+# Each seed's pump gets offset.py's draws (delvtrand = 15 mV / sqrt(nfin) x a normal draw, the
+# same seeds and the same order of draws, so a pump's draws match the offset bench's). Static
+# decks hold ck high for A's pair and low for B's, with every input at vdd/2 and out at vout.
+SEEDS = tuple(range(1, 21))
+STATIC_STOP = 2e-12         # the static run: its operating point, held for two steps
+PUMPS_PER_DECK = 10         # an operating point's cost grows faster than the instances
+
+
+def mismatch_spread(values):
+    """(mean, sigma) of per-seed values, sigma with n - 1."""
+    v = np.asarray(values, dtype=float)
+    _finite("mismatch_spread", v)
+    if v.ndim != 1 or v.size < 2:
+        raise ValueError("mismatch_spread: need at least two seeds")
+    return float(np.mean(v)), float(np.std(v, ddof=1))
+
+
+def _static_pump(k, cell, code, vout, pair, ib, vd=0.0):
+    """A pump instance with pair A (PAIR 0) or B (1) held on, held difference VD, fed IB."""
+    g = ["hi" if b else "lo" for b in benchlib.bits(code, 4)]
+    ck, ckb = ("hi", "lo") if pair == 0 else ("lo", "hi")
+    p, n = ("ip", "in") if vd > 0 else ("in", "ip") if vd < 0 else ("mid", "mid")
+    return "\n".join([
+        "Vdp%d vdp%d 0 {vdd}" % (k, k),
+        "Iib%d vdp%d ib%d %.6e" % (k, k, k, ib),
+        "Vo%d o%d 0 %.6g" % (k, k, vout),
+        "Xcp%d %s %s %s %s %s %s %s ib%d o%d lo vdp%d 0 %s"
+        % (k, p, n, p, n, ck, ckb, " ".join(g), k, k, k, cell),
+    ])
+
+
+def _static_analysis():
+    """The operating point, held for two steps, with the bench's 10 GOhm shunts."""
+    return ".options rshunt=%s\n.tran 1p %.6e 0 1e-12" % (RSHUNT, STATIC_STOP)
+
+
+def bias_current(ctx):
+    """The bias block's current into the pump's ib, from its own static deck."""
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Vlo lo 0 0",
+                      "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
+                      "Nd_sspd ib_sspd ib_sspd 0 0 nmos_rvt l=40n nfin=2",
+                      "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
+                      "Nd_pfd ib_pfd ib_pfd 0 0 nmos_rvt l=40n nfin=2",
+                      "Vib_cp ib_cp ibd_cp 0",
+                      "Nd_cp ibd_cp ibd_cp 0 0 nmos_rvt l=40n nfin=2"])
+    deck = ctx.deck("pump bias current", body, saves=["i(vib_cp)"], name="mismatch_bias",
+                    analysis=_static_analysis())
+    data = ctx.run("mismatch_bias", deck, STATIC_STOP)
+    return float(_vector(data, "vib_cp")[-1])
+
+
+def _static_deck(ctx, name, cells_file, members, vout, vd, ib):
+    """Operating point of MEMBERS [(cell, code, pair, signed vd)]: current into each out.
+    Every pump takes an ideal copy IB of the bias current: with the bias block in each deck,
+    its operating point moved from deck to deck and every pump's offset with it, by 3 nA."""
+    body = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+            "Vmid mid 0 %.6g" % (ctx.vdd / 2),
+            "Vip ip 0 %.6g" % (ctx.vdd / 2 + vd / 2), "Vin in 0 %.6g" % (ctx.vdd / 2 - vd / 2)]
+    for k, (cell, code, pair, held) in enumerate(members):
+        body.append(_static_pump(k, cell, code, vout, pair, ib, held))
+    saves = ["i(vo%d)" % k for k in range(len(members))]
+    saves += ["i(vdp%d)" % k for k in range(len(members))]
+    deck = ctx.deck("pump mismatch %s" % name, "\n".join(body), saves=saves, name=name,
+                    netlist=cells_file, analysis=_static_analysis())
+    data = ctx.run(name, deck, STATIC_STOP)
+    return (np.array([_vector(data, "vo%d" % k)[-1] for k in range(len(members))]),
+            np.array([-_vector(data, "vdp%d" % k)[-1] for k in range(len(members))]))
+
+
+def _static_split(ctx, name, cells_file, members, vout, vd, ib):
+    """_static_deck, split in halves down to single pumps when an operating point fails: at ff
+    and -40 C a deck of ten pumps found none on either option set."""
+    try:
+        return _static_deck(ctx, name, cells_file, members, vout, vd, ib)
+    except spicerun.SimFailed:
+        if len(members) == 1:
+            raise
+        half = len(members) // 2
+        print("note: %s found no operating point; run again in two halves" % name, flush=True)
+        first = _static_split(ctx, name + "a", cells_file, members[:half], vout, vd, ib)
+        second = _static_split(ctx, name + "b", cells_file, members[half:], vout, vd, ib)
+        return tuple(np.concatenate(pair) for pair in zip(first, second))
+
+
+def mismatch_offsets(ctx, vout, code=NOMINAL_CODE, seeds=SEEDS):
+    """Each seed's current into out held at VOUT at zero held difference, pair A on and pair B
+    on, and the nominal's static Gm (mean of A and B) at CODE. Returns (a, b, gm) in A and S."""
+    base = open(ctx.netlist).read()
+    cells = offset.subcircuits(base)
+    texts = []
+    for s in seeds:
+        # keep the seed's pump only; the other blocks' copies carry no draw
+        text, _ = offset.varied(cells, s, vary=("cp",))
+        head, tail = ".subckt cp_s%d " % s, ".ends cp_s%d" % s
+        texts.append(text[text.index(head):text.index(tail) + len(tail)] + "\n")
+    path = os.path.join(ctx.dir, "pump_mismatch_cells.spice")
+    with open(path, "w") as f:
+        f.write(base + "\n" + "".join(texts))
+    tag = "%03d" % round(vout * 1e3)
+    ib = bias_current(ctx)
+    # nominal Gm from +-VD, both pairs
+    members = [("cp", code, pair, sign * VD) for sign in (1, -1) for pair in (0, 1)]
+    cur, _ = _static_split(ctx, "mismatch_gm%s" % tag, path, members, vout, VD, ib)
+    gm = float(np.mean(gm_from_pair(cur[:2], cur[2:], VD)))
+    members = [("cp_s%d" % s, code, pair, 0.0) for s in seeds for pair in (0, 1)]
+    currents = []
+    for first in range(0, len(members), PUMPS_PER_DECK):
+        part = members[first:first + PUMPS_PER_DECK]
+        benchlib.progress("mismatch at %.3f V: seeds %s, both pairs"
+                          % (vout, ", ".join(m[0][4:] for m in part[::2])))
+        cur, _ = _static_split(ctx, "mismatch%s_%02d" % (tag, first // PUMPS_PER_DECK), path,
+                               part, vout, 0.0, ib)
+        currents += list(cur)
+    currents = np.array(currents).reshape(len(seeds), 2)
+    return currents[:, 0], currents[:, 1], gm
+
+
+def device_sensitivity(ctx, vout, code=NOMINAL_CODE):
+    """Each device's share of the offset: the current into out held at VOUT, A's pair on and then
+    B's, with that device alone at +1 sigma of delvtrand. Returns (names, a, b, gm) in A and S;
+    the root sum of squares of (a + b) / 2 predicts the sigma of the mean over many seeds."""
+    base = open(ctx.netlist).read()
+    cells = offset.subcircuits(base)
+    ports, _, body = cells["cp"]
+    devices = [k for k, line in enumerate(body) if line[0].lower() == "n"]
+    texts = []
+    for k in devices:
+        lines = []
+        for j, line in enumerate(body):
+            words = line.split()
+            if j == k:
+                m = offset._model_index(words)
+                sigma = offset.SIGMA_ONE_FIN / np.sqrt(offset._nfin(words))
+                words.insert(m + 1, "delvtrand=%.6e" % sigma)
+            lines.append(" ".join(words))
+        texts.append(".subckt cp_d%d %s\n%s\n.ends cp_d%d\n"
+                     % (k, " ".join(ports), "\n".join(lines), k))
+    path = os.path.join(ctx.dir, "pump_sensitivity_cells.spice")
+    with open(path, "w") as f:
+        f.write(base + "\n" + "".join(texts))
+    ib = bias_current(ctx)
+    members = [("cp", code, pair, sign * VD) for sign in (1, -1) for pair in (0, 1)]
+    cur, _ = _static_split(ctx, "sensitivity_gm", path, members, vout, VD, ib)
+    gm = float(np.mean(gm_from_pair(cur[:2], cur[2:], VD)))
+    shares = []
+    for pair in (0, 1):
+        members = [("cp", code, pair, 0.0)] + [("cp_d%d" % k, code, pair, 0.0) for k in devices]
+        currents = []
+        for first in range(0, len(members), PUMPS_PER_DECK):
+            benchlib.progress("sensitivity, pair %s: pumps %d to %d of %d (the nominal and one a "
+                              "device)" % ("AB"[pair], first + 1,
+                                           min(first + PUMPS_PER_DECK, len(members)), len(members)))
+            cur, _ = _static_split(ctx, "sensitivity%d_%02d" % (pair, first // PUMPS_PER_DECK),
+                                   path, members[first:first + PUMPS_PER_DECK], vout, 0.0, ib)
+            currents += list(cur)
+        shares.append(np.array(currents[1:]) - currents[0])
+    names = [body[k].split()[0] for k in devices]
+    return names, shares[0], shares[1], gm
+
+
+def print_sensitivity(ctx):
+    """Each device's share at vdd/2 and code 8, largest first, and the predicted sigmas."""
+    names, a, b, gm = device_sensitivity(ctx, ctx.vdd / 2)
+    mean = (a + b) / 2
+    for k in np.argsort(-np.abs(mean)):
+        print("share_%s_mv = %.3f" % (names[k].lower(), mean[k] / gm * 1e3))
+    for tag, values in (("a", a), ("b", b), ("ab", mean)):
+        print("predicted_%s_sigma_mv = %.3f" % (tag, np.sqrt(np.sum(values ** 2)) / gm * 1e3))
+
+
 # --- the bench -----------------------------------------------------------------------------------
 def main():
     ctx = benchlib.Context()
@@ -360,6 +536,17 @@ def main():
     # the pump's supply and its ib copy both come from its own source
     print("power_uw = %.2f" % (supply[1] * ctx.vdd * 1e6))
 
+    # offset under mismatch, each pair and their mean (the pump in use), at vdd/2
+    a, b, gm_static = mismatch_offsets(ctx, mid)
+    print("mismatch_seeds = %d" % len(a))
+    print("mismatch_gm_static_us = %.4f" % (gm_static * 1e6))
+    for tag, values in (("a", a), ("b", b), ("ab", (a + b) / 2)):
+        mean, sigma = mismatch_spread(values)
+        print("mismatch_%s_mean_na = %.3f" % (tag, mean * 1e9))
+        print("mismatch_%s_sigma_na = %.3f" % (tag, sigma * 1e9))
+        print("mismatch_%s_mean_mv = %.3f" % (tag, mean / gm_static * 1e3))
+        print("mismatch_%s_sigma_mv = %.3f" % (tag, sigma / gm_static * 1e3))
+
     leaks = helper_leaks(ctx, [lo, mid, hi])
     for tag, value in zip(("lo", "mid", "hi"), leaks):
         print("helper_leak_%s_na = %.4f" % (tag, value * 1e9))
@@ -387,7 +574,11 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        # by hand: python3 bench/pump.py --sensitivity prints each device's share of the offset
+        if sys.argv[1:] == ["--sensitivity"]:
+            print_sensitivity(benchlib.Context())
+        else:
+            main()
     except (spicerun.SimFailed, ValueError) as e:
         print("error: %s" % e, file=sys.stderr)
         sys.exit(1)

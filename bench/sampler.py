@@ -28,6 +28,7 @@ edge.
 
     characteristic(ctx, n)      dict: phase_rad, vdiff_v, kpd_v_per_rad, zero_ps, and B's
     locking_zero(phase, v)      falling zero and slope of a sampled characteristic
+    mismatch_offsets(ctx, n)    each seed's held offset (A and B) at the nominal's zero
 
 Kpd is the magnitude of the slope at the zero where the loop locks, the falling zero (p0 rising at
 the sample edge). zero_ps is the time from p0's rising crossing to the clock edge at that zero.
@@ -39,6 +40,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
+import offset  # noqa: E402
 import spicerun  # noqa: E402
 
 FREF = 250e6
@@ -339,8 +341,9 @@ def _source(name, node, c, a, b, omega, delay):
     return "B%s %s 0 V = %s" % (name, node, "".join(terms))
 
 
-def _bank(ctx, n, wave, delays, name, with_b, hold, netlist=None, probes=()):
-    """Bank run: sampler k reads the wave delayed by delays[k]. Returns the data and its stop."""
+def _bank(ctx, n, wave, delays, name, with_b, hold, netlist=None, probes=(), cells=None):
+    """Bank run: sampler k reads the wave delayed by delays[k], as subcircuit cells[k] when
+    CELLS is given (k >= 1). Returns the data and its stop."""
     c, a, b = wave
     omega = 2 * np.pi * n * FREF
     last = T_FIRST + (TREF / 2 if with_b else 0.0) + 0.1e-9       # the last clock edge read
@@ -368,8 +371,8 @@ def _bank(ctx, n, wave, delays, name, with_b, hold, netlist=None, probes=()):
             "Eckb ckbc 0 ckb 0 1"]
     for k in range(1, len(delays)):
         body += ["Fib%d vdd ib%d Vib0 1" % (k, k),
-                 "Xs%d in%d ckc ckbc ib%d vap%d van%d vbp%d vbn%d lo vdd 0 sspd"
-                 % (k, k, k, k, k, k, k),
+                 "Xs%d in%d ckc ckbc ib%d vap%d van%d vbp%d vbn%d lo vdd 0 %s"
+                 % (k, k, k, k, k, k, k, cells[k] if cells else "sspd"),
                  _source("in%d" % k, "in%d" % k, c, a, b, omega, delays[k])]
     saves = ["v(ck)", "v(ckb)", "i(vdd0)", "i(vib0)", "i(bin0)"] + list(probes)
     for k in range(len(delays)):
@@ -449,7 +452,8 @@ def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, s
         order = np.argsort(phase)
         out = {"phase_rad": phase[order], "vdiff_v": held[order],
                "kpd_v_per_rad": -slope, "zero_ps": zero / omega * 1e12,
-               "band": band, "vctl_v": vctl, "ring_hz": f_ring, "bank": data, "wave": wave}
+               "band": band, "vctl_v": vctl, "ring_hz": f_ring, "bank": data, "wave": wave,
+               "t_ck": t_ck, "phi_c": phi_c}
         # droop of A over the part of its hold that is read
         t2 = data["time"]
         rises, falls = _edges(t2, data["v(ck)"], ctx.vdd / 2)
@@ -476,6 +480,66 @@ def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, s
     return out
 
 
+# --- offset under mismatch -------------------------------------------------------------------------
+# Each seed's sampler gets offset.py's draws (delvtrand = 15 mV / sqrt(nfin) x a normal draw, the
+# same seeds and order of draws, so a sampler's draws match the offset bench's). One bank puts
+# every seed's sampler, and an unloaded nominal beside them, on the ring at the nominal's zero.
+SEEDS = tuple(range(1, 21))
+MISMATCH_N = 24
+
+
+def held_offsets(held, nominal, kpd, omega):
+    """Per-seed offsets of the held difference from the nominal's, in V, and the phase that
+    moves the zero by as much, in s (positive: at the zero the ring's crossing leads the edge by
+    more)."""
+    held = np.asarray(held, dtype=float)
+    if not np.all(np.isfinite(held)) or not np.isfinite(nominal):
+        raise ValueError("held_offsets: a held difference is not a number")
+    if not kpd > 0 or not omega > 0:
+        raise ValueError("held_offsets: Kpd and the ring's frequency must be positive")
+    volts = held - nominal
+    return volts, volts / kpd / omega
+
+
+def mismatch_offsets(ctx, n=MISMATCH_N, seeds=SEEDS, scan=None, nominal=None):
+    """Each seed's held offset at the nominal's falling zero, A and B, and the nominal's
+    characteristic. Returns a dict: a_v, b_v, a_s, b_s (arrays) and the nominal's dict."""
+    if nominal is None:
+        nominal = characteristic(ctx, n, with_b=True, scan=scan)
+    base = open(ctx.netlist).read()
+    cells = offset.subcircuits(base)
+    texts = []
+    for s in seeds:
+        text, _ = offset.varied(cells, s, vary=("sspd",))
+        head = ".subckt sspd_s%d " % s
+        tail = ".ends sspd_s%d" % s
+        texts.append(text[text.index(head):text.index(tail) + len(tail)] + "\n")
+    path = os.path.join(ctx.dir, "sampler_mismatch_cells.spice")
+    with open(path, "w") as f:
+        f.write(base + "\n" + "".join(texts))
+    omega = 2 * np.pi * n * FREF
+    zero = nominal["zero_ps"] * 1e-12 * omega
+    delay = nominal["t_ck"] - (zero + nominal["phi_c"]) / omega
+    names = ["sspd", "sspd"] + ["sspd_s%d" % s for s in seeds]
+    delays = [delay] * len(names)
+    benchlib.progress("sampler mismatch N = %d: %d seeds at the nominal's zero, %.3f rad"
+                      % (n, len(seeds), zero))
+    data, _ = _bank(ctx, n, nominal["wave"], delays, "sampler_mismatch_n%d" % n, True,
+                    HOLD_READ, path, cells=names)
+    try:
+        out = {"nominal": nominal}
+        for side, clock, p, m, kpd in (("a", "ck", "vap", "van", nominal["kpd_v_per_rad"]),
+                                       ("b", "ckb", "vbp", "vbn", nominal["kpd_b_v_per_rad"])):
+            _, _, held = _read(ctx, data, delays, omega, nominal["phi_c"], clock, p, m, HOLD_READ)
+            volts, seconds = held_offsets(held[2:], held[1], kpd, omega)
+            out[side + "_v"], out[side + "_s"] = volts, seconds
+            out[side + "_nominal_v"] = float(held[1])
+            out[side + "_loaded_v"] = float(held[0])
+    except ValueError as e:
+        raise spicerun.SimFailed("sampler mismatch: %s" % e)
+    return out
+
+
 def main():
     ctx = benchlib.Context()
     scan = {}
@@ -491,6 +555,7 @@ def main():
         print("vdiff_min_n%d_v = %.4f" % (n, c["vdiff_v"].min()))
         print("power_n%d_uw = %.2f" % (n, c["sampler_supply_a"] * ctx.vdd * 1e6))
         if full:
+            nominal = c
             print("kpd_b_n%d_v_per_rad = %.4f" % (n, c["kpd_b_v_per_rad"]))
             print("zero_b_n%d_ps = %.3f" % (n, c["zero_b_ps"]))
             print("droop_n%d_mv = %.3f" % (n, c["droop_v"] * 1e3))
@@ -498,6 +563,21 @@ def main():
                           % (n, c["band"], c["vctl_v"], c["ring_hz"] / 1e9, ctx.wall()))
         for p, v in zip(c["phase_rad"], c["vdiff_v"]):
             benchlib.progress("N = %d  A  phase %+.3f rad  held %+.4f V" % (n, p, v))
+    # offset under the sampler's own mismatch at N = 24, A and B
+    m = mismatch_offsets(ctx, MISMATCH_N, scan=scan, nominal=nominal)
+    print("mismatch_seeds = %d" % len(m["a_v"]))
+    for side in ("a", "b"):
+        volts, seconds = m[side + "_v"], m[side + "_s"]
+        print("mismatch_%s_mean_mv = %.3f" % (side, np.mean(volts) * 1e3))
+        print("mismatch_%s_sigma_mv = %.3f" % (side, np.std(volts, ddof=1) * 1e3))
+        print("mismatch_%s_mean_ps = %.3f" % (side, np.mean(seconds) * 1e12))
+        print("mismatch_%s_sigma_ps = %.3f" % (side, np.std(seconds, ddof=1) * 1e12))
+    both = (m["a_s"] + m["b_s"]) / 2
+    print("mismatch_ab_mean_ps = %.3f" % (np.mean(both) * 1e12))
+    print("mismatch_ab_sigma_ps = %.3f" % (np.std(both, ddof=1) * 1e12))
+    # the pump's gates on the first sampler's hold nodes, against the unloaded nominal
+    print("pump_load_a_mv = %.3f" % ((m["a_loaded_v"] - m["a_nominal_v"]) * 1e3))
+    print("pump_load_b_mv = %.3f" % ((m["b_loaded_v"] - m["b_nominal_v"]) * 1e3))
     # Kvco grows about as f, so Kpd x N stands for Kpd x Kvco over N
     product = np.array([kpd[n] * n for n in kpd])
     print("kpd_times_n_spread_pct = %.2f" % (100 * (product.max() / product.min() - 1)))

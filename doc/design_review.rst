@@ -155,10 +155,13 @@ Review of the first transistor loop
      - Model and schematic, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Trimmed product 0.92 to 1.07 of nominal at every N and
        corner. Pump codes every step 1.108 to 1.111 x, span x4.8, Gm x R within 1.5 %
        (pump bench, development runs). Kpd 0.182 to 0.193 V/rad over N at ss. Local Kvco
-       against the chord 5.4 / 9.2 / 15.4 % at tt / ss / ff. The model has not run at the
-       temperature extremes yet.
-     - met in bandwidth at tt, ss and ff; open (Kpd spread, chord at ss and ff, temperature
-       extremes)
+       against the chord 5.4 / 9.2 / 15.4 % at tt / ss / ff. At the other temperature extremes
+       (model bench, development runs of 2026-12-20 at tt -40 and 125 C, ss -40 C and ff
+       125 C, doc/notes/model-temperature-extremes.md): product 0.87 to 1.49 untrimmed and
+       0.93 to 1.22 trimmed, bandwidth 8.53 to 12.65 MHz, phase margin at least 56.9 degrees,
+       so every binding limit holds there and only the 12 MHz stretch is missed (ff, 125 C).
+     - met in bandwidth and phase margin at tt, ss and ff and at the temperature extremes; open
+       (Kpd spread, chord at ss and ff)
    * - R9
      - Every landing. 600 ns of the whole deck is 183,610 time points at about 20 ms each, so a
        corner takes 65 minutes and CI 69, against an aim of 30.
@@ -170,9 +173,11 @@ Review of the first transistor loop
        run's wall time on a clean clone. ``make loop`` at tt is recorded against the settling run.
      - Loop bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Settling run 122,414 time points in 2095 / 1979 / 1971 s at tt / ss
        / ff, ten-cycle runs 14,558 points in about 500 s each, whole bench 3019 / 2732 /
-       2785 s. CI took 3741 s. The whole 600 ns run of ``make loop`` was not rerun on the
-       repaired blocks.
-     - built; open (CI over its 30-minute aim, whole run not recorded)
+       2785 s. CI took 3741 s. The whole 600 ns run of ``make loop`` of 2026-12-20 (README,
+       Results): 183,620 time points in 5794 s (tt) and 5438 s (ss), locked at both. The
+       settling run now stops once a detector sees the last 32 periods settled (doc/notes/
+       loop-settling-stop.md).
+     - built; open (CI over its 30-minute aim)
    * - R10 (case 1)
      - refin at 51 % duty moves ckb's rising edge 40 ps against ck (refbuf, tt). The loop settles
        20 ps from ck, the detector gain falls to about 0.73 and a 250 MHz spur of about −38 dBc
@@ -209,11 +214,12 @@ Review of the first transistor loop
      - The offset bench holds the pump output at 0.18 V, vdd/2 and vdd − 0.18 V with each N's
        trimmed code, and reports the worst.
      - ``static_phase`` from the offset bench.
-     - Schematic, offset bench, development runs of 2026-12-20 on the repaired blocks: the
-       zero-current phase of single seeds at N = 20 spreads from -12.0 to +14.5 ps (tt), far
-       over the limit, and the bench stops on a seed it cannot bracket. On the first-cut
-       blocks it gave 17.3 ps (tt) and 23.4 ps (ss), and the pump output level alone moved
-       the nominal by 2.8 ps.
+     - Schematic, offset bench, development runs of 2026-12-20 on the repaired blocks, with
+       each N's trimmed code: seed 10 (and at ss seed 13) has no lock point, so no figure is
+       printed, and the other seeds spread 7.9 to 11.7 ps in sigma. Varied one block at a time
+       (tt, 8 seeds), the pump gives 8.4 ps of sigma, the sampler 1.0, refbuf 0.4 and bias
+       0.2. On the first-cut blocks the bench gave 17.3 ps (tt) and 23.4 ps (ss), and the
+       level of the pump output alone moved the nominal by 2.8 ps.
      - open (static_phase unmet)
    * - R13
      - Every block file began with a table of figures from one-off decks that are not kept. The

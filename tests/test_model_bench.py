@@ -58,3 +58,60 @@ def test_lock_point_garbled_fails(freq, target):
     """A band that does not rise with vctl, a target outside it, or a NaN raise."""
     with pytest.raises((SimFailed, ValueError)):
         bench.lock_point([0.2, 0.35, 0.5], freq, target)
+
+
+def admittance(f, r, c1, c2):
+    w = 2 * np.pi * np.asarray(f)
+    return 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+
+
+FILTER_F = np.logspace(5, 9, 41)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(8e3, 10e-12, 0.5e-12), (16e3, 10e-12, 0.5e-12),
+                                       (8e3, 10e-12, 10e-12), (6.4e3, 8e-12, 0.4e-12)])
+def test_filter_fit_recovers_the_values(r, c1, c2):
+    """R, C1 and C2 come back from their own admittance to 1e-4, so a resistor of twice its value
+    or C2 drawn as C1 reads as such."""
+    values, misfit = bench.filter_fit(FILTER_F, admittance(FILTER_F, r, c1, c2))
+    assert values["r_ohm"] == pytest.approx(r, rel=1e-4)
+    assert values["c1_f"] == pytest.approx(c1, rel=1e-4)
+    assert values["c2_f"] == pytest.approx(c2, rel=1e-4)
+    assert misfit < 1e-6
+
+
+def test_filter_fit_does_not_swap_c1_and_c2():
+    """C1 is the capacitor in series with R: a filter of 0.5 pF in series and 10 pF across is not
+    read as the design."""
+    values, _ = bench.filter_fit(FILTER_F, admittance(FILTER_F, 8e3, 0.5e-12, 10e-12))
+    assert values["c1_f"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert values["c2_f"] == pytest.approx(10e-12, rel=1e-3)
+
+
+def test_filter_fit_misfit_of_another_network():
+    """A plain capacitor with a parallel resistor is no series RC: the fit fails or reports a large
+    misfit."""
+    w = 2 * np.pi * FILTER_F
+    y = 1 / 8e3 + 1j * w * 10e-12
+    try:
+        _, misfit = bench.filter_fit(FILTER_F, y)
+    except ValueError:
+        return
+    assert misfit > bench.FILTER_FIT_LIMIT
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "negative", "falling"])
+def test_filter_fit_garbled_fails(case):
+    """A NaN, too few points, a negative conductance or frequencies out of order raise."""
+    f = FILTER_F.copy()
+    y = admittance(f, 8e3, 10e-12, 0.5e-12)
+    if case == "nan":
+        y[5] = np.nan
+    elif case == "short":
+        f, y = f[:4], y[:4]
+    elif case == "negative":
+        y = -y
+    else:
+        f = f[::-1]
+    with pytest.raises(ValueError):
+        bench.filter_fit(f, y)

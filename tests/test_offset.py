@@ -189,3 +189,122 @@ def test_varied_garbled_fails():
         cells = offset.subcircuits(".subckt bad d g s b\n%s\n.ends bad\n" % device)
         with pytest.raises(SimFailed):
             offset.varied(cells, seed=1, blocks=("bad",), vary=("bad",))
+
+
+# search: next phases, the phase limit and far zeros ---------------------------------------------
+
+SLOPE = 6e-9 / 1e-12        # 6 nA a ps
+LIMIT = 90e-12
+
+
+def test_next_phases_bracketed_is_done():
+    """Every case with a rising sign change needs no further phase."""
+    currents = np.array([[-3e-9, -1e-9, -2e-9], [3e-9, 5e-9, 4e-9]])
+    assert offset.next_phases([0, 1e-12], currents, SLOPE, LIMIT) == []
+
+
+def test_next_phases_predicts_and_overshoots():
+    """-12 nA at 0 ps with 6 nA/ps predicts a zero at +2 ps: the next phase is 1.3 x 2 + 1 ps."""
+    out = offset.next_phases([0.0], np.array([[-12e-9]]), SLOPE, LIMIT)
+    assert out == pytest.approx([3.6e-12])
+    out = offset.next_phases([0.0], np.array([[12e-9]]), SLOPE, LIMIT)
+    assert out == pytest.approx([-3.6e-12])
+
+
+def test_next_phases_widens_by_the_span():
+    """A flat current far from the zero predicts little, so from the third phase the span tried
+    sets the step: from 0, 4 and 10 ps (span 10 ps) the next phase is 20 ps, not
+    10 + 1.3 x 0.5 + 1 ps; from two phases it is the prediction."""
+    out = offset.next_phases([0.0, 4e-12, 10e-12], np.array([[-4e-9], [-3.5e-9], [-3e-9]]),
+                             SLOPE, LIMIT)
+    assert out == pytest.approx([20e-12])
+    out = offset.next_phases([0.0, 10e-12], np.array([[-4e-9], [-3e-9]]), SLOPE, LIMIT)
+    assert out == pytest.approx([10e-12 + 0.65e-12 + 1e-12])
+
+
+def test_next_phases_both_sides():
+    """One case open below and another open above give one phase on each side."""
+    currents = np.array([[6e-9, -6e-9], [12e-9, -3e-9]])
+    out = offset.next_phases([0.0, 6e-12], currents, SLOPE, LIMIT)
+    assert out == pytest.approx([-1.3e-12 - 1e-12, 6e-12 + 0.65e-12 + 1e-12])
+
+
+def test_next_phases_stops_at_the_limit():
+    """A far zero is sought up to the limit and no further."""
+    out = offset.next_phases([0.0, 30e-12, 60e-12], np.array([[-9e-9], [-7e-9], [-6e-9]]),
+                             SLOPE, LIMIT)
+    assert out == pytest.approx([LIMIT])
+
+
+def test_next_phases_reaches_the_limit_in_passes():
+    """A current that never crosses zero reaches the limit within the bench's passes, and the
+    pass after that raises Unbracketed."""
+    phases, currents = [0.0], [[-1e-9]]
+    for _ in range(offset.PASSES):
+        try:
+            new = offset.next_phases(phases, np.array(currents), SLOPE, LIMIT)
+        except offset.Unbracketed:
+            break
+        assert len(new) == 1
+        phases.append(new[0])
+        currents.append([-1e-9])
+    else:
+        pytest.fail("the search did not give up within PASSES")
+    assert max(phases) == pytest.approx(LIMIT)
+
+
+def test_next_phases_unbracketed_fails():
+    """An open side whose outermost phase sits at the limit raises, below and above."""
+    with pytest.raises(offset.Unbracketed):
+        offset.next_phases([0.0, LIMIT], np.array([[-9e-9], [-1e-9]]), SLOPE, LIMIT)
+    with pytest.raises(offset.Unbracketed):
+        offset.next_phases([-LIMIT, 0.0], np.array([[1e-9], [9e-9]]), SLOPE, LIMIT)
+
+
+def test_next_phases_measured_short_of_the_limit_fails():
+    """An instance placed at the limit measures a phase a little short of it (its own ck
+    offset): that still ends the search, and the message gives the current nearest zero."""
+    with pytest.raises(offset.Unbracketed, match=r"-1\.0 nA at 30\.0 ps"):
+        offset.next_phases([0.0, 30e-12, LIMIT - 0.2e-12],
+                           np.array([[-90e-9], [-1e-9], [-40e-9]]), SLOPE, LIMIT)
+
+
+@pytest.mark.parametrize("phases, currents, slope, limit", [
+    ([0.0], [[np.nan]], SLOPE, LIMIT),                 # not a number
+    ([0.0], [[1e-9]], -SLOPE, LIMIT),                  # falling slope
+    ([0.0], [[1e-9]], SLOPE, 0.0),                     # no limit
+    ([0.0, 1e-12], [[1e-9]], SLOPE, LIMIT),            # mismatched
+])
+def test_next_phases_garbled_fails(phases, currents, slope, limit):
+    """A NaN, a falling slope, no limit or mismatched arrays raise."""
+    with pytest.raises(ValueError):
+        offset.next_phases(phases, np.array(currents), slope, limit)
+
+
+def test_phase_limit_and_quarter():
+    """At N = 20 the ring period is 200 ps: the search limit is 90 ps, the quarter 50 ps."""
+    assert offset.phase_limit(20) == pytest.approx(90e-12)
+    assert offset.quarter_period(20) == pytest.approx(50e-12)
+    assert offset.phase_limit(28) == pytest.approx(0.45 / 7e9)
+
+
+def test_far_zeros_counts_both_signs():
+    """Zeros of -60, 10 and 51 ps against a quarter of 50 ps: two lie past it."""
+    assert offset.far_zeros([-60.0, 10.0, 51.0], 50.0) == 2
+    assert offset.far_zeros([[1.0, 2.0], [3.0, -4.0]], 50.0) == 0
+
+
+def test_far_zeros_garbled_fails():
+    """A NaN zero or no quarter period raise."""
+    with pytest.raises(ValueError):
+        offset.far_zeros([np.nan], 50.0)
+    with pytest.raises(ValueError):
+        offset.far_zeros([1.0], 0.0)
+
+
+def test_far_zero_counts_in_the_figure():
+    """A seed whose zero lies past a quarter period enters the figure as it is: the figure grows
+    past the quarter period and is never skipped."""
+    errors = np.array([1, -2, 0.5, 60]) * 1e-12
+    _, _, figure = offset.spread(errors)
+    assert figure > 50e-12

@@ -84,3 +84,17 @@ def test_step_ratios_garbled_fails(gm):
     """Fewer than two codes, a dead code, an infinite Gm or a table of the wrong shape raise."""
     with pytest.raises(ValueError):
         pump.step_ratios(gm)
+
+
+def test_mismatch_spread():
+    """Mean and sample sigma (n - 1) of per-seed offsets: 1, 3 nA give 2 nA and 1.414 nA."""
+    mean, sigma = pump.mismatch_spread([1e-9, 3e-9])
+    assert mean == pytest.approx(2e-9)
+    assert sigma == pytest.approx(np.sqrt(2) * 1e-9)
+
+
+@pytest.mark.parametrize("values", [[1e-9], [], [1e-9, np.nan]])
+def test_mismatch_spread_garbled_fails(values):
+    """One seed, none, or a NaN raise."""
+    with pytest.raises(ValueError):
+        pump.mismatch_spread(values)

@@ -179,3 +179,20 @@ def test_ring_fourier_fit_garbled_fails():
     v[5] = np.nan
     with pytest.raises(ValueError):
         sampler.fourier_fit(t, v, 6e9)
+
+
+def test_held_offsets_over_the_slope():
+    """A held offset of +3 mV at Kpd 0.3 V/rad and 6 GHz is 10 mrad, 0.265 ps, from the nominal's."""
+    omega = 2 * np.pi * 6e9
+    volts, seconds = sampler.held_offsets([0.053, 0.047], 0.050, 0.3, omega)
+    assert volts == pytest.approx([0.003, -0.003])
+    assert seconds[0] == pytest.approx(0.003 / 0.3 / omega)
+    assert seconds[1] == pytest.approx(-seconds[0])
+
+
+@pytest.mark.parametrize("held, nominal, kpd", [([np.nan], 0.0, 0.3), ([0.0], np.nan, 0.3),
+                                                ([0.0], 0.0, 0.0), ([0.0], 0.0, -0.2)])
+def test_held_offsets_garbled_fails(held, nominal, kpd):
+    """A NaN, or a slope that is not positive, raises."""
+    with pytest.raises(ValueError):
+        sampler.held_offsets(held, nominal, kpd, 2 * np.pi * 6e9)

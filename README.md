@@ -42,7 +42,31 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 `make loop` finds the band and control voltage for 6.0 GHz in an oscillator run on the loads in use,
 checks a free run of the whole deck against it (design review R6), and then runs 600 ns of the
 closed whole transistor loop, started with the ring about 20 ps early and with a 10 ps reference
-step at 250 ns. It takes about an hour a corner on one core and prints its progress as it runs.
+step at 250 ns. It takes one to two hours a corner on one core and prints its progress as it runs.
+Each corner writes to its own folder, build/signoff/loop.CORNER, so you can run two corners side by
+side.
+
+These are the whole runs of 2026-12-20, started at 21:00 UTC from a clean clone of commit 6349c80
+(the blocks as they stand now), one core each beside other work:
+
+| figure | tt | ss |
+|---|---|---|
+| band, pump code from the trim table | 9, 7 | 7, 9 |
+| free run of the whole deck against the oscillator run (R6) | 0.108 % | 0.124 % |
+| ring cycles in every reference period, last 32 periods | 24 | 24 |
+| ring edge against ck, last 32 periods | -0.95 ps | -3.80 ps |
+| phase drift and spread, last 32 periods | 0.05, 0.06 ps | 0.13, 0.19 ps |
+| spur at 250 MHz and 500 MHz | -79.8, -66.7 dBc | -98.3, -79.5 dBc |
+| power, every block | 2.105 mW | 1.583 mW |
+| locked | 1 | 1 |
+| time points, wall time | 183,620, 5794 s | 183,620, 5438 s |
+
+At tt the 10 ps reference step peaked at 118 % of the step and settled within 10 % after 138 ns. At
+ss the acquisition from 20 ps early had not settled when the reference stepped (the phase still
+fell by about 0.5 ps a ns), so the step figures that run printed (37 % and 346 ns) do not describe
+the step. Both runs ended with `make` reporting an error: the whole run prints no
+model_error_pct, which the loop bench's row model_match reads, so `signoff sim` counts that row as
+not measured. That is listed in signoff/pending.
 
 `make model CORNER=ff` measures the blocks at that corner (the sampler's characteristic at N = 20,
 24 and 28, the pump's Gm per code, the ring's bands and local gain, the noise of the ring, sampler,
@@ -54,9 +78,12 @@ after the gain trim at every N. Cold start and relock come with the logic.
 | bench | what it runs at each corner | rows |
 |---|---|---|
 | vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C; the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply at the corner's own temperature | fmin, fmax, band_overlap, vco_drift, vco_tuning, vco_kvco_chord |
-| offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V | static_phase |
-| model (bench/model.py) | the block measurements above and the phase-domain model (model/) with the gain trim replayed from quantised counts | bw_min, bw_max, phase_margin, jitter |
+| offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, each at the pump code that the trim gives there, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V; a seed whose pump current has no zero within 0.45 of a ring period stops the bench | static_phase |
+| model (bench/model.py) | the block measurements above, the loop filter measured from its netlist, and the phase-domain model (model/) with the gain trim replayed from quantised counts | bw_min, bw_max, phase_margin, jitter |
 | loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring, a settling run with that ring and behavioural dividers and every other block on transistors, then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late | locked_tt, locked, spur_250m, spur_500m, power, model_match |
+
+The sign-off also plants one circuit fault in a copy of the project, tests/faults/model-c2-drawn-as-c1.patch
+(the filter's C2 drawn with C1's value), and expects phase_margin to fail with it.
 
 The rows vco_drift, vco_tuning and vco_kvco_chord are the project's own (design review R11 and R8);
 every other row is the specification's. The gain trim's table, model/trim_table.csv, is generated
