@@ -717,12 +717,29 @@ def phase_report(t, p0v, ckv, vdd, delay, folder):
     print("step_settle10_ns = %.1f" % (settle10 * 1e9))
     np.savetxt(os.path.join(folder, "step.csv"), np.column_stack([ck, e, r]), delimiter=",",
                header="ck_rise_s,ring_minus_ck_s,ring_vs_unstepped_grid_s")
-    return p0, t_a, t_b, int(s["settled"])
+    hand = {"p0": p0, "ck": ck, "e": e, "phase": s["phase"], "stepped": stepped}
+    return hand, t_a, t_b, int(s["settled"])
 
 
-def whole_report(d, vdd, delay, folder):
+def whole_model_error(ctx, d, hand, kvco):
+    """model_error_pct of the whole run: model/loop.py against the ring's phase from the first
+    ck edge on, as model_compare does for the settling run. Kpd Gm is the slope of each period's
+    mean pump current against the ring phase from the reference step on, where the phase stays
+    within the detector's linear range; before it the acquisition swings far wider."""
+    t, ck, e = d["time"], hand["ck"], hand["e"]
+    i_k = np.array([lm.mean_over(t, d["i(v.xpll.vcp)"], ck[j], ck[j + 1])
+                    for j in range(len(ck) - 1)])
+    after = np.nonzero(hand["stepped"][:-1])[0]
+    kpd_gm = lm.gain_slope(2 * np.pi * F_TARGET * (e[after] - hand["phase"]), i_k[after])
+    print("kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
+    print("kvco_ghz_per_v = %.4f" % (kvco / 1e9))
+    return model_compare(model_module("loop"), ctx, hand, kvco, kpd_gm)
+
+
+def whole_report(ctx, d, delay, folder, kvco):
     t = d["time"]
-    _, t_a, t_b, locked = phase_report(t, d["v(p0)"], d["v(xpll.ck)"], vdd, delay, folder)
+    vdd = ctx.vdd
+    hand, t_a, t_b, locked = phase_report(t, d["v(p0)"], d["v(xpll.ck)"], vdd, delay, folder)
     out = lm.rising_edges(t, d["v(out)"], vdd / 2, "out", 50)
     out = out[(out >= t_a) & (out < t_b)]
     (s250, s500), f_out = pm_spurs(out, [FREF, 2 * FREF])
@@ -743,6 +760,11 @@ def whole_report(d, vdd, delay, folder):
     dl = np.array([nearest(fbe, x) - x for x in refd]) if len(refd) and len(fbe) else [np.nan]
     print("fb_minus_refd_ps = %.2f" % (1e12 * np.mean(dl)))
     print("locked = %d" % locked)
+    benchlib.progress("model comparison: model/loop.py step_response against the whole run")
+    error = whole_model_error(ctx, d, hand, kvco)
+    print("model_error_pct from the whole run against model/loop.py step_response, Kvco from the "
+          "oscillator run's curve at the run's last vctl")
+    print("model_error_pct = %.2f" % error)
 
 
 def main_whole(ctx):
@@ -781,7 +803,8 @@ def main_whole(ctx):
                       step_at=T_STEP + T_FIRST + delay, ic=(vctl, vctl), saves=saves)
     d, wall = run_with_progress(ctx, "loop", deck, T_STOP, "whole run")
     print("loop_wall_s = %.0f" % wall)
-    whole_report(d, vdd, delay, ctx.dir)
+    kvco = float(np.polyval(np.polyder(curve), d["v(vctl)"][-1]))
+    whole_report(ctx, d, delay, ctx.dir, kvco)
 
 
 def main():

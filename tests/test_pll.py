@@ -379,3 +379,47 @@ def test_settle_deck_stops_on_the_detector():
     bound = float(params.split("settle_bound=")[1].split()[0])
     assert least < bound < pll.SETTLE_STOP
     assert "settle_widest=%.4e" % pll.SETTLE_LIMIT in params
+
+
+# model comparison of the whole run --------------------------------------------------------------
+
+def model_run(tmp_path, kvco, kpd_gm, x0=-20e-12, phase=-1e-12):
+    """A whole run whose ring follows model/loop.py exactly: it starts X0 off its settled PHASE at
+    the first ck edge, and the reference steps D_STEP later at T_STEP. Each period's pump current
+    is KPD_GM times the ring phase."""
+    loop = pll.model_module("loop")
+    path = netlist(tmp_path, ".subckt lf out pre_lo pre_mid pre_hi vdd vss rf=8k c1=10p c2=0.5p")
+    r, c1, c2 = pll.filter_values(path, 1.0, 1.0)
+    params = loop.Loop(kpd=1.0, gm=kpd_gm, r=r, c1=c1, c2=c2, kvco=2 * np.pi * kvco, n=pll.N,
+                       t_ref=pll.TREF)
+    ck0 = 5.5e-9
+    t_s = ck0 + 60 * pll.TREF
+    grid = ck0 + np.arange(int(140 * pll.TREF * pll.F_TARGET)) / pll.F_TARGET
+    x = (phase + x0 * (1 - loop.step_response(params, grid - ck0))
+         + pll.D_STEP * loop.step_response(params, np.clip(grid - t_s, 0, None)) * (grid >= t_s))
+    p0 = grid + x
+    ck = ck0 + np.arange(140) * pll.TREF
+    ck = ck + np.where(ck >= t_s, pll.D_STEP, 0.0)
+    e = pll.lm.phase_to_clock(p0, ck)
+    t = np.column_stack([ck[:-1] + 1e-15, ck[1:] - 1e-15]).ravel()
+    i = np.repeat(kpd_gm * 2 * np.pi * pll.F_TARGET * (e[:-1] - phase), 2)
+    hand = {"p0": p0, "ck": ck, "e": e, "phase": phase, "stepped": ck > t_s - pll.TREF / 2}
+    ctx = type("Ctx", (), {"netlist": path, "res_scale": 1.0, "cap_scale": 1.0})()
+    return ctx, {"time": t, "i(v.xpll.vcp)": i}, hand
+
+
+def test_whole_model_error_small_on_the_model(tmp_path, capsys):
+    """A run that follows the model gives a model error of a few % at most, and the Kpd Gm fit
+    reads back the slope it was made with."""
+    ctx, d, hand = model_run(tmp_path, 4.4e9, 0.22e-6)
+    error = pll.whole_model_error(ctx, d, hand, 4.4e9)
+    fig = figures(capsys.readouterr().out)
+    assert fig["kpd_gm_ua_per_rad"] == pytest.approx(0.22, rel=0.01)
+    assert error < 3
+
+
+@pytest.mark.parametrize("kvco", [2.2e9, 8.8e9])
+def test_whole_model_error_sees_a_wrong_gain(tmp_path, capsys, kvco):
+    """The same run judged with Kvco halved or doubled differs from the model by far more."""
+    ctx, d, hand = model_run(tmp_path, 4.4e9, 0.22e-6)
+    assert pll.whole_model_error(ctx, d, hand, kvco) > 15

@@ -64,9 +64,13 @@ These are the whole runs of 2026-12-20, started at 21:00 UTC from a clean clone 
 At tt the 10 ps reference step peaked at 118 % of the step and settled within 10 % after 138 ns. At
 ss the acquisition from 20 ps early had not settled when the reference stepped (the phase still
 fell by about 0.5 ps a ns), so the step figures that run printed (37 % and 346 ns) do not describe
-the step. Both runs ended with `make` reporting an error: the whole run prints no
-model_error_pct, which the loop bench's row model_match reads, so `signoff sim` counts that row as
-not measured. That is listed in signoff/pending.
+the step. Both runs ended with `make` reporting an error, because the whole run printed no
+model_error_pct, which the loop bench's row model_match reads. The whole run now compares the
+model with its own phase from the first reference edge on, with Kpd Gm read from the pump's
+current after the step. Replayed on the saved waveforms of these two runs, with Kvco from the CI rehearsal's fit at each
+corner in place of the oscillator run's curve, that comparison gives
+6.0 % at tt and 17.7 % at ss against a limit of 20 %. `make loop` has not been run again since, so
+the item stays in signoff/pending.
 
 `make model CORNER=ff` measures the blocks at that corner (the sampler's characteristic at N = 20,
 24 and 28, the pump's Gm per code, the ring's bands and local gain, the noise of the ring, sampler,
