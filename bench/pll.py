@@ -66,12 +66,8 @@ FIT_FROM = 1.5e-9           # fit runs: ring settled from here
 FIT_DV = 0.015              # fit runs: vctl either side of the oscillator run's
 FIT_TOLERANCE = 5e-4        # fit: close enough for the fitted line (its error is second order)
 HARMONICS = 7               # p0 waveform: Fourier terms (bench/behavioural/ring.sp)
-SETTLE_PHASE = 5e-12        # settling run: initial ring lead against the reference
-SETTLE_STEP = 30e-9         # settling run: reference step from here (mid-period) on
-SETTLE_STOP = 400e-9        # settling run: hard bound on its length
-SETTLE_GROUP = N_LAST // 4  # settling detector: reference periods a group, four groups judged
-SETTLE_LIMIT = 0.35e-12     # settling detector: spread of the group means allowed (half the
-                            # 0.7 ps first tried, which stopped ss while the step's overshoot decayed)
+SETTLE_STEP = 98e-9         # settling run: reference step from here (mid-period) on
+SETTLE_STOP = 400e-9        # settling run: length (the filter zero's tail sets it)
 SETTLE_TEN = 2e-9           # settling run: helper enabled (mid-period)
 HANDOVER_LIMIT = 2e-4       # hand-over frequency error allowed (design review R16)
 CYCLES = 10                 # transistor cycles a run
@@ -311,8 +307,8 @@ def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
     f = F_TARGET
     period = 1 / f
     ck0 = T_FIRST + sh["latency"]
-    # place the ring SETTLE_PHASE early: p0 crosses at phase_c
-    t_edge = ck0 - SETTLE_PHASE
+    # place the ring PHI0 early: p0 crosses at phase_c
+    t_edge = ck0 - PHI0
     psi0 = sh["phase_c"] - f * t_edge
     # put fb on the ring edge that brings it nearest refd in lock
     m = round((sh["refd_after_ck"] - sh["fb_delay"]) * f)
@@ -322,49 +318,29 @@ def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
               "ring_v0": "%.7f" % v0, "p0_c0": "%.7e" % sh["c0"], "div_n": N,
               "div_phase": "%.9f" % div_phase, "div_duty": "%.5f" % sh["fb_duty"],
               "div_sharp": "%.4f" % sharp, "ten": "%.4e" % SETTLE_TEN}
-    # stop once the detector sees the last N_LAST periods settled, all of them after the step
-    step_at = T_FIRST + SETTLE_STEP
-    least = step_at + (N_LAST + 2) * TREF
-    params.update({"settle_psi0": "%.9f" % psi0, "settle_group": "%.4e" % (SETTLE_GROUP * TREF),
-                   "settle_widest": "%.4e" % SETTLE_LIMIT, "settle_after": "%.4e" % least,
-                   "settle_bound": "%.4e" % (SETTLE_STOP - 2 * TMAX)})
     for k in range(HARMONICS):
         params["p0_a%d" % (k + 1)] = "%.7e" % sh["a"][k]
         params["p0_b%d" % (k + 1)] = "%.7e" % sh["b"][k]
     for k, b in enumerate(benchlib.bits(code, 4)):
         params["gg%d" % k] = b
+    step_at = T_FIRST + SETTLE_STEP
     body = "\n".join([
         ".include %s" % os.path.join(HERE, "behavioural", "ring.sp"),
         ".include %s" % os.path.join(HERE, "behavioural", "divider.sp"),
-        ".include %s" % os.path.join(HERE, "behavioural", "settled.sp"),
         ".include %s" % os.path.join(HERE, "settle.sp"),
         refin(ctx, 0.0, SETTLE_STOP, step_at),
-        ".ic v(psi)=%.9f v(vctl)=%.6f v(xlf.c1n)=%.6f" % (psi0, vctl0, vctl0),
-        # ngspice ends the transient once this measure is found (autostop)
-        ".options autostop",
-        ".meas tran settle_detected when v(settled)=0.5 rise=1 td=%.4e" % least])
+        ".ic v(psi)=%.9f v(vctl)=%.6f v(xlf.c1n)=%.6f" % (psi0, vctl0, vctl0)])
     saves = ["v(p0)", "v(ck)", "v(vctl)", "v(xlf.c1n)", "v(fb)", "v(refd)", "v(psi)",
-             "i(vcp)", "i(vhelp)", "v(lk)", "v(settled)", "v(xsettled.spread)"]
+             "i(vcp)", "i(vhelp)", "v(lk)"]
     deck = ctx.deck("settling run, code %d, fitted ring and divider" % code, body,
                     tstop=SETTLE_STOP, tmax=TMAX, saves=saves, name=name, params=params)
-    # In batch mode ngspice runs a deck that holds a measure once more after its control block:
-    # quit after the first run.
-    write = "write %s.raw\n" % name
-    if write not in deck:
-        raise spicerun.SimFailed("settling run: no write line in the deck")
-    deck = deck.replace(write, write + "quit\n")
-    return deck, step_at, least
+    return deck, step_at
 
 
 def settle_report(ctx, d, step_at, folder):
     """Lock, step response and hand-over state of the settling run."""
     vdd = ctx.vdd
     t = d["time"]
-    stopped = bool(t[-1] < SETTLE_STOP - 2 * TMAX)
-    print("settle_stop_ns = %.2f" % (t[-1] * 1e9))
-    print("settle_detector_spread_ps = %.3f" % (d["v(xsettled.spread)"][-1] * 1e12))
-    print("settling run stopped by %s" % ("the settling detector" if stopped else
-                                          "its hard bound of %.0f ns" % (SETTLE_STOP * 1e9)))
     p0 = lm.rising_edges(t, d["v(p0)"], vdd / 2, "settle p0", 100)
     ck = lm.rising_edges(t, d["v(ck)"], vdd / 2, "settle ck", N_LAST + 10)
     ck = ck[ck > T_FIRST]
@@ -380,11 +356,14 @@ def settle_report(ctx, d, step_at, folder):
     print("settle_phase_spread_ps = %.3f" % (s["spread"] * 1e12))
     print("settle_initial_phase_to_ck_ps = %.3f" % (e[0] * 1e12))
     print("settle_settled = %d" % s["settled"])
-    # Keep the ring edge against the unstepped reference grid at each ck edge. The start's tail
-    # still runs when the reference steps, so the step is judged against the model, which
-    # carries both (model_compare), and not by a peak read from a baseline.
+    # step response: the ring edge against the unstepped reference grid, at each ck edge
     stepped = ck > step_at
     r = e + np.where(stepped, D_STEP, 0.0)
+    before = r[(~stepped) & (ck > step_at - 8 * TREF)].mean()
+    resp = (r[stepped] - before) / D_STEP
+    peak, settle10 = lm.step_figures(ck[stepped] - ck[stepped][0], resp)
+    print("settle_step_peak_pct = %.1f" % (100 * peak))
+    print("settle_step_settle10_ns = %.1f" % (settle10 * 1e9))
     np.savetxt(os.path.join(folder, "step.csv"), np.column_stack([ck, e, r]), delimiter=",",
                header="ck_rise_s,ring_minus_ck_s,ring_vs_unstepped_grid_s")
     # state at the hand-over and the pump's mean current once settled
@@ -598,10 +577,10 @@ def main_ci(ctx):
     print("fit_refd_after_ck_ps = %.2f" % (sh["refd_after_ck"] * 1e12))
     print("fit_ck_latency_ps = %.2f" % (sh["latency"] * 1e12))
     # 3. settling run
-    benchlib.progress("settling run: until settled, at most %.0f ns, fitted ring and divider, "
-                      "code %d" % (SETTLE_STOP * 1e9, code))
-    deck, step_at, least = settle_deck(ctx, "settle", code, f_lock, kvco, v_lock, sh, v_lock)
-    d, wall = run_with_progress(ctx, "settle", deck, SETTLE_STOP, "settling run", least=least)
+    benchlib.progress("settling run: %.0f ns, fitted ring and divider, code %d"
+                      % (SETTLE_STOP * 1e9, code))
+    deck, step_at = settle_deck(ctx, "settle", code, f_lock, kvco, v_lock, sh, v_lock)
+    d, wall = run_with_progress(ctx, "settle", deck, SETTLE_STOP, "settling run")
     report_run("settle", d, wall)
     hand = settle_report(ctx, d, step_at, ctx.dir)
     # hand-over: the whole deck's ring at the settling run's end vctl, from the fit runs
@@ -644,16 +623,16 @@ def main_ci(ctx):
 
 # --- whole run (make loop) ----------------------------------------------------------------------
 
-def run_with_progress(ctx, name, deck, tstop, label, pieces=PIECES, least=None):
+def run_with_progress(ctx, name, deck, tstop, label, pieces=PIECES):
     """Run DECK and print the simulated time every tenth of tstop as it runs, read from the
     "Reference value" lines that ngspice writes to its log while the transient goes on (the run
-    itself is untouched). A deck that may end early on a measure (autostop) must reach LEAST."""
+    itself is untouched)."""
     log = os.path.join(ctx.dir, name + ".log")
     result = {}
 
     def work():
         try:
-            result["data"] = ctx.run(name, deck, tstop if least is None else least)
+            result["data"] = ctx.run(name, deck, tstop)
         except Exception as e:          # handed to the caller below
             result["error"] = e
     worker = threading.Thread(target=work)
@@ -679,8 +658,7 @@ def run_with_progress(ctx, name, deck, tstop, label, pieces=PIECES, least=None):
                               % (label, seen * tstop / pieces * 1e9, tstop * 1e9, time.time() - t0))
     if "error" in result:
         raise result["error"]
-    benchlib.progress("%s: %.0f ns simulated, %.0f s"
-                      % (label, result["data"]["time"][-1] * 1e9, time.time() - t0))
+    benchlib.progress("%s: %.0f ns simulated, %.0f s" % (label, tstop * 1e9, time.time() - t0))
     return result["data"], time.time() - t0
 
 

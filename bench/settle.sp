@@ -3,8 +3,8 @@
 * (bench/behavioural/ring.sp, divider.sp) in place of vco, div2 and divn; every other block is the
 * transistor one and outbuf is left out (it does not feed the loop). Included by bench/pll.py after
 * the corner's header, the cells and the two behavioural files; the script adds the parameters
-* (gg*, ten, fnom, the fitted ring_*, p0_*, div_* and the detector's settle_*), the reference
-* source (refin) and the initial conditions.
+* (gg*, ten, fnom and the fitted ring_*, p0_*, div_*), the reference source (refin) and the
+* initial conditions.
 Vdd   vdd 0 {vdd}
 Vlo   lo 0 0
 * enable the helper once fb and refd both run
@@ -28,6 +28,3 @@ Xdiv     psi fb vdd 0 divfit fnom={fnom} n={div_n} phase={div_phase} duty={div_d
 Xpfd     clk fb pfd_en ib_pfd help refd vdd 0 pfd
 Vhelp    help vctl 0
 Xlockdet refd fb lk vdd 0 lockdet
-* settling detector on the ring's phase (bench/behavioural/settled.sp): the run stops on it
-Xsettled psi settled 0 settled fnom={fnom} psi0={settle_psi0} group={settle_group}
-+ widest={settle_widest} after={settle_after} bound={settle_bound}

@@ -174,9 +174,9 @@ Review of the first transistor loop
      - Loop bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Settling run 122,414 time points in 2095 / 1979 / 1971 s at tt / ss
        / ff, ten-cycle runs 14,558 points in about 500 s each, whole bench 3019 / 2732 /
        2785 s. CI took 3741 s. The whole 600 ns run of ``make loop`` of 2026-12-20 (README,
-       Results): 183,620 time points in 5794 s (tt) and 5438 s (ss), locked at both. The
-       settling run now stops once a detector sees the last 32 periods settled (doc/notes/
-       loop-settling-stop.md).
+       Results): 183,620 time points in 5794 s (tt) and 5438 s (ss), locked at both. A
+       settling run that stops once settled found no operating point at ff and was taken back
+       (doc/notes/loop-settling-stop.md).
      - built; open (CI over its 30-minute aim)
    * - R10 (case 1)
      - refin at 51 % duty moves ckb's rising edge 40 ps against ck (refbuf, tt). The loop settles

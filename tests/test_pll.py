@@ -348,39 +348,6 @@ def test_cycles_report_short_run_fails():
         pll.cycles_report(Corner(), d, hand)
 
 
-# the settling run's deck -------------------------------------------------------------------------
-
-class DeckCorner:
-    corner, header, netlist, cw, vdd = "tt", "header.spice", "cells.spice", "0.15f", 0.7
-    deck = pll.benchlib.Context.deck
-
-
-def settle_shape():
-    return {"latency": 60e-12, "phase_c": 0.25, "refd_after_ck": 50e-12, "fb_delay": 60e-12,
-            "fb_slope": 2e10, "fb_duty": 0.5, "c0": 0.35, "a": [0.1] * pll.HARMONICS,
-            "b": [0.0] * pll.HARMONICS}
-
-
-def test_settle_deck_stops_on_the_detector():
-    """The settling deck ends on the detector's measure, which waits until the judged periods all
-    follow the reference step, and quits after its one run; its bound comes before the hard
-    bound, so that the measure is always found."""
-    deck, step_at, least = pll.settle_deck(DeckCorner(), "settle", 8, 6e9, 4e9, 0.35,
-                                           settle_shape(), 0.35)
-    lines = deck.splitlines()
-    assert step_at == pytest.approx(pll.T_FIRST + pll.SETTLE_STEP)
-    assert least >= step_at + (pll.N_LAST + 1) * pll.TREF
-    assert ".options autostop" in lines
-    meas = [ln for ln in lines if ln.startswith(".meas tran settle_detected")]
-    assert len(meas) == 1 and "v(settled)=0.5" in meas[0]
-    assert float(meas[0].split("td=")[1]) == pytest.approx(least, rel=1e-3)
-    assert lines[lines.index("write settle.raw") + 1] == "quit"
-    params = [ln for ln in lines if ln.startswith(".param ") and "settle_bound" in ln][0]
-    bound = float(params.split("settle_bound=")[1].split()[0])
-    assert least < bound < pll.SETTLE_STOP
-    assert "settle_widest=%.4e" % pll.SETTLE_LIMIT in params
-
-
 # model comparison of the whole run --------------------------------------------------------------
 
 def model_run(tmp_path, kvco, kpd_gm, x0=-20e-12, phase=-1e-12):

@@ -1,13 +1,15 @@
-# Loop bench: the settling run stops once it has settled
+# Loop bench: a settling run that stops once settled, tried and taken back
 
-The settling run of `bench/pll.py` took 400 ns at every corner (122,414 time points, about 2000 s),
-two thirds of the loop bench's wall time. It now ends as soon as the loop has settled, with the old
-400 ns as its hard bound. This note says how the stop works, what went wrong while it was built,
-and what each fix was.
+The settling run of `bench/pll.py` takes 400 ns at every corner (122,414 time points, about 2000 s),
+two thirds of the loop bench's wall time. This note records an attempt to end it as soon as the
+loop has settled, with the old 400 ns as its hard bound. It ran at tt and ss, and failed at ff in
+the CI rehearsal of 2026-12-20 (started 23:18 UTC): the settling deck found no operating point
+there. The bench is back to the 400 ns run, and the detector's file is no longer in the project.
+The last section says what was found.
 
-## What the settling run does now
+## What the attempt did
 
-| setting | before | now |
+| setting | before | attempt |
 |---|---|---|
 | ring at the start | 20 ps early | 5 ps early |
 | reference step (10 ps later) | at 98.5 ns | at 30.5 ns |
@@ -108,10 +110,21 @@ quite got there. A stricter verdict is the next step: eight groups of four perio
 held for a count of reference periods before the run ends. Either changes only
 bench/behavioural/settled.sp and needs a run at each corner.
 
-## The detector's limit halved
+## The failure at ff, and why it was taken back
 
-The run at ss above stopped while the step's overshoot was still decaying, with a spread of 2.64 ps
-over the judged periods against the 3 ps of the lock verdict. The limit on the spread of the four
-group means is now 0.35 ps, half the 0.7 ps of those runs. A tighter limit can only stop the run
-later, never earlier, and 400 ns stays the bound. Its first runs at every corner are those of the
-CI rehearsal that follows this change, and the README's results table gives their stop times.
+Before the CI rehearsal the limit on the spread of the four group means was halved to 0.35 ps,
+since the run at ss above stopped while the step's overshoot was still decaying. In that
+rehearsal the settling deck at ff (-40 C) found no operating point on either of spicerun's option
+sets: gmin stepping and source stepping both failed, with singular-matrix warnings in pfd and
+lockdet and the trouble at xbias.pdb. Operating points of copies of that deck, run by hand in a
+folder outside the project, showed the cause. Without the detector's instance the deck converged
+on the first option set (rshunt 1e9). With it, it did not, and nor did it with the detector's
+integrating current held at zero at time 0. The detector's lossless delay lines and behavioural
+sources tip an operating point at ff that was already fragile. The start 20 ps early did not help
+either (5e8 rshunt, no detector: no operating point). There was no time left in that session to
+find a detector that leaves the operating point alone and to run it at every corner, so the
+change was taken back whole.
+
+A later attempt should build the stop without elements in the deck: run the settling transient in
+pieces bounded by simulated time and read the raw file between them, or judge from ngspice's own
+measure on psi alone.
