@@ -173,7 +173,8 @@ Review of the first transistor loop
        run's wall time on a clean clone. ``make loop`` at tt is recorded against the settling run.
      - Loop bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Settling run 122,414 time points in 2095 / 1979 / 1971 s at tt / ss
        / ff, ten-cycle runs 14,558 points in about 500 s each, whole bench 3019 / 2732 /
-       2785 s. CI took 3741 s. The whole 600 ns run of ``make loop`` of 2026-12-20 (README,
+       2785 s. CI took 3741 s. In the CI rehearsal of 2026-12-20, 23:53 UTC, the whole
+       bench took 3238 / 3050 / 3044 s and CI 4708 s, the planted fault's runs included. The whole 600 ns run of ``make loop`` of 2026-12-20 (README,
        Results): 183,620 time points in 5794 s (tt) and 5438 s (ss), locked at both. A
        settling run that stops once settled found no operating point at ff and was taken back
        (doc/notes/loop-settling-stop.md).
@@ -232,7 +233,7 @@ Review of the first transistor loop
        in them as an expected failure with its reason.
      - ``make test`` runs the tests before the sign-off. Each figure in the documents names its
        run.
-     - CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone): 355 tests passed, none expected to fail. Every block file begins with its title.
+     - CI rehearsal of 2026-12-20, 23:53 UTC (.ci/run on a clean clone): 393 tests passed, none expected to fail. Every block file begins with its title.
      - met
 
 Review of the revised plan

@@ -76,3 +76,11 @@ against 440 s.
 The bench is still about 1 core-minute over its budget. The pump's Gm (bench/pump.py, 230 s) is now
 a quarter of it. The sampler's oscillator run at N = 24 repeats the operating point of the ring's
 impulse sensitivity run.
+
+## The impulse sensitivity run's step, made finer afterwards
+
+A jitter figure needs at least 200 time steps a ring cycle, and the impulse sensitivity run stepped
+1.5 ps, about 110 a 6 GHz cycle. Its largest step is now a two-hundredth of the ring period at the
+lock point (0.83 ps at 6 GHz), which about doubles that run's time points. This came after the runs
+above, and its first runs are those of the CI rehearsal that followed, whose bench_cpu_s says what
+the bench now costs.
