@@ -298,9 +298,11 @@ Review of the revised plan
      - The model bench prints Kpd, Kvco and their product at every N, corner and temperature
        extreme.
      - Model bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Kpd at N = 20 / 24 / 28 at ss 0.193 / 0.188 / 0.182 V/rad, so Kpd is
-       nearly flat over N and Kpd x Kvco grows 1.35 x from N = 20 to 28. Kpd at N = 24 spreads
-       +-11.3 % over corners and temperature (sampler bench, development runs). The codes
-       span x4.8, which the table's N index uses to take out the growth.
+       nearly flat over N and Kpd x Kvco grows 1.35 x from N = 20 to 28. Kpd at N = 20 runs
+       from 0.185 V/rad (ss, -40 C) to 0.242 V/rad (ff, 125 C), +-13 % over corners and both
+       temperature extremes (model bench, development runs of 2026-12-20,
+       doc/notes/model-temperature-extremes.md). The codes span x4.8, which the table's N
+       index uses to take out the growth.
      - open (Kpd spread and Kpd over N), met (code span)
    * - R18
      - At ff, N = 20 and refin duty 47.5 %, B samples 100 ps early. A delay step of 2.0 ps at ss is
