@@ -26,8 +26,8 @@ PRESET_MID = 0.50                   # pre_mid, a share of vdd
 BAND_WINDOW_CYCLES = 64             # clk cycles of a band-search count
 SLOPE_STEP = 0.02                   # V either side of the lock point for the local Kvco
 # Run the oscillator at 2.5 ps, 50 steps a cycle up to 8 GHz, rather than vcosweep's 1.6 ps: it
-# reads every frequency a little low alike, and a run costs about a quarter less. A faster point
-# fails vcosweep's 50-step check and runs again at the default step.
+# reads every frequency a little low alike, and a run costs about a quarter less. vcosweep runs a
+# faster point again at its default step.
 OSCILLATOR_TMAX = 2.5e-12
 FILTER_SWEEP = (1e5, 1e9, 10)       # filter's .ac sweep: Hz from, Hz to, points a decade
 FILTER_FIT_LIMIT = 0.02             # largest rms misfit of R, C1 and C2 to the filter's admittance
@@ -164,22 +164,12 @@ def measure_oscillator(ctx):
     usable = vcosweep.usable(vdd)
     known = {}                       # (band, vctl) -> Hz
 
-    def one(point):
-        try:
-            return vcosweep.frequencies(ctx, [point], tmax=OSCILLATOR_TMAX)[0]
-        except spicerun.SimFailed as e:
-            if "steps a cycle" not in str(e):
-                raise
-            benchlib.progress("band %d at %.4f V: again at %.1f ps (%s)"
-                              % (point + (vcosweep.TMAX * 1e12, e)))
-            return vcosweep.frequencies(ctx, [point])[0]
-
     def run(points):
         points = sorted(set(p for p in points if p not in known))
         if points:
             benchlib.progress("oscillator: %d runs: %s" % (len(points), ", ".join(
                 "band %d at %.4f V" % p for p in points)))
-            for p, f in zip(points, benchlib.run_all(one, points)):
+            for p, f in zip(points, vcosweep.frequencies(ctx, points, tmax=OSCILLATOR_TMAX)):
                 known[p] = float(f)
 
     # Search the bands of every N in step

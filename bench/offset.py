@@ -212,6 +212,14 @@ def subcircuits(text):
     return cells
 
 
+def seeded_cell(cells, seed, block):
+    """Subcircuit text of BLOCK alone, renamed BLOCK_sSEED, with the draws that the bench gives
+    it under SEED (mismatch in BLOCK only): the text a block bench instantiates per seed."""
+    text, _ = varied(cells, seed, vary=(block,))
+    head, tail = ".subckt %s_s%d " % (block, seed), ".ends %s_s%d" % (block, seed)
+    return text[text.index(head):text.index(tail) + len(tail)] + "\n"
+
+
 def _model_index(words):
     for k, w in enumerate(words[1:], 1):
         if re.match(r"^[np]mos_\w+$", w, re.I):

@@ -418,12 +418,7 @@ def mismatch_offsets(ctx, vout, code=NOMINAL_CODE, seeds=SEEDS):
     on, and the nominal's static Gm (mean of A and B) at CODE. Returns (a, b, gm) in A and S."""
     base = open(ctx.netlist).read()
     cells = offset.subcircuits(base)
-    texts = []
-    for s in seeds:
-        # keep the seed's pump only; the other blocks' copies carry no draw
-        text, _ = offset.varied(cells, s, vary=("cp",))
-        head, tail = ".subckt cp_s%d " % s, ".ends cp_s%d" % s
-        texts.append(text[text.index(head):text.index(tail) + len(tail)] + "\n")
+    texts = [offset.seeded_cell(cells, s, "cp") for s in seeds]
     path = os.path.join(ctx.dir, "pump_mismatch_cells.spice")
     with open(path, "w") as f:
         f.write(base + "\n" + "".join(texts))

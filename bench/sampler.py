@@ -508,12 +508,7 @@ def mismatch_offsets(ctx, n=MISMATCH_N, seeds=SEEDS, scan=None, nominal=None):
         nominal = characteristic(ctx, n, with_b=True, scan=scan)
     base = open(ctx.netlist).read()
     cells = offset.subcircuits(base)
-    texts = []
-    for s in seeds:
-        text, _ = offset.varied(cells, s, vary=("sspd",))
-        head = ".subckt sspd_s%d " % s
-        tail = ".ends sspd_s%d" % s
-        texts.append(text[text.index(head):text.index(tail) + len(tail)] + "\n")
+    texts = [offset.seeded_cell(cells, s, "sspd") for s in seeds]
     path = os.path.join(ctx.dir, "sampler_mismatch_cells.spice")
     with open(path, "w") as f:
         f.write(base + "\n" + "".join(texts))

@@ -137,10 +137,13 @@ def run_steps(ctx, steps, temp=None, vdd=None, name="osc", tmax=TMAX):
         except spicerun.SimFailed as e:
             raise spicerun.SimFailed("%s, band %d at %.4f V: %s" % (name, s.band, s.vctl, e))
         if f * tmax > 1 / 50:
-            raise spicerun.SimFailed("%s: %.3f GHz has fewer than 50 steps a cycle"
-                                     % (name, f / 1e9))
+            raise TooFewSteps("%s: %.3f GHz has fewer than 50 steps a cycle" % (name, f / 1e9))
         out.append(f)
     return out
+
+
+class TooFewSteps(spicerun.SimFailed):
+    """A ring ran faster than the largest step allows for 50 steps a cycle."""
 
 
 def point_name(band, vctl, temp, vdd):
@@ -155,16 +158,26 @@ def point_name(band, vctl, temp, vdd):
 def frequencies(ctx, points, temp=None, vdd=None, settle=SETTLE, window=WINDOW, tmax=TMAX):
     """Ring frequencies in Hz for POINTS [(band, vctl), ...], one oscillator run a point, a few
     side by side; TEMP and VDD override the corner's (drift runs). A run still settling at the
-    window is run again once with 0.8 ns more settling."""
-    def one(point):
+    window is run again once with 0.8 ns more settling. A TMAX coarser than the default that
+    leaves a ring fewer than 50 steps a cycle runs that point again at the default."""
+    def settled(point, step):
         band, vctl = point
         name = point_name(band, vctl, temp, vdd)
         for wait in (settle, settle + 0.8e-9):
             try:
-                return run_steps(ctx, [Step(band, vctl, wait, window)], temp, vdd, name, tmax)[0]
+                return run_steps(ctx, [Step(band, vctl, wait, window)], temp, vdd, name, step)[0]
             except spicerun.SimFailed as e:
                 if "not settled" not in str(e) or wait > settle:
                     raise
                 benchlib.progress("%s; run again with %.1f ns of settling"
                                   % (e, 1e9 * (settle + 0.8e-9)))
+
+    def one(point):
+        try:
+            return settled(point, tmax)
+        except TooFewSteps as e:
+            if tmax <= TMAX:
+                raise
+            benchlib.progress("%s; run again at %.1f ps" % (e, TMAX * 1e12))
+            return settled(point, TMAX)
     return benchlib.run_all(one, list(points))

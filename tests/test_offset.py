@@ -308,3 +308,16 @@ def test_far_zero_counts_in_the_figure():
     errors = np.array([1, -2, 0.5, 60]) * 1e-12
     _, _, figure = offset.spread(errors)
     assert figure > 50e-12
+
+
+def test_seeded_cell_is_the_bench_block():
+    """A block's seeded copy holds that block alone, with the draws the bench gives it."""
+    text = "".join(".subckt %s d g s b\nNm1 d g s b nmos_rvt l=20n nfin=%d\n.ends %s\n"
+                   % (name, k + 1, name) for k, name in enumerate(offset.BLOCKS))
+    cells = offset.subcircuits(text)
+    cell = offset.seeded_cell(cells, 3, "cp")
+    whole, _ = offset.varied(cells, 3, vary=("cp",))
+    assert cell.count(".subckt") == 1 and cell.startswith(".subckt cp_s3 ")
+    assert cell.strip() in whole
+    assert "delvtrand=" in cell
+    assert cell != offset.seeded_cell(cells, 4, "cp")

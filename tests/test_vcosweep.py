@@ -79,6 +79,7 @@ class Corner:
 
     def deck(self, title, body, tstop=None, header_extra="", **kw):
         self.asked = {"tstop": tstop, "extra": header_extra, "body": body}
+        self.steps = getattr(self, "steps", []) + [kw.get("tmax")]
         return body
 
     def run(self, name, deck, tstop):
@@ -126,6 +127,22 @@ def test_run_steps_too_coarse_fails():
     """A ring too fast for 50 time steps a cycle at the largest step raises SimFailed."""
     with pytest.raises(SimFailed):
         vcosweep.run_steps(Corner([6.4e9]), steps(1), name="p", tmax=4e-12)
+
+
+def test_frequencies_coarse_step_runs_again_at_the_default():
+    """A point too fast for a coarse step runs again at the default step and gives its
+    frequency."""
+    ctx = Corner([6.4e9])
+    assert vcosweep.frequencies(ctx, [(8, 0.35)], tmax=4e-12) == pytest.approx([6.4e9], rel=1e-4)
+    assert ctx.steps == [4e-12, vcosweep.TMAX]
+
+
+def test_frequencies_too_fast_at_the_default_fails():
+    """A ring too fast for the default step itself raises SimFailed, with no second run."""
+    ctx = Corner([13e9])
+    with pytest.raises(SimFailed):
+        vcosweep.frequencies(ctx, [(8, 0.35)])
+    assert ctx.steps == [vcosweep.TMAX]
 
 
 def test_point_names_distinct():
