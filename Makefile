@@ -1,6 +1,7 @@
 # putbackpll: make loop [CORNER=tt|ss|ff] runs the whole transistor loop at N = 24 and prints lock,
-# spurs and power; make model fits the phase-domain model at a corner; make test runs the tests of
-# the measurement code and then the whole sign-off (what .ci/run calls).
+# spurs and power; make model fits the phase-domain model at a corner; make standby takes the model
+# through standby and wake; make logic runs the RTL bench; make test runs the tests of the
+# measurement code and then the whole sign-off (what .ci/run calls).
 CORNER ?= tt
 PYTHON ?= python3
 CFG := signoff/putbackpll.toml
@@ -8,7 +9,7 @@ CFG := signoff/putbackpll.toml
 OUT = build/signoff/$(1).$(CORNER)
 SIM = $(call OUT,$(1))/spec/$(1)/$(CORNER)
 
-.PHONY: all deps loop model unit test clean
+.PHONY: all deps loop model standby logic wireload delay acquire unit test clean
 
 all: loop
 
@@ -29,7 +30,32 @@ loop: deps
 model: deps
 	signoff sim $(CFG) model --corner $(CORNER) --out $(call OUT,model)
 	@echo "== model at $(CORNER) (from $(call SIM,model)/command.log)"
-	@grep -E '^(bw_min_mhz|bw_max_mhz|pm_min_deg|jitter_ps) = ' $(call SIM,model)/command.log
+	@grep -E '^(bw_min_mhz|bw_max_mhz|pm_min_deg|jitter_ps|coldstart_us|relock_ns) = ' $(call SIM,model)/command.log
+
+# Standby and wake in the model's reference-stepped mode, on the corner's fitted blocks: the
+# latest make model run's where there is one, else the committed ones of the last CI rehearsal.
+BLOCKS = $(firstword $(wildcard $(call SIM,model)/blocks.json) tests/cases/blocks-$(CORNER).json)
+standby: deps
+	$(PYTHON) -m model standby $(BLOCKS)
+
+# Every wire load doubled: the vco, offset, model and loop benches at 0.3 fF beside 0.15 fF. About
+# 215 core-minutes a corner; the loop part alone runs about 50 minutes.
+wireload: deps
+	PUTBACKPLL_WIRE_PARTS=all PUTBACKPLL_WIRE_COMPARE=1 signoff sim $(CFG) wireload --corner $(CORNER) --out $(call OUT,wireload)
+	@echo "== wireload at $(CORNER) (from $(call SIM,wireload)/command.log)"
+	@grep -E '^[a-z0-9_]+(_cw015|_move)? = |^note: .* moves' $(call SIM,wireload)/command.log
+
+# Design review R1: the delays that place fb against refd, the pfd's dead zone and the lock window
+# at N = 20 and 28 (ten minutes a corner), and the whole transistor loop at N = 28 acquiring from
+# fb one ring period late (about 45 minutes at tt).
+delay: deps
+	signoff sim $(CFG) delay --corner $(CORNER) --out $(call OUT,delay)
+acquire: deps
+	PUTBACKPLL_ACQUIRE=1 signoff sim $(CFG) delay --corner $(CORNER) --out $(call OUT,acquire)
+
+# The control logic's RTL bench in Icarus, outside the sign-off.
+logic: deps
+	$(PYTHON) bench/logic.py --dir build/logic
 
 # Tests of the measurement code: synthetic signals with known answers, no simulator.
 unit: deps

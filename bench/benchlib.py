@@ -39,7 +39,7 @@ def workers():
 class Context:
     """What signoff hands a command bench: the corner's header and the cells' netlist."""
 
-    def __init__(self, cw=CW):
+    def __init__(self, cw=None):
         need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
         miss = [k for k in need if not os.environ.get(k)]
         if miss:
@@ -52,7 +52,12 @@ class Context:
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
         self.res_scale = float(os.environ.get("SIGNOFF_RES_SCALE", "1"))
         self.cap_scale = float(os.environ.get("SIGNOFF_CAP_SCALE", "1"))
-        self.cw = cw
+        # Take the wire load from PUTBACKPLL_CW where the wireload bench sets it
+        self.cw = cw or os.environ.get("PUTBACKPLL_CW") or CW
+        try:
+            spice_number(self.cw)
+        except ValueError:
+            raise spicerun.SimFailed("wire load %r is not a SPICE number" % self.cw)
         self.started = time.time()
         spicerun.spiceinit(self.dir)
 

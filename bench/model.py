@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 
 # Import the model package before benchlib puts bench/ (and this file, model.py) first on the path
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import corner, trim  # noqa: E402
+from model import corner, stepped, trim  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
 import spicerun  # noqa: E402
@@ -333,6 +333,10 @@ def main():
                       % (" and jitter" if "noise" in blocks else ""))
     corner.print_report(corner.report(blocks, table))
     clock.stage("model")
+    benchlib.progress("model: reference-stepped cold start, relock after standby and acquisition")
+    for name, value, form in stepped.figures(blocks):
+        print(("%s = " + form) % (name, value), flush=True)
+    clock.stage("stepped")
     wall, cpu = clock.total()
     print("bench_wall_s = %.0f" % wall)
     print("bench_cpu_s = %.0f" % cpu)

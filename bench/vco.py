@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Oscillator bench."""
+import argparse
 import os
 import resource
 import sys
@@ -230,7 +231,17 @@ def cpu_seconds():
     return r.ru_utime + r.ru_stime
 
 
+def arguments():
+    """Options for the wireload bench; sign-off runs the defaults."""
+    parser = argparse.ArgumentParser(description="putbackpll oscillator bench")
+    parser.add_argument("--own-temperature", action="store_true",
+                        help="skip the drift runs, which run at -40, 25 and 125 C, and print no "
+                             "drift figures")
+    return parser.parse_args()
+
+
 def main():
+    args = arguments()
     try:
         ctx = benchlib.Context()
         vdd, temp = ctx.vdd, ctx.temp
@@ -279,6 +290,12 @@ def main():
             print("bench_cpu_s = %.0f" % cpu_seconds())
             print("bench_wall_s = %.0f" % ctx.wall())
             return 0
+        if args.own_temperature:
+            report(vdd, lo, hi, mid, f_lo, f_mid_a, f_hi, grid_v, curves, picks)
+            print("note: no drift runs (--own-temperature)")
+            print("bench_cpu_s = %.0f" % cpu_seconds())
+            print("bench_wall_s = %.0f" % ctx.wall())
+            return 0
 
         # drift of a fixed band and control voltage over temperature and supply
         drift_band, drift_vctl = drift_point(ctx, home, f_mid, mid)
@@ -293,8 +310,8 @@ def main():
             raise spicerun.SimFailed("corner temperature %g C not in the drift grid" % home)
         reference = drift_f[grid.index((home, 1.0))]
 
-        report(vdd, lo, hi, mid, f_lo, f_mid_a, f_hi, grid_v, curves, picks, drift_band,
-               drift_vctl, grid, drift_f, reference)
+        report(vdd, lo, hi, mid, f_lo, f_mid_a, f_hi, grid_v, curves, picks)
+        report_drift(drift_band, drift_vctl, grid, drift_f, reference)
     except (spicerun.SimFailed, ValueError) as e:
         print("vco bench failed: %s" % e)
         return 1
@@ -350,8 +367,7 @@ def report_sweeps(vdd, lo, hi, mid, f_lo, f_mid, f_hi):
     print("band_step_min_pct = %.2f" % steps.min())
 
 
-def report(vdd, lo, hi, mid, f_lo, f_mid, f_hi, grid_v, curves, picks, drift_band, drift_vctl,
-           grid, drift_f, reference):
+def report(vdd, lo, hi, mid, f_lo, f_mid, f_hi, grid_v, curves, picks):
     g = 1e9
     report_sweeps(vdd, lo, hi, mid, f_lo, f_mid, f_hi)
     # local Kvco against the chord in the bands at 5, 6 and 7 GHz
@@ -371,7 +387,10 @@ def report(vdd, lo, hi, mid, f_lo, f_mid, f_hi, grid_v, curves, picks, drift_ban
         print("band_%s = %d" % (label, b))
         print("vctl_%s_v = %.4f" % (label, vt))
         print("kvco_%s_ghz_per_v = %.4f" % (label, k / g))
-    # drift
+
+
+def report_drift(drift_band, drift_vctl, grid, drift_f, reference):
+    g = 1e9
     print("drift_band = %d" % drift_band)
     print("drift_vctl_v = %.4f" % drift_vctl)
     for (t, s), f in zip(grid, drift_f):

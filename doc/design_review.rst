@@ -14,9 +14,7 @@ unfixed:
 * **low**: no binding row moves.
 
 Each figure names the run that made it and says whether it comes from the schematic or the model.
-Until its test has run, a figure reads "not yet run" and its status "open". The status "next
-stage" marks a test that is built with the control logic in the next stage of work, logic and the
-wire-load step.
+Until its test has run, a figure reads "not yet run" and its status "open".
 
 Review of the plan
 ------------------
@@ -49,8 +47,15 @@ Review of the plan
      - Schematic, the first stage's whole-run loop bench on the first-cut blocks, CI rehearsal
        of 2026-12-20 before this stage, tt / ss / ff. Net helper charge
        −0.004 / +0.012 / −0.004 fC a cycle, lk = 1 at every refd edge, fb − refd 4.6 / 4.0 /
-       5.3 ps. The delay bench and the acquisition runs: not yet run.
-     - met in lock at tt, ss and ff, next stage (acquisition)
+       5.3 ps. Delay bench (bench/delay.py, schematic, runs of 2026-12-21 on the committed
+       blocks): fb − refd at most 7.9 ps at tt and 7.0 ps at ss, dead-zone margin 25.9 and
+       33.6 ps, window margin 35.2 and 43.5 ps; at ff the offsets are 6.6 and 4.3 ps, and the
+       dead-zone run stopped with "timestep too small". Model, reference-stepped mode on the CI
+       rehearsal's blocks of 2026-12-20: 32 of 32 starts lock on the aligned edge at N = 20 and
+       28 at every corner, but the hand-over margin at ss and N = 28 is 5.6 ps against 10 ps.
+       ``make acquire`` at tt (240 ns, fb one ring period late): locked on the right edge,
+       fb − refd 6.3 ps at the end, not fully settled.
+     - met in lock at tt, ss and ff; open (ff delay run, hand-over margin at ss)
    * - R2
      - ff with Kpd +20 % and the code rounded up (14.9 MHz), and ss with the count error the other
        way. A 256-cycle window over 0.21 V held only 11 to 13 counts of difference.
@@ -78,8 +83,10 @@ Review of the plan
        relock with the worst band residual, ±1 % drift and the pump's range modelled.
      - Schematic, vco bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone), at -40, 25 and 125 C of every corner. Span 4.16 to
        9.63 GHz, per-band tuning at least 8.81 % (ss, 125 C), band steps at most 4.87 %,
-       overlap at least 389 % of a step.
-     - met (vco bench), next stage (relock)
+       overlap at least 389 % of a step. Model, ``make standby`` on the CI rehearsal's blocks
+       (2026-12-21): relock at most 972 ns with the lock point 20 mV inside the range and 1 %
+       drift toward it; whether vctl stays inside the range is not printed.
+     - met (vco bench, relock), open (vctl range in the relock)
    * - R4
      - Standby at any N with ±1 % drift. A 20 µA helper gives a time constant of 210 to 233 ns,
        so relock takes 1.25 to 1.4 µs.
@@ -88,8 +95,10 @@ Review of the plan
        helper, so fb starts aligned. The relock design target is 0.8 µs.
      - ``make standby`` at N = 20 and 28, ss and ff, ±1 % drift, lock vctl at a band edge.
        Relock within 800 ns.
-     - not yet run
-     - next stage
+     - Model, ``make standby`` (reference-stepped mode, every N from 20 to 28) on the CI
+       rehearsal's blocks of 2026-12-20, run on 2026-12-21. Worst relock 768 / 972 / 652 ns at
+       tt / ss / ff, with the lock point 20 mV inside the usable range and 1 % drift toward it.
+     - open at ss (800 ns target); the relock row's 1 µs holds
    * - R5
      - Locked at N = 20, a write of 28. N written in standby, or standby during band search.
        Acquire had no time-out, and a band re-search skipped the trim.
@@ -100,8 +109,10 @@ Review of the plan
      - RTL and model cases 20 → 28 and 28 → 20 while locked, N written in standby, standby during
        band search and a ring held off-band. Each ends locked within the cold-start limit with a
        cold start's codes.
-     - not yet run
-     - next stage
+     - Logic bench (bench/logic.py, RTL in Icarus against the model, run of 2026-12-21): cases
+       change_n20_to_n28, change_n28_to_n20, n_written_in_standby, standby_in_band_search and
+       ring_off_band each end locked with a cold start's codes; 0 mismatching cycles in 47 cases.
+     - met
    * - R6
      - fmin, fmax, band overlap and the model's Kvco at every corner. An unloaded ring runs about
        one band step fast, so fmax passes on the bench and misses 7.0 GHz in the product.
@@ -126,7 +137,8 @@ Review of the plan
      - The offset bench at N = 20 and 28 with lf and pfd. The loop's spur figures once with the
        time step halved. The logic's synchronisers and input constraints.
      - not yet run
-     - open (offset bench, halved-step spurs), next stage (logic)
+     - open (offset bench, halved-step spurs, input constraints with the flow); the
+       synchronisers of lk, sk, sleep and rst_n are in the RTL
 
 Review of the first transistor loop
 -----------------------------------
@@ -190,8 +202,11 @@ Review of the first transistor loop
      - The offset bench and the loop's settling run at refin duty 45 % and 55 % with the
        calibrated code, as rows of the project's own configuration. The model's
        reference-stepped mode runs the calibration.
-     - not yet run
-     - next stage
+     - Model and RTL, logic bench of 2026-12-21: the calibration at refin duty 45 % and 55 %
+       (cases duty45_n28_tt, duty55_n22_tt, duty47.5_n20_ff) leaves B within 2 ps of A. The
+       transistor runs wait for the refbuf trim and the pump's ben port, which are not in this
+       landing.
+     - open (transistor runs)
    * - R11 (case 2)
      - Band 8 at vctl = 0.35 V, tt process, runs at 6.140 / 6.036 / 5.778 GHz at −40 / 25 /
        125 °C. That drift of 6.0 % meets +5.8 to +7.5 % of upward tuning at tt and +2.8 to +4.3 %
@@ -206,7 +221,8 @@ Review of the first transistor loop
      - Schematic, vco bench, CI rehearsal of 2026-12-20, 18:45 UTC (.ci/run on a clean clone). Drift of a fixed band near 6 GHz over -40 to 125 C and
        vdd +-5 %: 0.63 / 2.88 / 1.32 % at tt / ss / ff. Per-band tuning at least 12.07 /
        8.81 / 13.93 %.
-     - open (drift at ss), met (tuning), next stage (relock)
+     - open (drift at ss; the model's relock runs with 1 % drift, not the bench's), met
+       (tuning)
    * - R12 (case 3)
      - The pump alone at code 8 gives 11.3 / 4.8 / −1.3 nA of offset at 0.18 V, vdd/2 and
        vdd − 0.18 V (tt). The 12.6 nA of movement, about 1 ps, is never seen by a bench at
@@ -259,8 +275,10 @@ Review of the revised plan
        cancel, and the calibrated state is the symmetric ping-pong.
      - The offset bench runs the calibration rule itself, with no ideal code, at refin duty 45 %
        and 55 %.
-     - not yet run
-     - next stage
+     - Schematic, skewcmp's first cut (bench/skewcmp.py, 2026-12-21, seeds 1 to 20): input
+       offset 5.34 mV at tt and 8.75 mV at ff at 3σ against 5 mV, kickback 0.88 and 1.08 mV.
+       The offset bench's calibration run waits for the refbuf trim.
+     - open
    * - R15
      - Standby, N = 24, tt, 1 % drift. The wake acquired with ben = 0 and calibrated again, so the
        lock flag came at 546 cycles (2.2 µs), with the bandwidth below 7 MHz until then.
@@ -269,8 +287,10 @@ Review of the revised plan
        Only the cold sequence and a change of N calibrate again, and relock takes about 188
        cycles (0.75 µs).
      - ``make standby`` at N = 20 and 28, ss and ff, ±1 % drift. Relock within 0.8 µs.
-     - not yet run
-     - next stage
+     - Model and RTL: the wake keeps d and starts with ben = 1 (logic bench cases
+       standby_plus_n24_tt and standby_minus_n24_tt, 2026-12-21). ``make standby``: worst relock
+       972 ns at ss (see R4).
+     - open at ss
    * - R16
      - Loop bench, tt, N = 24. A behavioural ring fitted to oscillator runs may sit 1 % from the
        whole deck, so the phase walks 32 ps a period and slips a ring cycle within six periods.
@@ -314,5 +334,8 @@ Review of the revised plan
        (cold start about 7.4 µs).
      - The refbuf trim's step and span printed at every corner. The duty cases of R10 at
        N = 20.
-     - not yet run
-     - next stage
+     - Schematic, a refbuf with the trim in its own bench (2026-12-21): largest step 1.16 /
+       1.41 / 1.06 ps at tt / ss / ff, span −130 to +126 ps at ff, monotonic. That refbuf is not
+       in this landing: its fixed match on ck delayed ck, clk and refd by about 190 ps, which the
+       pump bench's timing does not yet follow.
+     - open

@@ -1,0 +1,190 @@
+"""Tests of the reference-stepped mode."""
+import copy
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import logic, loop, stepped, trim
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def blocks(corner="tt"):
+    return trim.load_blocks(os.path.join(CASES, "blocks-%s.json" % corner))
+
+
+def locked_analog(b, n, offset_ps):
+    """An analog loop held as the logic holds it in LOCKED, at the lock voltage of N's band,
+    with the ring OFFSET_PS ahead of the lock point. Returns (analog, outputs, band)."""
+    a = stepped.Analog(b, seed=3)
+    band = b["lock"][n]["band"]
+    code = 8
+    v = a.ring.lock_voltage(band, n * trim.F_CLOCK)
+    a.vctl = a.vc1 = v
+    a.ring_on = a.dividing = True
+    a.n = a.ratio = n
+    a.theta = 1000.0
+    a.next_edge = a.theta
+    a.anchor = (a.theta, 0, n)
+    # Put the ring at the sampler's zero, then OFFSET_PS ahead
+    a.theta += (a.characteristics[n].zero_ps + offset_ps) * 1e-12 * n * trim.F_CLOCK
+    out = {"state": 8, "b": band, "g": code, "d": 128, "ben": 1, "r": n // 2 - 10, "pre_lo": 0,
+           "pre_mid": 0, "pre_hi": 0, "pfd_en": 0, "pd_vco": 0, "pd_sspd": 0, "pd_cp": 0,
+           "div_rst": 0, "lock": 1, "rdata": 0}
+    return a, out, band
+
+
+def fall_time(t, error, share):
+    """First time at which ERROR falls below SHARE of its first value."""
+    k = np.nonzero(np.abs(error) < share * abs(error[0]))[0]
+    assert k.size, "the error never fell below %.2f of its start" % share
+    return t[k[0]]
+
+
+def test_phase_step_settles_at_the_loop_rate():
+    b = blocks()
+    n = 24
+    a, out, band = locked_analog(b, n, 10.0)
+    edges = 150
+    lead = []
+    for k in range(1, edges + 1):
+        lead.append(a.lead_ps(k - 1))
+        a.interval(k, out)
+    t = np.arange(edges) * stepped.T_REF
+    # Take Kpd at the zero and Kvco at the lock voltage, as the stepped loop sees them
+    kpd = b["sampler"][n]["kpd_v_per_rad"]
+    v = a.vctl
+    kvco = (a.frequency(band, v + 0.01) - a.frequency(band, v - 0.01)) / 0.02
+    f = b["filter"]
+    p = loop.Loop(kpd=kpd, gm=b["gm_s"][8], r=f["r_ohm"], c1=f["c1_f"], c2=f["c2_f"],
+                  kvco=2 * math.pi * kvco, n=n, t_ref=stepped.T_REF)
+    expected = 10.0 * (1 - loop.step_response(p, t))
+    for share in (0.5, 0.2):
+        model_time = fall_time(t, np.array(lead), share)
+        loop_time = fall_time(t, expected, share)
+        assert abs(model_time / loop_time - 1) <= 0.2, (share, model_time, loop_time)
+
+
+def test_phase_step_sign():
+    # Check the loop pulls a leading ring back, not away
+    a, out, band = locked_analog(blocks(), 24, 20.0)
+    for k in range(1, 6):
+        a.interval(k, out)
+    assert 0 < a.lead_ps(5) < 18.0
+
+
+def wake_band_check(b, at_edge):
+    """Lock at N = 24, optionally move the lock to the band's edge, then standby with +1 % drift
+    and wake. Returns (band before, band after the wake's check, the check's deviation)."""
+    run, cycles = stepped.cold(b, 24)
+    assert cycles is not None
+    if at_edge:
+        stepped.lock_at_edge(run, 1)
+        assert run.settle(256) is not None
+    band = run.out["b"]
+    run.drive["sleep"] = 1
+    run.until(run.in_state(stepped.STATE["STANDBY"]), 8)
+    run.cycles(10)
+    run.analog.drift *= 1.01
+    run.drive["sleep"] = 0
+    assert run.until(run.in_state(stepped.STATE["PRESET"]), 100)
+    return band, run.out["b"], logic.deviation(run.logic.reg.last_count, 24)
+
+
+def test_wake_band_check_moves_band_only_beyond_two_counts():
+    b = blocks()
+    # A lock near pre_mid: +1 % moves the count by less than one
+    before, after, dev = wake_band_check(b, at_edge=False)
+    assert abs(dev) <= 40 and after == before
+    # A lock at the band's low edge: the count at pre_mid is far above the target
+    before, after, dev = wake_band_check(b, at_edge=True)
+    assert dev > 40 and after == before + 1
+
+
+def test_cold_start_locks_within_limit():
+    run, cycles = stepped.cold(blocks(), 28)
+    assert cycles is not None and cycles * stepped.CYCLE_NS <= 10000
+    assert run.out["lock"] == 1 and abs(run.lead) <= stepped.PHASE_LIMIT_PS
+
+
+def test_skew_calibration_at_duty_error():
+    run, cycles = stepped.cold(blocks(), 28, duty=0.45)
+    assert cycles is not None
+    assert abs(run.analog.skew_ps(run.out["d"])) <= 2.0
+    assert run.out["d"] != 128
+
+
+def test_trace_times():
+    assert stepped.trace_times([10e-12, 2.5e-9]) == [50, 2500]
+    assert stepped.trace_times([3.99e-9]) == [3950]
+    with pytest.raises(ValueError):
+        stepped.trace_times([1e-9, 2e-9, 3e-9, 3.9e-9])
+
+
+def test_case_trace_replays_through_the_logic():
+    case = stepped.case_reset_in(blocks(), "BIAS")
+    trace = logic.parse_trace(case.lines, case.name)
+    assert trace.name == "reset_in_bias" and len(trace) == case.figures["cycles"]
+    assert trace.replay() == []
+    assert case.failures == []
+
+
+def test_missing_blocks_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        trim.load_blocks(str(tmp_path / "none.json"))
+
+
+def test_garbled_blocks_fail(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        trim.load_blocks(str(path))
+    b = blocks()
+    for key in ("oscillator_points", "filter", "sampler"):
+        broken = copy.deepcopy(b)
+        del broken[key]
+        with pytest.raises(ValueError):
+            stepped.check_blocks(broken)
+    broken = copy.deepcopy(b)
+    broken["oscillator_points"] = [p for p in b["oscillator_points"] if p[0] == 15]
+    with pytest.raises(ValueError):
+        stepped.Ring(broken)
+    with pytest.raises(ValueError):
+        stepped.cold_start(dict(b, corner="xx"))
+
+
+def test_strip_blocks(tmp_path):
+    source = tmp_path / "blocks.json"
+    full = json.load(open(os.path.join(CASES, "blocks-tt.json")))
+    full["noise"] = {"ratio": 24}
+    source.write_text(json.dumps(full))
+    target = tmp_path / "out.json"
+    tool = os.path.join(ROOT, "tools", "strip_blocks.py")
+    done = subprocess.run([sys.executable, tool, str(source), str(target), "a run"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    out = json.load(open(target))
+    assert "noise" not in out and out["generated_by"].startswith("tools/strip_blocks.py from a run")
+    del full["gm_s"]
+    source.write_text(json.dumps(full))
+    done = subprocess.run([sys.executable, tool, str(source), str(target), "a run"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "gm_s" in done.stderr
+
+
+def test_committed_blocks_name_their_generator():
+    for corner in ("tt", "ss", "ff"):
+        b = json.load(open(os.path.join(CASES, "blocks-%s.json" % corner)))
+        assert b["generated_by"].startswith("tools/strip_blocks.py")
+        assert b["corner"] == corner and "noise" not in b
+
+
+def test_logic_cases_need_every_corner():
+    with pytest.raises(ValueError):
+        stepped.logic_cases({"tt": blocks("tt"), "ss": blocks("ss")})

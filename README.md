@@ -7,7 +7,7 @@ the reference at both reference edges and a pulser-free transconductance pump dr
 filter, so in lock no divider is in the loop; a divider, a dead-zone PFD with a small helper pump and a
 lock detector serve acquisition. It is a pre-layout design on the ASAP7 predictive FinFET models in
 ngspice 45, 0.7 V +-5 %, -40 to 125 C, with a Python phase-domain model (model/) and SystemVerilog
-control logic (still to come: see the pending list). The requirements are the specification's; its
+control logic (rtl/). The requirements are the specification's; its
 check is the locked limits file signoff/putbackpll.limits.toml.
 
 ## Block diagram
@@ -75,7 +75,82 @@ the item stays in signoff/pending.
 `make model CORNER=ff` measures the blocks at that corner (the sampler's characteristic at N = 20,
 24 and 28, the pump's Gm per code, the ring's bands and local gain, the noise of the ring, sampler,
 pump and filter) and prints the bandwidth, phase margin and jitter that the phase-domain model gives
-after the gain trim at every N. Cold start and relock come with the logic.
+after the gain trim at every N, and the cold start and relock of its reference-stepped mode, which
+runs the control logic's algorithm (model/logic.py, a cycle-by-cycle copy of the RTL) around the
+fitted blocks.
+
+| command | what it does |
+|---|---|
+| `make standby CORNER=ss` | the model through standby and wake at +1 % and -1 % drift, every N, on the corner's fitted blocks (the last `make model` run's, else those of the last CI rehearsal in tests/cases/); prints each relock and the worst |
+| `make logic` | the RTL bench: the reset test and every case of the reference-stepped mode replayed into the RTL in Icarus |
+| `make wireload CORNER=tt` | the vco, offset, model and loop benches again with every wire load doubled, each figure beside its 0.15 fF value (about 215 core-minutes a corner) |
+| `make delay CORNER=tt` | design review R1's delay bench: where fb sits against refd, the dead zone and the lock window |
+| `make acquire` | the whole transistor loop at N = 28 acquiring from fb one ring period late (about 45 minutes at tt) |
+
+## Control logic
+
+The control logic (rtl/, top module putbackpll_logic) is synchronous SystemVerilog clocked by clk,
+the buffered reference at 250 MHz. After reset it waits 32 cycles for the bias, searches the 16
+bands with 64-cycle counting windows (divn at ÷10, so fb = f / 20), measures the ring's gain at
+pre_lo and pre_hi with two 256-cycle windows each and takes the pump code g from the trim table,
+presets the filter to pre_mid, and lets the PFD helper pull the ring in. Once lk has read 1 for 8
+cycles in a row it powers up the sampler and pump with pair A alone (ben = 0), and after 64 more
+such cycles it disables the helper, calibrates the A/B skew by a binary search of the ckb delay code
+d (8 steps of 20 cycles, a majority of 16 skewcmp decisions each), sets ben = 1 and raises lock.
+Acquisition times out after 256 cycles, and a second time-out searches the bands again. Four
+misses of lk in a block of 64 cycles while locked set the sticky loss-of-lock bit and return to the
+helper.
+
+In standby (the sleep input or the CTRL register) the ring, sampler, pump and comparator are
+powered down and the codes are held. A wake with valid codes and an unchanged N presets the filter
+for 8 cycles, checks the band in one window (it moves b by one when the count is off by more than
+2), resets the divider for one cycle and starts the helper with ben = 1 and the held skew code. A
+wake after an N write, or before the codes were ever valid, runs the cold sequence from the band
+search.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 250 MHz clock from refbuf |
+| rst_n | in | reset, asserted low; asynchronous assert, released through two flops |
+| sleep | in | standby request, two-flop synchroniser |
+| fb | in | divider output, counted in its own domain |
+| lk, sk | in | lock detector and skew comparator outputs, two-flop synchronisers |
+| addr[3:0], wdata[7:0], we | in | register bus, sampled on the rising clk edge |
+| rdata[7:0] | out | register read data, registered |
+| b[3:0], g[3:0], d[7:0] | out | band, pump gain and ckb delay codes |
+| ben | out | pump pair B enable |
+| r[2:0] | out | divn ratio, ÷(10 + r) |
+| pre_lo, pre_mid, pre_hi | out | filter presets |
+| pfd_en | out | PFD helper enable |
+| pd_vco, pd_sspd, pd_cp, div_rst | out | power-downs and divider reset |
+| lock | out | lock flag |
+| state[3:0] | out | sequencer state (as STATUS) |
+
+| addr | register | read | write |
+|---|---|---|---|
+| 0 | CTRL | bit 0 standby | bit 0 standby; other bits must be 0 |
+| 1 | N | the ratio in use, reset 24 | even 20 to 28; restarts at the band search |
+| 2 | BAND | b | manual band, in standby or the error state only |
+| 3 | GAIN | g | manual gain, as BAND |
+| 4 | SKEW | d, reset 128 | manual skew code, as BAND |
+| 5 | STATUS | state, lock (bit 4), sticky loss of lock (bit 5), sticky error (bit 6) | a 1 in bit 5 or 6 clears it |
+| 6, 7 | COUNT | last window's count, 11 bits | not writable |
+| 8, 9 | DIFF | last trim difference, 12 bits | not writable |
+
+A write that is not allowed (an odd or out-of-range N, a manual code while the loop runs, a
+read-only address) changes nothing and sets the sticky error bit. A trim whose count difference
+falls where the table's code saturates ends in the error state with the same bit set; an N write,
+standby or reset leaves it.
+
+| state | code | state | code |
+|---|---|---|---|
+| RESET | 0 | SKEWCAL | 7 |
+| BIAS | 1 | LOCKED | 8 |
+| BAND | 2 | STANDBY | 9 |
+| TRIM | 3 | WAKE_PRESET | 10 |
+| PRESET | 4 | WAKE_BAND | 11 |
+| HELPER | 5 | ERROR | 12 |
+| SETTLE | 6 | | |
 
 ## How the sign-off judges each row
 
@@ -84,12 +159,20 @@ after the gain trim at every N. Cold start and relock come with the logic.
 | vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C; the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply at the corner's own temperature | fmin, fmax, band_overlap, vco_drift, vco_tuning, vco_kvco_chord |
 | offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, each at the pump code that the trim gives there, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V; a seed whose pump current has no zero within 0.45 of a ring period stops the bench | static_phase |
 | model (bench/model.py) | the block measurements above, the loop filter measured from its netlist, and the phase-domain model (model/) with the gain trim replayed from quantised counts | bw_min, bw_max, phase_margin, jitter |
+| logic (bench/logic.py), tt only | the reset test, 42 cases of the model's reference-stepped mode (cold start at every N on the three corners' fitted blocks, standby and wake, changes of N, illegal writes, a trim that cannot succeed, duty 45 and 55 %, reset in every state) and 4 seeded random traces, replayed into the RTL in Icarus, every output compared each cycle | logic_failures, logic_cases |
+| wireload (bench/wireload.py) | the vco bench again with every wire load at 0.3 fF, at the corner's own temperature | wire_fmin, wire_fmax, wire_band_overlap |
+| delay (bench/delay.py) | the tap, divider, clock and replica delays at N = 20 and 28 in the whole deck, and the pfd's dead zone and the lock window from the helper's charge and lk against a stepped fb | r1_offset, r1_dead_zone, r1_dead_zone_margin, r1_window_margin |
 | loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring, a settling run with that ring and behavioural dividers and every other block on transistors, then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late | locked_tt, locked, spur_250m, spur_500m, power, model_match |
 
-The sign-off also plants one circuit fault in a copy of the project, tests/faults/model-c2-drawn-as-c1.patch
-(the filter's C2 drawn with C1's value), and expects phase_margin to fail with it.
+The sign-off also plants one circuit fault and one logic fault, each in a copy of the project:
+tests/faults/model-c2-drawn-as-c1.patch (the filter's C2 drawn with C1's value) must fail
+phase_margin, and tests/faults/logic-skew-step-direction.patch (the skew calibration steps the
+ckb delay the wrong way) must fail logic_failures. The rows wire_locked, wire_spur_250m,
+wire_spur_500m and wire_static_phase are not run in CI (see signoff/pending): `make wireload` runs
+them.
 
-The rows vco_drift, vco_tuning and vco_kvco_chord are the project's own (design review R11 and R8);
+The rows vco_drift, vco_tuning and vco_kvco_chord (design review R11 and R8) and the r1_* rows
+(R1) are the project's own;
 every other row is the specification's. The gain trim's table, model/trim_table.csv, is generated
 by model/make_trim_table.py from the model bench's block measurements at tt, ss and ff.
 
