@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""putbackpll delay bench: where fb sits against refd in lock, at one corner.
-
-Run as a command bench with the SIGNOFF_* variables set. In $SIGNOFF_DIR it simulates:
-
- 1. oscillator runs (bench/vcosweep.py on the loads in use): the band whose frequency at vdd/2 is
-    nearest N x 250 MHz, for N = 20 and 28;
- 2. the chain runs, one for each N: the whole transistor deck open-loop (bench/loop.sp, vctl held
-    at vdd/2 on that band, pump and helper off, divn at r for N). From the edges it takes the
-    delays p0 -> div2's tap -> q -> fb and refin -> ck, clk -> refd. When the sampler holds p0's
-    rising crossing at ck, fb sits delta = tap + div2 + divn - (clk - ck) - replica from refd,
-    wrapped into half a ring period either side, as the divider can only pick a whole ring edge;
- 3. the window runs: the pfd with its helper enabled and the lock detector, ref from refbuf's clk,
-    fb from a copy of divn's output stage stepped against refd from one reference period to the
-    next; a coarse pass of 10 ps steps, then 2 ps steps over each edge. The dead-zone half-width is the offset at
-    which the helper's charge a period reaches 1 ps of its current, the window w the last offset
-    at which lk reads 1.
-
-With --acquire it runs instead the transistor acquisition at N = 28 started one ring period off
-(acquire() below). The bench exits non-zero when a simulation fails or a figure cannot be measured.
-"""
+"""putbackpll delay bench."""
 import os
 import re
 import sys

@@ -1,41 +1,5 @@
 #!/usr/bin/env python3
-"""putbackpll skew comparator bench"""
-# Measures spice/skewcmp.sp at one corner and prints:
-#   skewcmp_offset3s_mv    3 sigma of the offset over seeds 1 to 20, in held differences
-#   skewcmp_kickback_mv    largest move of the sampler's held difference (A or B) that the
-#                          comparator causes, at the skew where B reads as A (after calibration)
-#   skewcmp_power_uw       supply power over a reference period, comparator alone
-#   skewcmp_gain_mv_per_ps B's held difference per ps of skew at the sampler
-#   skewcmp_sk_margin_ns   shortest time between a move of sk and a rising edge of ck
-#   bench_wall_s
-#
-# Method:
-#  1. Sampler run. The oscillator runs of the sampler bench (bench/sampler.py tuning) place the
-#     transistor ring at 24 x 250 MHz and record p0, played back as a Fourier series. refbuf,
-#     clocked from a 250 MHz source through 200 Ohm, and the bias drive six samplers, each with
-#     the pump on its held nodes as in use. Sampler k reads the ring with A at the clock edge and
-#     B late by SKEWS[k] (the ring source's delay moves smoothly between A's and B's edges). The
-#     first three carry a comparator, the other three are the same without it. The held
-#     differences are averaged over the hold as the pump sees it, in the second reference period.
-#     The gain is the slope of B's held difference over the skew; the kickback is the change of A's
-#     and B's held differences that the comparator makes, interpolated to the skew where B's held
-#     difference equals A's. The same run checks the sign: sk must read 1 where B's held
-#     difference lies below A's (B late on the rising ring edge) and 0 where above.
-#  2. Offset runs. Ideal held inputs: each held node is an ideal source behind an ideal switch
-#     (HOLD_RON) that tracks while its clock is low, onto the sampler's hold capacitor and the
-#     pump's gates (HOLD_C). The clocks come from refbuf as in use. A's difference is zero, and B's
-#     is the bisection's trial value for each instance. Every seed's comparator has delvtrand =
-#     15 mV / sqrt(nfin) x a normal draw (numpy default_rng(seed), as the offset bench draws).
-#     Each run starts inside an A hold, so that its operating point is the auto-zeroed state, and
-#     the comparator decides once on the next whole A hold and the B hold after it. A bisection
-#     of BISECT_STEPS runs narrows each instance's trip point. The comparator's charge sharing
-#     makes the held difference a fraction of the inputs' (about 0.4), so each trip point is
-#     given as the held difference B - A there, from a line through the instance's trials. Two
-#     decks run side by side. A nominal instance and a powered-down one ride in the first deck.
-#
-# Cost at tt: about 6 minutes for the oscillator and sampler runs, and two decks of about 2.5
-# minutes each an offset step, so about 30 core-minutes in all with 5 steps, three times the
-# budget of 10.
+"""putbackpll skew comparator bench."""
 import os
 import sys
 import time

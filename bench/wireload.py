@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
 """putbackpll wire load bench."""
-# Every wire load doubled: the vco, offset, model and loop benches run again as they are, on the
-# netlist and header that signoff handed this bench, with PUTBACKPLL_CW = 0.3f in place of 0.15f.
-# Each part runs as a subprocess in a folder of its own under $SIGNOFF_DIR, and this bench prints
-# the figures that the wire rows read, under these names:
-#
-#   part    bench            figures
-#   vco     bench/vco.py     fmin_ghz fmax_ghz overlap_pct (slope grid, no drift runs)
-#   offset  bench/offset.py  spe3s_ps
-#   model   bench/model.py   bw_min_mhz bw_max_mhz pm_min_deg jitter_ps (the model refitted)
-#   loop    bench/pll.py     locked spur250_dbc spur500_dbc (the CI runs, never the whole run)
-#
-# --parts picks the parts (default vco, which is what CI can afford). --compare runs each part at
-# 0.15f as well and prints NAME_cw015 and NAME_move (doubled less nominal, in the figure's unit).
-# make wireload sets PUTBACKPLL_WIRE_PARTS and PUTBACKPLL_WIRE_COMPARE=1 for the same, since
-# signoff runs the bench's command as the configuration gives it.
-#
-# A part that exits non-zero, or misses or garbles a figure, prints none of its figures; the other
-# parts still run, and the bench exits 1 with the failing parts named on stderr.
 import argparse
 import math
 import os

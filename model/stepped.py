@@ -654,7 +654,8 @@ def acquisition(blocks, ratios=(20, 28), phases=START_PHASES):
             progress("acquisition %s N = %d, fb offset %+g ps: %d of %d start phases lock on "
                      "the aligned edge%s, least hand-over margin %.1f ps"
                      % (blocks["corner"], n, offset, len(locked), phases,
-                        ", slowest %.3f us" % max(locked) if locked else "", min(margins)))
+                        ", slowest %.3f us" % max(locked) if locked else "",
+                        min(margins) if margins else float("nan")))
     return out
 
 
@@ -664,25 +665,38 @@ def figures(blocks):
     cold_times, cold_worst = cold_start(blocks)
     relock_times, relock_worst = relock(blocks)
     acquired = acquisition(blocks)
-    if cold_worst is None or relock_worst is None:
-        raise ValueError("the stepped model did not lock: cold start %s, relock %s"
-                         % (cold_times, relock_times))
-    lines = [("coldstart_us", cold_worst, "%.3f"), ("relock_ns", relock_worst, "%d")]
+
+    # Leave out a figure whose runs did not all lock, so that its row fails for want of it while
+    # the bench's other figures still stand
+    lines = []
+    if cold_worst is None:
+        progress("the stepped model did not lock in every cold start, so coldstart_us is not "
+                 "printed: %s" % cold_times)
+    else:
+        lines.append(("coldstart_us", cold_worst, "%.3f"))
+    if relock_worst is None:
+        progress("the stepped model did not lock in every wake, so relock_ns is not printed: %s"
+                 % relock_times)
+    else:
+        lines.append(("relock_ns", relock_worst, "%d"))
     ratios = sorted({key[0] for key in cold_times})
     for n in ratios:
-        lines.append(("coldstart_n%d_us" % n,
-                      max(t for key, t in cold_times.items() if key[0] == n), "%.3f"))
+        times = [t for key, t in cold_times.items() if key[0] == n]
+        if None not in times:
+            lines.append(("coldstart_n%d_us" % n, max(times), "%.3f"))
     for n in ratios:
         for sign, word in ((1, "plus"), (-1, "minus")):
-            lines.append(("relock_n%d_%s_ns" % (n, word),
-                          max(t for key, t in relock_times.items() if key[:2] == (n, sign)), "%d"))
+            times = [t for key, t in relock_times.items() if key[:2] == (n, sign)]
+            if None not in times:
+                lines.append(("relock_n%d_%s_ns" % (n, word), max(times), "%d"))
     for n in sorted({key[0] for key in acquired}):
         times = [t for key, value in acquired.items() if key[0] == n for t in value[0]]
         margins = [m for key, value in acquired.items() if key[0] == n for m in value[1]]
         locked = [t for t in times if t is not None]
         lines += [("acquire_n%d_locked" % n, len(locked), "%d"),
-                  ("acquire_n%d_runs" % n, len(times), "%d"),
-                  ("acquire_n%d_handover_margin_ps" % n, min(margins), "%.1f")]
+                  ("acquire_n%d_runs" % n, len(times), "%d")]
+        if margins:
+            lines.append(("acquire_n%d_handover_margin_ps" % n, min(margins), "%.1f"))
         if locked:
             lines.append(("acquire_n%d_slowest_us" % n, max(locked), "%.3f"))
     return lines

@@ -188,3 +188,16 @@ def test_committed_blocks_name_their_generator():
 def test_logic_cases_need_every_corner():
     with pytest.raises(ValueError):
         stepped.logic_cases({"tt": blocks("tt"), "ss": blocks("ss")})
+
+
+def test_figures_leave_out_an_unlocked_worst(monkeypatch):
+    # A run that never locks leaves its worst line out, so that its row fails for want of it
+    monkeypatch.setattr(stepped, "cold_start", lambda blocks: ({(20, -15.0): None,
+                                                                 (20, 15.0): 7.0}, None))
+    monkeypatch.setattr(stepped, "relock", lambda blocks: ({(20, 1, -15.0): 800,
+                                                            (20, -1, -15.0): 900}, 900))
+    monkeypatch.setattr(stepped, "acquisition", lambda blocks: {(20, -15.0): ([None], [])})
+    names = {name: value for name, value, form in stepped.figures({"corner": "tt"})}
+    assert "coldstart_us" not in names and "coldstart_n20_us" not in names
+    assert names["relock_ns"] == 900 and names["relock_n20_minus_ns"] == 900
+    assert names["acquire_n20_locked"] == 0 and "acquire_n20_handover_margin_ps" not in names
