@@ -581,50 +581,52 @@ def offsets(corner):
     return parameter("refd_offset_ps", corner)
 
 
-def cold_start(blocks, ratios=RATIOS):
+def cold_runs(blocks, ratios=RATIOS):
+    """A cold start at every N and both ends of the fb offset: {(n, offset): (run, cycles)}."""
+    check_blocks(blocks)
+    return {(n, offset): cold(blocks, n, offset_ps=offset)
+            for n in ratios for offset in offsets(blocks["corner"])}
+
+
+def cold_start(blocks, ratios=RATIOS, runs=None):
     """Cold start at every N and both ends of the fb offset, from reset release to the output
     within PHASE_LIMIT_PS of the divider-aligned lock point with the lock flag set:
-    {(n, offset): us or None}, and the worst."""
-    check_blocks(blocks)
+    {(n, offset): us or None}, and the worst. RUNS are cold_runs' where already made."""
+    runs = runs or cold_runs(blocks, ratios)
     times = {}
-    for n in ratios:
-        for offset in offsets(blocks["corner"]):
-            run, cycles = cold(blocks, n, offset_ps=offset)
-            times[(n, offset)] = None if cycles is None else cycles * CYCLE_NS / 1e3
-            progress("cold start %s N = %d, fb offset %+g ps: %s, %d edges" % (
-                blocks["corner"], n, offset,
-                "no lock" if cycles is None else "%.3f us" % times[(n, offset)], run.k))
+    for (n, offset), (run, cycles) in runs.items():
+        times[(n, offset)] = None if cycles is None else cycles * CYCLE_NS / 1e3
+        progress("cold start %s N = %d, fb offset %+g ps: %s, %d edges" % (
+            blocks["corner"], n, offset,
+            "no lock" if cycles is None else "%.3f us" % times[(n, offset)], run.k))
     return times, worst(times.values())
 
 
-def relock(blocks, ratios=RATIOS):
+def relock(blocks, ratios=RATIOS, runs=None):
     """Relock after standby and a drift of +1 % and -1 %, the lock at the band's edge that the
     drift pushes it toward, with ben = 1 and the held skew code, at both ends of the fb offset:
     from the wake to the output within PHASE_LIMIT_PS of the lock point for SETTLED_EDGES edges.
-    Returns {(n, sign, offset): ns or None}, and the worst."""
-    check_blocks(blocks)
+    Returns {(n, sign, offset): ns or None}, and the worst. Each starts from a copy of the cold
+    start in RUNS (cold_runs'), made here where not given."""
+    runs = runs or cold_runs(blocks, ratios)
     times = {}
-    margins = []
-    for n in ratios:
-        for offset in offsets(blocks["corner"]):
-            base, cycles = cold(blocks, n, offset_ps=offset)
-            for sign in (1, -1):
-                if cycles is None:
-                    times[(n, sign, offset)] = None
-                    continue
-                run = copy.deepcopy(base)
-                v = lock_at_edge(run, sign)
-                settled = run.settle(4 * SETTLED_EDGES)
-                run.handovers = []
-                relocked = None if settled is None else standby_wake(run, sign)
-                t = None if relocked is None else relocked * CYCLE_NS
-                times[(n, sign, offset)] = t
-                margins.append(min(run.handovers, default=None))
-                progress("relock %s N = %d, drift %+d %%, fb offset %+g ps, lock at %.3f V: %s%s"
-                         % (blocks["corner"], n, sign, offset, v,
-                            "no relock" if t is None else "%d ns" % t,
-                            "" if margins[-1] is None else
-                            ", hand-over margin %.1f ps" % margins[-1]))
+    for (n, offset), (base, cycles) in runs.items():
+        for sign in (1, -1):
+            if cycles is None:
+                times[(n, sign, offset)] = None
+                continue
+            run = copy.deepcopy(base)
+            v = lock_at_edge(run, sign)
+            settled = run.settle(4 * SETTLED_EDGES)
+            run.handovers = []
+            relocked = None if settled is None else standby_wake(run, sign)
+            t = None if relocked is None else relocked * CYCLE_NS
+            times[(n, sign, offset)] = t
+            margin = min(run.handovers, default=None)
+            progress("relock %s N = %d, drift %+d %%, fb offset %+g ps, lock at %.3f V: %s%s"
+                     % (blocks["corner"], n, sign, offset, v,
+                        "no relock" if t is None else "%d ns" % t,
+                        "" if margin is None else ", hand-over margin %.1f ps" % margin))
     return times, worst(times.values())
 
 
@@ -662,8 +664,10 @@ def acquisition(blocks, ratios=(20, 28), phases=START_PHASES):
 def figures(blocks):
     """The stepped mode's figures at one corner as (name, value, format) lines: the worst, then
     each N's worst over the fb offset (and drift sign), then the acquisition."""
-    cold_times, cold_worst = cold_start(blocks)
-    relock_times, relock_worst = relock(blocks)
+    # Run each cold start once: the relocks start from copies of them
+    runs = cold_runs(blocks)
+    cold_times, cold_worst = cold_start(blocks, runs=runs)
+    relock_times, relock_worst = relock(blocks, runs=runs)
     acquired = acquisition(blocks)
 
     # Leave out a figure whose runs did not all lock, so that its row fails for want of it while

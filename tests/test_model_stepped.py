@@ -192,10 +192,11 @@ def test_logic_cases_need_every_corner():
 
 def test_figures_leave_out_an_unlocked_worst(monkeypatch):
     # A run that never locks leaves its worst line out, so that its row fails for want of it
-    monkeypatch.setattr(stepped, "cold_start", lambda blocks: ({(20, -15.0): None,
-                                                                 (20, 15.0): 7.0}, None))
-    monkeypatch.setattr(stepped, "relock", lambda blocks: ({(20, 1, -15.0): 800,
-                                                            (20, -1, -15.0): 900}, 900))
+    monkeypatch.setattr(stepped, "cold_runs", lambda blocks: {})
+    monkeypatch.setattr(stepped, "cold_start", lambda blocks, runs: ({(20, -15.0): None,
+                                                                       (20, 15.0): 7.0}, None))
+    monkeypatch.setattr(stepped, "relock", lambda blocks, runs: ({(20, 1, -15.0): 800,
+                                                                  (20, -1, -15.0): 900}, 900))
     monkeypatch.setattr(stepped, "acquisition", lambda blocks: {(20, -15.0): ([None], [])})
     names = {name: value for name, value, form in stepped.figures({"corner": "tt"})}
     assert "coldstart_us" not in names and "coldstart_n20_us" not in names
