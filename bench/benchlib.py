@@ -1,6 +1,8 @@
 """Corner context and deck writing shared by the command benches."""
+import atexit
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -28,6 +30,20 @@ def spice_number(text):
 
 def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for (the ngspice runs)."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        use = resource.getrusage(who)
+        total += use.ru_utime + use.ru_stime
+    return total
+
+
+def print_cpu():
+    """Print the bench's core time so far as bench_cpu_s; .ci/run sums these lines."""
+    print("bench_cpu_s = %.0f" % cpu_seconds(), flush=True)
 
 
 def workers():
@@ -60,6 +76,11 @@ class Context:
             raise spicerun.SimFailed("wire load %r is not a SPICE number" % self.cw)
         self.started = time.time()
         spicerun.spiceinit(self.dir)
+        # Print the core time however a bench run as a program ends
+        main = getattr(sys.modules.get("__main__"), "__file__", None) or ""
+        if os.path.dirname(os.path.abspath(main)) == os.path.join(ROOT, "bench"):
+            atexit.unregister(print_cpu)
+            atexit.register(print_cpu)
 
     def deck(self, title, body, tstop=None, tmax=None, saves=(), name="run", params=None,
              tops=(), netlist=None, analysis=None, header_extra=""):

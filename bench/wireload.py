@@ -219,7 +219,7 @@ def main(argv=None):
         elif args.compare:
             print("note: %s fails at %s as well as at %s" % (name, NOMINAL, DOUBLED))
         sys.stdout.flush()
-    print("bench_cpu_s = %.0f" % children_cpu())
+    benchlib.print_cpu()
     print("bench_wall_s = %.0f" % (time.time() - started), flush=True)
     for failure in failures:
         print("wireload part failed: %s" % failure, file=sys.stderr)
