@@ -142,11 +142,11 @@ def random_case(seed, cycles=RANDOM_CYCLES):
         drive["sleep"] = int(sleep_left > 0)
         if k > calm and rng.random() < 0.0002:
             drive["rst_n"] = 0
-        # Place the toy ring's fb edges
+        # Place the toy ring's fb edges, none while divn is held in reset
         times = []
-        if not out["pd_vco"]:
+        if not out["pd_vco"] and not out["div_rst"]:
             ghz = centre * (1 - 0.03 * (out["b"] - 8)) + spread * (out["pre_hi"] - out["pre_lo"])
-            divide = 20 if out["r"] == 0 and not out["pfd_en"] else 2 * (out["r"] + 10)
+            divide = 2 * (out["r"] + 10)
             phase += ghz * 4 / divide
             edges = int(phase)
             phase -= edges
@@ -192,7 +192,8 @@ def case_text(case):
 
 def check_case(case):
     """Parse a case's trace and replay it through the model: a trace that does not parse or that
-    the model does not reproduce is garbled."""
+    the model does not reproduce is garbled. Returns the text and where the trace breaks the
+    divider's rules."""
     text = case_text(case)
     try:
         trace = logic.parse_trace(text, case.name)
@@ -203,7 +204,7 @@ def check_case(case):
         k, field, recorded, model = differ[0]
         raise BenchFailed("garbled trace %s: edge %d %s is %d, the model gives %d"
                           % (case.name, k, field, recorded, model))
-    return text
+    return text, trace.divider_breaks()
 
 
 # --- The bench ---------------------------------------------------------------------------------
@@ -249,12 +250,14 @@ def main(argv=None):
         names = [case.name for case in cases]
         if len(set(names)) != len(names):
             raise BenchFailed("two cases share a name")
-        traces = []
+        traces, breaks = [], []
         for case in cases:
             path = os.path.join(folder, "%s.trace" % re.sub(r"[^A-Za-z0-9_.-]", "_", case.name))
+            text, found = check_case(case)
             with open(path, "w") as f:
-                f.write(check_case(case))
+                f.write(text)
             traces.append(path)
+            breaks.append(found)
 
         progress("%d cases on the RTL, %d at once" % (len(cases), JOBS))
 
@@ -262,21 +265,24 @@ def main(argv=None):
             return parse_result(simulate(trace_bench, "+trace=%s" % path))
 
         failures = reset_failures
-        for case, result in zip(cases, benchlib.run_all(replay, traces, JOBS)):
+        for case, found, result in zip(cases, breaks, benchlib.run_all(replay, traces, JOBS)):
             cycles, mismatches, lines = result
-            print("case %s: cycles %d, mismatches %d, model failures %d"
-                  % (case.name, cycles, mismatches, len(case.failures)), flush=True)
+            print("case %s: cycles %d, mismatches %d, model failures %d, divider rule breaks %d"
+                  % (case.name, cycles, mismatches, len(case.failures), len(found)), flush=True)
             for line in lines[:3]:
                 print("  %s" % line, flush=True)
             for text in case.failures:
                 print("  model: %s" % text, flush=True)
-            failures += mismatches + len(case.failures)
+            for text in found[:3]:
+                print("  divider: %s" % text, flush=True)
+            failures += mismatches + len(case.failures) + len(found)
     except BenchFailed as e:
         print("logic bench failed: %s" % e, file=sys.stderr, flush=True)
         return 1
     print("failures = %d" % failures)
     print("cases = %d" % (len(cases) + 1))
     print("bench_wall_s = %.1f" % (time.time() - started))
+    benchlib.print_cpu()
     return 0
 
 

@@ -53,10 +53,11 @@ RESTART_STATES = (BAND, TRIM, PRESET, HELPER, SETTLE, SKEWCAL, LOCKED, WAKE_PRES
 (ADDR_CTRL, ADDR_N, ADDR_BAND, ADDR_GAIN, ADDR_SKEW, ADDR_STATUS, ADDR_COUNT_LO, ADDR_COUNT_HI,
  ADDR_DIFF_LO, ADDR_DIFF_HI) = range(10)
 
-# Decoded outputs pd_vco, pd_sspd and pd_cp, pfd_en, div_rst, and whether r follows N
+# Decoded outputs pd_vco, pd_sspd and pd_cp, pfd_en, div_rst, and whether the loop runs at N.
+# BAND and TRIM hold div_rst while clear is high, and PRESET enables the pfd in its last cycle.
 DECODE = {
-    RESET:       (1, 1, 0, 1, True),
-    BIAS:        (1, 1, 0, 1, True),
+    RESET:       (1, 1, 0, 1, False),
+    BIAS:        (1, 1, 0, 1, False),
     BAND:        (0, 1, 0, 0, False),
     TRIM:        (0, 1, 0, 0, False),
     PRESET:      (0, 1, 0, 1, True),
@@ -64,12 +65,15 @@ DECODE = {
     SETTLE:      (0, 0, 1, 0, True),
     SKEWCAL:     (0, 0, 0, 0, True),
     LOCKED:      (0, 0, 0, 0, True),
-    STANDBY:     (1, 1, 0, 1, True),
-    WAKE_PRESET: (0, 1, 0, 0, False),
+    STANDBY:     (1, 1, 0, 1, False),
+    WAKE_PRESET: (0, 1, 0, 1, False),
     WAKE_BAND:   (0, 1, 0, 0, False),
-    ERROR:       (1, 1, 0, 1, True),
+    ERROR:       (1, 1, 0, 1, False),
 }
 PRE_MID_STATES = (BIAS, BAND, PRESET, WAKE_PRESET, WAKE_BAND)
+COUNT_STATES = (BAND, TRIM)
+DIVIDER_RUN = 2             # least cycles of divn running before a count window opens
+STATUS_CLEAR_BITS = 0x60    # lol and err; a status write of any other bit is refused
 
 
 class GainTable:
@@ -109,6 +113,8 @@ def reset_registers():
         last_count=0, last_diff=0,
         # sequencer
         state=RESET, timer=0, codes_valid=0, skew_valid=0, timeouts=0,
+        # divn's ratio code, which has no reset of its own: RESET loads 0 on every edge
+        r=0,
         # band search
         low=0, high=15, held=0, neighbour=0, count_high=0,
         # gain trim
@@ -171,6 +177,10 @@ class Logic:
 
         # Read the register file
         new.rdata = self.read(old, int(inputs["addr"]) & 15)
+
+        # Load r only on an edge inside the divider's reset
+        if divider_reset(old):
+            new.r = ratio(old)
 
         # Decode the write
         restart, manual, clear_bits = False, None, 0
@@ -241,7 +251,10 @@ class Logic:
             else:
                 refused = True
         elif addr == ADDR_STATUS:
-            clear_bits = data & 0x60
+            if data & ~STATUS_CLEAR_BITS:
+                refused = True
+            else:
+                clear_bits = data
         else:
             refused = True
         if refused:
@@ -356,9 +369,10 @@ class Logic:
                 elif dev < -WAKE_DEVIATION and old.b > 0:
                     new.b = old.b - 1
 
-                # Reset the divider for one cycle only: the filter sits at pre_mid already
+                # Preset for two cycles only: the filter sits at pre_mid already, and r must
+                # change inside the divider's reset
                 self.enter_preset(new)
-                new.timer = PRESET_CYCLES - 1
+                new.timer = PRESET_CYCLES - 2
         # ERROR holds until a new N, standby or reset
 
     def band_step(self, old, new):
@@ -429,17 +443,37 @@ class Logic:
 
     def outputs(self):
         r = self.reg
-        pd_vco, pd_loop, pfd_en, div_rst, keep_r = DECODE[r.state]
+        pd_vco, pd_loop = DECODE[r.state][:2]
         low_half = r.state == TRIM and r.trim_step < 2
         high_half = r.state == TRIM and r.trim_step >= 2
         return {
             "state": r.state, "b": r.b, "g": r.g, "d": r.d,
-            "ben": int(bool(r.skew_valid) and r.state != SKEWCAL),
-            "r": (r.n >> 1) - 10 if keep_r else 0,
+            "ben": int(bool(r.skew_valid) and r.state != SKEWCAL), "r": r.r,
             "pre_lo": int(low_half), "pre_mid": int(r.state in PRE_MID_STATES),
-            "pre_hi": int(high_half), "pfd_en": pfd_en, "pd_vco": pd_vco, "pd_sspd": pd_loop,
-            "pd_cp": pd_loop, "div_rst": div_rst, "lock": int(r.state == LOCKED),
-            "rdata": r.rdata}
+            "pre_hi": int(high_half), "pfd_en": pfd_enable(r), "pd_vco": pd_vco,
+            "pd_sspd": pd_loop, "pd_cp": pd_loop, "div_rst": divider_reset(r),
+            "lock": int(r.state == LOCKED), "rdata": r.rdata}
+
+
+def divider_reset(r):
+    """div_rst: held while the ring is off, in the presets and in the first two cycles of every
+    count (while clear is high), so that divn is flushed with its clock running."""
+    if r.state in COUNT_STATES:
+        return int(r.clear)
+    return DECODE[r.state][3]
+
+
+def pfd_enable(r):
+    """pfd_en: on through acquire, and in the last preset cycle, one before divn's release."""
+    if r.state == PRESET:
+        return int(r.timer == PRESET_CYCLES - 1)
+    return DECODE[r.state][2]
+
+
+def ratio(r):
+    """The ratio code that the state decodes for divn: N / 2 - 10 where the loop runs at N, and 0
+    where it counts at f / 20 or the ratio does not matter."""
+    return (r.n >> 1) - 10 if DECODE[r.state][4] else 0
 
 
 # --- Traces ---------------------------------------------------------------------------------------
@@ -498,6 +532,37 @@ class Trace:
             got = logic.step(dict(inputs, fb_edges=len(times)))
             differ += [(k, f, outputs[f], got[f]) for f in OUTPUTS if got[f] != outputs[f]]
         return differ
+
+    def divider_breaks(self):
+        """Where the recorded outputs break the divider's rules, as text. r changes only with
+        div_rst high on both sides of the edge. A count window opens only after a reset of two
+        cycles or more with the ring running and DIVIDER_RUN cycles of divn out of it (the window
+        comes from the model's replay). The pfd is enabled in the cycle before each release of
+        divn into HELPER."""
+        logic, breaks = Logic(), []
+        out, window, run, flushed = logic.outputs(), 0, 0, 0
+        for k, (inputs, times, outputs) in enumerate(self.cycles, 1):
+            before, was_open, out = out, window, outputs
+            logic.step(dict(inputs, fb_edges=len(times)))
+            window = logic.reg.window
+            # Take div_rst as high before an edge with rst_n low: the reset is asynchronous
+            held = before["div_rst"] or not inputs["rst_n"]
+            if out["r"] != before["r"] and not (held and out["div_rst"]):
+                breaks.append("edge %d: r changes from %d to %d outside div_rst"
+                              % (k, before["r"], out["r"]))
+            # Count the reset's cycles with the ring running, then divn's cycles out of it
+            if out["div_rst"]:
+                flushed = (flushed if before["div_rst"] else 0) + 1 - out["pd_vco"]
+                run = 0
+            else:
+                run += 1
+            if window and not was_open and (run - 1 < DIVIDER_RUN or flushed < 2):
+                breaks.append("edge %d: a window opens after %d cycles of divn running and %d "
+                              "of its reset with the ring running" % (k, run - 1, flushed))
+            if (out["state"] == HELPER and before["state"] == PRESET
+                    and not before["pfd_en"]):
+                breaks.append("edge %d: divn released into HELPER before the pfd is enabled" % k)
+        return breaks
 
 
 def parse_trace(text, source="trace"):

@@ -174,6 +174,86 @@ class Characteristic:
         return (1 - w) * self.values[i] + w * self.values[(i + 1) % CHARACTERISTIC_POINTS]
 
 
+# --- The divider ---------------------------------------------------------------------------------
+
+DIVN_FLOPS = 7
+DIVN_STATES = 1 << DIVN_FLOPS
+ALL_EQUAL = 0b1010101           # every flop's node equal: Q alternates, and fb runs at f / 4 (R19)
+RISE_SEARCH = 4 * DIVN_STATES   # divn clocks within which every state's Q0 rises
+
+
+def divn_taps(r):
+    """Q taps whose NOR is Q0's next value, as spice/divn.sp decodes r: s4 = nor(r2, r1) takes
+    Q4, s5 = nor(r2, nor(r1, r0)) takes Q5, s6 = r1 r0 + r2 takes Q6. A mask, bit i for Q_i."""
+    r2, r1, r0 = r >> 2 & 1, r >> 1 & 1, r & 1
+    s4 = int(not (r2 or r1))
+    s5 = int(not (r2 or not (r1 or r0)))
+    s6 = int(bool(r1 and r0) or bool(r2))
+    return s4 << 4 | s5 << 5 | s6 << 6
+
+
+def divn_clock(flops, r, reset):
+    """divn's flops after one of its clocks: Q_i takes Q_(i-1), and Q0 takes the NOR of r's taps,
+    or 0 while div_rst is high (the reset is synchronous)."""
+    shifted = flops << 1 & (DIVN_STATES - 1)
+    if reset:
+        return shifted
+    return shifted | int(not flops & divn_taps(r))
+
+
+def divn_rises(r):
+    """For each state, the divn clocks until Q0 next goes from 0 to 1 at ratio code r."""
+    rises = []
+    for start in range(DIVN_STATES):
+        q = start
+        for clocks in range(1, RISE_SEARCH + 1):
+            q, before = divn_clock(q, r, False), q
+            if q & 1 and not before & 1:
+                rises.append(clocks)
+                break
+        else:
+            raise ValueError("divn state %s never rises at r = %d" % (bin(start), r))
+    return rises
+
+
+NEXT = [[divn_clock(q, r, False) for q in range(DIVN_STATES)] for r in range(8)]
+FLUSH = [divn_clock(q, 0, True) for q in range(DIVN_STATES)]
+RISES = [divn_rises(r) for r in range(8)]
+
+
+class Divider:
+    """div2 and divn as the circuit has them. The ring's edges are the integers that theta
+    crosses; div2 toggles on each, and divn clocks on those where div2 rises, the edges of parity
+    PARITY. FLOPS holds Q0 .. Q6 (bit i is Q_i), and fb rises where Q0 goes from 0 to 1. EDGE is
+    the last ring edge whose divn clock is taken into FLOPS."""
+
+    def __init__(self, flops, parity, edge):
+        self.flops, self.parity, self.edge = flops, parity, edge
+
+    def first_clock(self):
+        """The first ring edge after EDGE that clocks divn."""
+        edge = self.edge + 1
+        return edge if edge % 2 == self.parity else edge + 1
+
+    def run(self, edge, r, reset):
+        """Take divn's clocks on the ring edges up to EDGE, at ratio code r or in reset."""
+        first = self.first_clock()
+        if edge < first:
+            self.edge = max(self.edge, edge)
+            return
+        table = FLUSH if reset else NEXT[r]
+        q = self.flops
+        for _ in range((edge - first) // 2 + 1):
+            q = table[q]
+        self.flops, self.edge = q, edge
+
+    def next_rise(self, r, reset):
+        """The ring edge that the next fb rise follows, or None while div_rst holds divn."""
+        if reset:
+            return None
+        return self.first_clock() + 2 * (RISES[r][self.flops] - 1)
+
+
 # --- The analog loop around the logic ------------------------------------------------------------
 
 class Analog:
@@ -208,10 +288,13 @@ class Analog:
         self.vctl = self.vc1 = 0.0
         self.theta = 0.0                # ring phase in cycles
         self.ring_on = False
-        self.dividing = False
+        self.divider = None             # div2 and divn, drawn at each power-up of the ring
+        self.divider_start = None       # (flops, parity) forced at the next power-up (R19)
+        self.dividing = False           # divn out of reset with the ring running
         self.ratio = 20                 # ring cycles an fb edge
-        self.next_edge = 0.0            # ring edge the divider fires on next
-        self.anchor = None              # (first counted edge, release edge, ratio)
+        self.next_edge = None           # ring edge that the next fb rise follows
+        # Ring edge of the first fb after divn's release, the release's clk edge, and the ratio
+        self.anchor = None
         self.pending = []               # fb arrival times
         self.up = self.down = None      # start times of the pfd's UP and DN pulses
         self.start_phase = None         # ring phase forced at the next release (R1)
@@ -278,17 +361,26 @@ class Analog:
         Returns (fb arrival times in the interval, lk, sk)."""
         start = (k - 1) * T_REF
         b = out["b"]
-        # Start the ring at a seeded phase when it powers up
+        # Start the ring at a seeded phase when it powers up, div2 and divn in a drawn state
+        # (unused states included: their nodes float while the ring is off)
         if out["pd_vco"]:
             self.ring_on = False
         elif not self.ring_on:
             self.ring_on = True
             self.theta = math.floor(self.theta) + self.rng.random()
-        # Hold the divider in reset, or release it: fb follows the first ring edge after release
-        ratio = 2 * (10 + out["r"])
-        if out["div_rst"] or not self.ring_on:
+            flops = int(self.rng.integers(DIVN_STATES))
+            parity = int(self.rng.integers(2))
+            if self.divider_start is not None:
+                flops, parity = self.divider_start
+                self.divider_start = None
+            self.divider = Divider(flops, parity, math.floor(self.theta))
+        # Hold divn in reset, or release it: the lock point follows the first fb after release,
+        # the helper aligning that ring edge to refd
+        code = out["r"]
+        ratio = 2 * (10 + code)
+        reset = bool(out["div_rst"])
+        if reset or not self.ring_on:
             self.dividing = False
-            self.pending = []
             self.anchor = None
         elif not self.dividing:
             if self.start_phase is not None:
@@ -296,12 +388,12 @@ class Analog:
                 self.start_phase = None
             self.dividing = True
             self.ratio = ratio
-            self.next_edge = math.floor(self.theta) + 1
             self.n = ratio if ratio in self.characteristics else 24
-            self.anchor = (self.next_edge, k - 1, ratio)
+            self.anchor = (self.divider.next_rise(code, False), k - 1, ratio)
         elif ratio != self.ratio:
             self.ratio = ratio
             self.anchor = None
+        self.next_edge = self.divider.next_rise(code, reset) if self.ring_on else None
         # Reset the pfd while it is disabled
         helper_on = bool(out["pfd_en"]) and self.ring_on
         if not helper_on:
@@ -343,8 +435,8 @@ class Analog:
             stop = min(events)
             saved = (self.vctl, self.vc1, self.theta)
             theta = self.advance(b, current, stop - t, preset)
-            # Split the segment at the ring edge the divider fires on
-            if self.dividing and self.ring_on and theta >= self.next_edge:
+            # Split the segment at the ring edge that fb follows
+            if self.next_edge is not None and theta >= self.next_edge:
                 self.vctl, self.vc1, self.theta = saved
                 h = (stop - t) * (self.next_edge - saved[2]) / (theta - saved[2])
                 for _ in range(2):
@@ -355,7 +447,8 @@ class Analog:
                 self.vctl, self.vc1, self.theta = saved
                 self.advance(b, current, h, preset)
                 self.pending.append(t + h + self.fb_delay)
-                self.next_edge += self.ratio
+                self.divider.run(self.next_edge, code, False)
+                self.next_edge = self.divider.next_rise(code, False)
                 t += h
                 continue
             t = stop
@@ -380,6 +473,9 @@ class Analog:
                         self.up = None
                     elif self.down is None:
                         self.down = t
+        # Take divn's clocks of the interval
+        if self.ring_on:
+            self.divider.run(math.floor(self.theta), code, reset)
         lk = int(any(abs(a - refd) <= self.window for a in arrivals))
         sk = 0
         if sampling:
@@ -861,7 +957,7 @@ def case_illegal_writes(blocks):
     failures = []
     expect(failures, cycles is not None, "did not lock")
     refused = [(1, 23), (1, 30), (1, 18), (1, 0), (2, 3), (3, 4), (4, 7), (0, 2), (0, 0x81),
-               (6, 1), (7, 1), (8, 1), (9, 1), (10, 1), (15, 255)]
+               (5, 0x80), (5, 0x61), (5, 0xff), (6, 1), (7, 1), (8, 1), (9, 1), (10, 1), (15, 255)]
     for addr, data in refused:
         run.write(5, 0x40)
         run.write(addr, data)
@@ -947,6 +1043,49 @@ def case_reset_in(blocks, state):
     return Case(name, run, failures)
 
 
+def case_unreset_divider(blocks, n=24):
+    """The divider powers up in an unused state, all seven flops equal, where fb runs at f / 4:
+    the band search's first count is that of f / 20 after the sequencer's flush, and the loop
+    locks."""
+    run = Run(blocks, "unreset_divider", seed=100 + n)
+    run.analog.divider_start = (ALL_EQUAL, 0)
+    run.reset(2)
+    failures = []
+    run.until(run.in_state(STATE["BAND"]), 64)
+    band = run.out["b"]
+    read = run.until(lambda r: r.logic.reg.last_count != 0, COLD_CYCLES)
+    count = run.logic.reg.last_count
+    f = run.analog.frequency(band, run.analog.vctl)
+    expected = logic_model.BAND_WINDOW * T_REF * f / 20
+    expect(failures, read and abs(count - expected) <= 1.5,
+           "first band count %d, %.1f at f / 20" % (count, expected))
+    edge = run.settle(COLD_CYCLES)
+    expect(failures, edge is not None, "did not lock within %d cycles" % COLD_CYCLES)
+    run.cycles(16)
+    return Case(run.name, run, failures, {"first_count": count})
+
+
+def case_unreset_divider_wake(blocks, n=24):
+    """The divider wakes in the f / 4 loop: WAKE_PRESET's reset flushes it, so that the wake's
+    band check counts f / 20 and keeps the band, and the loop relocks within 1 us."""
+    run, cycles = cold(blocks, n, name="unreset_divider_wake")
+    failures = []
+    expect(failures, cycles is not None, "did not lock cold")
+    band = run.out["b"]
+    run.analog.divider_start = (ALL_EQUAL, 1)
+    relocked = standby_wake(run, 1)
+    dev = logic_model.deviation(run.logic.reg.last_count, n)
+    expect(failures, abs(dev) <= logic_model.WAKE_DEVIATION,
+           "the wake's count is %d counts from its target" % round(dev / 20))
+    expect(failures, run.out["b"] == band, "the wake moved the band from %d to %d"
+           % (band, run.out["b"]))
+    expect(failures, relocked is not None and relocked <= 1000 // CYCLE_NS,
+           "relock %s, not within 1 us" % ("never" if relocked is None
+                                            else "%d ns" % (relocked * CYCLE_NS)))
+    run.cycles(16)
+    return Case(run.name, run, failures, {"relock_cycles": relocked})
+
+
 def logic_cases(blocks_by_corner):
     """The logic bench's cases from fitted blocks {corner: blocks}: each a trace and the model's
     own expectations."""
@@ -962,7 +1101,8 @@ def logic_cases(blocks_by_corner):
                (case_off_band, (tt,)), (case_trim_error, (tt,)),
                (case_duty, (tt, 28, 0.45)), (case_duty, (tt, 22, 0.55)),
                (case_duty, (ff, 20, 0.475)), (case_illegal_writes, (tt,)),
-               (case_loss_of_lock, (tt,)), (case_manual_codes_in_standby, (tt,))]
+               (case_loss_of_lock, (tt,)), (case_manual_codes_in_standby, (tt,)),
+               (case_unreset_divider, (tt,)), (case_unreset_divider_wake, (tt,))]
     makers += [(case_reset_in, (tt, state)) for state in logic_model.STATES]
     cases = []
     for make, args in makers:

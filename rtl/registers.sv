@@ -29,7 +29,7 @@ module registers (
                          STATUS = 4'd5, COUNT_LO = 4'd6, COUNT_HI = 4'd7, DIFF_LO = 4'd8,
                          DIFF_HI = 4'd9;
 
-  logic lol, err, manual, refused, lock, ctrl_reserved;
+  logic lol, err, manual, refused, lock, ctrl_reserved, status_reserved, status_clear;
 
   // Accept a write or refuse it
   assign manual  = state == STANDBY || state == ERROR;
@@ -38,7 +38,8 @@ module registers (
   assign g_write = we && addr == GAIN && manual && wdata < 8'd16;
   assign d_write = we && addr == SKEW && manual;
 
-  assign ctrl_reserved = wdata[7:1] != 7'd0;
+  assign ctrl_reserved   = wdata[7:1] != 7'd0;
+  assign status_reserved = {wdata[7], wdata[4:0]} != 6'd0;
 
   always_comb begin
     refused = 1'b0;
@@ -49,13 +50,16 @@ module registers (
         BAND:    refused = !b_write;
         GAIN:    refused = !g_write;
         SKEW:    refused = !d_write;
-        STATUS:  refused = 1'b0;
+        STATUS:  refused = status_reserved;
         default: refused = 1'b1;
       endcase
     end
   end
 
-  // Hold the control bits and sticky flags, a status write winning over a set
+  // Clear the sticky flags by a status write of bits 5 and 6 alone
+  assign status_clear = we && addr == STATUS && !refused;
+
+  // Hold the control bits and sticky flags, a status clear winning over a set
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       n       <= 5'd24;
@@ -65,10 +69,10 @@ module registers (
     end else begin
       if (n_write) n <= wdata[4:0];
       if (we && addr == CTRL && !refused) standby <= wdata[0];
-      if (we && addr == STATUS && wdata[5]) lol <= 1'b0;
-      else if (lol_set)                     lol <= 1'b1;
-      if (we && addr == STATUS && wdata[6]) err <= 1'b0;
-      else if (err_set || refused)          err <= 1'b1;
+      if (status_clear && wdata[5]) lol <= 1'b0;
+      else if (lol_set)             lol <= 1'b1;
+      if (status_clear && wdata[6]) err <= 1'b0;
+      else if (err_set || refused)  err <= 1'b1;
     end
   end
 

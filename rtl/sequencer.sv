@@ -82,6 +82,7 @@ module sequencer (
   logic        request, restart, cold, measure;
   logic        trim_second, trim_high;
   logic [3:0]  code_data;
+  logic [2:0]  ratio;
 
   assign trim_second = trim_step[0];
   assign trim_high   = trim_step[1];
@@ -197,9 +198,10 @@ module sequencer (
               if (deviation > 18'sd40 && b != 4'd15)       b_next = b + 4'd1;
               else if (deviation < -18'sd40 && b != 4'd0) b_next = b - 4'd1;
 
-              // Reset the divider for one cycle only: the filter sits at pre_mid already
+              // Preset for two cycles only: the filter sits at pre_mid already, and r must
+              // change inside the divider's reset
               state_next = PRESET;
-              timer_next = 9'd7;
+              timer_next = 9'd6;
             end
           end
         end
@@ -327,23 +329,37 @@ module sequencer (
     pre_lo  = 1'b0;
     pre_mid = 1'b0;
     pre_hi  = 1'b0;
-    r       = ratio_code;
+    ratio   = 3'd0;
     case (state)
       RESET:       begin pd_vco = 1'b1; div_rst = 1'b1; end
       BIAS:        begin pd_vco = 1'b1; div_rst = 1'b1; pre_mid = 1'b1; end
-      BAND:        begin pre_mid = 1'b1; r = 3'd0; end
-      TRIM:        begin pre_lo = !trim_high; pre_hi = trim_high; r = 3'd0; end
-      PRESET:      begin pre_mid = 1'b1; div_rst = 1'b1; end
-      HELPER:      pfd_en = 1'b1;
-      SETTLE:      begin pfd_en = 1'b1; pd_sspd = 1'b0; end
-      SKEWCAL:     pd_sspd = 1'b0;
-      LOCKED:      pd_sspd = 1'b0;
+      BAND:        begin pre_mid = 1'b1; div_rst = clear; end
+      TRIM:        begin pre_lo = !trim_high; pre_hi = trim_high; div_rst = clear; end
+      PRESET:      begin
+                     pre_mid = 1'b1;
+                     div_rst = 1'b1;
+                     ratio   = ratio_code;
+                     // Enable the helper one cycle before divn's release, so that it sees refd
+                     pfd_en  = timer == 9'd7;
+                   end
+      HELPER:      begin pfd_en = 1'b1; ratio = ratio_code; end
+      SETTLE:      begin pfd_en = 1'b1; pd_sspd = 1'b0; ratio = ratio_code; end
+      SKEWCAL:     begin pd_sspd = 1'b0; ratio = ratio_code; end
+      LOCKED:      begin pd_sspd = 1'b0; ratio = ratio_code; end
       STANDBY:     begin pd_vco = 1'b1; div_rst = 1'b1; end
-      WAKE_PRESET: begin pre_mid = 1'b1; r = 3'd0; end
-      WAKE_BAND:   begin pre_mid = 1'b1; r = 3'd0; end
+      WAKE_PRESET: begin pre_mid = 1'b1; div_rst = 1'b1; end
+      WAKE_BAND:   pre_mid = 1'b1;
       ERROR:       begin pd_vco = 1'b1; div_rst = 1'b1; end
       default:     begin pd_vco = 1'b1; div_rst = 1'b1; end
     endcase
+  end
+
+  // Load r only on an edge inside the divider's reset, which lasts two cycles or more, so that
+  // divn never counts with a ratio that changed under it. r has no reset of its own: an
+  // asynchronous reset would change it outside div_rst, and RESET, with the ring off and div_rst
+  // high, loads 0 on its first edge.
+  always_ff @(posedge clk) begin
+    if (div_rst) r <= ratio;
   end
 
   assign pd_cp = pd_sspd;

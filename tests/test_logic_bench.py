@@ -48,7 +48,7 @@ def test_reset_result():
 # traces -------------------------------------------------------------------------------------------
 
 def test_case_check_accepts_a_model_trace():
-    assert bench.check_case(Case("short", short_trace())) == short_trace()
+    assert bench.check_case(Case("short", short_trace())) == (short_trace(), [])
 
 
 @pytest.mark.parametrize("name", ["logic_garbled.trace", "logic_truncated.trace",
@@ -72,7 +72,7 @@ def test_case_check_fails_where_the_model_differs():
 def test_random_case_is_seeded():
     first = bench.random_case(5, cycles=300)
     assert first.lines == bench.random_case(5, cycles=300).lines
-    assert bench.check_case(first)
+    assert bench.check_case(first)[1] == []
 
 
 # RTL ----------------------------------------------------------------------------------------------

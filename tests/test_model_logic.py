@@ -28,7 +28,8 @@ def released(n=None):
 
 def test_reset_release_then_bias_for_32_cycles():
     """With rst_n high from edge 2, edges 2 and 3 release the reset, edge 4 enters BIAS, and
-    BIAS holds for 32 edges (4 to 35) with the ring off, pre_mid on and the divider in reset."""
+    BIAS holds for 32 edges (4 to 35) with the ring off, pre_mid on and the divider in reset. The
+    band search starts with the ring on and the divider still in reset."""
     lg = logic.Logic()
     states = [edge(lg, rst_n=0)["state"]]
     outputs = []
@@ -40,16 +41,16 @@ def test_reset_release_then_bias_for_32_cycles():
     assert states[35] == logic.BAND
     bias = outputs[5]
     assert (bias["pd_vco"], bias["pre_mid"], bias["div_rst"], bias["r"], bias["ben"]) == (
-        1, 1, 1, 2, 0)
+        1, 1, 1, 0, 0)
     band = outputs[-1]
-    assert (band["b"], band["r"], band["pd_vco"], band["div_rst"]) == (7, 0, 0, 0)
+    assert (band["b"], band["r"], band["pd_vco"], band["div_rst"]) == (7, 0, 0, 1)
 
 
 def test_reset_values():
     """Reset puts the codes at mid-range and every flag low."""
     out = edge(logic.Logic(), rst_n=0)
     assert (out["state"], out["b"], out["g"], out["d"], out["r"], out["lock"], out["rdata"]) == (
-        logic.RESET, 8, 8, 128, 2, 0, 0)
+        logic.RESET, 8, 8, 128, 0, 0, 0)
 
 
 # band search --------------------------------------------------------------------------------------
@@ -126,6 +127,19 @@ def test_refused_writes(addr, data):
     assert read(lg, addr) == before or addr == logic.ADDR_STATUS
 
 
+def test_status_write_of_other_bits_refused():
+    """A status write with any bit but 5 and 6 is refused: err set, lol kept even where bit 5 is
+    set. Bits 5 and 6 alone clear both."""
+    lg = released()
+    lg.reg.lol = 1
+    for data in (0x80, 0x01, 0x10, 0x61, 0xe0, 0xff):
+        lg.reg.err = 0
+        edge(lg, we=1, addr=logic.ADDR_STATUS, wdata=data)
+        assert (lg.reg.err, lg.reg.lol) == (1, 1), hex(data)
+    edge(lg, we=1, addr=logic.ADDR_STATUS, wdata=0x60)
+    assert (lg.reg.err, lg.reg.lol) == (0, 0)
+
+
 def test_manual_band_in_standby():
     """In standby a manual band is accepted; at 16 or more it is refused."""
     lg = released()
@@ -145,6 +159,149 @@ def test_n_write_in_bias_goes_on():
         edge(lg)
     out = edge(lg, we=1, addr=logic.ADDR_N, wdata=20)
     assert out["state"] == logic.BIAS and out["r"] == 0 and lg.reg.err == 0
+
+
+# divider reset -----------------------------------------------------------------------------------
+
+def run_sequence(lg, edges, lk=0, sleep_at=(), wake_at=()):
+    """Step EDGES edges with a toy ring: fb at 76 counts a window at pre_mid, 6 fewer at pre_lo
+    and 6 more at pre_hi (a count difference of 96 over the trim), while divn runs, and none while
+    it is held in reset. Returns the outputs, window, clear and timer after each edge."""
+    out, rows = lg.outputs(), []
+    for k in range(edges):
+        count = 76 + 6 * (out["pre_hi"] - out["pre_lo"])
+        fb = (k + 1) * count // 64 - k * count // 64
+        if out["pd_vco"] or out["div_rst"]:
+            fb = 0
+        sleep = int(any(a <= k < b for a, b in zip(sleep_at, wake_at)))
+        out = edge(lg, fb_edges=fb, lk=lk, sleep=sleep)
+        rows.append((out, lg.reg.window, lg.reg.clear, lg.reg.timer))
+    return rows
+
+
+def test_divider_reset_at_each_count():
+    """div_rst is high, with the ring running, in the first two cycles of every band step and
+    trim window (while clear is high), and low through the rest of the count; each window opens
+    4 or more cycles after the release."""
+    lg = released()
+    rows = run_sequence(lg, 2000)
+    states = [out["state"] for out, *_ in rows]
+    assert logic.PRESET in states
+    releases = 0
+    for k, (out, window, clear, timer) in enumerate(rows):
+        if out["state"] in (logic.BAND, logic.TRIM):
+            assert out["div_rst"] == clear == int(timer < 2) and out["pd_vco"] == 0
+            assert not (window and any(r[0]["div_rst"] for r in rows[k - 4:k + 1]))
+            releases += timer == 2
+    assert releases >= 8
+
+
+def test_preset_enables_the_helper_in_its_last_cycle():
+    """The cold PRESET holds div_rst for 8 cycles and sets pfd_en in the 8th, the one before
+    HELPER; r takes N's code on the edge after PRESET's first cycle."""
+    lg = released(28)
+    rows = run_sequence(lg, 2000)
+    states = [out["state"] for out, *_ in rows]
+    first = states.index(logic.PRESET)
+    preset = [out for out, *_ in rows[first:first + 8]]
+    assert [out["state"] for out in preset] == [logic.PRESET] * 8
+    assert [out["div_rst"] for out in preset] == [1] * 8
+    assert [out["pfd_en"] for out in preset] == [0] * 7 + [1]
+    assert [out["r"] for out in preset] == [0] + [4] * 7
+    after = rows[first + 8][0]
+    assert (after["state"], after["pfd_en"], after["div_rst"], after["r"]) == (logic.HELPER, 1,
+                                                                               0, 4)
+
+
+def test_wake_preset_flushes_and_lasts_two_cycles_after_the_check():
+    """A wake holds div_rst through WAKE_PRESET with the ring on, counts with divn running, then
+    PRESET lasts two cycles (timer 6 and 7), r changing to N's code between them, and the pfd is
+    enabled in the second."""
+    lg = released()
+    lg.reg.codes_valid = 1
+    lg.reg.state = logic.LOCKED
+    lg.reg.r = 2
+    rows = run_sequence(lg, 200, lk=1, sleep_at=(2,), wake_at=(20,))
+    outs = [out for out, *_ in rows]
+    states = [out["state"] for out in outs]
+    wake = states.index(logic.WAKE_PRESET)
+    assert states[wake:wake + 8] == [logic.WAKE_PRESET] * 8
+    assert all(out["div_rst"] and not out["pd_vco"] and out["r"] == 0
+               for out in outs[wake:wake + 8])
+    band = states.index(logic.WAKE_BAND)
+    preset = states.index(logic.PRESET, band)
+    assert not any(out["div_rst"] for out in outs[band:preset])
+    assert states[preset:preset + 3] == [logic.PRESET, logic.PRESET, logic.HELPER]
+    assert [out["r"] for out in outs[preset - 1:preset + 3]] == [0, 0, 2, 2]
+    assert [out["div_rst"] for out in outs[preset - 1:preset + 3]] == [0, 1, 1, 0]
+    assert [out["pfd_en"] for out in outs[preset - 1:preset + 3]] == [0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("name", ["PRESET", "HELPER", "SETTLE", "SKEWCAL", "LOCKED", "ERROR",
+                                  "timeout"])
+def test_restart_into_band_changes_r_inside_the_reset(name):
+    """An N write (or a second time-out) restarts STATE into BAND at N = 28: div_rst rises on the
+    edge that enters BAND, r takes 0 one edge later inside the same reset, and the reset ends two
+    cycles in."""
+    state = getattr(logic, name, name)
+    lg = released(28)
+    edge(lg)
+    code = 0 if state == logic.ERROR else 4
+    lg.reg.r = code
+    if state == "timeout":
+        lg.reg.state, lg.reg.timeouts, lg.reg.acq_timer = logic.HELPER, 1, logic.ACQUIRE_LIMIT - 1
+        outs = [edge(lg)]
+    else:
+        lg.reg.state = state
+        outs = [edge(lg, we=1, addr=logic.ADDR_N, wdata=24)]
+    outs += [edge(lg) for _ in range(3)]
+    assert [out["state"] for out in outs] == [logic.BAND] * 4
+    assert [out["div_rst"] for out in outs] == [1, 1, 0, 0]
+    assert [out["r"] for out in outs] == [code, 0, 0, 0]
+
+
+def test_standby_changes_r_inside_the_reset():
+    """Standby from LOCKED at N = 28: r takes 0 on STANDBY's second edge, with div_rst high on
+    both sides and the ring off."""
+    lg = released(28)
+    edge(lg)
+    lg.reg.state, lg.reg.r = logic.LOCKED, 4
+    outs = [edge(lg, we=1, addr=logic.ADDR_CTRL, wdata=1)] + [edge(lg) for _ in range(3)]
+    assert [out["state"] for out in outs] == [logic.LOCKED] + [logic.STANDBY] * 3
+    assert [out["div_rst"] for out in outs] == [0, 1, 1, 1]
+    assert [out["r"] for out in outs] == [4, 4, 0, 0]
+
+
+def test_divider_breaks_found():
+    """The model's own trace of a cold start keeps the divider's rules; the same trace with r
+    changed in HELPER, or with pfd_en low in PRESET's last cycle, breaks them."""
+    lg = logic.Logic()
+
+    def stimulus():
+        for k in range(1900):
+            out = lg.outputs()
+            count = 76 + 6 * (out["pre_hi"] - out["pre_lo"])
+            fb = (k + 1) * count // 64 - k * count // 64
+            if out["pd_vco"] or out["div_rst"]:
+                fb = 0
+            yield dict(QUIET, rst_n=int(k > 0)), logic.even_fb_times(fb)
+
+    text = logic.record("rules", stimulus(), lg)
+    assert logic.parse_trace(text).divider_breaks() == []
+    lines = text.splitlines(keepends=True)
+    states = [int(line.split(" ")[12]) for line in lines[1:]]
+    helper = states.index(logic.HELPER) + 1
+
+    def spoiled(index, field, value):
+        words = lines[index].split(" ")
+        words[field] = value
+        return logic.parse_trace("".join(lines[:index] + [" ".join(words)] + lines[index + 1:]))
+
+    breaks = spoiled(helper + 5, 17, "3").divider_breaks()
+    assert [text.split(": r changes")[0] for text in breaks] == [
+        "edge %d" % (helper + 5), "edge %d" % (helper + 6)]
+    assert spoiled(helper - 1, 21, "0").divider_breaks() == [
+        "edge %d: divn released into HELPER before the pfd is enabled" % helper]
 
 
 # traces -------------------------------------------------------------------------------------------

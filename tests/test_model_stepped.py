@@ -30,8 +30,9 @@ def locked_analog(b, n, offset_ps):
     a.ring_on = a.dividing = True
     a.n = a.ratio = n
     a.theta = 1000.0
-    a.next_edge = a.theta
-    a.anchor = (a.theta, 0, n)
+    # Flush divn so that its first fb follows ring edge 1000
+    a.divider = stepped.Divider(0, 0, 999)
+    a.anchor = (1000, 0, n)
     # Put the ring at the sampler's zero, then OFFSET_PS ahead
     a.theta += (a.characteristics[n].zero_ps + offset_ps) * 1e-12 * n * trim.F_CLOCK
     out = {"state": 8, "b": band, "g": code, "d": 128, "ben": 1, "r": n // 2 - 10, "pre_lo": 0,
@@ -118,6 +119,100 @@ def test_skew_calibration_at_duty_error():
     assert cycles is not None
     assert abs(run.analog.skew_ps(run.out["d"])) <= 2.0
     assert run.out["d"] != 128
+
+
+# divider ----------------------------------------------------------------------------------------
+
+def rise_gaps(divider, r, rises=8):
+    """Ring edges between the next RISES fb rises of DIVIDER, left running at ratio code r."""
+    edges = []
+    for _ in range(rises):
+        edges.append(divider.next_rise(r, False))
+        divider.run(edges[-1], r, False)
+    return [b - a for a, b in zip(edges, edges[1:])]
+
+
+def divide_by_ten_cycle():
+    """The states Q0 .. Q4 that divn passes through at r = 0 once flushed."""
+    q, seen = 0, set()
+    for _ in range(40):
+        q = stepped.divn_clock(q, 0, False)
+        seen.add(q & 0b11111)
+    return seen
+
+
+def test_all_equal_flops_divide_by_four():
+    """Every flop's node equal (Q alternating) at r = 0, no reset: fb every 4 ring edges."""
+    for parity in (0, 1):
+        assert rise_gaps(stepped.Divider(stepped.ALL_EQUAL, parity, 100), 0) == [4] * 7
+
+
+def test_divide_by_ten_has_22_unused_states():
+    assert len(divide_by_ten_cycle()) == 10
+
+
+def test_unused_states_never_divide_by_twenty_unreset():
+    cycle = divide_by_ten_cycle()
+    for q in range(stepped.DIVN_STATES):
+        if q & 0b11111 not in cycle:
+            assert 20 not in rise_gaps(stepped.Divider(q, 0, 100), 0, rises=24), bin(q)
+
+
+def test_reset_with_the_ring_running_flushes_every_unused_state():
+    """From each unused state of /10, div_rst held for 7 divn clocks (14 ring edges) with the
+    ring running, then released: fb every 20 ring edges, the first on divn's first clock."""
+    cycle = divide_by_ten_cycle()
+    unused = [q for q in range(stepped.DIVN_STATES) if q & 0b11111 not in cycle]
+    assert len(unused) == 22 * 4
+    for q in unused:
+        for parity in (0, 1):
+            divider = stepped.Divider(q, parity, 100)
+            divider.run(114, 0, True)
+            assert divider.flops == 0
+            assert divider.next_rise(0, False) == divider.first_clock()
+            assert rise_gaps(divider, 0) == [20] * 7
+
+
+def test_ratio_from_a_flushed_start():
+    """/(10 + r) for r = 0 .. 4: 2 (10 + r) ring edges between fb rises."""
+    for r in range(5):
+        assert rise_gaps(stepped.Divider(0, 1, 100), r, rises=12) == [2 * (10 + r)] * 11
+
+
+def ring_gaps(a, first, edges, out):
+    """Ring periods between the fb arrivals of clk intervals FIRST .. FIRST + EDGES - 1."""
+    times = []
+    for k in range(first, first + edges):
+        times += [t + k * stepped.T_REF for t in a.interval(k, out)[0]]
+    return np.diff(times) * a.frequency(out["b"], a.vctl)
+
+
+def test_reset_acts_on_divn_clocks_only():
+    """The ring powers up in the f / 4 loop. A reset with the ring off leaves divn's state as it
+    was; the same reset with the ring running flushes it within two clk cycles, after which fb
+    runs at f / 20."""
+    a = stepped.Analog(blocks(), seed=5)
+    running = {"state": 2, "b": 8, "g": 8, "d": 128, "ben": 0, "r": 0, "pre_lo": 0,
+               "pre_mid": 1, "pre_hi": 0, "pfd_en": 0, "pd_vco": 0, "pd_sspd": 1, "pd_cp": 1,
+               "div_rst": 0, "lock": 0, "rdata": 0}
+    off = dict(running, pd_vco=1, div_rst=1)
+    flush = dict(running, div_rst=1)
+    # Settle the filter at pre_mid with the ring off
+    for k in range(1, 6):
+        a.interval(k, off)
+    a.divider_start = (stepped.ALL_EQUAL, 0)
+    gaps = ring_gaps(a, 6, 2, running)
+    assert len(gaps) >= 8 and np.allclose(gaps, 4, atol=0.01)
+    held = a.divider.flops
+    for k in range(8, 12):
+        a.interval(k, off)
+    assert a.divider.flops == held and not a.ring_on
+    a.divider_start = (stepped.ALL_EQUAL, 1)
+    for k in range(12, 14):
+        a.interval(k, flush)
+    assert a.divider.flops == 0
+    gaps = ring_gaps(a, 14, 8, running)
+    assert len(gaps) >= 8 and np.allclose(gaps, 20, atol=0.01)
 
 
 def test_trace_times():
