@@ -31,6 +31,21 @@ def rising_edges(t, v, level, what, least=2):
     return _edges(crossings(t, v, level), what, least)
 
 
+def phase_edges(t, psi, f, phase, what, least=2):
+    """Rising edges of a behavioural ring whose phase is f t + PSI cycles and whose waveform
+    crosses its level at PHASE: the times at which f t + psi - phase passes a whole number,
+    linear between samples. They do not depend on the time step, as edges read off the
+    waveform do."""
+    t, psi = _wave(t, psi, what)
+    u = f * t + psi - phase
+    whole = np.floor(u)
+    k = np.nonzero(whole[1:] != whole[:-1])[0]
+    if np.any(np.diff(whole) < 0) or np.any(whole[k + 1] - whole[k] > 1):
+        raise SimFailed("%s: the phase runs backwards or jumps a whole cycle" % what)
+    edges = t[k] + (whole[k + 1] - u[k]) * (t[k + 1] - t[k]) / (u[k + 1] - u[k])
+    return _edges(edges, what, least)
+
+
 def ring_frequency(t, v, level, win):
     """Mean frequency of V's rising crossings of LEVEL inside the window WIN (start, stop)."""
     t, v = _wave(t, v, "ring")

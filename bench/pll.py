@@ -7,23 +7,28 @@ netlist that signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and simulate
  1. the oscillator run (bench/vcosweep.py on the loads in use): the band nearest N x 250 MHz at
     vdd/2, its frequency at pre_lo and pre_hi (the count difference of the gain trim, and the
     pump code that model/trim.py gives for it), and the control voltage for N x 250 MHz;
- 2. the fit: open-loop runs of the whole transistor deck (pump and helper off, vctl held) at and
-    beside that control voltage, which give the ring's frequency and Kvco at the lock point, the
-    p0 waveform and the divider's delay;
+ 2. the fit: two open-loop runs of the whole transistor deck (pump and helper off, vctl held)
+    either side of that control voltage, side by side, whose line gives the lock point and Kvco
+    there, the p0 waveform and the divider's delay;
  3. the settling run (bench/settle.sp): the fitted behavioural ring and divider with every other
-    block on transistors, started at the preset codes with the ring 20 ps early, the reference
-    stepped 10 ps later once settled; lock, the step response and the hand-over state;
+    block on transistors, started at the lock point with the ring 3 ps early, the reference
+    stepped 10 ps later at 10.5 ns, run for the length that settle_table shows enough;
+    lock, the step response and the hand-over state;
  4. ten reference cycles of the whole transistor deck, twice, started in lock from the settling
     run's end with the ring 3 ps early and 3 ps late: ring cycles a period, the pump's correction,
     the phase walk, spurs and power;
  5. the model's response (model/loop.py, with Kpd Gm from the settling run and Kvco from the fit)
     against the settling run's after the reference step.
 
+With --settle-table it prints instead the model's drift and spread over the settling run's judged
+periods at each corner's recorded figures (REHEARSAL), for the run lengths it lists.
+
 With --whole (or PUTBACKPLL_WHOLE=1, what `make loop` sets) it runs instead the whole transistor
 loop for 600 ns after the oscillator run and a free run, and prints its progress every tenth.
 Each figure names its run. The bench exits non-zero when a simulation fails or a figure cannot be
 measured.
 """
+import dataclasses
 import os
 import sys
 import threading
@@ -63,11 +68,11 @@ FREE_STOP = 14e-9           # whole run: free run length
 PIECES = 10                 # whole run: progress reports
 FIT_STOP = 5e-9             # fit runs: length (fb comes 0.3 ns after divn's release)
 FIT_FROM = 1.5e-9           # fit runs: ring settled from here
-FIT_DV = 0.015              # fit runs: vctl either side of the oscillator run's
-FIT_TOLERANCE = 5e-4        # fit: close enough for the fitted line (its error is second order)
+FIT_DV = 0.006              # fit runs: vctl either side of the oscillator run's (R6 is 0.15 %)
 HARMONICS = 7               # p0 waveform: Fourier terms (bench/behavioural/ring.sp)
-SETTLE_STEP = 98e-9         # settling run: reference step from here (mid-period) on
-SETTLE_STOP = 400e-9        # settling run: length (the filter zero's tail sets it)
+SETTLE_START = -3e-12       # settling run: ring edge against ck at the start (early)
+SETTLE_STEP = 10e-9         # settling run: reference step from here (mid-period) on
+SETTLE_STOP = 328e-9        # settling run: length, from settle_table (filter zero's tail)
 SETTLE_TEN = 2e-9           # settling run: helper enabled (mid-period)
 HANDOVER_LIMIT = 2e-4       # hand-over frequency error allowed (design review R16)
 CYCLES = 10                 # transistor cycles a run
@@ -100,6 +105,20 @@ def report_run(name, d, wall):
     """Time points and wall time of one run."""
     print("%s_timepoints = %d" % (name, len(d["time"])))
     print("%s_wall_s = %.0f" % (name, wall))
+
+
+class Stage:
+    """Wall and core time of one stage of the bench, printed as stage_NAME_wall_s and
+    stage_NAME_cpu_s (the core time counts the stage's finished ngspice runs)."""
+
+    def __init__(self, name):
+        self.name = name
+        self.wall = time.time()
+        self.cpu = benchlib.cpu_seconds()
+
+    def done(self):
+        print("stage_%s_wall_s = %.0f" % (self.name, time.time() - self.wall))
+        print("stage_%s_cpu_s = %.0f" % (self.name, benchlib.cpu_seconds() - self.cpu))
 
 
 def timed_run(ctx, name, deck, tstop):
@@ -246,28 +265,35 @@ def fit_run(ctx, band, code, v):
     return d
 
 
+def fit_line(runs):
+    """Control voltage for F_TARGET and Kvco from the line through the two runs nearest
+    F_TARGET in frequency. Over the fit's few millivolts the ring's curvature moves the line by
+    a few ppm."""
+    a, b = sorted(runs, key=lambda d: abs(d["f"] - F_TARGET))[:2]
+    if a["vctl"] == b["vctl"]:
+        raise spicerun.SimFailed("fit: two runs at the same vctl")
+    kvco = (b["f"] - a["f"]) / (b["vctl"] - a["vctl"])
+    if not kvco > 0:
+        raise spicerun.SimFailed("fit: Kvco %.3g Hz/V is not positive" % kvco)
+    return a["vctl"] + (F_TARGET - a["f"]) / kvco, kvco
+
+
 def fit(ctx, band, code, v_osc):
-    """Open-loop runs of the whole deck until one sits within FIT_TOLERANCE of F_TARGET."""
+    """Two open-loop runs of the whole deck either side of the oscillator run's vctl, side by
+    side, and the lock point and Kvco from their line. A third run at the lock point follows only
+    when the lock point lies outside the two runs."""
     runs = benchlib.run_all(lambda v: fit_run(ctx, band, code, v), [v_osc - FIT_DV, v_osc + FIT_DV])
     for d in runs:
         benchlib.progress("fit run %s: vctl %.5f V, %.6f GHz" % (d["name"], d["vctl"], d["f"] / 1e9))
-    for _ in range(3):
-        v = vctl_for([(d["vctl"], d["f"]) for d in runs], F_TARGET, 0.05, ctx.vdd - 0.05)
-        d = fit_run(ctx, band, code, v)
+    v_lock, kvco = fit_line(runs)
+    if not min(d["vctl"] for d in runs) <= v_lock <= max(d["vctl"] for d in runs):
+        d = fit_run(ctx, band, code, v_lock)
         runs.append(d)
         benchlib.progress("fit run %s: vctl %.5f V, %.6f GHz" % (d["name"], d["vctl"], d["f"] / 1e9))
-        if abs(d["f"] / F_TARGET - 1) < FIT_TOLERANCE:
-            break
-    best = min(runs, key=lambda d: abs(d["f"] - F_TARGET))
-    # local Kvco: slope at the lock point of a quadratic through every run (runs a fraction of a
-    # millivolt apart would make a quadratic through the nearest three ill-conditioned)
-    vv = np.array([d["vctl"] for d in runs])
-    ff = np.array([d["f"] for d in runs])
-    c = np.polyfit(vv, ff, min(2, len(runs) - 1))
-    kvco = np.polyval(np.polyder(c), best["vctl"])
-    if not kvco > 0:
-        raise spicerun.SimFailed("fit: Kvco %.3g Hz/V is not positive" % kvco)
-    return best, kvco, runs
+        v_lock, kvco = fit_line(runs)
+    # take the waveform and the divider's timing from the run nearest the lock point
+    best = min(runs, key=lambda d: abs(d["vctl"] - v_lock))
+    return best, v_lock, kvco, runs
 
 
 def shape(ctx, d):
@@ -303,12 +329,18 @@ def shape(ctx, d):
 # --- 3. settling run ----------------------------------------------------------------------------
 
 def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
-    """The settling run's deck; returns it with the placement it made."""
+    """The settling run's deck; returns it with the reference step's time.
+
+    The ring starts SETTLE_START early at vctl0, with the filter's C1 at the same voltage, so
+    that only a small phase error is left to settle. An early start adds to the later reference
+    step's travel, which keeps the model comparison after the step sensitive to the loop gain
+    (settle_sensitivity); a late start would shorten the run a little, but at ss, where the
+    ring settles about 4 ps early, it took half of the step's travel away."""
     f = F_TARGET
     period = 1 / f
     ck0 = T_FIRST + sh["latency"]
-    # place the ring PHI0 early: p0 crosses at phase_c
-    t_edge = ck0 - PHI0
+    # place the ring SETTLE_START from ck: p0 crosses at phase_c
+    t_edge = ck0 + SETTLE_START
     psi0 = sh["phase_c"] - f * t_edge
     # put fb on the ring edge that brings it nearest refd in lock
     m = round((sh["refd_after_ck"] - sh["fb_delay"]) * f)
@@ -324,12 +356,16 @@ def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
     for k, b in enumerate(benchlib.bits(code, 4)):
         params["gg%d" % k] = b
     step_at = T_FIRST + SETTLE_STEP
+    # start the sampler's holds at the mid-level, as in the transistor cycles, so that the
+    # first half period pumps nothing
+    holds = " ".join("v(%s)=%g" % (n, ctx.vdd / 2) for n in ("vap", "van", "vbp", "vbn"))
     body = "\n".join([
         ".include %s" % os.path.join(HERE, "behavioural", "ring.sp"),
         ".include %s" % os.path.join(HERE, "behavioural", "divider.sp"),
         ".include %s" % os.path.join(HERE, "settle.sp"),
         refin(ctx, 0.0, SETTLE_STOP, step_at),
-        ".ic v(psi)=%.9f v(vctl)=%.6f v(xlf.c1n)=%.6f" % (psi0, vctl0, vctl0)])
+        ".ic v(psi)=%.9f v(vctl)=%.6f v(xlf.c1n)=%.6f" % (psi0, vctl0, vctl0),
+        ".ic " + holds])
     saves = ["v(p0)", "v(ck)", "v(vctl)", "v(xlf.c1n)", "v(fb)", "v(refd)", "v(psi)",
              "i(vcp)", "i(vhelp)", "v(lk)"]
     deck = ctx.deck("settling run, code %d, fitted ring and divider" % code, body,
@@ -337,11 +373,15 @@ def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
     return deck, step_at
 
 
-def settle_report(ctx, d, step_at, folder):
-    """Lock, step response and hand-over state of the settling run."""
+def settle_report(ctx, d, step_at, folder, phase_c):
+    """Lock, step response and hand-over state of the settling run. The ring's edges come from
+    its phase psi, which PHASE_C (cycles) places against p0's crossing of vdd/2."""
     vdd = ctx.vdd
     t = d["time"]
-    p0 = lm.rising_edges(t, d["v(p0)"], vdd / 2, "settle p0", 100)
+    p0 = lm.phase_edges(t, d["v(psi)"], F_TARGET, phase_c, "settle ring phase", 100)
+    # check them against p0's own crossings, which the time step blurs
+    crossed = lm.rising_edges(t, d["v(p0)"], vdd / 2, "settle p0", 100)
+    print("settle_edge_check_ps = %.4f" % (1e12 * np.max(abs(lm.phase_to_clock(p0, crossed)))))
     ck = lm.rising_edges(t, d["v(ck)"], vdd / 2, "settle ck", N_LAST + 10)
     ck = ck[ck > T_FIRST]
     e = lm.phase_to_clock(p0, ck)
@@ -356,10 +396,12 @@ def settle_report(ctx, d, step_at, folder):
     print("settle_phase_spread_ps = %.3f" % (s["spread"] * 1e12))
     print("settle_initial_phase_to_ck_ps = %.3f" % (e[0] * 1e12))
     print("settle_settled = %d" % s["settled"])
-    # step response: the ring edge against the unstepped reference grid, at each ck edge
+    # step response: the ring edge against the unstepped reference grid, at each ck edge, from
+    # the settled phase. The start's transient is still there at the step, so the periods
+    # before it give no baseline, and the response holds the start's tail too.
     stepped = ck > step_at
     r = e + np.where(stepped, D_STEP, 0.0)
-    before = r[(~stepped) & (ck > step_at - 8 * TREF)].mean()
+    before = s["phase"]
     resp = (r[stepped] - before) / D_STEP
     peak, settle10 = lm.step_figures(ck[stepped] - ck[stepped][0], resp)
     print("settle_step_peak_pct = %.1f" % (100 * peak))
@@ -386,6 +428,119 @@ def settle_report(ctx, d, step_at, folder):
             "vctl": float(d["v(vctl)"][-1]), "c1n": float(d["v(xlf.c1n)"][-1]),
             "fb_refd": fb_refd, "i_pump": i_pump, "p0": p0, "ck": ck, "e": e,
             "step_at": step_at, "stepped": stepped, "before": before, "kpd_gm": kpd_gm}
+
+
+# --- 3. the settling run's length in the model -----------------------------------------------
+
+# Figures of each corner for settle_table: the settling run's Kpd Gm (A/rad) that design review
+# R20 records from a clean-clone CI run, the fit's Kvco (Hz/V) and the settled ring edge against
+# ck (s) from the README's loop table (CI rehearsal of 2026-12-21), and the corner's R and C
+# scales (signoff's corner parameters)
+REHEARSAL = {"tt": (0.2007e-6, 4.3567e9, -0.831e-12, 1.0),
+             "ss": (0.1988e-6, 3.7519e9, -3.518e-12, 1.2),
+             "ff": (0.2429e-6, 4.7614e9, -0.609e-12, 0.8)}
+TABLE_GAINS = (0.9, 1.0, 1.1)           # Kpd Gm against the corner's figure
+TABLE_STARTS = (-2e-12, 0.0, 2e-12)     # start against SETTLE_START less the settled phase
+TABLE_DRIFT = 0.5e-12                   # margin: half the lock test's drift limit
+TABLE_SPREAD = 1.5e-12                  # and half its spread limit
+TABLE_LENGTHS = tuple(np.arange(240, 404, 8) * 1e-9)
+
+
+def settle_model(loop, params, x0, t_stop, step_at=T_FIRST + SETTLE_STEP, ck0=T_FIRST):
+    """Phase drift and spread over the settling run's judged periods in model/loop.py, as
+    settle_report judges them (loopmeasure.settling over the last N_LAST whole periods before
+    T_STOP). The ring starts X0 off its settled phase at the first ck edge CK0, and the reference
+    steps D_STEP later from STEP_AT on."""
+    ck = ck0 + np.arange(int((t_stop - ck0) / TREF) + 1) * TREF
+    stepped = ck > step_at
+    ck = ck + np.where(stepped, D_STEP, 0.0)
+    keep = ck < t_stop
+    ck, stepped = ck[keep], stepped[keep]
+    if len(ck) < N_LAST + 1 or not stepped[-1]:
+        raise ValueError("settle_model: %.0f ns holds no judged periods after the step"
+                         % (t_stop * 1e9))
+    e = x0 * (1 - loop.step_response(params, ck - ck[0]))
+    t_s = ck[stepped][0]
+    e[stepped] += D_STEP * (loop.step_response(params, ck[stepped] - t_s) - 1)
+    s = lm.settling(e[len(ck) - N_LAST - 1:len(ck) - 1], np.full(N_LAST, N), N)
+    return s["drift"], s["spread"]
+
+
+def settle_sensitivity(loop, params, x0, gain, t_stop=SETTLE_STOP,
+                       step_at=T_FIRST + SETTLE_STEP, ck0=T_FIRST):
+    """The model_error_pct that model_compare would give on a settling run that follows PARAMS
+    exactly (start X0 off its settled phase, reference step at STEP_AT) when the model takes GAIN
+    times its Kpd Gm: how far a wrong loop gain moves model_match with this start and step."""
+    ck = ck0 + np.arange(int((t_stop - ck0) / TREF) + 1) * TREF
+    stepped = ck > step_at
+    ck = (ck + np.where(stepped, D_STEP, 0.0))[ck < t_stop]
+    stepped = stepped[:len(ck)]
+    t_s = ck[stepped][0]
+    p0 = np.arange(ck[0], t_stop, 1 / F_TARGET)
+    p0 = p0[p0 >= t_s]
+
+    def response(p):
+        return (x0 * (1 - loop.step_response(p, p0 - ck[0]))
+                + D_STEP * loop.step_response(p, p0 - t_s)) / D_STEP
+    wrong = dataclasses.replace(params, gm=gain * params.gm)
+    return lm.model_error_pct(p0, response(params), response(wrong), ck[stepped])
+
+
+def corner_loop(loop, r, c1, c2, kpd_gm, kvco, scale):
+    """model/loop.py's Loop at a corner's Kpd Gm, Kvco (Hz/V) and R and C scale."""
+    return loop.Loop(kpd=1.0, gm=kpd_gm, r=r * scale, c1=c1 * scale, c2=c2 * scale,
+                     kvco=2 * np.pi * kvco, n=N, t_ref=TREF)
+
+
+def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS):
+    """The worst drift and spread of settle_model at each corner and run length, over
+    TABLE_GAINS and TABLE_STARTS, and the shortest length from which on every longer one meets
+    TABLE_DRIFT and TABLE_SPREAD (None when none does). R, C1 and C2 are the filter at tt."""
+    out = {}
+    for corner, (kpd_gm, kvco, phase, scale) in figures.items():
+        worst = np.zeros((len(lengths), 2))
+        for g in TABLE_GAINS:
+            params = corner_loop(loop, r, c1, c2, g * kpd_gm, kvco, scale)
+            for dx in TABLE_STARTS:
+                for k, t_stop in enumerate(lengths):
+                    worst[k] = np.maximum(worst[k], settle_model(
+                        loop, params, SETTLE_START - phase + dx, t_stop))
+        ok = (worst[:, 0] <= TABLE_DRIFT) & (worst[:, 1] <= TABLE_SPREAD)
+        bad = np.nonzero(~ok)[0]
+        if not ok[-1]:
+            first = None
+        elif bad.size:
+            first = lengths[bad[-1] + 1]
+        else:
+            first = lengths[0]
+        out[corner] = {"worst": worst, "shortest": first}
+    return out
+
+
+def print_settle_table():
+    """settle_table at the REHEARSAL figures with the filter of spice/lf.sp, as a table."""
+    r, c1, c2 = filter_values(os.path.join(ROOT, "spice", "lf.sp"), 1.0, 1.0)
+    table = settle_table(model_module("loop"), r, c1, c2)
+    print("model drift / spread (ps) over the judged %d periods, worst of Kpd Gm x %s and start "
+          "%s ps about its place" % (N_LAST, "/".join("%.1f" % g for g in TABLE_GAINS),
+                                      "/".join("%+.0f" % (x * 1e12) for x in TABLE_STARTS)))
+    print("| length (ns) | %s |" % " | ".join(table))
+    print("|---|" + "---|" * len(table))
+    for k, t_stop in enumerate(TABLE_LENGTHS):
+        print("| %.0f | %s |" % (t_stop * 1e9, " | ".join(
+            "%.2f / %.2f" % tuple(v["worst"][k] * 1e12) for v in table.values())))
+    for corner, v in table.items():
+        print("settle_shortest_ns_%s = %s" % (corner, "none" if v["shortest"] is None
+                                                else "%.0f" % (v["shortest"] * 1e9)))
+    print("settle_stop_ns = %.0f" % (SETTLE_STOP * 1e9))
+    # show what a wrong gain does to model_match with this start, step and length
+    for corner, (kpd_gm, kvco, phase, scale) in REHEARSAL.items():
+        params = corner_loop(model_module("loop"), r, c1, c2, kpd_gm, kvco, scale)
+        print("settle_sensitivity_%s_pct = %s (Kpd Gm x 0.5 / x 2 in the model)" % (
+            corner, " / ".join("%.1f" % settle_sensitivity(model_module("loop"), params,
+                                                             SETTLE_START - phase, g)
+                               for g in (0.5, 2.0))))
+    return table
 
 
 # --- 4. ten transistor cycles -------------------------------------------------------------------
@@ -542,10 +697,10 @@ def main_ci(ctx):
     vdd = ctx.vdd
     # 1. oscillator run
     benchlib.progress("oscillator run (vcosweep): band search and control voltage")
-    t0 = time.time()
+    stage = Stage("osc")
     band, v_osc, curve, (f_lo, f_hi), table = oscillator(ctx)
     code, source = gain_code(f_lo, f_hi)
-    print("osc_wall_s = %.0f" % (time.time() - t0))
+    stage.done()
     print("band = %d" % band)
     for bc in sorted(table):
         print("osc band %2d at vdd/2: %.4f GHz" % (bc, table[bc] / 1e9))
@@ -556,19 +711,20 @@ def main_ci(ctx):
     print("gain code from %s" % source)
     # 2. fit
     benchlib.progress("fit: open-loop runs of the whole deck about vctl %.4f V" % v_osc)
-    best, kvco, runs = fit(ctx, band, code, v_osc)
+    stage = Stage("fit")
+    best, v_lock, kvco, runs = fit(ctx, band, code, v_osc)
+    stage.done()
     for d in runs:
         report_run(d["name"], d, d["wall"])
     sh = shape(ctx, best)
     other = min((d for d in runs if d is not best), key=lambda d: abs(d["vctl"] - best["vctl"]))
     sh_other = shape(ctx, other)
-    v_lock, f_lock = best["vctl"], best["f"]
+    print("fit_runs = %d" % len(runs))
     print("fit_run = %s" % best["name"])
+    print("fit_run_error_ppm = %.1f" % (1e6 * (best["f"] / F_TARGET - 1)))
     print("fit_vctl_v = %.5f" % v_lock)
-    print("fit_f_ghz = %.6f" % (f_lock / 1e9))
-    print("fit_error_ppm = %.1f" % (1e6 * (f_lock / F_TARGET - 1)))
     print("fit_kvco_ghz_per_v = %.4f" % (kvco / 1e9))
-    print("fit_r6_error_pct = %.3f" % (100 * (f_lock / np.polyval(curve, v_lock) - 1)))
+    print("fit_r6_error_pct = %.3f" % (100 * (F_TARGET / np.polyval(curve, v_lock) - 1)))
     print("fit_p0_slope_v_per_ps = %.5f" % (sh["slope"] * 1e-12))
     print("fit_p0_model_slope_v_per_ps = %.5f" % (sh["slope_fit"] * 1e-12))
     print("fit_p0_rms_mv = %.2f" % (sh["rms"] * 1e3))
@@ -579,10 +735,13 @@ def main_ci(ctx):
     # 3. settling run
     benchlib.progress("settling run: %.0f ns, fitted ring and divider, code %d"
                       % (SETTLE_STOP * 1e9, code))
-    deck, step_at = settle_deck(ctx, "settle", code, f_lock, kvco, v_lock, sh, v_lock)
+    stage = Stage("settle")
+    deck, step_at = settle_deck(ctx, "settle", code, F_TARGET, kvco, v_lock, sh, v_lock)
     d, wall = run_with_progress(ctx, "settle", deck, SETTLE_STOP, "settling run")
+    print("settle_stop_ns = %.0f" % (SETTLE_STOP * 1e9))
     report_run("settle", d, wall)
-    hand = settle_report(ctx, d, step_at, ctx.dir)
+    hand = settle_report(ctx, d, step_at, ctx.dir, sh["phase_c"])
+    stage.done()
     # hand-over: the whole deck's ring at the settling run's end vctl, from the fit runs
     near = sorted(runs, key=lambda r: abs(r["vctl"] - hand["vctl"]))[:2]
     f_hand = near[0]["f"] + (hand["vctl"] - near[0]["vctl"]) * kvco
@@ -591,6 +750,7 @@ def main_ci(ctx):
     # 4. ten transistor cycles, ring early and late
     benchlib.progress("transistor cycles: %d reference periods, ring %.0f ps early and late"
                       % (CYCLES, OFFSET * 1e12))
+    stage = Stage("cycles")
     places = [placement(sh, sh_other, hand["vctl"], best["vctl"], other["vctl"],
                         hand["phase"] + s * OFFSET, hand["fb_refd"]) for s in (-1, +1)]
     cruns = benchlib.run_all(lambda item: cycles_run(ctx, item[0], band, code, hand, item[1]),
@@ -599,6 +759,7 @@ def main_ci(ctx):
     for c in cruns:
         report_run(c["name"], c, c["wall"])
         figures.append(cycles_report(ctx, c, hand))
+    stage.done()
     # figures judged by the rows
     locked = int(hand["settled"] and abs(handover) < HANDOVER_LIMIT
                  and all(f["ok"] for f in figures))
@@ -786,6 +947,9 @@ def main_whole(ctx):
 
 
 def main():
+    if "--settle-table" in sys.argv[1:]:
+        print_settle_table()
+        return 0
     try:
         ctx = benchlib.Context()
         if whole_requested():

@@ -78,6 +78,45 @@ def test_slope_at_crossings():
     assert lm.slope_at_crossings(t, v, VDD / 2) == pytest.approx(VDD / 20e-12, rel=1e-9)
 
 
+def test_phase_edges_known_ring():
+    """A ring 300 ppm fast whose wave crosses at phase 0.25 has its edges where 6.0018 GHz t - 0.25
+    is whole, on a coarse 7 ps grid, to within a femtosecond."""
+    f, fast = 6e9, 6e9 * 1.0003
+    t = np.arange(0, 3e-9, 7e-12)
+    psi = (fast - f) * t
+    e = lm.phase_edges(t, psi, f, 0.25, "ring")
+    expect = (np.arange(18) + 0.25) / fast
+    assert len(e) == 18
+    assert np.max(abs(e - expect)) < 1e-15
+
+
+def test_phase_edges_follow_psi_sign():
+    """A phase lead of 0.01 cycle (psi up) brings every edge 1.67 ps earlier."""
+    t = np.arange(0, 2e-9, 5e-12)
+    base = lm.phase_edges(t, np.zeros_like(t), 6e9, 0.0, "ring")
+    early = lm.phase_edges(t, np.full_like(t, 0.01), 6e9, 0.0, "ring")
+    assert lm.phase_to_clock(early, base) == pytest.approx(np.full(len(base), -0.01 / 6e9),
+                                                           abs=1e-17)
+
+
+@pytest.mark.parametrize("garble", ["backwards", "jump", "few", "nan"])
+def test_phase_edges_garbled_fails(garble):
+    """A phase that runs backwards or jumps a whole cycle between samples, too few edges, or a
+    NaN raise SimFailed."""
+    t = np.arange(0, 2e-9, 5e-12)
+    psi = np.zeros_like(t)
+    if garble == "backwards":
+        psi[200:] -= 0.2 * 6e9 * (t[200:] - t[199]) * 6
+    elif garble == "jump":
+        psi[150:] += 1.5
+    elif garble == "few":
+        t, psi = t[:40], psi[:40]
+    else:
+        psi[10] = np.nan
+    with pytest.raises(SimFailed):
+        lm.phase_edges(t, psi, 6e9, 0.0, "ring", least=3)
+
+
 # phase against the clock and cycles a period -----------------------------------------------------
 
 def test_phase_to_clock_sign_and_nearest():

@@ -1,5 +1,6 @@
 """Tests of the loop bench (bench/pll.py) on synthetic runs: lock and step figures of the whole
-run, the control voltage search, the filter values, the Kpd Gm fit and the gain code."""
+run, the control voltage search, the filter values, the Kpd Gm fit, the gain code, the fit's
+line, the settling run's report, and the settling run's length and sensitivity in the model."""
 import os
 
 import numpy as np
@@ -390,3 +391,202 @@ def test_whole_model_error_sees_a_wrong_gain(tmp_path, capsys, kvco):
     """The same run judged with Kvco halved or doubled differs from the model by far more."""
     ctx, d, hand = model_run(tmp_path, 4.4e9, 0.22e-6)
     assert pll.whole_model_error(ctx, d, hand, kvco) > 15
+
+
+# the fit's line ---------------------------------------------------------------------------------
+
+def fit_runs(points):
+    return [{"vctl": v, "f": f, "name": "fit_%d" % k} for k, (v, f) in enumerate(points)]
+
+
+def test_fit_line_known_answer():
+    """Runs at 0.36 V (5.95 GHz) and 0.38 V (6.05 GHz) put 6 GHz at 0.37 V with 5 GHz/V."""
+    v, kvco = pll.fit_line(fit_runs([(0.36, 5.95e9), (0.38, 6.05e9)]))
+    assert v == pytest.approx(0.37, abs=1e-12) and kvco == pytest.approx(5e9, rel=1e-12)
+
+
+def test_fit_line_takes_the_two_nearest():
+    """Of three runs the line goes through the two nearest 6 GHz in frequency, whatever their
+    order: a far run on another slope does not move it."""
+    near = [(0.371, 6.005e9), (0.369, 5.995e9)]
+    for runs in (near + [(0.30, 5.0e9)], [(0.30, 5.0e9)] + near[::-1]):
+        v, kvco = pll.fit_line(fit_runs(runs))
+        assert v == pytest.approx(0.37, abs=1e-12) and kvco == pytest.approx(5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(0.36, 6.05e9), (0.38, 5.95e9)],
+                                    [(0.37, 5.95e9), (0.37, 6.05e9)]])
+def test_fit_line_bad_runs_fail(points):
+    """A ring that slows with vctl, or two runs at one vctl, raise SimFailed."""
+    with pytest.raises(SimFailed):
+        pll.fit_line(fit_runs(points))
+
+
+# the settling run's length in the model ----------------------------------------------------------
+
+class FirstOrder:
+    """A stand-in for model/loop.py whose step response is 1 - exp(-t / tau)."""
+    Loop = None
+
+    def __init__(self, tau):
+        self.tau = tau
+
+    def step_response(self, params, t):
+        return 1 - np.exp(-np.asarray(t) / self.tau)
+
+
+def test_settle_model_known_answer():
+    """With a first-order response (tau 30 ns) and no start error, the judged periods are the last
+    32 before the stop, and the drift and spread are those of -D_STEP exp(-(t - t_s) / tau)."""
+    tau, t_stop = 30e-9, 200e-9
+    drift, spread = pll.settle_model(FirstOrder(tau), None, 0.0, t_stop)
+    ck = pll.T_FIRST + np.arange(60) * TREF
+    ck = ck + np.where(ck > pll.T_FIRST + pll.SETTLE_STEP, pll.D_STEP, 0.0)
+    t_s = ck[ck > pll.T_FIRST + pll.SETTLE_STEP][0]
+    ck = ck[ck < t_stop]
+    e = -pll.D_STEP * np.exp(-(ck - t_s) / tau)
+    judged = e[-33:-1]
+    assert drift == pytest.approx(abs(judged[-8:].mean() - judged[:8].mean()), rel=1e-9)
+    assert spread == pytest.approx(judged.max() - judged.min(), rel=1e-9)
+    assert drift > 0.01e-12
+
+
+def test_settle_model_start_sign():
+    """A start error of the step's own size and sign, stepped at the first ck edge, leaves nothing
+    to settle; one of the other sign doubles the tail."""
+    loop = FirstOrder(40e-9)
+    at = pll.T_FIRST / 2
+    alone = pll.settle_model(loop, None, 0.0, 200e-9, step_at=at)[0]
+    assert pll.settle_model(loop, None, pll.D_STEP, 200e-9, step_at=at)[0] < 1e-18
+    assert pll.settle_model(loop, None, -pll.D_STEP, 200e-9, step_at=at)[0] == pytest.approx(
+        2 * alone, rel=1e-6)
+
+
+def test_settle_model_too_short_fails():
+    """A run too short for the judged periods after the step raises ValueError."""
+    with pytest.raises(ValueError):
+        pll.settle_model(FirstOrder(30e-9), None, 0.0, pll.N_LAST * TREF)
+
+
+def model_loop(corner):
+    loop = pll.model_module("loop")
+    kpd_gm, kvco, phase, scale = pll.REHEARSAL[corner]
+    params = loop.Loop(kpd=1.0, gm=kpd_gm, r=8e3 * scale, c1=10e-12 * scale,
+                       c2=0.5e-12 * scale, kvco=2 * np.pi * kvco, n=pll.N, t_ref=TREF)
+    return loop, params, phase
+
+
+@pytest.mark.parametrize("corner, drift", [("tt", 0.433), ("ss", 0.551), ("ff", 0.012)])
+def test_settle_model_repeats_the_rehearsal(corner, drift):
+    """The model of the rehearsal's 400 ns run (ring 20 ps early, step at 98.5 ns) gives the drift
+    that run measured within 0.05 ps."""
+    loop, params, phase = model_loop(corner)
+    d, _ = pll.settle_model(loop, params, -20e-12 - phase, 400e-9, step_at=98.5e-9)
+    assert d * 1e12 == pytest.approx(drift, abs=0.05)
+
+
+def test_settle_stop_meets_the_margins():
+    """SETTLE_STOP is at least the shortest length that settle_table finds at every corner, with
+    the filter of spice/lf.sp."""
+    r, c1, c2 = pll.filter_values(os.path.join(pll.ROOT, "spice", "lf.sp"), 1.0, 1.0)
+    table = pll.settle_table(pll.model_module("loop"), r, c1, c2,
+                             lengths=(pll.SETTLE_STOP, pll.SETTLE_STOP + 8e-9))
+    for corner, v in table.items():
+        assert v["shortest"] is not None and v["shortest"] <= pll.SETTLE_STOP, corner
+        assert np.all(v["worst"][:, 0] <= pll.TABLE_DRIFT)
+
+
+def test_settle_table_finds_no_length_when_too_short():
+    """Lengths that all end in the step's overshoot give no shortest length."""
+    r, c1, c2 = 8e3, 10e-12, 0.5e-12
+    table = pll.settle_table(pll.model_module("loop"), r, c1, c2, lengths=(160e-9, 168e-9))
+    assert all(v["shortest"] is None for v in table.values())
+
+
+# the settling run's report ----------------------------------------------------------------------
+
+def settle_run(walk=0.0, tau=8e-9, gain=0.2e-6, phase=-1e-12, phase_c=0.3, t_stop=220e-9,
+               start=0.0):
+    """A settling run on a 1 ps grid: the behavioural ring's phase psi puts its edge PHASE from ck
+    and follows the 10 ps reference step with a first-order response (TAU), plus a WALK in s/s
+    and a START error that decays with 20 ns from the first ck edge.
+    The pump's current in each period is GAIN times the ring phase from its settled place; fb
+    comes 1 ps after refd."""
+    f = pll.F_TARGET
+    step_at = pll.T_FIRST + pll.SETTLE_STEP
+    ck = pll.T_FIRST + 0.1e-9 + np.arange(int(t_stop / TREF)) * TREF
+    stepped = ck > step_at
+    t_s = ck[stepped][0]
+    ck = ck + np.where(stepped, pll.D_STEP, 0.0)
+    t = np.arange(0, t_stop, 1e-12)
+
+    def x(u):
+        after = u > t_s
+        rise = 1 - np.exp(-np.clip(u - t_s, 0, None) / tau)
+        return (phase + walk * u + pll.D_STEP * after * rise
+                + start * np.exp(-np.clip(u - ck[0], 0, None) / 20e-9))
+    psi = phase_c - f * (ck[0] + x(t))
+    k = np.clip(np.searchsorted(ck, t, side="right") - 1, 0, len(ck) - 1)
+    e_ck = x(ck) - np.where(stepped, pll.D_STEP, 0.0)
+    refd = ck + 57e-12
+    d = {"time": t, "v(psi)": psi,
+         "v(p0)": VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (f * t + psi - phase_c)),
+         "v(ck)": sample(t, clock_points(ck, ck + TREF / 2, EDGE, VDD)),
+         "v(refd)": sample(t, clock_points(refd, refd + TREF / 2, EDGE, VDD)),
+         "v(fb)": sample(t, clock_points(refd + 1e-12, refd + 1e-12 + TREF / 2, EDGE, VDD)),
+         "i(vcp)": 3e-9 + gain * 2 * np.pi * f * (e_ck[k] - phase),
+         "v(vctl)": np.full_like(t, 0.37), "v(xlf.c1n)": np.full_like(t, 0.37)}
+    return d, step_at, phase_c
+
+
+def test_settle_report_settled_run(tmp_path, capsys):
+    """A run that has settled locks, reads its phase of -1 ps, Kpd Gm of 0.2 uA/rad, fb 1 ps after
+    refd, and edges from psi that match p0's crossings."""
+    d, step_at, phase_c = settle_run()
+    hand = pll.settle_report(Corner(), d, step_at, str(tmp_path), phase_c)
+    fig = figures(capsys.readouterr().out)
+    assert hand["settled"] and fig["settle_settled"] == 1
+    assert hand["phase"] == pytest.approx(-1e-12, abs=1e-15)
+    assert hand["kpd_gm"] == pytest.approx(0.2e-6, rel=0.01)
+    assert fig["settle_fb_minus_refd_ps"] == pytest.approx(1.0, abs=0.01)
+    assert fig["settle_edge_check_ps"] < 0.01
+    assert fig["settle_step_peak_pct"] == pytest.approx(100, abs=0.5)
+    assert (tmp_path / "step.csv").exists()
+
+
+def test_settle_report_walking_phase_unlocks(tmp_path, capsys):
+    """A ring still walking 2 ps over the judged periods is not settled."""
+    d, step_at, phase_c = settle_run(walk=2e-12 / (32 * TREF))
+    hand = pll.settle_report(Corner(), d, step_at, str(tmp_path), phase_c)
+    fig = figures(capsys.readouterr().out)
+    assert not hand["settled"]
+    assert fig["settle_phase_drift_ps"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_settle_sensitivity_sees_a_wrong_gain(corner):
+    """With the bench's start, step and length, a model with Kpd Gm halved or doubled misses a run
+    that follows the model by more than model_match's 20 %, and the right gain by nothing."""
+    loop, params, phase = model_loop(corner)
+    x0 = pll.SETTLE_START - phase
+    assert pll.settle_sensitivity(loop, params, x0, 1.0) < 1e-9
+    for gain in (0.5, 2.0):
+        assert pll.settle_sensitivity(loop, params, x0, gain) > 20
+
+
+def test_settle_sensitivity_late_start_at_ss_is_weak():
+    """The same at ss with the ring started 3 ps late (7 ps from its settled place) leaves a
+    halved gain under 20 %: why the bench starts the ring early."""
+    loop, params, phase = model_loop("ss")
+    assert pll.settle_sensitivity(loop, params, 3e-12 - phase, 0.5) < 20
+
+
+def test_settle_report_step_from_the_settled_phase(tmp_path, capsys):
+    """A start 3 ps early that still decays at the step does not shift the step response: it is
+    read from the settled phase, so it ends at 100 % and never exceeds it (the three periods
+    before the step, 2.5 ps early on average, would have made it 125 %)."""
+    d, step_at, phase_c = settle_run(start=-3e-12)
+    pll.settle_report(Corner(), d, step_at, str(tmp_path), phase_c)
+    fig = figures(capsys.readouterr().out)
+    assert fig["settle_step_peak_pct"] == pytest.approx(100, abs=0.5)
+    assert fig["settle_step_settle10_ns"] < 40

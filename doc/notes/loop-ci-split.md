@@ -9,8 +9,8 @@ works, what went wrong while it was built, and what each fix was.
 | stage | deck | what it gives |
 |---|---|---|
 | oscillator run | bench/osc.sp through bench/vcosweep.py | band, vctl estimate, f at pre_lo and pre_hi, gain code |
-| fit | bench/loop.sp, pump and helper off, vctl held, 5 ns a run | f and Kvco at the lock point, p0 waveform, divider delay, ck and refd timing |
-| settling run | bench/settle.sp with bench/behavioural/ring.sp and divider.sp | lock, step response (step.csv), hand-over state |
+| fit | bench/loop.sp, pump and helper off, vctl held, 5 ns a run, two runs 12 mV apart side by side | vctl and Kvco at the lock point from the two runs' line, p0 waveform, divider delay, ck and refd timing |
+| settling run | bench/settle.sp with bench/behavioural/ring.sp and divider.sp, 328 ns from the lock point | lock, step response (step.csv), hand-over state |
 | transistor cycles | bench/loop.sp, ten reference periods, ring 3 ps early and 3 ps late | cycles a period, correction sign, phase walk, spurs, power, Kpd Gm |
 | model comparison | model/loop.py step_response | model_error_pct |
 
@@ -45,10 +45,24 @@ lines that ngspice writes to its log as the transient runs, and prints a progres
 
 ## Where the time goes
 
-Each run of the whole deck spends about 90 s finding its operating point (gmin stepping over the
-flops' and holds' floating nodes), before the first time step. The settling run takes about as
-many time points per ns as the whole deck (the 6 GHz sampler sets the step), at less than half
-the cost a point.
+An earlier count put about 90 s of each whole-deck run into its operating point (gmin stepping
+over the flops' and holds' floating nodes). In the runs of issue 13 a whole 5 ns fit run took
+34 to 62 s of wall time and 36 to 50 s of core time, operating point included. Both the settling
+run and the whole deck take one time point every 3.3 ps, the largest step that the bench allows,
+so the settling run takes as many time points a ns as the whole deck at about half the cost a
+point. doc/notes/loop-settle-timestep.md says why the largest step stays at 3.3 ps, and
+doc/notes/loop-settling-stop.md gives each stage's core time.
+
+The fit used to run two open-loop runs 15 mV either side of the oscillator run's vctl and then
+up to three more, one after the other, until one lay within 500 ppm of N x 250 MHz. It now runs
+the two, 6 mV either side, side by side, and takes the lock point and Kvco from their line. Over
+those 12 mV the ring's curvature moves the line by a few ppm against the hand-over's limit of
+200 ppm. A third run follows only when the lock point lies outside the two. At tt the line put
+the lock point at 0.37301 V and Kvco at 4.3589 GHz/V, where the three runs of the CI rehearsal
+had 0.37305 V and 4.3567 GHz/V. At ss it gave 0.31470 V and 3.7555 GHz/V (0.31475 V and
+3.7519 GHz/V before), and at ff 0.35594 V and 4.8168 GHz/V (0.35602 V and 4.7614 GHz/V before).
+The 1.2 % in Kvco at ff is the difference between the chord over 12 mV and the slope of a
+quadratic at the lock point.
 
 ## The pump needs 15 ns after its power-up
 
@@ -87,8 +101,9 @@ Cause: the filter zero (R C1 = 80 ns) leaves a slow tail of about a quarter of e
 Fix: the model comparison runs the model's step response twice, once for the start (the ring x0
 off its settled place) and once for the reference step, and compares after the step. On the same
 run this gives 10.6 % (Kpd Gm 0.224 uA/rad from the run, Kvco 3.61 GHz/V from the fit). The
-settling run is now 400 ns long, so that the tail has decayed further at the judged periods; the
-tt, ss and ff runs of this note were made at 360 ns.
+settling run was then made 400 ns long, so that the tail had decayed further at the judged
+periods; the tt, ss and ff runs of this note were made at 360 ns. doc/notes/loop-settling-stop.md
+says how the run now starts near lock and how long it is.
 
 ## Runs at the three corners (2026-12-20, settling run 360 ns)
 
