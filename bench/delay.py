@@ -19,14 +19,20 @@ T_FIRST = 0.5e-9            # first reference edge
 REF_EDGE = 50e-12           # reference source edges (0 to 100 %)
 REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
 TMAX = 3.3e-12              # largest time step, as the loop bench's (43 steps a 7 GHz cycle)
+WINDOW_TMAX = 20e-12        # largest time step of the window runs between edges
+MARK_STEP = 4e-12           # step marks (breakpoints) this far apart around the edges
+MARK_BEFORE = 25e-12        # marks start this long before a reference edge
+MARK_TAIL = 400e-12         # and end this long after the refd or fb edge it brings
 SKEW_CODE = 128             # refbuf's ckb trim at its nominal
-ANCHOR_BANDS = (3, 12)      # first oscillator runs, about a third from each end of the bank
+ANCHOR_BANDS = (4, 14)      # first oscillator runs, at or next to N = 28's and 20's bands
 
 # Chain runs
-CHAIN_REL = 3e-9            # divn's reset released (7 q cycles of flush before it)
-CHAIN_REF = -0.4e-9         # reference delay: edges at 0.1 ns (warm-up) and 4.1 ns (judged)
-CHAIN_STOP = 4.9e-9         # one fb edge (3.3 ns) and one refd edge (4.2 to 4.7 ns) after 2 ns
+CHAIN_REF = -0.4e-9         # reference delay: edges at 0.1, 4.1 and 8.1 ns
+CHAIN_STOP = 9.3e-9         # past the release's refd and the next fb edge (8.2 to 8.6 ns)
 CHAIN_FROM = 2e-9           # edges judged from here (bias and ring settled)
+LOGIC_DELAY = 30e-12        # the logic's outputs change this long after a clk edge
+CHAIN_MARK_TAIL = 300e-12   # step marks after each rising reference edge: clk and the start's edges
+START_DELAY_MAX = 0.2e-9    # a start output this long or longer after its clk edge fails the run
 
 # Window runs
 HELP_LEVEL = 0.5            # helper output held at this share of vdd
@@ -205,18 +211,70 @@ def bands_for(ctx, ratios):
 # --- 2. chain runs -----------------------------------------------------------------------------
 
 CHAIN_SAVES = ["v(p0)", "v(xpll.xdiv2.xb)", "v(xpll.q)", "v(fb)", "v(refin)", "v(xpll.ck)",
-               "v(clk)", "v(refd)", "v(xpll.xsspd.x)", "v(xpll.xsspd.m)"]
+               "v(clk)", "v(refd)", "v(xpll.xsspd.x)", "v(xpll.xsspd.m)", "v(div_rst)",
+               "v(pfd_en)"]
+
+# The sequencer's start (design reviews R19 and R24): div_rst held from time zero with the ring
+# running, pfd_en raised on the second clk edge and divn released on the third, each output
+# LOGIC_DELAY after its edge. The flops stand for the logic; kit inverters give the blocks real
+# edges.
+START = """
+Astclk [clk] [sclk] start_in
+Asthigh shigh start_high
+Ast1 shigh sclk NULL NULL s1 s1b start_ff
+Ast2 s1 sclk NULL NULL s2 s2b start_ff
+Ast3 s2 sclk NULL NULL s3 s3b start_ff
+Astout [s2 s3b] [en_a rst_a] start_out
+Nen1p en_b en_a vdd vdd pmos_rvt l=20n nfin=1 $ minimum: drives one inverter
+Nen1n en_b en_a 0 0 nmos_rvt l=20n nfin=1 $ minimum
+Nen2p pfd_en en_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: a logic output into the pfd
+Nen2n pfd_en en_b 0 0 nmos_rvt l=20n nfin=2 $ 2 fins
+Nrs1p rst_b rst_a vdd vdd pmos_rvt l=20n nfin=1 $ minimum: drives one inverter
+Nrs1n rst_b rst_a 0 0 nmos_rvt l=20n nfin=1 $ minimum
+Nrs2p div_rst rst_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: a logic output into divn
+Nrs2n div_rst rst_b 0 0 nmos_rvt l=20n nfin=2 $ 2 fins
+Cw_en_b en_b 0 {cw}
+Cw_rst_b rst_b 0 {cw}
+.model start_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model start_high d_pullup
+.model start_ff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=%(delay)g
++ fall_delay=%(delay)g ic=0)
+.model start_out dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
+* XSPICE sets trtol to 1 in a deck with A devices, and at 1 the chain run stopped at ff at the
+* first reference edge: keep the default of 7 that the other runs have
+.options xtrtol=7
+""" % {"delay": LOGIC_DELAY}
+
+
+def chain_text():
+    """bench/loop.sp with its pfd_en and div_rst sources taken out for START, and lo carrying
+    step marks from just before each rising reference edge to CHAIN_MARK_TAIL after it. Without
+    them the run stopped at ff at the clk edge on which the first start output changed."""
+    text = open(os.path.join(HERE, "loop.sp")).read()
+    rising = [T_FIRST + CHAIN_REF + k * TREF for k in range(int(CHAIN_STOP / TREF) + 1)]
+    marks = step_marks([(r - MARK_BEFORE, r + CHAIN_MARK_TAIL) for r in rising], MARK_STEP,
+                       CHAIN_STOP)
+    pattern = re.compile(r"^Vlo\s+lo\s+0\s+0\s*$", re.M | re.I)
+    text, n = pattern.subn(lambda m: "Vlo lo 0 %s" % marks_pwl(marks), text)
+    if n != 1:
+        raise spicerun.SimFailed("bench/loop.sp: %d sources on lo, expected one" % n)
+    for net in ("pfd_en", "div_rst"):
+        pattern = re.compile(r"^V\w+\s+%s\s+0\s+.*$" % net, re.M | re.I)
+        text, n = pattern.subn("* %s from the sequencer's start" % net, text)
+        if n != 1:
+            raise spicerun.SimFailed("bench/loop.sp: %d sources on %s, expected one" % (n, net))
+    return text
 
 
 def chain_run(ctx, ratio, band):
     name = "chain_n%d" % ratio
     vmid = ctx.vdd / 2
-    lines = [".include %s" % os.path.join(HERE, "loop.sp"),
+    lines = [chain_text(), START,
              refin_source(ctx, CHAIN_REF, CHAIN_STOP),
              "Vhold vctl 0 %.6f" % vmid, ".ic v(p0)=0 v(xpll.p1)=%g" % ctx.vdd]
     deck = ctx.deck("chain run, N = %d, band %d, vctl held at vdd/2" % (ratio, band),
                     "\n".join(lines), tstop=CHAIN_STOP, tmax=TMAX, saves=CHAIN_SAVES, name=name,
-                    params=loop_params(band, 8, ratio, CHAIN_REL, closed=False), tops=["pll.sp"])
+                    params=loop_params(band, 8, ratio, 0.0, closed=False), tops=["pll.sp"])
     t0 = time.time()
     d = ctx.run(name, deck, CHAIN_STOP)
     benchlib.progress("chain run N = %d: %.0f s" % (ratio, time.time() - t0))
@@ -231,10 +289,40 @@ def last_before(edges, t, what):
     return edges[k]
 
 
+def start_order(clk, en_rise, rst_fall):
+    """The start as a chain run drove it: release time, pfd_en's lead over it, and each output's
+    delay after its clk edge (s). Fails unless pfd_en rose once and div_rst fell once, each within
+    START_DELAY_MAX after a clk edge, the release on the clk edge after pfd_en's and at least two
+    reference periods into the run."""
+    clk = np.sort(np.asarray(clk, dtype=float))
+    if len(en_rise) != 1 or len(rst_fall) != 1:
+        raise spicerun.SimFailed("start: pfd_en rose %d times and div_rst fell %d times, expected"
+                                 " once each" % (len(en_rise), len(rst_fall)))
+    en, release = float(en_rise[0]), float(rst_fall[0])
+    k_en = int(np.searchsorted(clk, en)) - 1
+    k_rel = int(np.searchsorted(clk, release)) - 1
+    if k_en < 0 or k_rel != k_en + 1:
+        raise spicerun.SimFailed("start: pfd_en at %.4f ns and the release at %.4f ns are not on"
+                                 " consecutive clk edges" % (en * 1e9, release * 1e9))
+    out = {"release": release, "en_lead": release - en, "en_after_clk": en - clk[k_en],
+           "release_after_clk": release - clk[k_rel], "release_clk": float(clk[k_rel])}
+    if max(out["en_after_clk"], out["release_after_clk"]) >= START_DELAY_MAX:
+        raise spicerun.SimFailed("start: an output %.0f ps after its clk edge"
+                                 % (max(out["en_after_clk"], out["release_after_clk"]) * 1e12))
+    if release < 2 * TREF:
+        raise spicerun.SimFailed("start: divn released at %.4f ns, before two clk cycles"
+                                 % (release * 1e9))
+    return out
+
+
 def chain_delays(d, vdd, ratio):
-    """Stage delays (s) of one chain run, each the mean over the judged edges."""
+    """Stage delays (s) of one chain run, each the mean over the judged edges: fb's after divn's
+    release, refd's from the release's clk edge on, with the helper enabled as in acquisition."""
     t = d["time"]
     half = vdd / 2
+    start = start_order(spicerun.crossings(t, d["v(clk)"], half),
+                        spicerun.crossings(t, d["v(pfd_en)"], half),
+                        spicerun.crossings(t, d["v(div_rst)"], half, rising=False))
 
     def edges(vector, rising=True, level=half):
         c = spicerun.crossings(t, d[vector], level, rising)
@@ -243,15 +331,15 @@ def chain_delays(d, vdd, ratio):
     xb = edges("v(xpll.xdiv2.xb)", rising=False)
     q = edges("v(xpll.q)")
     fb = edges("v(fb)")
-    fb = fb[fb > max(CHAIN_FROM, CHAIN_REL)]
+    fb = fb[fb > max(CHAIN_FROM, start["release"])]
     refin = edges("v(refin)")
     ck = edges("v(xpll.ck)")
     clk = edges("v(clk)")
     refd = edges("v(refd)")
-    refd = refd[refd > CHAIN_FROM]
+    refd = refd[refd > max(CHAIN_FROM, start["release_clk"])]
     if fb.size < 1 or refd.size < 1:
-        raise spicerun.SimFailed("chain run N = %d: %d fb and %d refd edges after %.1f ns"
-                                 % (ratio, fb.size, refd.size, CHAIN_FROM * 1e9))
+        raise spicerun.SimFailed("chain run N = %d: %d fb and %d refd edges after the release"
+                                 % (ratio, fb.size, refd.size))
     tap, div2, divn = [], [], []
     for f in fb:
         q_k = last_before(q, f, "q")
@@ -279,7 +367,10 @@ def chain_delays(d, vdd, ratio):
             "replica": float(np.mean(replica)), "ck_delay": float(np.mean(ck_delay)),
             "tap_sampler": float(np.mean(tap_sampler)) if tap_sampler else float("nan"),
             "f_ring": f_ring, "fb_edges": int(fb.size), "refd_edges": int(refd.size),
-            "refd_after_source": float((refd[0] - T_FIRST - CHAIN_REF) % TREF)}
+            "refd_after_source": float((refd[0] - T_FIRST - CHAIN_REF) % TREF),
+            "release": start["release"], "en_lead": start["en_lead"],
+            "en_after_clk": start["en_after_clk"],
+            "release_after_clk": start["release_after_clk"]}
 
 
 # --- 3. window runs ----------------------------------------------------------------------------
@@ -302,10 +393,19 @@ def window_deck(ctx, name, offsets, base):
         for t_edge, a, b in ((t_rise, 0.0, vdd), (t_rise + TREF / 2, vdd, 0.0)):
             pts += [(t_edge - FB_EDGE / 2, a), (t_edge + FB_EDGE / 2, b)]
     pwl = "PWL(" + " ".join("%.6e %.6g" % p for p in pts) + ")"
+    # mark the start, fb's first fall, and each reference edge to its cycle's fb edge and tail
+    spans = [(0.0, T_FIRST)]
+    for k, o in enumerate(cycles + [0.0]):
+        for edge in (T_FIRST + k * TREF, T_FIRST + (k + 0.5) * TREF):
+            spans.append((edge - MARK_BEFORE, edge + base + abs(o) + MARK_TAIL))
+    marks = step_marks(spans, MARK_STEP, tstop)
     nets = {"refin": "refin", "ck": "ck", "ckb": "ckb", "clk": "clk", "pd": "lo", "vss": "0"}
     body = "\n".join([
         "Vdd vdd 0 {vdd}",
-        "Vlo lo 0 0",
+        "* lo stays at 0 V. Its breakpoints hold the step under 2 ps from just before each edge",
+        "* to MARK_TAIL after the last edge it brings. The step control alone let steps of 2 ps",
+        "* or more through these edges, and such steps stopped the run at ff.",
+        "Vlo lo 0 %s" % marks_pwl(marks),
         refin_source(ctx, 0.0, tstop),
         "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
         instance(ctx.netlist, "refbuf", "Xrefbuf", nets),
@@ -326,7 +426,7 @@ def window_deck(ctx, name, offsets, base):
         "* sampler and pump loads on ck and ckb left out: only clk reaches the pfd",
     ])
     return ctx.deck("window run %s, %d offsets" % (name, len(offsets)), body, tstop=tstop,
-                    tmax=TMAX, saves=WINDOW_SAVES, name=name), tstop
+                    tmax=WINDOW_TMAX, saves=WINDOW_SAVES, name=name), tstop
 
 
 def window_run(ctx, name, offsets, base):
@@ -371,7 +471,8 @@ def window_figures(rows):
 
 
 def bracket(rows, edge, pick, step):
-    """Fine offsets (STEP apart) over the coarse interval of one side that holds EDGE."""
+    """Fine offsets (STEP apart) inside the coarse interval of one side that holds EDGE, its ends
+    left out: the coarse pass measured them."""
     if edge is None:
         return []
     sign = -1 if pick == "early" else 1
@@ -379,7 +480,29 @@ def bracket(rows, edge, pick, step):
     below = max([o for o in side if o <= edge], default=0.0)
     above = min([o for o in side if o > edge], default=edge + 10e-12)
     n = int(round((above - below) / step))
-    return [sign * (below + k * step) for k in range(n + 1)]
+    return [sign * (below + k * step) for k in range(1, n)]
+
+
+def step_marks(spans, spacing, tstop):
+    """Breakpoint times SPACING apart over each (start, end) of SPANS, within (0, TSTOP), sorted
+    and no two closer than SPACING."""
+    if not spacing > 0 or any(not b >= a for a, b in spans):
+        raise ValueError("step_marks: spacing %g s, spans %s" % (spacing, spans))
+    marks = []
+    for a, b in sorted(spans):
+        t = max(a, spacing)
+        if marks:
+            t = max(t, marks[-1] + spacing)
+        while t < min(b, tstop):
+            marks.append(t)
+            t += spacing
+    return marks
+
+
+def marks_pwl(marks):
+    """A PWL at 0 V with a point at each of MARKS (s), eight points a line."""
+    points = ["0 0"] + ["%.6e 0" % t for t in marks]
+    return "PWL(" + "\n+ ".join(" ".join(points[k:k + 8]) for k in range(0, len(points), 8)) + ")"
 
 
 def windows(ctx, guess):
@@ -399,10 +522,10 @@ def windows(ctx, guess):
                                  % (COARSE[0] * 1e12, COARSE[-1] * 1e12))
     dz = bracket(rows, coarse[0], "early", FINE_DZ) + bracket(rows, coarse[1], "late", FINE_DZ)
     lw = bracket(rows, coarse[2], "early", FINE_W) + bracket(rows, coarse[3], "late", FINE_W)
-    fine = benchlib.run_all(lambda item: window_run(ctx, item[0], item[1], base),
-                            [("window_fine_dz", dz), ("window_fine_w", lw)])
-    # the fine passes' measured offsets replace the coarse points inside their intervals
-    all_rows = rows + fine[0] + fine[1]
+    # run both fine passes in one deck: one operating point and one lead-in instead of two
+    fine = window_run(ctx, "window_fine", dz + lw, base)
+    # the fine passes' measured offsets join the coarse points inside their intervals
+    all_rows = rows + fine
     return window_figures(all_rows), all_rows
 
 
@@ -434,6 +557,10 @@ def main_delay(ctx):
         print("replica_%s_ps = %.2f" % (tag, s["replica"] * 1e12))
         print("ring_period_%s_ps = %.2f" % (tag, 1e12 / (ratio * FREF)))
         print("delta_%s_ps = %.2f" % (tag, deltas[ratio] * 1e12))
+        print("release_%s_ns = %.3f" % (tag, s["release"] * 1e9))
+        print("helper_lead_%s_ns = %.3f" % (tag, s["en_lead"] * 1e9))
+        print("en_after_clk_%s_ps = %.1f" % (tag, s["en_after_clk"] * 1e12))
+        print("release_after_clk_%s_ps = %.1f" % (tag, s["release_after_clk"] * 1e12))
     guess = float(np.mean([chain_delays(d, ctx.vdd, r)["refd_after_source"]
                            for r, d in zip(RATIOS, runs)]))
     (dz_early, dz_late, w_early, w_late), rows = windows(ctx, guess)

@@ -113,3 +113,119 @@ def test_wrap_half_open():
     assert delay.wrap(100 * PS, 200 * PS) == pytest.approx(-100 * PS)
     assert delay.wrap(-100 * PS, 200 * PS) == pytest.approx(-100 * PS)
     assert delay.wrap(99 * PS, 200 * PS) == pytest.approx(99 * PS)
+
+
+# step marks -----------------------------------------------------------------------------------
+
+def test_step_marks_known_answer():
+    """A span from 90 to 120 ps, marks 4 ps apart."""
+    marks = delay.step_marks([(90 * PS, 120 * PS)], 4 * PS, 1e-9)
+    assert [round(m / PS, 6) for m in marks] == [90, 94, 98, 102, 106, 110, 114, 118]
+
+
+def test_step_marks_overlap_either_order():
+    """Overlapping spans give one sorted list, no two marks closer than the spacing, whatever
+    the order of the spans."""
+    spans = [(90 * PS, 120 * PS), (100 * PS, 130 * PS)]
+    for order in (spans, list(reversed(spans))):
+        marks = delay.step_marks(order, 4 * PS, 1e-9)
+        assert marks == sorted(marks)
+        assert min(b - a for a, b in zip(marks, marks[1:])) >= 4 * PS * (1 - 1e-9)
+        assert marks[0] == pytest.approx(90 * PS)
+        assert 126 * PS <= marks[-1] < 130 * PS
+
+
+def test_step_marks_inside_the_run():
+    """No mark at time zero or at or past the stop."""
+    marks = delay.step_marks([(-10 * PS, 20 * PS), (40 * PS, 70 * PS)], 4 * PS, 60 * PS)
+    assert marks[0] == pytest.approx(4 * PS)
+    assert marks[-1] < 60 * PS
+
+
+@pytest.mark.parametrize("spacing, spans", [(0, [(90 * PS, 120 * PS)]),
+                                            (4 * PS, [(120 * PS, 90 * PS)]),
+                                            (4 * PS, [(90 * PS, float("nan"))])])
+def test_step_marks_bad_arguments_fail(spacing, spans):
+    with pytest.raises(ValueError):
+        delay.step_marks(spans, spacing, 1e-9)
+
+
+def test_marks_pwl_eight_points_a_line():
+    text = delay.marks_pwl([k * PS for k in range(1, 10)])
+    lines = text.split("\n")
+    assert lines[0].startswith("PWL(0 0 1.000000e-12 0")
+    assert len(lines) == 2 and lines[1].startswith("+ ") and text.endswith(")")
+    assert text.count(" 0") == 10
+
+
+# fine passes ----------------------------------------------------------------------------------
+
+def rows_at(offsets):
+    return [(o * PS, 0.0, True) for o in offsets]
+
+
+def test_bracket_leaves_out_the_coarse_ends():
+    """An edge at 25 ps between coarse points at 20 and 30 ps: fine points 22 to 28 ps."""
+    rows = rows_at([-30, -20, -10, 0, 10, 20, 30])
+    fine = delay.bracket(rows, 25 * PS, "late", 2 * PS)
+    assert [round(f / PS, 6) for f in fine] == [22, 24, 26, 28]
+    early = delay.bracket(rows, 25 * PS, "early", 2 * PS)
+    assert [round(f / PS, 6) for f in early] == [-22, -24, -26, -28]
+
+
+def test_bracket_none_edge_gives_nothing():
+    assert delay.bracket(rows_at([-10, 10]), None, "late", 2 * PS) == []
+
+
+# the sequencer's start in the chain run -------------------------------------------------------
+
+CLK = [0.15e-9, 4.15e-9, 8.15e-9]
+
+
+def test_start_order_known_answer_either_order():
+    """pfd_en 40 ps after the second edge, the release 45 ps after the third."""
+    for clk in (CLK, list(reversed(CLK))):
+        s = delay.start_order(clk, [4.19e-9], [8.195e-9])
+        assert s["release"] == pytest.approx(8.195e-9)
+        assert s["en_lead"] == pytest.approx(4.005e-9)
+        assert s["en_after_clk"] == pytest.approx(40 * PS)
+        assert s["release_after_clk"] == pytest.approx(45 * PS)
+        assert s["release_clk"] == pytest.approx(8.15e-9)
+
+
+@pytest.mark.parametrize("en, rel", [
+    ([], [8.195e-9]),                       # pfd_en never rose
+    ([4.19e-9, 8.19e-9], [8.195e-9]),       # pfd_en rose twice
+    ([4.19e-9], []),                        # divn never released
+    ([8.17e-9], [8.195e-9]),                # both on one edge (R24)
+    ([0.19e-9], [8.195e-9]),                # two edges apart
+    ([4.19e-9], [4.2e-9]),                  # released before pfd_en's next edge
+    ([0.1e-9], [4.19e-9]),                  # pfd_en before any clk edge
+    ([4.19e-9], [8.45e-9]),                 # the release 300 ps after its edge
+])
+def test_start_order_wrong_start_fails(en, rel):
+    with pytest.raises(SimFailed):
+        delay.start_order(CLK, en, rel)
+
+
+def test_start_order_release_too_early_fails():
+    """A release on the second clk edge of a run holds div_rst under two clk cycles."""
+    with pytest.raises(SimFailed):
+        delay.start_order(CLK, [0.19e-9], [4.19e-9])
+
+
+def test_chain_text_takes_out_both_sources():
+    text = delay.chain_text()
+    assert "* pfd_en from the sequencer's start" in text
+    assert "* div_rst from the sequencer's start" in text
+    assert "Ven " not in text and "Vrst " not in text
+    assert "Vlo lo 0 PWL(0 0" in text
+
+
+def test_chain_text_garbled_loop_fails(tmp_path, monkeypatch):
+    """A loop deck with two sources on div_rst fails instead of driving it twice."""
+    text = open(delay.os.path.join(delay.HERE, "loop.sp")).read()
+    (tmp_path / "loop.sp").write_text(text + "Vrst2 div_rst 0 0\n")
+    monkeypatch.setattr(delay, "HERE", str(tmp_path))
+    with pytest.raises(SimFailed):
+        delay.chain_text()

@@ -39,7 +39,7 @@ clk-to-pfd delay against the replica's delay when the logic is placed.
 
 ## What the bench measured
 
-You ran `bench/delay.py` through the development harness on 2026-12-21, one ngspice run at a time.
+`bench/delay.py` ran through the development harness on 2026-12-21, one ngspice run at a time.
 "Committed" means the blocks of commit a1c15ec. "Working" means the spice/ files as they stood in
 the checkout when the run started, while refbuf and cp were being changed for the skew trim
 (refbuf.sp of 03:50 UTC and cp.sp of 03:44 or 04:15 UTC).
@@ -70,7 +70,7 @@ fails its operating point on spicerun's first option set and is run again on the
 
 ## The acquisition at N = 28 from one ring period off
 
-You ran `bench/delay.py --acquire` at tt on the committed blocks (03:34 to 04:20 UTC). The deck is
+`bench/delay.py --acquire` ran at tt on the committed blocks (03:34 to 04:20 UTC). The deck is
 the whole transistor loop of `bench/loop.sp` with the pump held in power-down until lk has read 1 on
 8 clk edges in a row behind a two-flop synchroniser, as the sequencer does (XSPICE flops in the
 deck). The helper stays enabled to the end. The ring starts at the control voltage for 7 GHz, and
@@ -102,3 +102,59 @@ The loop locks on the right edge. The helper takes fb from 148 ps to inside its 
 sampler pulls the right edge in. It had not settled at 240 ns. fb still moved 0.3 ps in the last
 reference period, and the last 16 periods spread over 21 ps. The 240 ns closed run took 2438 s of
 wall time. The start with fb one period early was not run.
+
+## The bench with the sequencer's start and step marks
+
+The chain runs now start as the sequencer does (delay-chain-sequencer-start.md), and the window
+runs take short steps only around the edges (delay-window-ff-timestep.md). The fine passes leave
+out the coarse points at their ends, since the coarse pass measured them, and run as one deck. The
+oscillator search starts from bands 4 and 14. These are the bands that N = 28 and N = 20 took or
+lay next to at every corner, so the search needs four or five runs in place of six or seven.
+
+The runs below used the blocks in the checkout at 11:48 to 13:00 UTC, one ngspice run at a time
+(PUTBACKPLL_JOBS = 1). "Before" is the bench of commit 4c93ba5 with the window runs at a largest
+step of 1 ps, which is the only way the commit's bench ran through at ff.
+
+| corner | bench | delta N = 20, ps | delta N = 28, ps | dead zone early, late, ps | window early, late, ps | margin to dead zone, ps | margin to window, ps |
+|---|---|---|---|---|---|---|---|
+| ff | before | 6.55 | 4.27 | 26.43, 28.12 | 37.30, 34.66 | 19.87 | 28.11 |
+| ff | now | 7.33 | 6.80 | 26.11, 28.19 | 37.11, 34.74 | 18.78 | 27.41 |
+| tt | before | 7.90 | 5.35 | 32.96, 34.88 | 45.19, 42.80 | 25.06 | 34.91 |
+| tt | now | 8.02 | 6.22 | 33.65, 34.97 | 44.66, 43.24 | 25.62 | 35.21 |
+| ss | before | 7.02 | 4.38 | 41.77, 40.63 | 52.50, 49.50 | 33.60 | 42.48 |
+| ss | now | 6.48 | 3.89 | 41.50, 40.53 | 53.33, 50.58 | 34.05 | 44.10 |
+
+Every r1 row is met at every corner. The dead zone's narrower side is 26.11 ps at ff, 1.1 ps above
+R1's least half-width of 25 ps. The window's widest side, 53.33 ps at ss, lies well inside the
+coarse pass's ±80 ps.
+
+delta moved by up to 2.5 ps (ff, N = 28). refd is now judged with the helper enabled, on the clk
+edge that releases divn, and the replica's delay is then 1.5 ps shorter at ff and 0.7 ps at tt.
+divn's delay on the one fb edge judged after the release came out 1.3 ps longer at ff, N = 28,
+where that edge now comes 0.26 ns after the release. The dead zone moved by at
+most 0.7 ps (the early side at tt) and the window by at most 1.1 ps (the late side at ss), where lk
+is read at 2 ps steps. The window runs do not depend on the chain runs except through where the
+offsets land, so these shifts are the step marks' and the fine points' share. At ff the bench
+with its fine passes in two decks and in one gave the same figures to the last digit.
+
+## Cost
+
+| corner | bench | core seconds | wall seconds | time points: chain runs | window runs |
+|---|---|---|---|---|---|
+| ff | before | 847 | 857 | 2 x 1524 (4.9 ns) | 196702 |
+| ff | now | 542 | 543 | 2 x 3759 (9.3 ns) | 55018 |
+| tt | before | 758 | 765 | 2 x 1524 | 196698 |
+| tt | now | 599 | 600 | 2 x 3745 | 57127 |
+| ss | before | 984 | 986 | 2 x 1524 | 196688 |
+| ss | now | 463 | 463 | 2 x 3719 | 60014 |
+
+An earlier run at ff, with the fine passes still in two decks, took 452 core-seconds. Its chain
+decks and their time points were the same as the final run's, but its chain runs took 51 and
+65 s against 113 and 112 s, as the machine's load changed. The core seconds carry that much
+spread, and the time points do not.
+
+The core seconds fell from 847, 758 and 984 to 542, 599 and 463, or from 43 to 27 core-minutes
+for the three corners. The window runs now take 3.3 to 3.6 times fewer time points. The chain
+runs take 2.5 times more, since they run 9.3 ns in place of 4.9 ns to hold div_rst two clk cycles
+with the ring running, and carry step marks and the XSPICE start. A corner costs 450 to 600 core-seconds against the bench's
+budget of about 200, and the three corners 27 core-minutes against 10, 2.7 times over.
