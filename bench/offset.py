@@ -16,19 +16,26 @@
 #     tt). The pump's output against its own voltage comes from each instance's pump at the three
 #     levels, with A's pair on and then B's, inputs at the mid-level: the mean of the two, less its
 #     value at vdd/2, agreed within 0.5 nA with transient copies of the pump in use (tt, nominal
-#     and seeds 1 to 3, both phases).
-#  4. Transient passes. Each seed is an instance of its own: bias, refbuf from a shared reference
-#     source through its own 200 Ohm, sspd with vin fed from its own ring source through RING_RS and
-#     loaded by a second tap inverter (div2's), and the pump with out held at vdd/2. The first pass
-#     puts every ring edge on the nominal ck, and the nominal a second time 6 ps later for the
-#     slope. Each later pass puts an instance's edge 1.3 times past the zero that this slope
-#     predicts, and from its third phase on at least as far again as the phases it has tried span,
-#     until the zero of every case is bracketed. The search reaches 0.45 of a ring period either
-#     side of ck within PASSES passes; a seed not bracketed there stops the bench.
-#  5. Figure. The current into the held node is the pump's mean over one whole reference period at
-#     vdd/2, plus its static change at the level, plus the leakage. Linear interpolation between
-#     the two phases that bracket its zero gives the static phase error of that seed and case: p0's
-#     rising crossing against ck's, positive when p0 is late.
+#     and seeds 1 to 3, both phases). Four more copies at vdd/2 give each pump's Gm.
+#  4. Shape. Each seed is an instance of its own: bias, refbuf from a shared reference source
+#     through its own 200 Ohm, sspd with vin fed from its own ring source through RING_RS and
+#     loaded by a second tap inverter (div2's), and the pump with out held at vdd/2. Beside the
+#     static decks, one transient deck puts the nominal instance at SHAPE_SHARES of a ring period
+#     about ck; a monotone cubic through its currents is the shape, and its zero is the nominal's.
+#  5. Search. A seed's first phase is where the shape, scaled by the seed's static Gm over the
+#     nominal's, meets the pump's static offset; at N = 28 it also takes CARRY of its miss at 20.
+#     From one point its zero is where the scaled shape, shifted through that point, crosses
+#     zero; from two, where the shape scaled and shifted through both does. A zero within
+#     NEAR_SHARES of a ring period of a measured phase is taken, else the next pass measures
+#     there. A seed whose estimate leaves the shape, or that has not settled in SHAPE_PASSES
+#     passes, goes on with the widening search: 1.3 times past the zero that the nominal slope
+#     predicts, and from its third phase on at least as far again as its phases span, until
+#     every case is bracketed. That reaches 0.45 of a ring period either side of ck within
+#     PASSES passes; a seed with no zero there has no lock point. The other seeds go on, every
+#     seed's zeros are printed, and the bench then fails with no static_phase.
+#  6. Figure. The current into the held node is the pump's mean over one whole reference period at
+#     vdd/2, plus its static change at the level, plus the leakage. Its zero is the static phase
+#     error of that seed and case: p0's rising crossing against ck's, positive when p0 is late.
 #
 # Mismatch: no ASAP7 model has mismatch, so every device of bias, refbuf, sspd, cp, lf and pfd gets
 # delvtrand = 15 mV / sqrt(nfin) x a normal draw from numpy's default_rng(seed). On BSIM-CMG a
@@ -40,17 +47,16 @@
 # band of N's ring edge at pre_lo and pre_hi give the frequencies, and model/trim.replay counts
 # them as the logic does (fb phases from TRIM_SEED) and looks the code up in the trim table.
 #
-# Cost: a transient instance takes about 15 s a pass on KLU (1843 time points of about 200
-# devices at the 5 ps step), and every instance needs two passes at each N, some three.
-# bench_cpu_s prints the processor time of the ngspice runs, against a budget of 20 minutes.
+# Cost: a transient instance takes about 9 s a pass at tt on KLU (1843 time points of about 200
+# devices at the 5 ps step). The shape costs 8 instances at each N, and most seeds need one pass
+# or two (doc/notes/offset-search-from-shape.md). bench_cpu_s prints the core time at the exit.
 import argparse
 import os
-import re
-import resource
 import sys
 import time
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 # Import the model package before bench/ (which holds model.py, the model bench) comes first
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -62,9 +68,9 @@ import spicerun  # noqa: E402
 FREF = 250e6
 TREF = 1 / FREF
 RATIOS = (20, 28)
-SIGMA_ONE_FIN = 15e-3       # delvtrand sigma of a one-fin device, V
+SIGMA_ONE_FIN = benchlib.SIGMA_ONE_FIN
 SEEDS = tuple(range(1, 21))
-BLOCKS = ("bias", "refbuf", "sspd", "cp", "lf", "pfd")
+BLOCKS = benchlib.MISMATCH_BLOCKS
 TRIM_SEED = 1               # fb phases of the trim's counting windows (model/trim.replay)
 HEADROOM = 0.18             # usable control range ends, V from each rail
 REF_EDGE = 50e-12           # reference source edges, 0 to 100 %
@@ -180,98 +186,6 @@ def fourier(t, v, period, harmonics=HARMONICS):
 
 
 # --- netlist: blocks and mismatch ----------------------------------------------------------------
-def logical_lines(text):
-    """Lines with continuations joined, comments and inline $ comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.strip())
-    return out
-
-
-def subcircuits(text):
-    """{name: (ports, params text, body lines)} of the netlist's subcircuits (lower case)."""
-    cells, name = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            name = words[1].lower()
-            ports = [w.lower() for w in words[2:] if "=" not in w]
-            params = " ".join(w for w in words[2:] if "=" in w)
-            cells[name] = (ports, params, [])
-        elif key == ".ends":
-            name = None
-        elif name is not None:
-            cells[name][2].append(line)
-    return cells
-
-
-def seeded_cell(cells, seed, block):
-    """Subcircuit text of BLOCK alone, renamed BLOCK_sSEED, with the draws that the bench gives
-    it under SEED (mismatch in BLOCK only): the text a block bench instantiates per seed."""
-    text, _ = varied(cells, seed, vary=(block,))
-    head, tail = ".subckt %s_s%d " % (block, seed), ".ends %s_s%d" % (block, seed)
-    return text[text.index(head):text.index(tail) + len(tail)] + "\n"
-
-
-def _model_index(words):
-    for k, w in enumerate(words[1:], 1):
-        if re.match(r"^[np]mos_\w+$", w, re.I):
-            return k
-    raise spicerun.SimFailed("device without an nmos_/pmos_ model: %s" % " ".join(words))
-
-
-def _nfin(words):
-    for w in words:
-        m = re.match(r"^nfin\s*=\s*([0-9.eE+-]+)$", w, re.I)
-        if m:
-            return float(m.group(1))
-    raise spicerun.SimFailed("device without a numeric nfin: %s" % " ".join(words))
-
-
-def varied(cells, seed, sigma=SIGMA_ONE_FIN, blocks=BLOCKS, vary=BLOCKS):
-    """Subcircuit text of BLOCKS renamed NAME_sSEED, every device of the blocks in VARY with its
-    delvtrand. Children that a block instantiates are copied once per instance, so each gets its
-    own draw. Every device takes its draw, varied or not, so a block's draws do not depend on
-    VARY. Returns (text, devices varied)."""
-    rng = np.random.default_rng(seed)
-    out, count = [], 0
-
-    def copy(cell, new, apply):
-        nonlocal count
-        if cell not in cells:
-            raise spicerun.SimFailed("no subcircuit %s in the cells' netlist" % cell)
-        ports, params, body = cells[cell]
-        lines = [".subckt %s %s %s" % (new, " ".join(ports), params)]
-        for k, line in enumerate(body):
-            words = line.split()
-            first = words[0][0].lower()
-            if first == "n":
-                m = _model_index(words)
-                dv = sigma / np.sqrt(_nfin(words)) * rng.standard_normal()
-                if apply:
-                    words.insert(m + 1, "delvtrand=%.6e" % dv)
-                    count += 1
-            elif first == "x":
-                child = [w for w in words[1:] if "=" not in w][-1].lower()
-                name = "%s_%d" % (new, k)
-                words[words.index([w for w in words[1:] if "=" not in w][-1])] = name
-                copy(child, name, apply)
-            lines.append(" ".join(words))
-        lines.append(".ends %s" % new)
-        out.append("\n".join(lines))
-
-    for b in blocks:
-        copy(b, "%s_s%d" % (b, seed), b in vary)
-    return "\n".join(out) + "\n", count
-
-
 def instance(cells, block, name, nets, suffix):
     """An X line for BLOCK with its ports mapped by name from NETS ({port: net}); a net name
     ending in _ gets SUFFIX, and so does the instance's name."""
@@ -494,7 +408,7 @@ def write_cells(ctx, name, base, texts):
 def transient(ctx, name, cells_file, members, tstop, code, span, held=None):
     """Run one transient deck. MEMBERS: [(tag, suffix, ring expression or None)]. HELD, when
     given, starts B's held nodes there; SPAN is the fine-step span about each reference edge."""
-    cells = subcircuits(open(cells_file).read())
+    cells = benchlib.subcircuits(open(cells_file).read())
     body = [SOLVER, "Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}", ".param vmid={vdd/2}",
             "Vref refsrc 0 %s" % refin_pwl(ctx, tstop)] + fine_lines(tstop, span)
     saves = []
@@ -539,6 +453,9 @@ def read_instance(ctx, data, s, t0, t1):
 # --- 4. static deck: leakage, and the pump's output against its voltage ---------------------------
 STATIC_STOP = 2e-12         # the static run: its operating point, held for two steps
 LEVELS = ("vmid", "vlow", "vhigh")      # the three cases, in the order of the data's columns
+GAIN_VD = 0.02              # held difference of the static Gm, each sign, V
+GAIN_INPUTS = (("hi", "lo", "gp", "gn", "mid", "mid"), ("hi", "lo", "gn", "gp", "mid", "mid"),
+               ("lo", "hi", "mid", "mid", "gp", "gn"), ("lo", "hi", "mid", "mid", "gn", "gp"))
 
 
 def static_lines(cells, tag, s, code, held, leak=True, pump=True):
@@ -579,19 +496,43 @@ def static_lines(cells, tag, s, code, held, leak=True, pump=True):
                 out="cout%d%d_" % (k, pair)), s)
             lines += [x.replace("Xcp_", "Xcp%d%d_" % (k, pair), 1),
                       "Vcp%s cout%s 0 {%s}" % (cc, cc, level)]
+    if pump:
+        # copies at vmid with a held difference of each sign on A's pair and on B's, for Gm
+        for j, (ck, ckb, vap, van, vbp, vbn) in enumerate(GAIN_INPUTS):
+            cc = "%d_%s" % (j, s)
+            lines += ["Eibg%s ibg%s 0 ibc_%s 0 1" % (cc, cc, s),
+                      instance(cells, "cp", "cp" + tag, pump_nets(
+                          code, vap=vap, van=van, vbp=vbp, vbn=vbn, ck=ck, ckb=ckb,
+                          ib="ibg%s" % cc, out="gout%d_" % j), s).replace("Xcp_", "Xcg%d_" % j, 1),
+                      "Vgm%s gout%s 0 {vmid}" % (cc, cc)]
     return lines
+
+
+def gain(currents, vd=GAIN_VD):
+    """Gm into out, the mean of A's pair and B's, from the currents of the GAIN_INPUTS copies
+    (A at +VD, A at -VD, B at +VD, B at -VD)."""
+    i = np.asarray(currents, dtype=float)
+    if i.shape != (len(GAIN_INPUTS),) or not np.all(np.isfinite(i)) or not vd > 0:
+        raise ValueError("need four finite currents and a positive held difference")
+    return float((i[0] - i[1] + i[2] - i[3]) / (4 * vd))
 
 
 def static_saves(s, leak=True, pump=True):
     out = ["i(v%s%d_%s)" % (b, k, s) for b in ("lf", "pfd") for k in range(3)] if leak else []
-    return out + (["i(vcp%d%d_%s)" % (k, p, s) for k in range(3) for p in range(2)] if pump else [])
+    if pump:
+        out += ["i(vcp%d%d_%s)" % (k, p, s) for k in range(3) for p in range(2)]
+        out += ["i(vgm%d_%s)" % (j, s) for j in range(len(GAIN_INPUTS))]
+    return out
 
 
 def static(ctx, name, cells_file, members, code, held, leak=True, pump=True):
-    """Per member, (leak, pump): the current that lf and pfd put into the held node, and the
-    pump's output current less its value at vmid, each (3,) at vmid, vlow, vhigh."""
-    cells = subcircuits(open(cells_file).read())
+    """Per member, (leak, pump, offset, gm): the current that lf and pfd put into the held node,
+    and the pump's output current less its value at vmid, each (3,) at vmid, vlow, vhigh; the
+    pump's output current at vmid and its Gm there (mean of A's pair and B's, into out), which
+    place the seed's first phase and scale the shape for it."""
+    cells = benchlib.subcircuits(open(cells_file).read())
     body = [SOLVER, "Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}", "Vmid mid 0 %.6f" % held,
+            "Vgp gp 0 %.6f" % (held + GAIN_VD / 2), "Vgn gn 0 %.6f" % (held - GAIN_VD / 2),
             ".param vmid={vdd/2} vlow=%g vhigh={vdd-%g}" % (HEADROOM, HEADROOM)]
     saves = []
     for tag, s, _ in members:
@@ -608,11 +549,12 @@ def static(ctx, name, cells_file, members, code, held, leak=True, pump=True):
         if leak:
             lk = np.array([data["i(vlf%d_%s)" % (k, s)][-1] + data["i(vpfd%d_%s)" % (k, s)][-1]
                            for k in range(3)])
-        pm = np.zeros(3)
+        pm, gm = np.zeros(3), 0.0
         if pump:
             pm = np.array([np.mean([data["i(vcp%d%d_%s)" % (k, p, s)][-1] for p in range(2)])
                            for k in range(3)])
-        out[s] = (lk, pm - pm[0])
+            gm = gain([data["i(vgm%d_%s)" % (j, s)][-1] for j in range(len(GAIN_INPUTS))])
+        out[s] = (lk, pm - pm[0], pm[0], gm)
     return out
 
 
@@ -711,6 +653,145 @@ def far_zeros(zeros, quarter):
     return int(np.count_nonzero(np.abs(z) > quarter))
 
 
+# --- the search from the nominal's shape -----------------------------------------------------------
+# Each instance is the nominal's current curve against phase, shifted and scaled: its pump's
+# offset adds a current and its Gm scales the curve, while the sampler's own offset moves it
+# a little in phase. The nominal runs first at SHAPE_SHARES of a ring period, and a monotone cubic
+# through those points is the shape. A seed's first phase is where the shape meets the offset
+# that its pump has in the static deck. From one point, the seed's zero is where the shape,
+# shifted to pass through that point, crosses zero; from two, where the shape, scaled and shifted
+# to pass through both, does. The static Gm of the seed's pump, over the nominal's, scales the
+# shape for its first phase and for one point. A zero within NEAR_SHARES of a ring period of a
+# measured phase is taken. A seed whose estimate leaves the shape's rising part, or that has not converged in
+# SHAPE_PASSES passes, goes on with the widening search above and linear interpolation.
+SHAPE_SHARES = (-0.16, -0.09, -0.05, -0.02, 0.01, 0.04, 0.09, 0.15)
+NEAR_SHARES = (0.01, 0.015)  # from one point, from two or more
+SHAPE_PASSES = 4
+# The first phase at N = 28 also takes this share of the seed's miss at N = 20 (its zero less
+# its first phase there): over 18 seeds of the check run at tt the miss at 28 was about half.
+CARRY = 0.5
+SHAPE_GRID = 4001           # points of the shape's inverse
+
+
+class OffShape(ValueError):
+    pass
+
+
+def shape_fit(phases, currents):
+    """(phases, currents) of the shape: the nominal's points in order of phase, cut to the run
+    of rising currents that holds the zero (or the point nearest it). Raises ValueError when
+    fewer than three points rise together."""
+    p, i = np.asarray(phases, dtype=float), np.asarray(currents, dtype=float)
+    if p.ndim != 1 or p.shape != i.shape or p.size < 3:
+        raise ValueError("need one current for each of three or more phases")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(i))):
+        raise ValueError("shape phase or current is not a number")
+    order = np.argsort(p)
+    p, i = p[order], i[order]
+    if np.any(np.diff(p) <= 0):
+        raise ValueError("shape phases are not distinct")
+    k = int(np.argmin(np.abs(i)))
+    lo, hi = k, k
+    while lo > 0 and i[lo - 1] < i[lo]:
+        lo -= 1
+    while hi < p.size - 1 and i[hi + 1] > i[hi]:
+        hi += 1
+    if hi - lo < 2:
+        raise ValueError("the nominal's current rises over fewer than three of its phases")
+    return p[lo:hi + 1], i[lo:hi + 1]
+
+
+def shape_at(shape, phase):
+    """The shape's current at PHASE (monotone cubic; scalar or array)."""
+    p, i = shape
+    if np.any(np.asarray(phase) < p[0]) or np.any(np.asarray(phase) > p[-1]):
+        raise OffShape("phase outside the shape's %.1f to %.1f ps" % (p[0] * 1e12, p[-1] * 1e12))
+    return PchipInterpolator(p, i)(phase)
+
+
+def shape_phase(shape, current):
+    """Phase at which the shape carries CURRENT. Raises OffShape outside its range."""
+    p, i = shape
+    if not i[0] <= current <= i[-1]:
+        raise OffShape("%.1f nA lies outside the shape's %.1f to %.1f nA"
+                       % (current * 1e9, i[0] * 1e9, i[-1] * 1e9))
+    grid = np.linspace(p[0], p[-1], SHAPE_GRID)
+    return float(np.interp(current, shape_at(shape, grid), grid))
+
+
+def shape_zeros(shape, phases, currents, scale=1.0):
+    """Zero of every case from one or two measured points (PHASES (P,), CURRENTS (P, C)): the
+    shape scaled by SCALE and shifted through the point nearest its zero (first case), or
+    scaled and shifted through the two points nearest that zero. Raises OffShape when a point
+    or a zero lies off the shape, or the two points give a falling or no scale."""
+    p, i = np.asarray(phases, dtype=float), np.asarray(currents, dtype=float)
+    if p.ndim != 1 or i.ndim != 2 or i.shape[0] != p.size or p.size < 1:
+        raise ValueError("need one row of case currents per phase")
+    if not (np.all(np.isfinite(p)) and np.all(np.isfinite(i))):
+        raise ValueError("phase or current is not a number")
+    # shift through the point nearest zero
+    if not scale > 0:
+        raise ValueError("the shape's scale must be positive")
+    first = int(np.argmin(np.abs(i[:, 0])))
+    guess = shape_phase(shape, shape_at(shape, p[first]) - i[first, 0] / scale)
+    if p.size == 1:
+        base = i[first] - scale * shape_at(shape, p[first])
+    else:
+        # scale and shift through the two points nearest the first estimate
+        a, b = np.argsort(np.abs(p - guess), kind="stable")[:2]
+        span = shape_at(shape, p[b]) - shape_at(shape, p[a])
+        scale = (i[b, 0] - i[a, 0]) / span if span != 0 else 0.0
+        if not scale > 0:
+            raise OffShape("the two nearest points give no rising scale of the shape")
+        base = i[a] - scale * shape_at(shape, p[a])
+    return np.array([shape_phase(shape, -c / scale) for c in base])
+
+
+def shape_step(shape, phases, currents, near, limit, scale=1.0):
+    """(zeros, next phase) of one instance: the zeros with no next phase once every case's zero
+    lies within NEAR of a measured phase, else the next phase to measure. NEAR is (from one
+    point, from two or more): one point leans on SCALE, two measure it. Raises OffShape when the
+    estimate leaves the shape or LIMIT."""
+    zeros = shape_zeros(shape, phases, currents, scale)
+    p = np.asarray(phases, dtype=float)
+    near = near[0] if p.size == 1 else near[1]
+    gaps = np.array([np.min(np.abs(p - z)) for z in zeros])
+    if np.all(gaps <= near):
+        return zeros, None
+    # measure next at the first case's zero, or at the farthest case's once that one is near
+    nxt = zeros[0] if gaps[0] > near else zeros[int(np.argmax(gaps))]
+    if abs(nxt) > limit:
+        raise OffShape("the estimate %.1f ps lies past the search range" % (nxt * 1e12))
+    return zeros, float(nxt)
+
+
+def check_zeros(n, shape, zeros, seeds, offsets, statics, transient_deck):
+    """By hand (--check): every seed with a zero runs again with its phase on its zero at vmid.
+    The current there over the shape's slope is how far the zero lies from the true one."""
+    members = [(tag, "%sc" % s, zeros[(n, s)][0] * 1e-12 + offsets[s], s)
+               for tag, s, _ in seeds if (n, s) in zeros]
+    count = -(-len(members) // SEEDS_PER_DECK)
+    decks = [members[k::count] for k in range(count)]
+
+    def one(job):
+        g, part = job
+        out = transient_deck("n%d_check_g%d" % (n, g), n, [m[:3] for m in part])
+        return [(m[3], got) for m, (_, got) in zip(part, out)]
+    derivative = PchipInterpolator(*shape).derivative()
+    errors = []
+    for part in benchlib.run_all(one, list(enumerate(decks))):
+        for s, (phase, _, current) in part:
+            leak = statics[(n, s)][0]
+            total = current + leak[0]
+            inside = min(max(phase, shape[0][0]), shape[0][-1])
+            true = phase - total / float(derivative(inside))
+            errors.append(zeros[(n, s)][0] - true * 1e12)
+            benchlib.progress("N = %d, %s check: %.2f nA at %.2f ps, zero %.3f ps against %.3f ps"
+                              % (n, s, total * 1e9, phase * 1e12, zeros[(n, s)][0], true * 1e12))
+    print("n%d_check_mean_ps = %.3f" % (n, np.mean(errors)))
+    print("n%d_check_worst_ps = %.3f" % (n, np.max(np.abs(errors))))
+
+
 def arguments():
     """Options for a study by hand; sign-off runs the defaults."""
     parser = argparse.ArgumentParser(description="putbackpll offset bench")
@@ -718,28 +799,30 @@ def arguments():
                         help="blocks whose devices get mismatch, comma-separated (default all)")
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help="the first this many seeds of the fixed list (default all)")
+    parser.add_argument("--check", action="store_true",
+                        help="run every seed again at its zero and print the current there")
     args = parser.parse_args()
     vary = tuple(b.strip() for b in args.vary.split(",") if b.strip())
     if not vary or any(b not in BLOCKS for b in vary):
         parser.error("--vary takes blocks of %s" % ",".join(BLOCKS))
     if not 2 <= args.seeds <= len(SEEDS):
         parser.error("--seeds takes 2 to %d" % len(SEEDS))
-    return vary, SEEDS[:args.seeds]
+    return vary, SEEDS[:args.seeds], args.check
 
 
 def main():
     started = time.time()
-    vary, chosen = arguments()
+    vary, chosen, check = arguments()
     try:
         ctx = benchlib.Context()
         base = open(ctx.netlist).read()
-        cells = subcircuits(base)
+        cells = benchlib.subcircuits(base)
         missing = [b for b in BLOCKS if b not in cells]
         if missing:
             raise spicerun.SimFailed("cells' netlist lacks %s" % " ".join(missing))
         texts, counts = {}, set()
         for s in chosen:
-            texts[s], count = varied(cells, s, vary=vary)
+            texts[s], count = benchlib.varied(cells, s, vary=vary)
             counts.add(count)
         if len(counts) != 1:
             raise spicerun.SimFailed("seeds varied different device counts")
@@ -771,88 +854,140 @@ def main():
                           "%.0f to %.0f ps about each reference edge"
                           % (t_ck * 1e12, held, span[0] * 1e12, span[1] * 1e12))
 
-        # 4. static decks: the nominal's leakage, every instance's pump against out
+        # 3./4. static decks and the nominal's shape decks, side by side
         nominal = [("", "n", None)]
         seeds = [("_s%d" % s, "s%d" % s, None) for s in chosen]
+        t0, t1 = window()
+        tstop = t1 + 0.02e-9
 
         def seed_texts(members):
             tags = sorted({m[0] for m in members if m[0]})
             return [texts[int(tag[2:])] for tag in tags]
 
-        def static_one(job):
-            code, g, members = job
-            name = "static%d" % g if code is None else "static_c%d_%d" % (code, g)
-            path = write_cells(ctx, name, base, seed_texts(members))
-            if code is None:
-                return code, static(ctx, name, path, members, 0, held, pump=False)
-            return code, static(ctx, name, path, members, code, held, leak=False)
-        everyone = nominal + seeds
-        jobs = [(None, -1, nominal)]
-        for code in sorted(set(codes.values())):
-            jobs += [(code, g, everyone[k:k + STATIC_PER_DECK]) for g, k in
-                     enumerate(range(0, len(everyone), STATIC_PER_DECK))]
-        parts = benchlib.run_all(static_one, jobs)
-        leak = parts[0][1]["n"][0]
-        pumps = {}
-        for code, part in parts[1:]:
-            for s, (_, pump) in part.items():
-                pumps[(code, s)] = pump
-        # (leakage, the pump's static change) of each N and instance
-        statics = {(n, s): (leak, pumps[(codes[n], s)]) for n in RATIOS for _, s, _ in everyone}
-        benchlib.progress("static decks done, %.0f s" % (time.time() - started))
-
-        # 3. transient passes: (tag, suffix, phase to place, key of the instance's data)
-        t0, t1 = window()
-        tstop = t1 + 0.02e-9
-        zeros, missing = {}, []
-        for n in RATIOS:
+        def transient_deck(name, n, members):
+            """Run MEMBERS [(tag, suffix, phase to place)] at N: [(suffix, (phase, phase from
+            ckb, mean current))] in order."""
             a, b = edges[n]
-            points = {s: [] for _, s, _ in nominal + seeds}
-            offsets = {}
-            plan = [(tag, s, 0.0, s) for tag, s, _ in nominal + seeds]
-            plan.append(("", "ns", SLOPE_STEP, "n"))
-            slope = None
+            rows = [(tag, sfx, ring_source(a, b, n, t_ck + phase)) for tag, sfx, phase in members]
+            path = write_cells(ctx, name, base, seed_texts(rows))
+            data = transient(ctx, name, path, rows, tstop, codes[n], span, held)
+            out = [(sfx, read_instance(ctx, data, sfx, t0, t1)) for _, sfx, _ in members]
+            benchlib.progress("%s: %d instances, %d time points, %.0f s"
+                              % (name, len(members), len(data["time"]), time.time() - started))
+            return out
+
+        def first_one(job):
+            kind, key, g, members = job
+            if kind == "shape":
+                return kind, key, transient_deck("n%d_shape" % key, key, members)
+            name = "static%d" % g if key is None else "static_c%d_%d" % (key, g)
+            path = write_cells(ctx, name, base, seed_texts(members))
+            if key is None:
+                return kind, key, static(ctx, name, path, members, 0, held, pump=False)
+            return kind, key, static(ctx, name, path, members, key, held, leak=False)
+        everyone = nominal + seeds
+        jobs = [("shape", n, 0, [("", "n%d" % k, share / (n * FREF))
+                                 for k, share in enumerate(SHAPE_SHARES)]) for n in RATIOS]
+        jobs.append(("static", None, -1, nominal))
+        for code in sorted(set(codes.values())):
+            jobs += [("static", code, g, everyone[k:k + STATIC_PER_DECK]) for g, k in
+                     enumerate(range(0, len(everyone), STATIC_PER_DECK))]
+        parts = benchlib.run_all(first_one, jobs)
+        leak = [part for kind, key, part in parts if kind == "static" and key is None][0]["n"][0]
+        pumps, shapes = {}, {}
+        for kind, key, part in parts:
+            if kind == "shape":
+                shapes[key] = part
+            elif key is not None:
+                for s, (_, pump, own, gm) in part.items():
+                    pumps[(key, s)] = (pump, own, gm)
+        # (leakage, the pump's static change, its offset and Gm at vmid) of each N and instance
+        statics = {(n, s): (leak,) + pumps[(codes[n], s)] for n in RATIOS for _, s, _ in everyone}
+        benchlib.progress("static and shape decks done, %.0f s" % (time.time() - started))
+
+        # 5. transient passes from the shape: (tag, suffix, phase to measure, key of the instance)
+        zeros, missing, previous, checks = {}, [], {}, []
+        for n in RATIOS:
             limit = phase_limit(n)
-            lost = {}
+            near = tuple(share / (n * FREF) for share in NEAR_SHARES)
+            leak_n, pump_n, offset_n, gm_n = statics[(n, "n")]
+            ph = np.array([phase for _, (phase, _, _) in shapes[n]])
+            cur = np.array([current + pump_n + leak_n for _, (_, _, current) in shapes[n]])
+            for phase, current in sorted(zip(ph, cur[:, 0])):
+                benchlib.progress("N = %d, shape: %.1f nA at %.2f ps" % (n, current * 1e9,
+                                                                         phase * 1e12))
+            try:
+                shape = shape_fit(ph, cur[:, 0])
+                zeros[(n, "n")] = np.array([shape_phase(shape, -(c - cur[0, 0]))
+                                            for c in cur[0]]) * 1e12
+            except ValueError as e:
+                raise spicerun.SimFailed("N = %d: the nominal's shape: %s" % (n, e))
+            slope = float(PchipInterpolator(*shape).derivative()(zeros[(n, "n")][0] * 1e-12))
+            print("n%d_slope_na_per_ps = %.3f" % (n, slope * 1e-3))
+            benchlib.progress("N = %d, n: zero at %s ps from the shape of %d phases"
+                              % (n, " ".join("%.2f" % z for z in zeros[(n, "n")]), len(ph)))
+            if slope <= 0:
+                raise spicerun.SimFailed("N = %d: the pump current falls with the ring's phase" % n)
+            points = {s: [] for _, s, _ in seeds}
+            offsets, lost, widen = {}, {}, set()
+            misses = previous
+            plan = []
+            scales = {}
+            for tag, s, _ in seeds:
+                # place the first phase where the scaled shape meets the pump's static offset
+                scales[s] = statics[(n, s)][3] / gm_n
+                target = offset_n + leak_n[0] - (statics[(n, s)][2] + leak_n[0]) / scales[s]
+                try:
+                    first = shape_phase(shape, target)
+                except OffShape:
+                    first = shape[0][0] if target < shape[1][0] else shape[0][-1]
+                if s in misses:
+                    # the instance's ck sits where it sat at the last N
+                    first += CARRY * misses[s][0] + misses[s][1]
+                plan.append((tag, s, first, s))
+            count_runs = 0
             for number in range(PASSES):
                 if not plan:
                     break
                 plan.sort(key=lambda x: x[2])
                 count = -(-len(plan) // SEEDS_PER_DECK)
                 decks = [plan[k::count] for k in range(count)]
+                count_runs += len(plan)
 
                 def one(job):
                     g, members = job
-                    name = "n%d_pass%d_g%d" % (n, number, g)
-                    rows = [(tag, s, ring_source(a, b, n, t_ck + phase + offsets.get(key, 0)))
-                            for tag, s, phase, key in members]
-                    path = write_cells(ctx, name, base, seed_texts(rows))
-                    data = transient(ctx, name, path, rows, tstop, codes[n], span, held)
-                    out = [(key, phase, read_instance(ctx, data, s, t0, t1))
-                           for _, s, phase, key in members]
-                    benchlib.progress("%s: %d instances, %d time points, %.0f s"
-                                      % (name, len(members), len(data["time"]),
-                                         time.time() - started))
-                    return out
+                    rows = [(tag, sfx, phase + offsets.get(key, 0))
+                            for tag, sfx, phase, key in members]
+                    out = transient_deck("n%d_pass%d_g%d" % (n, number, g), n, rows)
+                    return [(m[3], row[2], got) for m, row, (_, got) in zip(members, rows, out)]
                 for part in benchlib.run_all(one, list(enumerate(decks))):
                     for key, placed, (phase, phase_b, current) in part:
-                        leak, pump = statics[(n, key)]
-                        points[key].append((phase, current + pump + leak))
+                        leak_s, pump_s, _, _ = statics[(n, key)]
+                        points[key].append((phase, current + pump_s + leak_s))
                         # the instance's own ck sits this far from the nominal's
                         offsets.setdefault(key, placed - phase)
-                if slope is None:
-                    (p0, i0), (p1, i1) = points["n"][:2]
-                    slope = (i1[0] - i0[0]) / (p1 - p0)
-                    print("n%d_slope_na_per_ps = %.3f" % (n, slope * 1e-3))
-                    if slope <= 0:
-                        raise spicerun.SimFailed("N = %d: the pump current falls with the "
-                                                 "ring's phase" % n)
                 plan = []
-                for tag, s, _ in nominal + seeds:
-                    if s in lost:
+                for tag, s, _ in seeds:
+                    if s in lost or (n, s) in zeros:
                         continue
                     ph = np.array([p for p, _ in points[s]])
                     cur = np.array([c for _, c in points[s]])
+                    if s not in widen:
+                        try:
+                            if number >= SHAPE_PASSES:
+                                raise OffShape("no estimate within %.2f ps after %d passes"
+                                               % (near[1] * 1e12, SHAPE_PASSES))
+                            found, nxt = shape_step(shape, ph, cur, near, limit, scales[s])
+                            if nxt is None:
+                                zeros[(n, s)] = found * 1e12
+                                continue
+                            plan.append((tag, "%sp%d" % (s, number), nxt, s))
+                            continue
+                        except OffShape as e:
+                            # widen and bracket instead, as a seed without a zero needs
+                            widen.add(s)
+                            benchlib.progress("N = %d, %s: %s; the widening search takes over"
+                                              % (n, s, e))
                     try:
                         wanted = next_phases(ph, cur, slope, limit)
                     except Unbracketed as e:
@@ -860,6 +995,8 @@ def main():
                         lost[s] = "N = %d, %s: %s, after %d passes" % (n, s, e, number + 1)
                         benchlib.progress(lost[s])
                         continue
+                    if not wanted:
+                        zeros[(n, s)] = zero_phase(ph, cur) * 1e12
                     for k, phase in enumerate(wanted):
                         plan.append((tag, "%s%s%d" % (s, "ab"[k], number), phase, s))
                 benchlib.progress("N = %d: pass %d done, %d instance runs to go"
@@ -868,23 +1005,39 @@ def main():
                 raise spicerun.SimFailed("N = %d: %s not bracketed after %d passes"
                                          % (n, ", ".join(sorted({m[3] for m in plan})), PASSES))
             far = 0
-            for tag, s, _ in nominal + seeds:
+            for tag, s, _ in seeds:
                 if s in lost:
                     continue
-                ph = np.array([p for p, _ in points[s]])
-                cur = np.array([c for _, c in points[s]])
-                zeros[(n, s)] = zero_phase(ph, cur) * 1e12
-                benchlib.progress("N = %d, %s: zero at %s ps from %d phases"
-                                  % (n, s, " ".join("%.2f" % z for z in zeros[(n, s)]), len(ph)))
-                if s != "n" and far_zeros(zeros[(n, s)], quarter_period(n) * 1e12):
+                benchlib.progress("N = %d, %s: zero at %s ps from %d phases%s"
+                                  % (n, s, " ".join("%.2f" % z for z in zeros[(n, s)]),
+                                     len(points[s]), " (widening search)" if s in widen else ""))
+                if far_zeros(zeros[(n, s)], quarter_period(n) * 1e12):
                     far += 1
                     benchlib.progress("N = %d, %s: a zero lies past a quarter ring period "
                                       "(%.1f ps); it counts as it is" % (n, s,
                                                                         quarter_period(n) * 1e12))
+            # carry each seed's miss and ck offset at this N to the next
+            previous = {s: (zeros[(n, s)][0] * 1e-12 - points[s][0][0], offsets[s])
+                        for _, s, _ in seeds
+                        if (n, s) in zeros and s not in widen}
+            checks.append((n, shape, offsets))
+            print("n%d_instance_runs = %d" % (n, count_runs + len(SHAPE_SHARES)))
             print("n%d_quarter_period_ps = %.2f" % (n, quarter_period(n) * 1e12))
             print("n%d_seeds_past_quarter = %d" % (n, far))
             print("n%d_seeds_without_zero = %d" % (n, len(lost)))
             missing += list(lost.values())
+        if check:
+            # by hand: the core time so far is the bench's own, then every seed at its zero
+            print("search_cpu_s = %.0f" % benchlib.cpu_seconds())
+            print("search_wall_s = %.1f" % (time.time() - started))
+            for n, shape, offsets in checks:
+                check_zeros(n, shape, zeros, seeds, offsets, statics, transient_deck)
+        # print every seed's figure, those of seeds with a zero even when another has none
+        for n in RATIOS:
+            for _, s, _ in seeds:
+                if (n, s) in zeros:
+                    for c, level in enumerate(LEVELS):
+                        print("n%d_%s_%s_ps = %.3f" % (n, s, level, zeros[(n, s)][c]))
         if missing:
             raise spicerun.SimFailed(
                 "%s. Within 0.45 of a ring period either side of ck the pump cannot cancel the "
@@ -893,18 +1046,10 @@ def main():
                    "it has" if len(missing) == 1 else "they have"))
         report(zeros, statics, chosen)
         print("bench_wall_s = %.1f" % (time.time() - started))
-        print("bench_cpu_s = %.1f" % cpu_seconds())
     except (spicerun.SimFailed, ValueError) as e:
         print("error: %s" % e, flush=True)
         print("bench_wall_s = %.1f" % (time.time() - started))
-        print("bench_cpu_s = %.1f" % cpu_seconds())
         sys.exit(1)
-
-
-def cpu_seconds():
-    """Processor time of the ngspice runs so far: the budget's core-seconds."""
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return use.ru_utime + use.ru_stime
 
 
 def report(zeros, statics, chosen):

@@ -24,7 +24,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
-import offset  # noqa: E402
 import spicerun  # noqa: E402
 
 CODES = 16
@@ -329,8 +328,8 @@ def helper_charges(ctx, vout, offsets=HELPER_OFFSETS):
 
 
 # --- offset under mismatch -----------------------------------------------------------------------
-# Each seed's pump gets offset.py's draws (delvtrand = 15 mV / sqrt(nfin) x a normal draw, the
-# same seeds and the same order of draws, so a pump's draws match the offset bench's). Static
+# Each seed's pump gets the offset bench's draws (benchlib.seeded_cell: delvtrand = 15 mV /
+# sqrt(nfin) x a normal draw, the same seeds and the same order of draws). Static
 # decks hold ck high for A's pair and low for B's, with every input at vdd/2 and out at vout.
 SEEDS = tuple(range(1, 21))
 STATIC_STOP = 2e-12         # the static run: its operating point, held for two steps
@@ -417,8 +416,8 @@ def mismatch_offsets(ctx, vout, code=NOMINAL_CODE, seeds=SEEDS):
     """Each seed's current into out held at VOUT at zero held difference, pair A on and pair B
     on, and the nominal's static Gm (mean of A and B) at CODE. Returns (a, b, gm) in A and S."""
     base = open(ctx.netlist).read()
-    cells = offset.subcircuits(base)
-    texts = [offset.seeded_cell(cells, s, "cp") for s in seeds]
+    cells = benchlib.subcircuits(base)
+    texts = [benchlib.seeded_cell(cells, s, "cp") for s in seeds]
     path = os.path.join(ctx.dir, "pump_mismatch_cells.spice")
     with open(path, "w") as f:
         f.write(base + "\n" + "".join(texts))
@@ -446,7 +445,7 @@ def device_sensitivity(ctx, vout, code=NOMINAL_CODE):
     B's, with that device alone at +1 sigma of delvtrand. Returns (names, a, b, gm) in A and S;
     the root sum of squares of (a + b) / 2 predicts the sigma of the mean over many seeds."""
     base = open(ctx.netlist).read()
-    cells = offset.subcircuits(base)
+    cells = benchlib.subcircuits(base)
     ports, _, body = cells["cp"]
     devices = [k for k, line in enumerate(body) if line[0].lower() == "n"]
     texts = []
@@ -455,8 +454,8 @@ def device_sensitivity(ctx, vout, code=NOMINAL_CODE):
         for j, line in enumerate(body):
             words = line.split()
             if j == k:
-                m = offset._model_index(words)
-                sigma = offset.SIGMA_ONE_FIN / np.sqrt(offset._nfin(words))
+                m = benchlib.model_index(words)
+                sigma = benchlib.SIGMA_ONE_FIN / np.sqrt(benchlib.nfin(words))
                 words.insert(m + 1, "delvtrand=%.6e" % sigma)
             lines.append(" ".join(words))
         texts.append(".subckt cp_d%d %s\n%s\n.ends cp_d%d\n"

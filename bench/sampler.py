@@ -40,34 +40,25 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
-import offset  # noqa: E402
 import spicerun  # noqa: E402
 
-FREF = 250e6
-TREF = 1 / FREF
-T_FIRST = 0.5e-9            # first reference edge
-REF_EDGE = 50e-12           # reference source edges, 0 to 100 %
-REF_RS = 200                # reference source resistance, Ohm (an ideal R: spreads)
-BANDS = 16
-HEADROOM = 0.18             # usable control range ends, V from each rail (design review R3)
-SCAN_BANDS = (3, 12)        # bands run first at mid range to place N x 250 MHz
-OSC_SETTLE = 0.6e-9         # oscillator run: ring settling before the window
-OSC_WINDOW = 1.0e-9         # oscillator run: window for frequency and waveform
-OSC_TMAX = 1.6e-12          # oscillator run: largest step, 50 steps a cycle at 12.5 GHz
-FREQ_TOLERANCE = 0.01       # ring within 1 % of N x 250 MHz before it is played back
-HARMONICS = 15              # Fourier series of the recorded ring waveform
-WAVE_RMS_LIMIT = 0.01       # V: largest rms misfit of the series to the recorded ring
+FREF = benchlib.FREF
+TREF = benchlib.TREF
+T_FIRST = benchlib.RING_T_FIRST     # first reference edge, as in the ring's oscillator run
+REF_EDGE = benchlib.RING_REF_EDGE
+REF_RS = benchlib.RING_REF_RS
+HARMONICS = benchlib.RING_HARMONICS
+WAVE_RMS_LIMIT = benchlib.WAVE_RMS_LIMIT
 COARSE = 10                 # samplers spread over the ring period
 FINE = 7                    # samplers about the falling zero
 FINE_HALFWIDTH = 0.5        # rad either side of the expected zero for the fine samplers
 BANK_TMAX = 2.5e-12         # bank run: largest step, 57 a cycle at 7 GHz
-HOLD_START = 150e-12        # held value averaged from this long after the clock's rising edge
-HOLD_END = 100e-12          # and at most to this long before its falling edge
+HOLD_START = benchlib.HOLD_START
+HOLD_END = benchlib.HOLD_END
 HOLD_READ = 0.6e-9          # length of the averaged part of the hold (the whole hold: None)
 FIT_HALFWIDTH = 0.6         # rad about the zero used for the slope
-PUMP_CODE = 8               # pump finger code on the first sampler's outputs (its nominal)
-PUMP_NETS = {"vap": "vap0", "van": "van0", "vbp": "vbp0", "vbn": "vbn0", "ck": "ck", "ckb": "ckb",
-             "ib": "ib_cp", "out": "cpout", "pd": "lo", "ben": "hi", "vdd": "vdd", "vss": "0"}
+PUMP_CODE = benchlib.SAMPLER_PUMP_CODE
+PUMP_NETS = benchlib.SAMPLER_PUMP_NETS
 
 
 # --- fits: plain functions on arrays ---------------------------------------------------------------
@@ -147,185 +138,12 @@ def phases_at_edges(t_edges, t_ring):
     return _wrap(2 * np.pi * (t_edges - t_ring[k]) / period), period
 
 
-def hold_means(t, v, rises, falls, start=HOLD_START, end=HOLD_END, length=None):
-    """Mean of v over each hold, from START after a rising clock edge for LENGTH, and at most to
-    END before the next falling edge, trapezoidal on the simulator's points."""
-    out = []
-    for r in rises:
-        f = falls[falls > r]
-        if f.size == 0:
-            raise ValueError("no falling clock edge after %.4g s" % r)
-        a, b = r + start, f[0] - end
-        if length is not None:
-            b = min(b, a + length)
-        if b <= a:
-            raise ValueError("hold window empty at %.4g s" % r)
-        grid = np.linspace(a, b, 200)
-        out.append(np.trapezoid(np.interp(grid, t, v), grid) / (b - a))
-    return np.array(out)
-
-
-# --- ring waveform -------------------------------------------------------------------------------
-def fourier_fit(t, v, frequency, harmonics=HARMONICS):
-    """Least-squares Fourier series of v(t) at FREQUENCY: (c, a, b) with
-    v = c + sum_h a[h] cos(h w t) + b[h] sin(h w t), h = 1..harmonics, and the rms misfit."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 4 * harmonics or not np.all(np.isfinite(v)):
-        raise ValueError("ring waveform missing, short or non-finite")
-    w = 2 * np.pi * frequency
-    h = np.arange(1, harmonics + 1)
-    basis = np.hstack([np.ones((t.size, 1)), np.cos(np.outer(t, h) * w), np.sin(np.outer(t, h) * w)])
-    coef, *_ = np.linalg.lstsq(basis, v, rcond=None)
-    rms = float(np.sqrt(np.mean((basis @ coef - v) ** 2)))
-    return coef[0], coef[1:harmonics + 1], coef[harmonics + 1:], rms
-
-
-def wave_at(phase, c, a, b):
-    """The series at fundamental phase PHASE (rad)."""
-    phase = np.asarray(phase, dtype=float)
-    h = np.arange(1, len(a) + 1)
-    return c + np.cos(np.multiply.outer(phase, h)) @ a + np.sin(np.multiply.outer(phase, h)) @ b
-
-
-def rising_phase(c, a, b, level):
-    """Fundamental phase (rad, [0, 2 pi)) of the series' one rising crossing of LEVEL. Raises
-    ValueError when there is not exactly one."""
-    grid = np.linspace(0, 2 * np.pi, 20001)
-    v = wave_at(grid, c, a, b) - level
-    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    if k.size != 1:
-        raise ValueError("ring waveform crosses mid supply rising %d times a period" % k.size)
-    k = k[0]
-    return float(grid[k] - v[k] * (grid[k + 1] - grid[k]) / (v[k + 1] - v[k]))
-
-
-def _osc(ctx, band, vctl, n, tag):
-    """Oscillator run of bench/osc.sp (the vco on its loads in use, refbuf clocked as in use):
-    ring frequency in Hz, the recorded p0 after OSC_SETTLE, and the first rising edge of ck."""
-    name = "sampler_osc_%s_b%02d_v%04d" % (tag, band, round(vctl * 1e4))
-    tstop = OSC_SETTLE + OSC_WINDOW
-    params = {"vtune": "%.6f" % vctl}
-    for k, bit in enumerate(benchlib.bits(band, 4)):
-        params["bb%d" % k] = bit
-    for k, bit in enumerate(benchlib.bits(n // 2 - 10, 3)):
-        params["rr%d" % k] = bit
-    body = "\n".join([
-        ".include %s" % os.path.join(benchlib.ROOT, "bench", "osc.sp"),
-        "Vref refsrc 0 %s" % spicerun.pwl_clock(TREF, T_FIRST, tstop, ctx.vdd, REF_EDGE),
-        "Rref refsrc refin {%d*res_scale}" % REF_RS,
-        ".ic v(p0)=0 v(p1)=%g" % ctx.vdd])
-    text = ctx.deck("oscillator run, band %d, vctl %.4f V" % (band, vctl), body, tstop=tstop,
-                    tmax=OSC_TMAX, saves=["v(p0)", "v(ck)"], name=name, params=params)
-    d = ctx.run(name, text, tstop)
-    t, v = d["time"], d["v(p0)"]
-    rises = spicerun.crossings(t, v, ctx.vdd / 2)
-    rises = rises[rises >= OSC_SETTLE]
-    if rises.size < 4:
-        raise spicerun.SimFailed("%s: %d ring edges in the window" % (name, rises.size))
-    periods = (rises.size - 1) - (rises.size - 1) % 2     # even: div2 loads alternate edges
-    f = periods / (rises[periods] - rises[0])
-    edges = spicerun.crossings(t, d["v(ck)"], ctx.vdd / 2)
-    edges = edges[edges > T_FIRST / 2]
-    if edges.size == 0:
-        raise spicerun.SimFailed("%s: ck did not rise" % name)
-    keep = t >= OSC_SETTLE
-    return f, t[keep], v[keep], float(edges[0])
-
-
-def tuning(ctx, n, band=None, vctl=None, scan=None):
-    """Band, control voltage, ring frequency, recorded p0 (t, v) and ck's first rising edge, with
-    the ring within FREQ_TOLERANCE of
-    N x 250 MHz, from oscillator runs on the loads in use. BAND and VCTL, when given, are tried
-    first; SCAN (dict band: frequency at mid range) is shared between calls."""
-    target = n * FREF
-    lo, hi = HEADROOM, ctx.vdd - HEADROOM
-    mid = ctx.vdd / 2
-    scan = {} if scan is None else scan
-    runs = {}
-
-    def at(b, v):
-        key = (b, round(v, 5))
-        if key not in runs:
-            try:
-                runs[key] = _osc(ctx, b, v, n, "n%d" % n)
-            except spicerun.SimFailed as e:
-                # The bias's operating point fails now and then at ff, -40 C; 1 mV away it
-                # converges, and 1 mV moves the ring by less than 0.1 %.
-                benchlib.progress("oscillator run failed (%s); again 1 mV higher" % e)
-                runs[key] = _osc(ctx, b, v + 0.001, n, "n%d" % n)
-            if abs(v - mid) < 1e-9:
-                scan[b] = runs[key][0]
-        return runs[key]
-
-    if band is not None:
-        run = at(band, mid if vctl is None else vctl)
-        if abs(run[0] / target - 1) <= FREQ_TOLERANCE:
-            return (band, mid if vctl is None else vctl) + run
-    # band nearest the target at mid range: geometric fit over what is known, then checked
-    for b in SCAN_BANDS:
-        if len(scan) < 2 and b not in scan:
-            at(b, mid)
-    known = sorted(scan)
-    fit = np.polyfit(known, np.log([scan[b] for b in known]), 1)
-    band = int(np.clip(round((np.log(target) - fit[1]) / fit[0]), 0, BANDS - 1))
-    for _ in range(3):
-        f_band = at(band, mid)[0]
-        nxt = band + (1 if f_band > target else -1)       # band 15 is the slowest
-        if not 0 <= nxt < BANDS:
-            break
-        if abs(np.log(at(nxt, mid)[0] / target)) < abs(np.log(f_band / target)):
-            band = nxt
-        else:
-            break
-    # control voltage by secant steps from mid range
-    v0 = mid
-    f0 = at(band, mid)[0]
-    if abs(f0 / target - 1) <= FREQ_TOLERANCE:
-        return (band, v0) + at(band, v0)
-    v1 = float(np.clip(mid + (0.04 if f0 < target else -0.04), lo, hi))
-    f1 = at(band, v1)[0]
-    for _ in range(3):
-        if abs(f1 / target - 1) <= FREQ_TOLERANCE:
-            return (band, v1) + at(band, v1)
-        if f1 == f0:
-            break
-        v2 = float(np.clip(v1 + (target - f1) * (v1 - v0) / (f1 - f0), lo, hi))
-        v0, f0 = v1, f1
-        v1 = v2
-        f1 = at(band, v1)[0]
-    if abs(f1 / target - 1) <= FREQ_TOLERANCE:
-        return (band, v1) + at(band, v1)
-    raise spicerun.SimFailed("N = %d: no band and control voltage give %.4g Hz (nearest %.5g Hz in "
-                             "band %d at %.4f V)" % (n, target, f1, band, v1))
-
-
 # --- bank run --------------------------------------------------------------------------------------
-def _ports(netlist, name):
-    """Port names of subcircuit NAME in the cells' netlist."""
-    words, found = [], False
-    for line in open(netlist):
-        s = line.split()
-        if not found:
-            if len(s) > 1 and s[0].lower() == ".subckt" and s[1].lower() == name:
-                words, found = s[2:], True
-            continue
-        if s and s[0] == "+":
-            words += s[1:]
-        elif line.startswith("+"):
-            words += line[1:].split()
-        else:
-            break
-    if not found:
-        raise spicerun.SimFailed("no subcircuit %s in %s" % (name, netlist))
-    return [w for w in words if "=" not in w]
-
-
 def _pump_line(ctx):
     nets = dict(PUMP_NETS)
     for k, bit in enumerate(benchlib.bits(PUMP_CODE, 4)):
         nets["g%d" % k] = "hi" if bit else "lo"
-    ports = _ports(ctx.netlist, "cp")
+    ports = benchlib.ports(ctx.netlist, "cp")
     missing = [p for p in ports if p not in nets]
     if missing:
         raise spicerun.SimFailed("pump port(s) %s unknown to the sampler bench" % " ".join(missing))
@@ -397,8 +215,8 @@ def _read(ctx, data, delays, omega, phi_c, clock, p, m, hold):
     if hold is not None:
         falls = np.append(falls, t[-1] + TREF)      # the run may stop inside the hold
     phase = np.array([float(_wrap(omega * (edge[0] - d) - phi_c)) for d in delays])
-    held = np.array([hold_means(t, data["v(%s%d)" % (p, k)] - data["v(%s%d)" % (m, k)], edge,
-                                falls, length=hold)[0] for k in range(len(delays))])
+    held = np.array([benchlib.hold_means(t, data["v(%s%d)" % (p, k)] - data["v(%s%d)" % (m, k)],
+                                         edge, falls, length=hold)[0] for k in range(len(delays))])
     return edge[0], phase, held
 
 
@@ -422,13 +240,13 @@ def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, s
     target = n * FREF
     omega = 2 * np.pi * target
     benchlib.progress("sampler N = %d: band and control voltage" % n)
-    band, vctl, f_ring, t, v, t_ck = tuning(ctx, n, band, vctl, scan)
+    band, vctl, f_ring, t, v, t_ck = benchlib.ring_tuning(ctx, n, band, vctl, scan)
     try:
-        c, a, b, rms = fourier_fit(t, v, f_ring, HARMONICS)
+        c, a, b, rms = benchlib.fourier_fit(t, v, f_ring, HARMONICS)
         if rms > WAVE_RMS_LIMIT:
             raise ValueError("the ring waveform is not periodic (rms misfit %.1f mV)" % (rms * 1e3))
         wave = (c, a, b)
-        phi_c = rising_phase(c, a, b, ctx.vdd / 2)
+        phi_c = benchlib.rising_phase(c, a, b, ctx.vdd / 2)
         benchlib.progress("sampler N = %d: band %d, vctl %.4f V, ring %.4f GHz; bank of %d"
                           % (n, band, vctl, f_ring / 1e9, COARSE + FINE))
         # one bank: phases spread over the period, and dense about CENTRE
@@ -481,8 +299,8 @@ def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, s
 
 
 # --- offset under mismatch -------------------------------------------------------------------------
-# Each seed's sampler gets offset.py's draws (delvtrand = 15 mV / sqrt(nfin) x a normal draw, the
-# same seeds and order of draws, so a sampler's draws match the offset bench's). One bank puts
+# Each seed's sampler gets the offset bench's draws (benchlib.seeded_cell: delvtrand = 15 mV /
+# sqrt(nfin) x a normal draw, the same seeds and order of draws). One bank puts
 # every seed's sampler, and an unloaded nominal beside them, on the ring at the nominal's zero.
 SEEDS = tuple(range(1, 21))
 MISMATCH_N = 24
@@ -507,8 +325,8 @@ def mismatch_offsets(ctx, n=MISMATCH_N, seeds=SEEDS, scan=None, nominal=None):
     if nominal is None:
         nominal = characteristic(ctx, n, with_b=True, scan=scan)
     base = open(ctx.netlist).read()
-    cells = offset.subcircuits(base)
-    texts = [offset.seeded_cell(cells, s, "sspd") for s in seeds]
+    cells = benchlib.subcircuits(base)
+    texts = [benchlib.seeded_cell(cells, s, "sspd") for s in seeds]
     path = os.path.join(ctx.dir, "sampler_mismatch_cells.spice")
     with open(path, "w") as f:
         f.write(base + "\n" + "".join(texts))

@@ -9,13 +9,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib  # noqa: E402
-import offset  # noqa: E402
-import sampler  # noqa: E402
 import spicerun  # noqa: E402
 
 FREF = 250e6
 TREF = 1 / FREF
-T_FIRST = 0.5e-9            # first rising reference edge
+T_FIRST = benchlib.RING_T_FIRST     # first rising reference edge, as in the ring's oscillator run
 REF_EDGE = 50e-12           # reference source edges, 0 to 100 %
 REF_RS = 200                # reference source resistance, Ohm
 N = 24                      # ring at 6.0 GHz
@@ -102,7 +100,7 @@ def slope_and_zero(x, y):
 
 # --- cells -------------------------------------------------------------------------------------------
 def ports(ctx, name):
-    return sampler._ports(ctx.netlist, name)
+    return benchlib.ports(ctx.netlist, name)
 
 
 def instance(ctx, name, cell, nets, block=None):
@@ -159,12 +157,12 @@ def ring_source(name, node, wave, omega, delay, skew):
 
 def sampler_run(ctx):
     benchlib.progress("sampler run: ring at N = %d from the sampler bench's oscillator runs" % N)
-    band, vctl, f_ring, t, v, t_ck = sampler.tuning(ctx, N)
+    band, vctl, f_ring, t, v, t_ck = benchlib.ring_tuning(ctx, N)
     try:
-        c, a, b, rms = sampler.fourier_fit(t, v, f_ring, sampler.HARMONICS)
-        if rms > sampler.WAVE_RMS_LIMIT:
+        c, a, b, rms = benchlib.fourier_fit(t, v, f_ring, benchlib.RING_HARMONICS)
+        if rms > benchlib.WAVE_RMS_LIMIT:
             raise ValueError("the ring waveform is not periodic (rms misfit %.1f mV)" % (rms * 1e3))
-        phi_c = sampler.rising_phase(c, a, b, ctx.vdd / 2)
+        phi_c = benchlib.rising_phase(c, a, b, ctx.vdd / 2)
     except ValueError as e:
         raise spicerun.SimFailed("skewcmp sampler run: %s" % e)
     omega = 2 * np.pi * N * FREF
@@ -177,8 +175,8 @@ def sampler_run(ctx):
         "Nd_pfd ib_pfd ib_pfd 0 0 nmos_rvt l=40n nfin=2",
         "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
         "Vcpout cpout 0 {vdd/2}"]
-    cp_nets = dict(sampler.PUMP_NETS)
-    for k, bit in enumerate(benchlib.bits(sampler.PUMP_CODE, 4)):
+    cp_nets = dict(benchlib.SAMPLER_PUMP_NETS)
+    for k, bit in enumerate(benchlib.bits(benchlib.SAMPLER_PUMP_CODE, 4)):
         cp_nets["g%d" % k] = "hi" if bit else "lo"
     saves = ["v(ck)", "v(ckb)", "i(vddc0)", "i(vddc1)", "i(vddc2)"]
     count = 2 * len(SKEWS)
@@ -234,8 +232,8 @@ def measure_sampler(ctx, data, count):
         for k in range(count):
             da = data["v(vap%d)" % k] - data["v(van%d)" % k]
             db = data["v(vbp%d)" % k] - data["v(vbn%d)" % k]
-            held_a.append(sampler.hold_means(t, da, a_edge, ck_f, length=None)[0])
-            held_b.append(sampler.hold_means(t, db, b_edge, cb_f, length=None)[0])
+            held_a.append(benchlib.hold_means(t, da, a_edge, ck_f, length=None)[0])
+            held_b.append(benchlib.hold_means(t, db, b_edge, cb_f, length=None)[0])
         held_a = np.array(held_a)
         held_b = np.array(held_b)
         m = len(SKEWS)
@@ -283,10 +281,10 @@ def measure_sampler(ctx, data, count):
 def seeded_cells(ctx):
     """The cells' netlist with a copy skewcmp_sSEED of the comparator for every seed."""
     base = open(ctx.netlist).read()
-    cells = offset.subcircuits(base)
+    cells = benchlib.subcircuits(base)
     texts = []
     for s in SEEDS:
-        text, count = offset.varied(cells, s, blocks=("skewcmp",), vary=("skewcmp",))
+        text, count = benchlib.varied(cells, s, blocks=("skewcmp",), vary=("skewcmp",))
         if count == 0:
             raise spicerun.SimFailed("seed %d: no device of skewcmp took a draw" % s)
         texts.append(text)
@@ -322,10 +320,10 @@ def held_differences(ctx, data, count):
     cb_f = spicerun.crossings(t, data["v(ckb)"], ctx.vdd / 2, rising=False)
     a_edge = ck_r[:1]
     b_edge = cb_r[cb_r > a_edge[0]][:1]
-    held_a = np.array([sampler.hold_means(t, data["v(vap%d)" % k] - data["v(van%d)" % k],
-                                          a_edge, ck_f)[0] for k in range(count)])
-    held_b = np.array([sampler.hold_means(t, data["v(vbp%d)" % k] - data["v(vbn%d)" % k],
-                                          b_edge, cb_f)[0] for k in range(count)])
+    held_a = np.array([benchlib.hold_means(t, data["v(vap%d)" % k] - data["v(van%d)" % k],
+                                           a_edge, ck_f)[0] for k in range(count)])
+    held_b = np.array([benchlib.hold_means(t, data["v(vbp%d)" % k] - data["v(vbn%d)" % k],
+                                           b_edge, cb_f)[0] for k in range(count)])
     read = ck_r[ck_r > b_edge[0]][0] + DECISION_READ
     return held_a, held_b, read
 

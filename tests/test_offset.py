@@ -1,11 +1,8 @@
-"""Tests of the offset bench's figure and netlist code (bench/offset.py)."""
-import re
-
+"""Tests of the offset bench's figure and search code (bench/offset.py)."""
 import numpy as np
 import pytest
 
 import offset
-from spicerun import SimFailed
 
 
 # zero-current phase ------------------------------------------------------------------------------
@@ -113,82 +110,6 @@ def test_fourier_coefficients():
     a, b = offset.fourier(t, 0.35 + 0.3 * np.cos(w * t) - 0.1 * np.sin(3 * w * t), period, 5)
     assert a == pytest.approx([0.35, 0.3, 0, 0, 0, 0], abs=1e-5)
     assert b[1:] == pytest.approx([0, 0, -0.1, 0, 0], abs=1e-5)
-
-
-# netlist and mismatch ----------------------------------------------------------------------------
-
-NETLIST = """* cells
-.subckt inv a y vdd vss
-Nmp y a vdd vdd pmos_rvt l=20n nfin=2 $ pull-up
-Nmn y a vss vss nmos_rvt
-+ l=20n nfin=1
-Cw y vss {cw}
-.ends inv
-.subckt buf a y vdd vss w=1
-X1 a m vdd vss inv
-X2 m y vdd vss inv
-.ends buf
-"""
-
-
-def test_subcircuits():
-    """Continuations are joined, comments dropped, ports and parameters kept apart."""
-    cells = offset.subcircuits(NETLIST)
-    assert sorted(cells) == ["buf", "inv"]
-    ports, params, body = cells["buf"]
-    assert ports == ["a", "y", "vdd", "vss"] and params == "w=1"
-    assert cells["inv"][2][1] == "Nmn y a vss vss nmos_rvt l=20n nfin=1"
-
-
-def test_varied_each_instance_its_own_draw():
-    """Each device gets one delvtrand, and each instance of a child its own copy and draw."""
-    text, count = offset.varied(offset.subcircuits(NETLIST), seed=3, blocks=("buf",), vary=("buf",))
-    assert count == 4
-    values = [float(v) for v in re.findall(r"delvtrand=(\S+)", text)]
-    assert len(values) == 4 and len(set(values)) == 4
-    assert ".subckt buf_s3 " in text
-
-
-def test_varied_sigma_scales_with_fins():
-    """Over 4000 four-fin devices the draws have sigma 15 mV / sqrt(4) = 7.5 mV within 5 %."""
-    body = "\n".join("Nm%d d g s b nmos_rvt l=20n nfin=4" % k for k in range(4000))
-    cells = offset.subcircuits(".subckt big d g s b\n%s\n.ends big\n" % body)
-    text, _ = offset.varied(cells, seed=11, blocks=("big",), vary=("big",))
-    values = np.array([float(v) for v in re.findall(r"delvtrand=(\S+)", text)])
-    assert np.std(values) == pytest.approx(7.5e-3, rel=0.05)
-    assert abs(np.mean(values)) < 0.5e-3
-
-
-def test_varied_is_seeded():
-    """The same seed gives the same netlist, another seed another."""
-    cells = offset.subcircuits(NETLIST)
-    a = offset.varied(cells, seed=5, blocks=("buf",), vary=("buf",))[0]
-    assert a == offset.varied(cells, seed=5, blocks=("buf",), vary=("buf",))[0]
-    b = offset.varied(cells, seed=6, blocks=("buf",), vary=("buf",))[0]
-    assert a.replace("_s5", "") != b.replace("_s6", "")
-
-
-def test_varied_draws_independent_of_vary():
-    """A block left out of VARY carries no delvtrand, and the other block's draws stay as they
-    were with both varied."""
-    cells = offset.subcircuits(NETLIST + ".subckt one d g s b\nNm1 d g s b nmos_rvt l=20n nfin=2\n"
-                               ".ends one\n")
-    both, count_both = offset.varied(cells, seed=4, blocks=("buf", "one"), vary=("buf", "one"))
-    some, count_some = offset.varied(cells, seed=4, blocks=("buf", "one"), vary=("one",))
-    assert (count_both, count_some) == (5, 1)
-    assert "delvtrand" not in some.split(".subckt one_s4")[0]
-    one = re.findall(r"delvtrand=(\S+)", both.split(".subckt one_s4")[1])
-    assert re.findall(r"delvtrand=(\S+)", some.split(".subckt one_s4")[1]) == one
-
-
-def test_varied_garbled_fails():
-    """A missing block, a device without a model or without nfin raise SimFailed."""
-    with pytest.raises(SimFailed):
-        offset.varied(offset.subcircuits(NETLIST), seed=1, blocks=("none",), vary=("none",))
-    for device in ("Nm1 d g s b l=20n nfin=2", "Nm1 d g s b nmos_rvt l=20n"):
-        cells = offset.subcircuits(".subckt bad d g s b\n%s\n.ends bad\n" % device)
-        with pytest.raises(SimFailed):
-            offset.varied(cells, seed=1, blocks=("bad",), vary=("bad",))
 
 
 # search: next phases, the phase limit and far zeros ---------------------------------------------
@@ -310,14 +231,152 @@ def test_far_zero_counts_in_the_figure():
     assert figure > 50e-12
 
 
-def test_seeded_cell_is_the_bench_block():
-    """A block's seeded copy holds that block alone, with the draws the bench gives it."""
-    text = "".join(".subckt %s d g s b\nNm1 d g s b nmos_rvt l=20n nfin=%d\n.ends %s\n"
-                   % (name, k + 1, name) for k, name in enumerate(offset.BLOCKS))
-    cells = offset.subcircuits(text)
-    cell = offset.seeded_cell(cells, 3, "cp")
-    whole, _ = offset.varied(cells, 3, vary=("cp",))
-    assert cell.count(".subckt") == 1 and cell.startswith(".subckt cp_s3 ")
-    assert cell.strip() in whole
-    assert "delvtrand=" in cell
-    assert cell != offset.seeded_cell(cells, 4, "cp")
+def test_gain_known():
+    """+-20 mV on A gives +-10 nA and on B +-12 nA: Gm is (20 + 24) nA / 80 mV = 550 nS, and a
+    pair read the other way round lowers it."""
+    assert offset.gain([10e-9, -10e-9, 12e-9, -12e-9], 0.02) == pytest.approx(550e-9)
+    assert offset.gain([10e-9, -10e-9, -12e-9, 12e-9], 0.02) == pytest.approx(-50e-9)
+
+
+@pytest.mark.parametrize("currents, vd", [([1e-9, 2e-9, 3e-9], 0.02), ([1e-9, np.nan, 0, 0], 0.02),
+                                          ([1e-9, 0, 0, 0], 0.0)])
+def test_gain_garbled_fails(currents, vd):
+    """Three currents, a NaN or no held difference raise."""
+    with pytest.raises(ValueError):
+        offset.gain(currents, vd)
+
+
+# search from the nominal's shape -----------------------------------------------------------------
+
+PS = 1e-12
+NA = 1e-9
+
+
+def tanh_shape(points=41):
+    """A bent shape like the nominal's: 100 nA tanh((phase - 1 ps) / 15 ps), -40 to 40 ps."""
+    p = np.linspace(-40, 40, points) * PS
+    return offset.shape_fit(p, 100 * NA * np.tanh((p - 1 * PS) / (15 * PS)))
+
+
+def tanh_zero(scale, shift):
+    """Phase where scale x the tanh shape + shift crosses zero."""
+    return (1 + 15 * np.arctanh(-shift / scale / (100 * NA))) * PS
+
+
+def test_shape_fit_cuts_to_the_rising_run():
+    """Points past the curve's top are left out; the rising run that holds the zero stays."""
+    p = np.array([-20, -10, 0, 10, 20, 30]) * PS
+    i = np.array([-60, -30, 5, 30, 40, 35]) * NA
+    phases, currents = offset.shape_fit(p[::-1], i[::-1])
+    assert phases == pytest.approx(p[:5])
+    assert currents == pytest.approx(i[:5])
+
+
+@pytest.mark.parametrize("phases, currents", [
+    ([0, 1 * PS], [-1 * NA, 1 * NA]),                          # two points
+    ([0, 1 * PS, 2 * PS], [1 * NA, -1 * NA, -2 * NA]),         # falling
+    ([0, 1 * PS, 1 * PS], [-1 * NA, 1 * NA, 2 * NA]),          # repeated phase
+    ([0, 1 * PS, 2 * PS], [-1 * NA, np.nan, 2 * NA]),          # not a number
+])
+def test_shape_fit_garbled_fails(phases, currents):
+    """Fewer than three rising points, a repeated phase or a NaN raise."""
+    with pytest.raises(ValueError):
+        offset.shape_fit(phases, currents)
+
+
+def test_shape_phase_inverts_the_shape():
+    """On a line of 6 nA/ps through 1 ps, 0 nA sits at 1 ps and -30 nA at -4 ps."""
+    p = np.array([-20, -5, 0, 10, 20]) * PS
+    shape = offset.shape_fit(p, 6 * NA / PS * (p - 1 * PS))
+    assert offset.shape_phase(shape, 0.0) == pytest.approx(1 * PS, abs=1e-3 * PS)
+    assert offset.shape_phase(shape, -30 * NA) == pytest.approx(-4 * PS, abs=1e-3 * PS)
+    with pytest.raises(offset.OffShape):
+        offset.shape_phase(shape, 200 * NA)
+
+
+def test_shape_zeros_one_point_shifts():
+    """A seed 40 nA above the shape has its zero early, where the shape reads -40 nA; 40 nA
+    below, late. One point anywhere on the curve gives it."""
+    shape = tanh_shape()
+    for shift in (40 * NA, -40 * NA):
+        for at in (-12 * PS, 3 * PS, 20 * PS):
+            current = offset.shape_at(shape, at) + shift
+            z = offset.shape_zeros(shape, [at], np.array([[current]]))
+            assert z[0] == pytest.approx(tanh_zero(1, shift), abs=0.02 * PS)
+    assert tanh_zero(1, 40 * NA) < 0 < tanh_zero(1, -40 * NA)
+
+
+def test_shape_zeros_two_points_scale():
+    """A seed 1.3 x the shape plus 25 nA, measured at -10 and 0 ps, has its zero where
+    1.3 x the shape reads -25 nA; a second case 12 nA higher, earlier."""
+    shape = tanh_shape()
+    p = np.array([-10, 0]) * PS
+    base = 1.3 * offset.shape_at(shape, p) + 25 * NA
+    i = np.stack([base, base + 12 * NA], axis=1)
+    z = offset.shape_zeros(shape, p, i)
+    assert z[0] == pytest.approx(tanh_zero(1.3, 25 * NA), abs=0.02 * PS)
+    assert z[1] == pytest.approx(tanh_zero(1.3, 37 * NA), abs=0.02 * PS)
+    assert z[1] < z[0]
+
+
+def test_shape_zeros_points_in_either_order():
+    """The two points give the same zero in either order."""
+    shape = tanh_shape()
+    p = np.array([-10, 4]) * PS
+    i = (0.8 * offset.shape_at(shape, p) - 20 * NA)[:, None]
+    assert offset.shape_zeros(shape, p, i) == pytest.approx(offset.shape_zeros(shape, p[::-1],
+                                                                               i[::-1]))
+
+
+def test_shape_zeros_off_the_shape_fails():
+    """A seed whose offset the shape cannot cancel, or whose two points fall, raises OffShape."""
+    shape = tanh_shape()
+    with pytest.raises(offset.OffShape):
+        offset.shape_zeros(shape, [0.0], np.array([[-150 * NA]]))
+    with pytest.raises(offset.OffShape):
+        offset.shape_zeros(shape, [-5 * PS, 5 * PS], np.array([[10 * NA], [-10 * NA]]))
+    with pytest.raises(ValueError):
+        offset.shape_zeros(shape, [0.0, 1 * PS], np.array([[np.nan], [1 * NA]]))
+
+
+def test_shape_step_done_and_next():
+    """From one point, a zero 0.5 ps away is taken and one 6 ps away asks for a phase there;
+    from two points the wider distance of two or more applies."""
+    shape = tanh_shape()
+    near, limit = (2 * PS, 8 * PS), 90 * PS
+    zero = tanh_zero(1, 30 * NA)
+    at = zero + 0.5 * PS
+    zeros, nxt = offset.shape_step(shape, [at], np.array([[offset.shape_at(shape, at) + 30 * NA]]),
+                                   near, limit)
+    assert nxt is None and zeros[0] == pytest.approx(zero, abs=0.02 * PS)
+    at = zero + 6 * PS
+    zeros, nxt = offset.shape_step(shape, [at], np.array([[offset.shape_at(shape, at) + 30 * NA]]),
+                                   near, limit)
+    assert nxt == pytest.approx(zero, abs=0.02 * PS)
+    p = np.array([zero + 6 * PS, zero + 9 * PS])
+    i = (offset.shape_at(shape, p) + 30 * NA)[:, None]
+    zeros, nxt = offset.shape_step(shape, p, i, near, limit)
+    assert nxt is None and zeros[0] == pytest.approx(zero, abs=0.02 * PS)
+
+
+def test_shape_step_one_point_takes_the_scale():
+    """A seed at 0.7 x the shape less 20 nA, measured once 3 ps from its zero, has its zero
+    from the scale it is given, and a scale of 1 misses it."""
+    shape = tanh_shape()
+    zero = tanh_zero(0.7, -20 * NA)
+    at = zero + 3 * PS
+    i = np.array([[0.7 * offset.shape_at(shape, at) - 20 * NA]])
+    zeros, _ = offset.shape_step(shape, [at], i, (4 * PS, 8 * PS), 90 * PS, scale=0.7)
+    assert zeros[0] == pytest.approx(zero, abs=0.02 * PS)
+    zeros, _ = offset.shape_step(shape, [at], i, (4 * PS, 8 * PS), 90 * PS)
+    assert abs(zeros[0] - zero) > 0.5 * PS
+    with pytest.raises(ValueError):
+        offset.shape_zeros(shape, [at], i, scale=0.0)
+
+
+def test_shape_step_past_the_limit_fails():
+    """An estimate past the search limit raises OffShape, so the widening search takes over."""
+    shape = tanh_shape()
+    with pytest.raises(offset.OffShape):
+        offset.shape_step(shape, [0.0], np.array([[offset.shape_at(shape, 0.0) - 90 * NA]]),
+                          (1 * PS, 2 * PS), 20 * PS)

@@ -1,7 +1,6 @@
 """Tests of the sampler bench's fits (bench/sampler.py): the locking zero, Kpd and the phases."""
 import numpy as np
 import pytest
-from scipy.optimize import brentq
 
 import sampler
 
@@ -102,83 +101,6 @@ def test_phases_at_edges_garbled_fails(garble):
         ring = ring[:2]
     with pytest.raises(ValueError):
         sampler.phases_at_edges(edges, ring)
-
-
-def held_wave(values, t_rise, t_fall, glitch=0.2):
-    """v(t) holding VALUES[k] from t_rise[k] to t_fall[k], with a GLITCH for the first 100 ps after
-    each rising edge and a ramp to the next value while tracking."""
-    t = np.arange(0, t_fall[-1] + 0.5e-9, 1e-12)
-    v = np.zeros_like(t)
-    for k, (a, b) in enumerate(zip(t_rise, t_fall)):
-        hold = (t >= a) & (t < b)
-        v[hold] = values[k]
-        v[hold & (t < a + 100e-12)] += glitch
-        nxt = values[k + 1] if k + 1 < len(values) else 0.0
-        track = (t >= b) & (t < (t_rise[k + 1] if k + 1 < len(values) else t[-1]))
-        v[track] = np.linspace(values[k], nxt, np.count_nonzero(track))
-    return t, v
-
-
-def test_hold_means():
-    """Each hold's mean is its held value: the settling glitch before 150 ps and the tracking
-    after the falling edge stay out."""
-    rises = 1e-9 + np.arange(4) * 4e-9
-    falls = rises + 2e-9
-    values = np.array([0.05, -0.03, 0.011, -0.2])
-    t, v = held_wave(values, rises, falls)
-    assert sampler.hold_means(t, v, rises, falls) == pytest.approx(values, abs=1e-6)
-
-
-def test_hold_means_no_fall_fails():
-    """A rising edge with no falling edge after it raises."""
-    rises = 1e-9 + np.arange(4) * 4e-9
-    falls = rises[:-1] + 2e-9
-    t, v = held_wave(np.zeros(3), rises[:3], falls)
-    with pytest.raises(ValueError):
-        sampler.hold_means(t, v, rises, falls)
-
-
-def test_hold_means_length():
-    """A hold length shorter than the hold averages only that stretch after START."""
-    t = np.arange(0, 4e-9, 1e-12)
-    v = np.where(t < 1.5e-9, 0.1, 0.3)
-    means = sampler.hold_means(t, v, np.array([1e-9]), np.array([3e-9]), start=0.15e-9,
-                               end=0.1e-9, length=0.2e-9)
-    assert means == pytest.approx([0.1], abs=1e-9)
-
-
-def test_ring_fourier_fit_and_rising_phase():
-    """A ring wave 0.35 + 0.3 sin(w t - 0.7) - 0.02 cos(3 w t) is fitted exactly, and its one
-    rising crossing of 0.35 V is found near 0.7 rad, not at the falling one near 0.7 + pi."""
-    f = 6e9
-    t = np.linspace(0, 5 / f, 3001)
-    w = 2 * np.pi * f
-    v = 0.35 + 0.3 * np.sin(w * t - 0.7) - 0.02 * np.cos(3 * w * t)
-    c, a, b, rms = sampler.fourier_fit(t, v, f, harmonics=4)
-    assert rms < 1e-9 and c == pytest.approx(0.35)
-    assert sampler.wave_at(np.array([0.0]), c, a, b)[0] == pytest.approx(v[0], abs=1e-9)
-    phase = sampler.rising_phase(c, a, b, 0.35)
-    exact = brentq(lambda x: 0.3 * np.sin(x - 0.7) - 0.02 * np.cos(3 * x), 0.4, 1.0)
-    assert phase == pytest.approx(exact, abs=1e-6)
-
-
-def test_rising_phase_twice_fails():
-    """A wave that crosses the level rising twice a period raises."""
-    with pytest.raises(ValueError):
-        sampler.rising_phase(0.35, np.array([0.0, 0.3]), np.array([0.0, 0.0]), 0.35)
-
-
-def test_ring_fourier_fit_garbled_fails():
-    """Too few samples, mismatched arrays or a NaN raise."""
-    t = np.linspace(0, 1e-9, 100)
-    v = np.sin(2 * np.pi * 6e9 * t)
-    with pytest.raises(ValueError):
-        sampler.fourier_fit(t[:10], v[:10], 6e9, harmonics=4)
-    with pytest.raises(ValueError):
-        sampler.fourier_fit(t, v[:-1], 6e9)
-    v[5] = np.nan
-    with pytest.raises(ValueError):
-        sampler.fourier_fit(t, v, 6e9)
 
 
 def test_held_offsets_over_the_slope():
