@@ -2,7 +2,7 @@ putbackpll design review table
 ==============================
 
 Use this table to follow each finding of the design review (putbackpll design review of the
-plan, findings R1 to R18) to the change it made in the design and to the test or run that shows
+plan, findings R1 to R29) to the change it made in the design and to the test or run that shows
 the change works. Findings R10, R11 and R12 carry cases 1, 2 and 3 of the second review of the
 plan. The architecture marks the items of the plan that the findings changed.
 
@@ -339,3 +339,97 @@ Review of the revised plan
        in this landing: its fixed match on ck delayed ck, clk and refd by about 190 ps, which the
        pump bench's timing does not yet follow.
      - open
+
+Review of the corners stage
+---------------------------
+
+Findings R19 to R24 come from the review of the corners stage, and R25 to R29 from the review of
+its plan. R20 to R23, R27 and R28 are built in the issues after the divider and CI work, and stay
+open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 20 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - R19
+     - Every cold start and wake. div_rst was high only while the ring was off, and divn's reset
+       is synchronous. A twisted-ring counter that powers up in one of its unused states (all
+       seven flops equal, for one) divides by 4 for good, so the band search counts five times
+       too many cycles.
+     - high
+     - The sequencer holds div_rst with the ring running in the first two cycles of every band
+       step and trim window and through the wake's preset, and changes r only on a clk edge at
+       which div_rst is high. The model's divider counts as divn does, resets only on ring
+       edges and powers up in a drawn state, unused states included.
+     - The divider bench (bench/divider.py): div2 and divn on transistors from ten drawn states,
+       flushed as the sequencer flushes them, at every corner. The logic bench's cases
+       unreset_divider and unreset_divider_wake, and the divider's rules checked on every
+       trace. The model's cold starts and wakes from drawn states. The planted fault
+       tests/faults/divn-reset-tied-off.patch.
+     - Schematic, divider bench, development runs of 2026-12-21 (``signoff sim``, one corner at a
+       time): 10 of 10 runs divide by 2 (10 + r) from the release at tt, ss and ff, within
+       2 divn clocks, r = 0 at 7 GHz and at the fastest band (8.20 / 7.75 / 8.42 GHz). With the
+       planted fault, 10 of 10 fail at tt. Logic bench (development run of 2026-12-21): 0
+       failures over 49 cases, 0 rule breaks; with the old decode both new cases stop on six
+       and four fb edges a cycle. Model on the committed blocks: cold start 7.136 / 7.252 /
+       7.068 µs at tt / ss / ff.
+     - met
+   * - R20
+     - Every corner. model_match took Kpd · Gm from the settling run it judges, so only R, C1 and
+       C2 were independent of it.
+     - high
+     - The loop bench measures the blocks as the model bench does and compares the settling
+       run with the model built from those measurements.
+     - model_match from the independent model at every corner, with the ratio of the settling
+       run's Kpd · Gm to the model's printed.
+     - not yet run
+     - open
+   * - R21
+     - fb clocks 13 flops of the logic and clk the whole logic, but only the offset deck loaded
+       clk. Each fF on the 4-fin drivers moves an edge by about 3 ps against R1's 15 ps.
+     - medium
+     - The logic's input pin capacitance on clk and fb in every deck, counted from the
+       synthesised netlist.
+     - The delay bench's figures with those loads, at every corner.
+     - The divider bench loads fb with 6.2 fF for 13 flop clock pins of 0.475 fF each (DFFHQNx1,
+       RVT, TT) beside the pfd's and lock detector's gates. The other decks are not yet loaded.
+     - open
+   * - R22
+     - N = 28, ss. fb − refd in lock is δ plus the static phase, and the landed pump's mismatch
+       gives about 25 ps at 3σ against 5.6 ps of hand-over margin.
+     - high
+     - static_phase within 4 ps, and the offset bench's 3σ added to the model's hand-over cases
+       and to R1's budget.
+     - The model's hand-over cases with the measured 3σ at N = 20 and 28, every corner.
+     - not yet run
+     - open
+   * - R23
+     - Every corner. p0, p1, p2, the sampler's input, div2's clock, outbuf's input and every net
+       of spice/pll.sp carried no wire load, so doubling the wire load made the ring faster.
+     - medium
+     - spice/pll.sp and every bench deck that stands for a net between blocks carry {cw} there.
+     - The wireload bench shows the ring slower at 0.3 fF at every corner.
+     - The divider bench carries {cw} on every net between its blocks. The other decks are not
+       yet loaded.
+     - open
+   * - R24
+     - Every acquisition. The helper was enabled on the clk edge that released the divider, and
+       refd follows clk by 58 to 81 ps, so the helper could miss that refd and pump down.
+     - high
+     - The sequencer enables the helper in the last preset cycle, one clk cycle before it
+       releases divn.
+     - The delay bench's acquisition deck driven in the sequencer's own order. The logic bench
+       checks on every trace that pfd_en is high before each release.
+     - Logic bench (development run of 2026-12-21): 0 rule breaks. Model on the committed
+       blocks: relock 780 / 968 / 620 ns at tt / ss / ff, 4 ns longer at the wake for the
+       two-cycle preset. In 4 of 282 releases the model's first fb came before that cycle's
+       refd (fb offset at its −15 ps bound, a divn clock within 15 ps of the clk edge, with the
+       release modelled on the clk edge itself), and the loop slipped a reference cycle.
+     - open (delay bench deck, release margin)

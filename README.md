@@ -101,10 +101,20 @@ Acquisition times out after 256 cycles, and a second time-out searches the bands
 misses of lk in a block of 64 cycles while locked set the sticky loss-of-lock bit and return to the
 helper.
 
+The divider needs its clock to be flushed: divn's reset is synchronous, and a twisted-ring counter
+that powers up in one of its unused states (all seven flops equal, for one) divides by the wrong
+ratio for as long as it is not reset (design review R19). So the sequencer holds div_rst with the
+ring running in the first two cycles of every band step and trim window and through the wake's
+preset, and a reset while the ring is off does nothing. r changes only on a clk edge at which
+div_rst is high, and the preset before acquisition lasts at least two cycles, so that r changes
+inside the reset. The sequencer enables the helper (pfd_en) in the last preset cycle, one clk cycle
+before it releases divn, so that the helper sees that cycle's refd before the first fb (R24).
+
 In standby (the sleep input or the CTRL register) the ring, sampler, pump and comparator are
 powered down and the codes are held. A wake with valid codes and an unchanged N presets the filter
-for 8 cycles, checks the band in one window (it moves b by one when the count is off by more than
-2), resets the divider for one cycle and starts the helper with ben = 1 and the held skew code. A
+for 8 cycles with the divider in reset, checks the band in one window (it moves b by one when the
+count is off by more than 2), presets for two more cycles with the divider in reset, the second with
+the helper enabled, and starts the helper with ben = 1 and the held skew code. A
 wake after an N write, or before the codes were ever valid, runs the cold sequence from the band
 search.
 
@@ -133,12 +143,12 @@ search.
 | 2 | BAND | b | manual band, in standby or the error state only |
 | 3 | GAIN | g | manual gain, as BAND |
 | 4 | SKEW | d, reset 128 | manual skew code, as BAND |
-| 5 | STATUS | state, lock (bit 4), sticky loss of lock (bit 5), sticky error (bit 6) | a 1 in bit 5 or 6 clears it |
+| 5 | STATUS | state, lock (bit 4), sticky loss of lock (bit 5), sticky error (bit 6) | a 1 in bit 5 or 6 clears it; a write that sets any other bit is refused |
 | 6, 7 | COUNT | last window's count, 11 bits | not writable |
 | 8, 9 | DIFF | last trim difference, 12 bits | not writable |
 
 A write that is not allowed (an odd or out-of-range N, a manual code while the loop runs, a
-read-only address) changes nothing and sets the sticky error bit. A trim whose count difference
+read-only address, a STATUS write with a bit other than 5 and 6) changes nothing and sets the sticky error bit. A trim whose count difference
 falls where the table's code saturates ends in the error state with the same bit set; an N write,
 standby or reset leaves it.
 
@@ -156,23 +166,25 @@ standby or reset leaves it.
 
 | bench | what it runs at each corner | rows |
 |---|---|---|
-| vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C; the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply at the corner's own temperature | fmin, fmax, band_overlap, vco_drift, vco_tuning, vco_kvco_chord |
+| vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C, each temperature once; at the corner's own temperature also the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply | fmin, fmax, band_overlap, and at each corner's own temperature vco_drift_*, vco_tuning_*, vco_kvco_chord_* |
 | offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, each at the pump code that the trim gives there, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V; a seed whose pump current has no zero within 0.45 of a ring period stops the bench | static_phase |
 | model (bench/model.py) | the block measurements above, the loop filter measured from its netlist, and the phase-domain model (model/) with the gain trim replayed from quantised counts | bw_min, bw_max, phase_margin, jitter |
-| logic (bench/logic.py), tt only | the reset test, 42 cases of the model's reference-stepped mode (cold start at every N on the three corners' fitted blocks, standby and wake, changes of N, illegal writes, a trim that cannot succeed, duty 45 and 55 %, reset in every state) and 4 seeded random traces, replayed into the RTL in Icarus, every output compared each cycle | logic_failures, logic_cases |
+| logic (bench/logic.py), tt only | the reset test, 44 cases of the model's reference-stepped mode (cold start at every N on the three corners' fitted blocks, standby and wake, changes of N, illegal writes, a trim that cannot succeed, duty 45 and 55 %, reset in every state, a cold start and a wake from an unreset divider) and 4 seeded random traces, replayed into the RTL in Icarus, every output compared each cycle; every trace is also checked against the divider's rules (r changes only inside div_rst, a window opens only after two cycles of reset with the ring running, the helper is enabled before the release) | logic_failures, logic_cases |
 | wireload (bench/wireload.py) | the vco bench again with every wire load at 0.3 fF, at the corner's own temperature | wire_fmin, wire_fmax, wire_band_overlap |
-| delay (bench/delay.py) | the tap, divider, clock and replica delays at N = 20 and 28 in the whole deck, and the pfd's dead zone and the lock window from the helper's charge and lk against a stepped fb | r1_offset, r1_dead_zone, r1_dead_zone_margin, r1_window_margin |
-| loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring, a settling run with that ring and behavioural dividers and every other block on transistors, then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late | locked_tt, locked, spur_250m, spur_500m, power, model_match |
+| delay (bench/delay.py) | the tap, divider, clock and replica delays at N = 20 and 28 in the whole deck, started as the sequencer starts it (div_rst held two clk cycles with the ring running, pfd_en one cycle before the release, both from clk), and the pfd's dead zone and the lock window from the helper's charge and lk against a stepped fb | r1_offset, r1_dead_zone, r1_dead_zone_margin, r1_window_margin |
+| divider (bench/divider.py) | div2 and divn on transistors, the ring's own p0 waveform on div2 and fb loaded with the pfd's, the lock detector's and the logic's gates; ten runs started by .ic in drawn states (every flop low, every flop high, the alternating pattern, seeded unused states), reset two clk cycles with the clock running and released as the sequencer releases them, r = 0 at 7 GHz and at the fastest band, r = 1 to 4 from unused states | divider_flush_failures, divider_flush_cases |
+| loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring by two open-loop runs, a settling run of a fixed 328 ns with that ring and behavioural dividers and every other block on transistors (started 3 ps early at the fitted lock point, the reference stepped 10 ps at 10.5 ns, the length from the model's table in doc/notes/loop-settling-stop.md), then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late | locked_tt, locked, spur_250m, spur_500m, power, model_match |
 
-The sign-off also plants one circuit fault and one logic fault, each in a copy of the project:
-tests/faults/model-c2-drawn-as-c1.patch (the filter's C2 drawn with C1's value) must fail
-phase_margin, and tests/faults/logic-skew-step-direction.patch (the skew calibration steps the
-ckb delay the wrong way) must fail logic_failures. The rows wire_locked, wire_spur_250m,
-wire_spur_500m and wire_static_phase are not run in CI (see signoff/pending): `make wireload` runs
-them.
+The sign-off also plants two circuit faults and one logic fault, each in a copy of the project:
+tests/faults/model-c2-drawn-as-c1.patch (the filter's C2 drawn with C1's value) must fail jitter
+at ss, tests/faults/divn-reset-tied-off.patch (divn's reset inverter drawn on vss, so a drawn
+state is never flushed) must fail divider_flush_failures, and
+tests/faults/logic-skew-step-direction.patch (the skew calibration steps the ckb delay the wrong
+way) must fail logic_failures. The rows wire_locked, wire_spur_250m, wire_spur_500m and
+wire_static_phase are not run in CI (see signoff/pending): `make wireload` runs them.
 
-The rows vco_drift, vco_tuning and vco_kvco_chord (design review R11 and R8) and the r1_* rows
-(R1) are the project's own;
+The rows vco_drift_*, vco_tuning_* and vco_kvco_chord_* (design review R11 and R8, one row a corner
+at its own temperature), the r1_* rows (R1) and the divider_* rows (R19) are the project's own;
 every other row is the specification's. The gain trim's table, model/trim_table.csv, is generated
 by model/make_trim_table.py from the model bench's block measurements at tt, ss and ff.
 
@@ -261,6 +273,8 @@ The loop bench (bench/pll.py) at each corner, N = 24, from the same run (CI rehe
 | spice/pll.sp | the top level, included by the benches (never listed as a cell) |
 | bench/vco.py, bench/vcosweep.py, bench/osc.sp | the vco bench and its oscillator runs on the loads in use |
 | bench/offset.py | the static phase bench |
+| bench/divider.py | the divider bench: div2 and divn flushed from drawn states (design review R19) |
+| bench/delay.py | design review R1's delay bench |
 | bench/model.py, bench/sampler.py, bench/pump.py, bench/noise.py | the model bench and its block measurements |
 | bench/pll.py, bench/loopmeasure.py, bench/loop.sp, bench/settle.sp, bench/behavioural/ | the loop bench: fit, settling run, ten transistor cycles, and the whole run of `make loop` |
 | bench/benchlib.py, bench/spicerun.py | the corner's context, deck writing and ngspice runs shared by the benches |
