@@ -277,6 +277,19 @@ RING_HARMONICS = 15         # Fourier series of the recorded ring waveform
 WAVE_RMS_LIMIT = 0.01       # V: largest rms misfit of the series to the recorded ring
 
 
+def fourier(t, v, period, harmonics):
+    """Cosine and sine coefficients of one period of v from t = 0; a0 first."""
+    if t[0] > 0 or t[-1] < period:
+        raise ValueError("the data do not cover one period from t = 0")
+    grid = np.arange(512) * period / 512
+    w = np.interp(grid, t, v)
+    spectrum = np.fft.rfft(w) / w.size
+    a = 2 * spectrum.real[:harmonics + 1]
+    b = -2 * spectrum.imag[:harmonics + 1]
+    a[0] /= 2
+    return a, b
+
+
 def fourier_fit(t, v, frequency, harmonics=RING_HARMONICS):
     """Least-squares Fourier series of v(t) at FREQUENCY: (c, a, b) with
     v = c + sum_h a[h] cos(h w t) + b[h] sin(h w t), h = 1..harmonics, and the rms misfit."""

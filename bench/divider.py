@@ -182,19 +182,6 @@ def judge_file(path, case, vdd):
     return judge(spicerun.read_raw(path), case, vdd)
 
 
-def fourier(t, v, period, harmonics=HARMONICS):
-    """Cosine and sine coefficients of one period of v from t = 0; a0 first."""
-    if t[0] > 0 or t[-1] < period:
-        raise ValueError("the data do not cover one period from t = 0")
-    grid = np.arange(512) * period / 512
-    w = np.interp(grid, t, v)
-    spectrum = np.fft.rfft(w) / w.size
-    a = 2 * spectrum.real[:harmonics + 1]
-    b = -2 * spectrum.imag[:harmonics + 1]
-    a[0] /= 2
-    return a, b
-
-
 def ring_expression(a, b, frequency):
     """The ring at FREQUENCY with its waveform's peak at t = 0."""
     grid = np.arange(512) / 512
@@ -236,7 +223,7 @@ def ring_shape(ctx):
     f = (len(c) - 1) / (c[-1] - c[0])
     period = c[-1] - c[-2]
     sel = (t >= c[-2] - 5e-12) & (t <= c[-1] + 5e-12)
-    a, b = fourier(t[sel] - c[-2], v[sel], period)
+    a, b = benchlib.fourier(t[sel] - c[-2], v[sel], period, HARMONICS)
     high, low = float(v[t > OSC_SETTLE].max()), float(v[t > OSC_SETTLE].min())
     return a, b, f, low, high
 

@@ -172,19 +172,6 @@ def window_mean(t, y, t0, t1):
     return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
 
 
-def fourier(t, v, period, harmonics=HARMONICS):
-    """Cosine and sine coefficients of one period of v from t = 0; a0 first."""
-    if t[0] > 0 or t[-1] < period:
-        raise ValueError("the data do not cover one period from t = 0")
-    grid = np.arange(512) * period / 512
-    w = np.interp(grid, t, v)
-    spectrum = np.fft.rfft(w) / w.size
-    a = 2 * spectrum.real[:harmonics + 1]
-    b = -2 * spectrum.imag[:harmonics + 1]
-    a[0] /= 2
-    return a, b
-
-
 # --- netlist: blocks and mismatch ----------------------------------------------------------------
 def instance(cells, block, name, nets, suffix):
     """An X line for BLOCK with its ports mapped by name from NETS ({port: net}); a net name
@@ -282,7 +269,7 @@ def ring_edge(ctx, n, seen):
     k = len(c) - 2
     period = c[k + 1] - c[k]
     sel = (t >= c[k] - 5e-12) & (t <= c[k + 1] + 5e-12)
-    a, b = fourier(t[sel] - c[k], v[sel], period)
+    a, b = benchlib.fourier(t[sel] - c[k], v[sel], period, HARMONICS)
     return a, b, near, f
 
 

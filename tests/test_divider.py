@@ -5,6 +5,7 @@ import os
 import numpy as np
 import pytest
 
+import benchlib
 import divider
 from spicerun import SimFailed
 from synth import write_raw
@@ -302,7 +303,7 @@ def test_fourier_of_a_sine():
     period = 1 / 8e9
     t = np.linspace(0, period, 400)
     v = 0.35 + 0.3 * np.sin(2 * np.pi * t / period)
-    a, b = divider.fourier(t, v, period)
+    a, b = benchlib.fourier(t, v, period, divider.HARMONICS)
     assert a[0] == pytest.approx(0.35, abs=1e-3)
     assert b[1] == pytest.approx(0.3, abs=1e-3)
     assert abs(a[1]) < 1e-3
@@ -310,7 +311,7 @@ def test_fourier_of_a_sine():
 
 def test_fourier_short_data_fails():
     with pytest.raises(ValueError):
-        divider.fourier(np.linspace(0, 1e-10, 50), np.zeros(50), 2e-10)
+        benchlib.fourier(np.linspace(0, 1e-10, 50), np.zeros(50), 2e-10, divider.HARMONICS)
 
 
 def test_ring_expression_peaks_at_zero_and_scales():
@@ -318,7 +319,7 @@ def test_ring_expression_peaks_at_zero_and_scales():
     period = 1 / 8.2e9
     t = np.linspace(0, period, 400)
     v = 0.35 + 0.3 * np.sin(2 * np.pi * t / period) + 0.05 * np.sin(6 * np.pi * t / period)
-    a, b = divider.fourier(t, v, period)
+    a, b = benchlib.fourier(t, v, period, divider.HARMONICS)
     expr = divider.ring_expression(a, b, F)
     grid = np.linspace(0, T, 1000)
     wave = spice_eval(expr, grid)

@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+import benchlib
 import offset
 
 
@@ -107,7 +108,7 @@ def test_fourier_coefficients():
     period = 1 / 6e9
     t = np.linspace(0, period, 2001)
     w = 2 * np.pi / period
-    a, b = offset.fourier(t, 0.35 + 0.3 * np.cos(w * t) - 0.1 * np.sin(3 * w * t), period, 5)
+    a, b = benchlib.fourier(t, 0.35 + 0.3 * np.cos(w * t) - 0.1 * np.sin(3 * w * t), period, 5)
     assert a == pytest.approx([0.35, 0.3, 0, 0, 0, 0], abs=1e-5)
     assert b[1:] == pytest.approx([0, 0, -0.1, 0, 0], abs=1e-5)
 
