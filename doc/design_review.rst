@@ -47,15 +47,15 @@ Review of the plan
      - Schematic, the first stage's whole-run loop bench on the first-cut blocks, CI rehearsal
        of 2026-12-20 before this stage, tt / ss / ff. Net helper charge
        −0.004 / +0.012 / −0.004 fC a cycle, lk = 1 at every refd edge, fb − refd 4.6 / 4.0 /
-       5.3 ps. Delay bench (bench/delay.py, schematic, runs of 2026-12-21 on the committed
-       blocks): fb − refd at most 7.9 ps at tt and 7.0 ps at ss, dead-zone margin 25.9 and
-       33.6 ps, window margin 35.2 and 43.5 ps; at ff the offsets are 6.6 and 4.3 ps, and the
-       dead-zone run stopped with "timestep too small". Model, reference-stepped mode on the CI
+       5.3 ps. Delay bench (bench/delay.py, schematic, chain deck driven in the sequencer's
+       order, CI rehearsal of 2026-12-21, 12:58 UTC): fb − refd at most 8.02 / 6.48 / 7.33 ps at
+       tt / ss / ff, dead zone 33.65 / 40.53 / 26.11 ps, dead-zone margin 25.62 / 34.05 /
+       18.78 ps, window margin 35.21 / 44.10 / 27.41 ps. Model, reference-stepped mode on the CI
        rehearsal's blocks of 2026-12-20: 32 of 32 starts lock on the aligned edge at N = 20 and
        28 at every corner, but the hand-over margin at ss and N = 28 is 5.6 ps against 10 ps.
        ``make acquire`` at tt (240 ns, fb one ring period late): locked on the right edge,
        fb − refd 6.3 ps at the end, not fully settled.
-     - met in lock at tt, ss and ff; open (ff delay run, hand-over margin at ss)
+     - met in lock and in the delay bench at tt, ss and ff; open (hand-over margin at ss)
    * - R2
      - ff with Kpd +20 % and the code rounded up (14.9 MHz), and ss with the count error the other
        way. A 256-cycle window over 0.21 V held only 11 to 13 counts of difference.
@@ -373,13 +373,12 @@ open here.
        unreset_divider and unreset_divider_wake, and the divider's rules checked on every
        trace. The model's cold starts and wakes from drawn states. The planted fault
        tests/faults/divn-reset-tied-off.patch.
-     - Schematic, divider bench, development runs of 2026-12-21 (``signoff sim``, one corner at a
-       time): 10 of 10 runs divide by 2 (10 + r) from the release at tt, ss and ff, within
-       2 divn clocks, r = 0 at 7 GHz and at the fastest band (8.20 / 7.75 / 8.42 GHz). With the
-       planted fault, 10 of 10 fail at tt. Logic bench (development run of 2026-12-21): 0
-       failures over 49 cases, 0 rule breaks; with the old decode both new cases stop on six
-       and four fb edges a cycle. Model on the committed blocks: cold start 7.136 / 7.252 /
-       7.068 µs at tt / ss / ff.
+     - Schematic, divider bench, CI rehearsal of 2026-12-21, 12:58 UTC: 10 of 10 runs divide by
+       2 (10 + r) from the release at tt, ss and ff, within 2 divn clocks, r = 0 at 7 GHz and at
+       the fastest band (8.20 / 7.75 / 8.42 GHz); with the planted fault the row fails (caught).
+       Logic bench, same run: 0 failures over 49 cases, 0 rule breaks; with the old decode
+       both new cases stop on six and four fb edges a cycle (development run). Model bench, same
+       run: cold start 7.136 / 7.252 / 7.068 µs at tt / ss / ff.
      - met
    * - R20
      - Every corner. model_match took Kpd · Gm from the settling run it judges, so only R, C1 and
@@ -427,9 +426,67 @@ open here.
        releases divn.
      - The delay bench's acquisition deck driven in the sequencer's own order. The logic bench
        checks on every trace that pfd_en is high before each release.
-     - Logic bench (development run of 2026-12-21): 0 rule breaks. Model on the committed
-       blocks: relock 780 / 968 / 620 ns at tt / ss / ff, 4 ns longer at the wake for the
+     - Logic bench, CI rehearsal of 2026-12-21, 12:58 UTC: 0 rule breaks. Model bench, same
+       run: relock 780 / 968 / 620 ns at tt / ss / ff, 4 ns longer at the wake for the
        two-cycle preset. In 4 of 282 releases the model's first fb came before that cycle's
        refd (fb offset at its −15 ps bound, a divn clock within 15 ps of the clk edge, with the
        release modelled on the clk edge itself), and the loop slipped a reference cycle.
-     - open (delay bench deck, release margin)
+       The delay bench's chain deck now starts in the sequencer's order (pfd_en one clk cycle
+       before the release); its acquisition deck does not yet.
+     - open (acquisition deck, release margin)
+   * - R25
+     - Every landing. The wire rows' loop and offset parts, skewcmp, the duty cases and the flow
+       would take CI to 550 to 600 core-minutes, past its 120-minute limit on a slower machine.
+     - high
+     - A budget of core-minutes, 360 for the whole of CI, with a figure for every bench. The cuts
+       come first: the settling run shortened, the offset bench's zero search cheaper, the vco
+       bench's repeated temperature run dropped, the faults aimed at short benches.
+     - .ci/run prints each bench run's wall and core time and the total, on a clean clone.
+     - CI rehearsal of 2026-12-21, 12:58 UTC (.ci/run on a clean clone of 71c5a80): 3016 s of
+       wall time and 333 core-minutes in all, against 60 minutes and 360. For the three corners:
+       loop 97 (budget 60; landed about 90), offset 63 (45 with the duty cases to come; landed
+       54), vco 53 (45; landed 67, now 9 runs in place of 12), model 40 (33), delay 26 (10),
+       wireload 22 (100), divider 10, logic 1 (2), planted faults' reruns 21 (15; landed 34).
+     - met for the whole of CI; open for the loop, offset, vco, model, delay and fault budgets
+   * - R26
+     - The one model fault aimed at phase_margin reran the model bench at three corners, and the
+       second circuit fault waited for static_phase.
+     - medium
+     - The model fault aims at jitter, judged at ss alone. The second circuit fault is planted on
+       the divider bench, whose row passes.
+     - Both circuit faults and the logic fault caught in CI, their reruns within 15
+       core-minutes.
+     - CI rehearsal of 2026-12-21, 12:58 UTC: the three faults caught, their reruns 21
+       core-minutes (model bench at ss 11, divider bench at three corners 9, logic bench 1).
+       Model bench at ss on a copy with the C2 fault (development run of 2026-12-21): phase margin
+       17.44°, bandwidth 3.90 to 4.53 MHz, jitter 6.30 ps against 4 ps. Divider bench at tt on a
+       copy with the reset fault: 10 of 10 runs fail.
+     - met (faults), open (their rerun budget)
+   * - R27
+     - The static phase budget converted at N = 24's slope and left the refbuf, bias and duty
+       terms out, so \|mean\| + 3σ came to 3.9 ps before the duty residual.
+     - medium
+     - The budget in ps at N = 20: nominal ≤ 0.5, pump ≤ 0.5, sampler ≤ 0.4, refbuf and bias
+       ≤ 0.2 after the skew calibration, duty residual ≤ 0.5, for ≤ 3 ps.
+     - The offset bench's apportioning by block at N = 20 and the duty rows.
+     - not yet run
+     - open
+   * - R28
+     - ss. The trim table is indexed by N and the count difference alone, so a Gm · R 11 % low
+       at ss stays 7.5 % low after the trim, and the loop gain's low end falls to 0.73 against
+       the window's 0.734.
+     - medium
+     - Gm · R within ±5 % over corners and temperature by design.
+     - The pump bench's Gm · R at tt, ss and ff and both temperature extremes.
+     - not yet run
+     - open
+   * - R29
+     - The first repair order held the start-up repairs, every net loaded, the wire rows, the
+       model comparison and two whole ``make loop`` runs in one order.
+     - low
+     - Split into a divider that starts with the CI cuts, and every net loaded with the model
+       comparison.
+     - The order of the issues.
+     - The divider and the CI cuts are this landing; every net loaded and the model comparison
+       come next.
+     - met
