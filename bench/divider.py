@@ -1,25 +1,15 @@
 #!/usr/bin/env python3
 """putbackpll divider bench."""
-# div2 and divn on transistors, clocked by a ring-shaped source on p0; fb drives copies of its
-# gates in the pfd and the lock detector and the logic's clock pins. Each run starts the divider
-# in a drawn state by .ic (div2's phase too), holds div_rst for two clk cycles with the clock
-# running, sets r on the first of them as the sequencer does, releases the reset on a clk edge and
-# counts fb. Design review R19.
-#
-#  1. Ring shape. One oscillator run of bench/osc.sp at the fastest band (0) and pre_mid gives
-#     p0's own waveform as a Fourier series, and the fastest ring that the band search counts.
-#  2. Divider runs. r = 0 at 7.0 GHz from every flop low, every flop high, the alternating
-#     pattern and seeded unused states; r = 1..4 at 7.0 GHz from a seeded unused state of each;
-#     r = 0 at the fastest band's frequency from every flop low.
-#  3. Figures. A run is flushed when fb's last three periods or more are each 2 (10 + r) clock
-#     periods and the first of them starts within three divn clocks of the release.
 import os
 import re
 import sys
 
 import numpy as np
 
+# Import the model package before bench/ (and bench/model.py) comes first on the path
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+from model import stepped  # noqa: E402
 sys.path.insert(0, HERE)
 import benchlib  # noqa: E402
 import spicerun  # noqa: E402
@@ -75,46 +65,28 @@ SEEDED_R0 = 2               # seeded unused states at r = 0
 
 # --- divn's logic ------------------------------------------------------------------------------
 
-def taps(r):
-    """divn's decode (s4, s5, s6) for ratio code R, as spice/divn.sp draws it."""
+def q_state(x):
+    """divn's state as the model's divider holds it (bit i is Q_i) from the flop outputs x0..x6:
+    the flops invert, so x_i is Q_i for even i and not(Q_i) for odd i."""
+    if len(x) != FLOPS:
+        raise ValueError("a state of %d flops, not %d" % (len(x), FLOPS))
+    return sum((x[i] if i % 2 == 0 else 1 - x[i]) << i for i in range(FLOPS))
+
+
+def orbit(q, r):
+    """The cycle that model state Q ends in under ratio code R, a frozenset of states."""
     if not 0 <= r <= 4:
         raise ValueError("r = %r is outside 0..4" % (r,))
-    r0, r1, r2 = r & 1, (r >> 1) & 1, (r >> 2) & 1
-    s4 = int(not (r2 or r1))
-    a10 = int(not (r1 or r0))
-    s5 = int(not (r2 or a10))
-    s6 = int((r1 and r0) or r2)
-    return s4, s5, s6
-
-
-def next_state(x, r, rst=0):
-    """The flop outputs x0..x6 after one divn clock. The flops invert, x_i is Q_i for even i and
-    not(Q_i) for odd i, and d0 = s4 x4 + s5 not(x5) + s6 x6 + rst."""
-    s4, s5, s6 = taps(r)
-    d0 = int(bool(rst or (s4 and x[4]) or (s5 and not x[5]) or (s6 and x[6])))
-    return (1 - d0,) + tuple(1 - x[i - 1] for i in range(1, FLOPS))
-
-
-def reset_state(r):
-    """Where the reset leaves the counter: Q all 0."""
-    x = (0,) * FLOPS
-    for _ in range(FLOPS):
-        x = next_state(x, r, rst=1)
-    return x
-
-
-def orbit(x, r):
-    """The cycle that state X ends in (a frozenset of states)."""
     seen = []
-    while x not in seen:
-        seen.append(x)
-        x = next_state(x, r)
-    return frozenset(seen[seen.index(x):])
+    while q not in seen:
+        seen.append(q)
+        q = stepped.NEXT[r][q]
+    return frozenset(seen[seen.index(q):])
 
 
 def unused(x, r):
-    """True when state X never reaches the cycle that the reset starts."""
-    return orbit(tuple(x), r) != orbit(reset_state(r), r)
+    """True when flop state X never reaches the cycle that the reset (Q all 0) starts."""
+    return orbit(q_state(x), r) != orbit(0, r)
 
 
 def word(x):

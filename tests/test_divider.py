@@ -7,6 +7,7 @@ import pytest
 
 import benchlib
 import divider
+from model import stepped
 from spicerun import SimFailed
 from synth import write_raw
 
@@ -18,39 +19,23 @@ STATES = list(itertools.product((0, 1), repeat=divider.FLOPS))
 
 # divn's logic --------------------------------------------------------------------------------
 
-def run_states(x, r, clocks):
-    out = []
-    for _ in range(clocks):
-        x = divider.next_state(x, r)
-        out.append(x)
-    return out
+def test_q_state_of_the_reset_and_the_all_equal_state():
+    """x 0101010 is Q all 0, the reset's state; every x high is the model's all-equal state and
+    every x low its complement, Q alternating either way."""
+    assert divider.q_state((0, 1, 0, 1, 0, 1, 0)) == 0
+    assert divider.q_state((1,) * divider.FLOPS) == stepped.ALL_EQUAL
+    assert divider.q_state((0,) * divider.FLOPS) == stepped.DIVN_STATES - 1 - stepped.ALL_EQUAL
 
 
-@pytest.mark.parametrize("r", range(5))
-def test_reset_flushes_every_state_in_seven_clocks(r):
-    """Seven clocks with rst high leave Q all 0 (x 0101010) from every state."""
-    for x in STATES:
-        for _ in range(divider.FLOPS):
-            x = divider.next_state(x, r, rst=1)
-        assert divider.q_word(x) == "0000000"
+def test_q_state_wrong_length_fails():
+    with pytest.raises(ValueError):
+        divider.q_state((0,) * 6)
 
 
-@pytest.mark.parametrize("r", range(5))
-def test_used_cycle_divides_by_ten_plus_r(r):
-    """From the reset state fb (x0) rises once every 10 + r clocks."""
-    xs = run_states(divider.reset_state(r), r, 4 * (10 + r))
-    fb = np.array([x[0] for x in xs])
-    rises = np.nonzero((fb[:-1] == 0) & (fb[1:] == 1))[0]
-    assert len(rises) >= 3
-    assert set(np.diff(rises)) == {10 + r}
-
-
-def test_all_low_is_unused_and_divides_by_two():
-    """All flops low at r = 0 runs fb at f/4 (two divn clocks), as design review R19 found."""
-    x = (0,) * divider.FLOPS
-    assert divider.unused(x, 0)
-    fb = [s[0] for s in run_states(x, 0, 8)]
-    assert fb == [1, 0, 1, 0, 1, 0, 1, 0]
+def test_all_low_is_unused():
+    """All flops low at r = 0 is in the loop that divides by 4 (design review R19)."""
+    assert divider.unused((0,) * divider.FLOPS, 0)
+    assert not divider.unused((0, 1, 0, 1, 0, 1, 0), 0)
 
 
 def test_unused_count_at_ratio_ten():
@@ -58,9 +43,9 @@ def test_unused_count_at_ratio_ten():
     assert sum(divider.unused(x, 0) for x in STATES) == 88
 
 
-def test_taps_out_of_range_fail():
+def test_orbit_out_of_range_fails():
     with pytest.raises(ValueError):
-        divider.taps(5)
+        divider.orbit(0, 5)
 
 
 # cases -----------------------------------------------------------------------------------------
