@@ -48,7 +48,7 @@ Review of the plan
        of 2026-12-20 before this stage, tt / ss / ff. Net helper charge
        −0.004 / +0.012 / −0.004 fC a cycle, lk = 1 at every refd edge, fb − refd 4.6 / 4.0 /
        5.3 ps. Delay bench (bench/delay.py, schematic, chain deck driven in the sequencer's
-       order, CI rehearsal of 2026-12-21, 12:58 UTC): fb − refd at most 8.02 / 6.48 / 7.33 ps at
+       order, CI rehearsal of 2026-12-21, 13:52 UTC): fb − refd at most 8.02 / 6.48 / 7.33 ps at
        tt / ss / ff, dead zone 33.65 / 40.53 / 26.11 ps, dead-zone margin 25.62 / 34.05 /
        18.78 ps, window margin 35.21 / 44.10 / 27.41 ps. Model, reference-stepped mode on the CI
        rehearsal's blocks of 2026-12-20: 32 of 32 starts lock on the aligned edge at N = 20 and
@@ -373,7 +373,7 @@ open here.
        unreset_divider and unreset_divider_wake, and the divider's rules checked on every
        trace. The model's cold starts and wakes from drawn states. The planted fault
        tests/faults/divn-reset-tied-off.patch.
-     - Schematic, divider bench, CI rehearsal of 2026-12-21, 12:58 UTC: 10 of 10 runs divide by
+     - Schematic, divider bench, CI rehearsal of 2026-12-21, 13:52 UTC: 10 of 10 runs divide by
        2 (10 + r) from the release at tt, ss and ff, within 2 divn clocks, r = 0 at 7 GHz and at
        the fastest band (8.20 / 7.75 / 8.42 GHz); with the planted fault the row fails (caught).
        Logic bench, same run: 0 failures over 49 cases, 0 rule breaks; with the old decode
@@ -426,7 +426,7 @@ open here.
        releases divn.
      - The delay bench's acquisition deck driven in the sequencer's own order. The logic bench
        checks on every trace that pfd_en is high before each release.
-     - Logic bench, CI rehearsal of 2026-12-21, 12:58 UTC: 0 rule breaks. Model bench, same
+     - Logic bench, CI rehearsal of 2026-12-21, 13:52 UTC: 0 rule breaks. Model bench, same
        run: relock 780 / 968 / 620 ns at tt / ss / ff, 4 ns longer at the wake for the
        two-cycle preset. In 4 of 282 releases the model's first fb came before that cycle's
        refd (fb offset at its −15 ps bound, a divn clock within 15 ps of the clk edge, with the
@@ -442,11 +442,12 @@ open here.
        come first: the settling run shortened, the offset bench's zero search cheaper, the vco
        bench's repeated temperature run dropped, the faults aimed at short benches.
      - .ci/run prints each bench run's wall and core time and the total, on a clean clone.
-     - CI rehearsal of 2026-12-21, 12:58 UTC (.ci/run on a clean clone of 71c5a80): 3016 s of
-       wall time and 333 core-minutes in all, against 60 minutes and 360. For the three corners:
-       loop 97 (budget 60; landed about 90), offset 63 (45 with the duty cases to come; landed
-       54), vco 53 (45; landed 67, now 9 runs in place of 12), model 40 (33), delay 26 (10),
-       wireload 22 (100), divider 10, logic 1 (2), planted faults' reruns 21 (15; landed 34).
+     - CI rehearsal of 2026-12-21, 13:52 UTC (.ci/run on a clean clone of 8d64500): 2820 s of
+       wall time and 320 core-minutes in all, against 60 minutes and 360. For the three corners:
+       loop 89 (budget 60; landed about 90), offset 63 (45 with the duty cases to come; landed
+       54), vco 55 (45; landed 67, now 9 runs in place of 12), model 40 (33), delay 23 (10),
+       wireload 22 (100), divider 10, logic 1 (2), planted faults' reruns 17 (15; landed 34).
+       The rehearsal of 12:58 UTC on 71c5a80 took 3016 s and 333 core-minutes.
      - met for the whole of CI; open for the loop, offset, vco, model, delay and fault budgets
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
@@ -456,8 +457,8 @@ open here.
        the divider bench, whose row passes.
      - Both circuit faults and the logic fault caught in CI, their reruns within 15
        core-minutes.
-     - CI rehearsal of 2026-12-21, 12:58 UTC: the three faults caught, their reruns 21
-       core-minutes (model bench at ss 11, divider bench at three corners 9, logic bench 1).
+     - CI rehearsal of 2026-12-21, 13:52 UTC: the three faults caught, their reruns 17
+       core-minutes (model bench at ss 8, divider bench at three corners 8, logic bench 1).
        Model bench at ss on a copy with the C2 fault (development run of 2026-12-21): phase margin
        17.44°, bandwidth 3.90 to 4.53 MHz, jitter 6.30 ps against 4 ps. Divider bench at tt on a
        copy with the reset fault: 10 of 10 runs fail.
