@@ -2,7 +2,6 @@
 """Oscillator bench."""
 import argparse
 import os
-import resource
 import sys
 import time
 import tomllib
@@ -226,11 +225,6 @@ def corner_temp(ctx):
     raise spicerun.SimFailed("corner %s not in %s" % (ctx.corner, path))
 
 
-def cpu_seconds():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
 def arguments():
     """Options for the wireload bench; sign-off runs the defaults."""
     parser = argparse.ArgumentParser(description="putbackpll oscillator bench")
@@ -287,13 +281,11 @@ def main():
             report_sweeps(vdd, lo, hi, mid, f_lo, f_mid_a, f_hi)
             print("note: the slope grid and the drift run at the corner's own temperature, %g C"
                   % home)
-            print("bench_cpu_s = %.0f" % cpu_seconds())
             print("bench_wall_s = %.0f" % ctx.wall())
             return 0
         if args.own_temperature:
             report(vdd, lo, hi, mid, f_lo, f_mid_a, f_hi, grid_v, curves, picks)
             print("note: no drift runs (--own-temperature)")
-            print("bench_cpu_s = %.0f" % cpu_seconds())
             print("bench_wall_s = %.0f" % ctx.wall())
             return 0
 
@@ -315,7 +307,6 @@ def main():
     except (spicerun.SimFailed, ValueError) as e:
         print("vco bench failed: %s" % e)
         return 1
-    print("bench_cpu_s = %.0f" % cpu_seconds())
     print("bench_wall_s = %.0f" % ctx.wall())
     return 0
 
