@@ -450,3 +450,44 @@ def hold_means(t, v, rises, falls, start=HOLD_START, end=HOLD_END, length=None):
         grid = np.linspace(a, b, 200)
         out.append(np.trapezoid(np.interp(grid, t, v), grid) / (b - a))
     return np.array(out)
+
+
+# --- loads on the nets between blocks ------------------------------------------------------------
+LOGIC_PINS_FILE = os.path.join(ROOT, "bench", "logic_pins.csv")
+
+
+def logic_pins(path=LOGIC_PINS_FILE):
+    """{net: capacitance in F} of the logic's input pins on clk, fb, lk and sk, summed from
+    bench/logic_pins.csv (tools/logic_pins.py: the synthesised logic's cell pins)."""
+    out = {}
+    with open(path) as f:
+        lines = [x for x in f if x.strip() and not x.startswith("#")]
+    if not lines or lines[0].strip() != "net,cell,pin,count,pin_ff":
+        raise ValueError("%s: not a logic pin table" % path)
+    for line in lines[1:]:
+        words = line.strip().split(",")
+        if len(words) != 5:
+            raise ValueError("%s: garbled line %r" % (path, line.strip()))
+        net, count, pin_ff = words[0], int(words[3]), float(words[4])
+        if count <= 0 or not 0 < pin_ff < 10:
+            raise ValueError("%s: implausible line %r" % (path, line.strip()))
+        out[net] = out.get(net, 0.0) + count * pin_ff * 1e-15
+    return out
+
+
+def wire_loads(nets, ground="0"):
+    """Deck lines that put the wire load {cw} on each of NETS (nets between blocks)."""
+    return "\n".join("Cw_%s %s %s {cw}" % (n.replace(".", "_"), n, ground) for n in nets)
+
+
+def logic_loads(nets, ground="0"):
+    """Deck lines that put the logic's input pins on each of NETS, a {logical: deck net} dict
+    of clk, fb, lk and sk, or a list of those names."""
+    pins = logic_pins()
+    pairs = nets.items() if isinstance(nets, dict) else [(n, n) for n in nets]
+    lines = []
+    for logical, net in pairs:
+        if logical not in pins:
+            raise ValueError("no logic pins on %s" % logical)
+        lines.append("Clogic_%s %s %s %.4ff" % (net, net, ground, pins[logical] * 1e15))
+    return "\n".join(lines)
