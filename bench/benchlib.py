@@ -100,6 +100,7 @@ class Context:
             ".include %s" % (netlist or self.netlist),
             "".join(".include %s\n" % os.path.join(ROOT, "spice", f) for f in tops),
             ".param cw=%s" % self.cw,
+            logic_params(),
             ".param %s" % p if p else "",
             body,
             ".options {OPTIONS}",
@@ -478,6 +479,13 @@ def logic_pins(path=LOGIC_PINS_FILE):
 def wire_loads(nets, ground="0"):
     """Deck lines that put the wire load {cw} on each of NETS (nets between blocks)."""
     return "\n".join("Cw_%s %s %s {cw}" % (n.replace(".", "_"), n, ground) for n in nets)
+
+
+def logic_params():
+    """A .param line with the logic's input pins on clk, fb, lk and sk as clogic_clk and so on,
+    which every deck of Context.deck carries for the bench decks under bench/."""
+    return ".param " + " ".join("clogic_%s=%.4ff" % (n, c * 1e15)
+                                for n, c in sorted(logic_pins().items()))
 
 
 def logic_loads(nets, ground="0"):
