@@ -8,6 +8,13 @@ CFG := signoff/putbackpll.toml
 # One output folder a bench and corner, so that two corners can run side by side.
 OUT = build/signoff/$(1).$(CORNER)
 SIM = $(call OUT,$(1))/spec/$(1)/$(CORNER)
+# Run bench $(1) through signoff sim with the environment $(2), and print its progress lines on
+# the terminal as they reach its command.log (signoff prints the bench's output when it ends).
+define FOLLOWED
+	rm -rf $(call OUT,$(1))
+	$(2) signoff sim $(CFG) $(1) --corner $(CORNER) --out $(call OUT,$(1)) & pid=$$!; \
+	$(PYTHON) tools/follow.py $$pid $(call SIM,$(1))/command.log; wait $$pid
+endef
 
 .PHONY: all deps loop model standby logic wireload delay acquire unit test clean
 
@@ -22,13 +29,13 @@ build/.deps: requirements.txt
 
 # The whole 600 ns transistor loop at one corner, through signoff's own bench runner.
 loop: deps
-	PUTBACKPLL_WHOLE=1 signoff sim $(CFG) loop --corner $(CORNER) --out $(call OUT,loop)
+	$(call FOLLOWED,loop,PUTBACKPLL_WHOLE=1)
 	@echo "== loop at $(CORNER) (from $(call SIM,loop)/command.log)"
 	@grep -E '^(locked|spur250_dbc|spur500_dbc|power_mw|helper_charge_fc|lk_high_share|fosc_ghz|ffree_ghz|r6_error_pct|timepoints|loop_wall_s) = ' $(call SIM,loop)/command.log
 
 # The phase-domain model fitted to the corner's block benches.
 model: deps
-	signoff sim $(CFG) model --corner $(CORNER) --out $(call OUT,model)
+	$(call FOLLOWED,model,)
 	@echo "== model at $(CORNER) (from $(call SIM,model)/command.log)"
 	@grep -E '^(bw_min_mhz|bw_max_mhz|pm_min_deg|jitter_ps|coldstart_us|relock_ns) = ' $(call SIM,model)/command.log
 
@@ -41,7 +48,7 @@ standby: deps
 # Every wire load doubled: the vco, offset, model and loop benches at 0.3 fF beside 0.15 fF. About
 # 215 core-minutes a corner; the loop part alone runs about 50 minutes.
 wireload: deps
-	PUTBACKPLL_WIRE_PARTS=all PUTBACKPLL_WIRE_COMPARE=1 signoff sim $(CFG) wireload --corner $(CORNER) --out $(call OUT,wireload)
+	$(call FOLLOWED,wireload,PUTBACKPLL_WIRE_PARTS=all PUTBACKPLL_WIRE_COMPARE=1)
 	@echo "== wireload at $(CORNER) (from $(call SIM,wireload)/command.log)"
 	@grep -E '^[a-z0-9_]+(_cw015|_move)? = |^note: .* moves' $(call SIM,wireload)/command.log
 
