@@ -34,9 +34,8 @@ OSC_TMAX = 1.6e-12
 LOGIC_RS = 1000             # a logic output's source resistance, Ohm
 LOGIC_EDGE = 20e-12         # a logic output's edges, 0 to 100 %
 LOGIC_DELAY = 60e-12        # a logic output after its clk edge
-# fb clocks the frequency counter's 13 flops (2 synchroniser, 11 count), taken with no clock
-# buffer: 13 x 0.475 fF, the CLK pin of DFFHQNx1_ASAP7_75t_R (RVT, TT library).
-FB_LOGIC_C = "6.2f"
+# fb clocks the frequency counter's 13 flops with no clock buffer. Their CLK pins come from
+# benchlib (bench/logic_pins.csv, the synthesised logic) as {clogic_fb}, which does not spread.
 # fb's gates in the blocks it drives, copied from the netlist
 FB_CELLS = ("pfd", "lockdet")
 REF_RS = 200                # reference source resistance of the oscillator run, Ohm
@@ -328,7 +327,7 @@ def divider_deck(ctx, case, a, b):
         "Cw_fb fb 0 {cw}",
         "* fb's gates in the pfd and the lock detector"] + fb_gates(ctx.netlist) + [
         "* the logic's counter clock pins",
-        "Cfb_logic fb 0 {%s*cap_scale}" % FB_LOGIC_C,
+        "Clogic_fb fb 0 {clogic_fb}",
         state_ic(case, vdd)]
     title = "divider run %s, r = %d at %.3f GHz, x %s" % (case.name, case.r,
                                                         case.frequency / 1e9, word(case.x))

@@ -27,3 +27,8 @@ Xpll refin lo lo lo pd_cp pfd_en div_rst b0 b1 b2 b3 g0 g1 g2 g3 r0 r1 r2 lo lo 
 + clk fb refd lk vctl p0 out vdd 0 pll
 * converter clock load
 Cload out 0 50f
+* logic input pins
+* spice/pll.sp carries the wire loads, the deck only the logic the top level leaves out.
+Clogic_clk clk 0 {clogic_clk}
+Clogic_fb fb 0 {clogic_fb}
+Clogic_lk lk 0 {clogic_lk}

@@ -132,6 +132,10 @@ def _common(ctx, tstop, first=T_FIRST):
         "Eck ckc 0 ck 0 1",
         "Eckb ckbc 0 ckb 0 1",
         "Eclk clkc 0 clk 0 1",
+        "* wire loads on the nets between blocks",
+        benchlib.wire_loads(["ck", "ckb", "clk", "ib_sspd", "ib_cp", "ib_pfd", "ib_vco"]),
+        "* logic input pins",
+        benchlib.logic_loads(["clk"]),
     ])
 
 
@@ -230,6 +234,9 @@ def _helper_deck(ctx, name, vouts):
         body.append(_copy("ih%d" % k, "vdd", "vib_pfd"))
         body.append("Vh%d h%d 0 %.6g" % (k, k, v))
         body.append("Xpfd%d clkc fb lo ih%d h%d refd%d vdd 0 pfd" % (k, k, k, k))
+        body.append(benchlib.wire_loads(["refd%d" % k]))
+    # fb is held by an ideal source, so its loads are there for the record only
+    body += [benchlib.wire_loads(["fb"]), benchlib.logic_loads(["fb"])]
     saves = ["i(vh%d)" % k for k in range(len(vouts))]
     deck = ctx.deck("helper leak", "\n".join(body), saves=saves, name=name,
                     analysis=_analysis(tstop))
@@ -298,6 +305,9 @@ def helper_charges(ctx, vout, offsets=HELPER_OFFSETS):
         body.append(_copy("ih%d" % k, "vdd", "vib_pfd"))
         body.append("Vh%d h%d 0 %.6g" % (k, k, vout))
         body.append("Xpfd%d clkc fb%d en ih%d h%d refd%d vdd 0 pfd" % (k, k, k, k, k))
+        # fb is held by an ideal source, so its loads are there for the record only
+        body.append(benchlib.wire_loads(["fb%d" % k, "refd%d" % k]))
+        body.append(benchlib.logic_loads({"fb": "fb%d" % k}))
     saves = ["i(vh%d)" % k for k in range(len(offsets))] + ["v(refd0)", "v(refin)"]
     saves += ["v(fb%d)" % k for k in range(len(offsets))]
     name = "helper%03d" % round(vout * 1e3)

@@ -28,3 +28,28 @@ Xdiv     psi fb vdd 0 divfit fnom={fnom} n={div_n} phase={div_phase} duty={div_d
 Xpfd     clk fb pfd_en ib_pfd help refd vdd 0 pfd
 Vhelp    help vctl 0
 Xlockdet refd fb lk vdd 0 lockdet
+* wire loads on the nets between blocks
+* cpo and help join vctl through 0 V sources: one wire, loaded once as vctl. The behavioural
+* ring and divider drive p0 and fb as ideal sources, so their loads there change nothing. psi is
+* the ring's phase integrator, not a wire, and carries no load.
+Cw_refin   refin   0 {cw}
+Cw_ib_sspd ib_sspd 0 {cw}
+Cw_ib_cp   ib_cp   0 {cw}
+Cw_ib_pfd  ib_pfd  0 {cw}
+Cw_ib_vco  ib_vco  0 {cw}
+Cw_ck      ck      0 {cw}
+Cw_ckb     ckb     0 {cw}
+Cw_clk     clk     0 {cw}
+Cw_vap     vap     0 {cw}
+Cw_van     van     0 {cw}
+Cw_vbp     vbp     0 {cw}
+Cw_vbn     vbn     0 {cw}
+Cw_vctl    vctl    0 {cw}
+Cw_p0      p0      0 {cw}
+Cw_fb      fb      0 {cw}
+Cw_refd    refd    0 {cw}
+Cw_lk      lk      0 {cw}
+* logic input pins
+Clogic_clk clk 0 {clogic_clk}
+Clogic_fb  fb  0 {clogic_fb}
+Clogic_lk  lk  0 {clogic_lk}

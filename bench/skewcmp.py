@@ -139,7 +139,11 @@ def clock_lines(ctx, tstop, falling_first=False):
             instance(ctx, "refbuf", "refbuf", nets),
             "* clock copies for the instances",
             "Eck ckc 0 ck 0 1",
-            "Eckb ckbc 0 ckb 0 1"]
+            "Eckb ckbc 0 ckb 0 1",
+            "* wire loads on the nets between blocks",
+            benchlib.wire_loads(["ck", "ckb", "clk"]),
+            "* logic input pins",
+            benchlib.logic_loads(["clk"])]
 
 
 # --- 1. sampler run: gain, kickback, sign, power -----------------------------------------------------
@@ -174,7 +178,8 @@ def sampler_run(ctx):
         "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
         "Nd_pfd ib_pfd ib_pfd 0 0 nmos_rvt l=40n nfin=2",
         "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
-        "Vcpout cpout 0 {vdd/2}"]
+        "Vcpout cpout 0 {vdd/2}",
+        benchlib.wire_loads(["ib_sspd", "ib_cp", "ib_pfd", "ib_vco"])]
     cp_nets = dict(benchlib.SAMPLER_PUMP_NETS)
     for k, bit in enumerate(benchlib.bits(benchlib.SAMPLER_PUMP_CODE, 4)):
         cp_nets["g%d" % k] = "hi" if bit else "lo"
@@ -207,7 +212,9 @@ def sampler_run(ctx):
                      instance(ctx, "c%d" % k, "skewcmp",
                               dict(held, ck="ckc", ckb="ckbc", sk="sk%d" % k, pd="lo",
                                    vdd="vddc%d" % k, vss="0"))]
+            body += [benchlib.wire_loads(["sk%d" % k]), benchlib.logic_loads({"sk": "sk%d" % k})]
             saves.append("v(sk%d)" % k)
+        body.append(benchlib.wire_loads(held.values()))
         saves += ["v(%s)" % n for n in held.values()]
     text = ctx.deck("skewcmp sampler run, N = %d" % N, "\n".join(body), tstop=tstop,
                     tmax=SAMPLER_TMAX, saves=saves, name="skewcmp_sampler")
@@ -344,6 +351,9 @@ def offset_deck(ctx, netlist, cells, trials, name, extra=()):
                              {"vap": "vap%d" % k, "van": "van%d" % k, "vbp": "vbp%d" % k,
                               "vbn": "vbn%d" % k, "ck": "ckc", "ckb": "ckbc", "sk": "sk%d" % k,
                               "pd": "lo", "vdd": "vdd", "vss": "0"}, block="skewcmp"))
+        body.append(benchlib.wire_loads(["%s%d" % (n, k) for n in ("vap", "van", "vbp", "vbn")]
+                                        + ["sk%d" % k]))
+        body.append(benchlib.logic_loads({"sk": "sk%d" % k}))
         saves += ["v(xc%d.late)" % k] + ["v(%s%d)" % (n, k) for n in ("vap", "van", "vbp", "vbn")]
     body += list(extra)
     if extra:
@@ -381,7 +391,9 @@ def offsets(ctx):
                instance(ctx, "pd", "skewcmp", {"vap": "vpdx", "van": "vpdx", "vbp": "vpdx",
                                                "vbn": "vpdx", "ck": "ckc", "ckb": "ckbc",
                                                "sk": "skpd", "pd": "hi", "vdd": "vddpd",
-                                               "vss": "0"})]
+                                               "vss": "0"}),
+               benchlib.wire_loads(["skpd"]),
+               benchlib.logic_loads({"sk": "skpd"})]
     state = {"step": 0, "pd": None, "trials": [], "held": []}
 
     def decide(x):
