@@ -22,6 +22,11 @@ BIAS_POINTS = 12                    # bias points of the ring's cycle for .noise
 SHARED_RATIO = 2.0                  # noise into p1 and p0 this close: a device of the bias path
 REF_EDGE = 50e-12                   # reference source edges, 0 to 100 %
 REF_RS = 200                        # reference source resistance, Ohm (an ideal R: spreads)
+REF_CYCLES = 3                      # reference cycles of the edge run; the last rising edge is read
+REF_TMAX = 0.5e-12                  # edge run step: a few hundred steps an edge
+REF_WINDOW_LEVEL = 0.1              # a node slews from 10 % of its swing to its crossing
+WHITE_FREQUENCY = 10e9              # current noise read as white here, far above flicker
+CHOKE = 1e9                         # H: holds a stack's inner node at DC, open from 1 kHz up
 
 
 def ports(netlist, name):
@@ -42,27 +47,31 @@ def instance(ctx, name, cell, nets):
     return "%s %s %s" % (name, " ".join(nets[x] for x in p), cell)
 
 
-def noise_deck(ctx, title, body, outputs, source, name):
+def noise_deck(ctx, title, body, outputs, source, name, cells=""):
     """A deck that runs .noise once for each output node and writes NAME.raw (the first) and
-    NAME_k.raw, each with every device's spectrum. spicerun.run checks that the data reach the
-    stop 'time'; a noise plot's scale is frequency, so it is copied as time."""
+    NAME_k.raw, each with every device's spectrum and, as the vector 'level', the output's value
+    at the operating point. spicerun.run checks that the data reach the stop 'time'; a noise
+    plot's scale is frequency, so it is copied as time. CELLS are extra subcircuits."""
     lines = ["* %s (%s)" % (title, ctx.corner), ".include %s" % ctx.header,
-             ".include %s" % ctx.netlist, ".param cw=%s" % ctx.cw, body,
+             ".include %s" % ctx.netlist, cells, ".param cw=%s" % ctx.cw, body,
              ".options {OPTIONS}", "* KLU breaks .noise", ".option sparse",
-             ".control", "set filetype=binary"]
+             ".control", "set filetype=binary", "op"]
+    lines += ["let level%d = v(%s)" % (k, out) for k, out in enumerate(outputs)]
     for k, out in enumerate(outputs):
         raw = name if k == 0 else "%s_%d" % (name, k)
         lines += ["noise v(%s) %s %s 1" % (out, source, NOISE_SWEEP),
                   "setplot noise%d" % (2 * k + 1),
                   "let time = frequency",
+                  "let level = 0 * frequency + op1.level%d" % k,
                   "write %s.raw all" % raw]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_noise(ctx, title, body, outputs, source, name):
-    """Noise spectra: for each output, {'frequency', 'total' (unit^2/Hz), 'devices': {name: S}}."""
-    text = noise_deck(ctx, title, body, outputs, source, name)
+def run_noise(ctx, title, body, outputs, source, name, cells=""):
+    """Noise spectra: for each output, {'frequency', 'total' (unit^2/Hz), 'devices': {name: S},
+    'level': the output at the operating point}."""
+    text = noise_deck(ctx, title, body, outputs, source, name, cells)
     f_stop = float(NOISE_SWEEP.split()[-1])
     first = ctx.run(name, text, f_stop)
     results = []
@@ -75,7 +84,7 @@ def run_noise(ctx, title, body, outputs, source, name):
                     r"_(1overf|thermal|id|rd|rs|rg|ig|shot|flicker|igs|igd|igb)$", key):
                 devices[key[len("onoise_"):]] = v ** 2
         results.append({"frequency": data["frequency"], "total": data["onoise_spectrum"] ** 2,
-                        "devices": devices})
+                        "devices": devices, "level": float(data["level"][0])})
     return results
 
 
@@ -234,6 +243,226 @@ def ring_node_noise(ctx, band, vctl, nodes):
     return {"frequency_hz": f, "device_psd": device_psd, "shared": shared}
 
 
+# --- Reference path ------------------------------------------------------------------------------
+# ck's rising edge gets its timing noise from every node it passes, refin's source included. At the
+# moment node k crosses vdd / 2 the block's nodes are held at their levels from the edge run,
+# and .noise gives the current noise S_k into node k and the operating point its charging current
+# I_k. White current noise that node k integrates over its slewing time w_k moves its crossing by
+#     sigma_k^2 = (S_k / 2) w_k / I_k^2
+# (S one-sided, so S / 2 is the two-sided density), and the noise below 1 / w_k that rises above
+# the white floor moves it by S(f) w_k^2 / I_k^2 per Hz.
+
+def open_subcircuit(text, name):
+    """The subcircuit NAME of the netlist TEXT again as NAME_open with every internal node as a
+    port after its own ports. Returns (the subcircuit's text, its ports, its internal nodes, its
+    devices as (node list, gate node or None))."""
+    cells = benchlib.subcircuits(text)
+    if name not in cells:
+        raise spicerun.SimFailed("no subcircuit %s in the cells' netlist" % name)
+    ports, params, body = cells[name]
+    internal, devices = [], []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "n":
+            nodes = [w.lower() for w in words[1:benchlib.model_index(words)]]
+            gate = nodes[1]
+        elif kind in "cr":
+            nodes, gate = [w.lower() for w in words[1:3]], None
+        else:
+            raise spicerun.SimFailed("%s: element %s unknown to the noise bench" % (name, words[0]))
+        devices.append((nodes, gate))
+        internal += [x for x in nodes if x not in ports and x not in internal and x != "0"]
+    head = ".subckt %s_open %s %s" % (name, " ".join(ports + internal), params)
+    return "\n".join([head.rstrip()] + body + [".ends %s_open" % name]), ports, internal, devices
+
+
+def gate_chain(devices, start, end, rails):
+    """Nodes from START to END through the fewest transistors, each step from a device's gate to
+    its other nodes (not the RAILS): the path an edge takes."""
+    parent = {start: None}
+    queue = [start]
+    while queue:
+        node = queue.pop(0)
+        for nodes, gate in devices:
+            if gate != node:
+                continue
+            for x in nodes:
+                if x not in parent and x not in rails and x != gate:
+                    parent[x] = node
+                    queue.append(x)
+    if end not in parent:
+        raise spicerun.SimFailed("no path through gates from %s to %s" % (start, end))
+    chain = [end]
+    while parent[chain[-1]] is not None:
+        chain.append(parent[chain[-1]])
+    return chain[::-1]
+
+
+def edge_point(t, v, level, after, swing, window_level=REF_WINDOW_LEVEL):
+    """The first crossing of LEVEL after AFTER in either direction: (time, slope in V/s, slewing
+    window in s). The window runs from the last time the node was within WINDOW_LEVEL of SWING
+    of the rail it left to the crossing."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    a = v - level
+    k = np.nonzero((t[:-1] >= after) & (np.sign(a[:-1]) != np.sign(a[1:])) & (a[1:] != 0))[0]
+    if k.size == 0:
+        raise ValueError("no crossing of %.3f V after %.4g s" % (level, after))
+    k = k[0]
+    slope = (v[k + 1] - v[k]) / (t[k + 1] - t[k])
+    crossing = t[k] - a[k] / slope
+    if slope > 0:
+        away = np.nonzero(v[:k + 1] <= window_level * swing)[0]
+    else:
+        away = np.nonzero(v[:k + 1] >= (1 - window_level) * swing)[0]
+    if away.size == 0:
+        raise ValueError("the node never sat at its rail before the crossing at %.4g s" % crossing)
+    start = t[away[-1]]
+    return float(crossing), float(slope), float(crossing - start)
+
+
+def edge_jitter(white, window, current):
+    """RMS shift in s of a crossing from white current noise WHITE (A^2/Hz, one-sided) integrated
+    for WINDOW s onto a node charged by CURRENT A."""
+    if not (white >= 0 and window > 0 and abs(current) > 0):
+        raise ValueError("edge jitter of %r A^2/Hz over %r s at %r A" % (white, window, current))
+    return float(np.sqrt(white / 2 * window) / abs(current))
+
+
+def reference_noise(ctx, cell="refbuf"):
+    """Timing noise of ck's rising edge from refbuf and from refin's source (200 Ohm, 50 ps
+    edges): one edge run on the block's loads in use, then .noise with the block held at each
+    node's crossing. Returns the white rms jitter of each share, their low-frequency excess as a
+    timing spectrum in s^2/Hz, and each node's figures."""
+    text, cell_ports, internal, devices = open_subcircuit(open(ctx.netlist).read(), cell)
+    chain = gate_chain(devices, "refin", "ck", {"vdd", "vss", "0"})
+    # Hold the nodes that drive a gate. A node inside a stack is held through a choke: its level
+    # is the edge run's, and its devices' noise reaches the output through the stack.
+    gates = {gate for _, gate in devices}
+    held = internal + [x for x in ("ck", "ckb", "clk") if x in cell_ports]
+    net = {x: "buf_%s" % x for x in internal}
+    nets = {"refin": "refin", "ck": "ck", "ckb": "ckb", "clk": "clk", "pd": "lo", "vdd": "vdd",
+            "vss": "0"}
+    nets.update({"d%d" % k: "hi" if b else "lo" for k, b in enumerate(benchlib.bits(128, 8))})
+    nets.update(net)
+    missing = [x for x in cell_ports if x not in nets]
+    if missing:
+        raise spicerun.SimFailed("%s port(s) %s unknown to the noise bench"
+                                 % (cell, " ".join(missing)))
+    buffer = "Xbuf %s %s_open" % (" ".join(nets[x] for x in cell_ports + internal), cell)
+
+    # Run the edges on the block's loads in use
+    edge = 0.5e-9 + (REF_CYCLES - 1) * TREF
+    tstop = edge + TREF / 4
+    pwl = spicerun.pwl_clock(TREF, 0.5e-9, tstop, ctx.vdd, REF_EDGE)
+    sampler = {"vin": "vcm", "ck": "ck", "ckb": "ckb", "ib": "ib_sspd", "vap": "vap", "van": "van",
+               "vbp": "vbp", "vbn": "vbn", "pd": "lo", "vdd": "vdd", "vss": "0"}
+    pump = {"vap": "vap", "van": "van", "vbp": "vbp", "vbn": "vbn", "ck": "ck", "ckb": "ckb",
+            "ben": "hi", "ib": "ib_cp", "out": "out", "pd": "lo", "vdd": "vdd", "vss": "0"}
+    pump.update({"g%d" % k: "hi" if b else "lo" for k, b in enumerate(benchlib.bits(8, 4))})
+    body = "\n".join([
+        text, "Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}", "Vcm vcm 0 {vdd/2}",
+        "Vout out 0 {vdd/2}",
+        "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
+        "* unused bias outputs into consumer diodes",
+        "Nibv ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
+        "Nibp ib_pfd ib_pfd 0 0 nmos_rvt l=40n nfin=2",
+        "Vref refsrc 0 %s" % pwl,
+        "Rref refsrc refin {%d*res_scale}" % REF_RS,
+        buffer,
+        instance(ctx, "Xsspd", "sspd", sampler),
+        instance(ctx, "Xcp", "cp", pump),
+        benchlib.wire_loads(["refin", "ck", "ckb", "clk"]),
+        benchlib.logic_loads(["clk"])])
+    saves = ["v(refin)", "v(ck)", "v(ckb)", "v(clk)"] + ["v(%s)" % net[x] for x in internal]
+    deck = ctx.deck("reference edge", body, tstop=tstop, tmax=REF_TMAX, saves=saves,
+                    name="noise_reference_edge")
+    benchlib.progress("noise: reference edge run, %d cycles; ck's edge passes %s"
+                      % (REF_CYCLES, " ".join(chain)))
+    d = ctx.run("noise_reference_edge", deck, tstop)
+    t = d["time"]
+    half = ctx.vdd / 2
+
+    def wave(x):
+        return d["v(%s)" % net.get(x, x)]
+    try:
+        t_in = edge_point(t, wave("refin"), half, edge - 0.1 * TREF, ctx.vdd)[0]
+        points = []
+        after = t_in
+        for x in chain[1:]:
+            crossing, slope, window = edge_point(t, wave(x), half, after, ctx.vdd)
+            points.append({"node": x, "time_s": crossing, "slope_v_per_s": slope,
+                           "window_s": window})
+            after = crossing
+    except ValueError as e:
+        raise spicerun.SimFailed("reference edge: %s" % e)
+    benchlib.progress("noise: ck rises %.1f ps after refin"
+                      % ((points[-1]["time_s"] - t_in) * 1e12))
+
+    # Hold the block at each node's crossing
+    def one(k):
+        p = points[k]
+        level = {x: float(np.interp(p["time_s"], t, wave(x))) for x in held + ["refin"]}
+        lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+                 "* refin through its source resistance, whose noise counts",
+                 "Vref refsrc 0 dc %.6f ac 1" % level["refin"],
+                 "Rref refsrc refin {%d*res_scale}" % REF_RS, buffer,
+                 "* every node held at the crossing, a stack's inner node through a choke; the",
+                 "* current into the crossing node read as a voltage"]
+        for x in held:
+            node = net.get(x, x)
+            if x == p["node"]:
+                lines += ["Vheld held 0 %.6f" % level[x], "Vsense %s held 0" % node,
+                          "Hsense sense 0 Vsense 1"]
+            elif x in gates or x not in internal:
+                lines.append("Vh_%s %s 0 %.6f" % (node, node, level[x]))
+            else:
+                lines += ["Vh_%s hold_%s 0 %.6f" % (node, node, level[x]),
+                          "Lh_%s %s hold_%s %g" % (node, node, node, CHOKE)]
+        out = run_noise(ctx, "reference edge at %s" % p["node"], "\n".join(lines), ["sense"],
+                        "Vref", "noise_reference_%02d" % k, cells=text)[0]
+        return out
+    runs = benchlib.run_all(one, list(range(len(points))))
+    f = runs[0]["frequency"]
+    shares = {"refbuf": 0.0, "source": 0.0}
+    excess = {"refbuf": np.zeros_like(f), "source": np.zeros_like(f)}
+    for p, out in zip(points, runs):
+        p["current_a"] = out["level"]
+        # Split the source resistor from the block's own devices
+        parts = {"refbuf": np.zeros_like(f), "source": np.zeros_like(f)}
+        for device, psd in out["devices"].items():
+            parts["source" if device.lower() == "rref" else "refbuf"] += psd
+        # Check that the devices' parts add up to the total
+        split = parts["refbuf"] + parts["source"]
+        if np.max(abs(split - out["total"]) / out["total"]) > 0.01:
+            raise spicerun.SimFailed("reference edge at %s: the devices' noise does not add up "
+                                     "to the total" % p["node"])
+        for share, psd in parts.items():
+            white = float(np.exp(np.interp(np.log(WHITE_FREQUENCY), np.log(f),
+                                           np.log(psd + 1e-300))))
+            sigma = edge_jitter(white, p["window_s"], p["current_a"])
+            p["%s_jitter_s" % share] = sigma
+            shares[share] += sigma ** 2
+            excess[share] += np.maximum(psd - white, 0) * (p["window_s"] / p["current_a"]) ** 2
+        benchlib.progress("noise: %s crosses at %.1f ps, %.1f ps slewing, %.1f uA (%.2f fF), "
+                          "%.1f fs from the block, %.1f fs from the source"
+                          % (p["node"], (p["time_s"] - t_in) * 1e12, p["window_s"] * 1e12,
+                             abs(p["current_a"]) * 1e6,
+                             abs(p["current_a"] / p["slope_v_per_s"]) * 1e15,
+                             p["refbuf_jitter_s"] * 1e15, p["source_jitter_s"] * 1e15))
+    out = {"period_s": TREF, "frequency_hz": f, "nodes": points}
+    for share in shares:
+        out["%s_jitter_s" % share] = float(np.sqrt(shares[share]))
+        out["%s_excess_s2_per_hz" % share] = excess[share]
+    white = 2 * (shares["refbuf"] + shares["source"]) * TREF
+    benchlib.progress("noise: ck's rising edge %.1f fs rms from refbuf, %.1f fs from refin's source"
+                      " (white, %.3g s^2/Hz sampled once a period); %.3g s^2/Hz above that at"
+                      " 10 kHz" % (out["refbuf_jitter_s"] * 1e15, out["source_jitter_s"] * 1e15,
+                                   white, np.interp(1e4, f, excess["refbuf"] + excess["source"])))
+    return out
+
+
 def measure(ctx, blocks, clock=None, n=24):
     """Every noise measurement the jitter estimate uses, at the lock point of N. CLOCK, when
     given, times each part (its stage(name) is called after it)."""
@@ -253,6 +482,8 @@ def measure(ctx, blocks, clock=None, n=24):
     out["ring_noise"] = ring_node_noise(ctx, point["band"], point["vctl_lock_v"],
                                         isf["bias_nodes_v"])
     stage("noise ring devices")
+    out["reference"] = reference_noise(ctx)
+    stage("noise reference")
     return out
 
 

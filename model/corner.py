@@ -77,7 +77,7 @@ def noise_sources(blocks, n, p):
     """Spectra of every source for the loop P at N: {source: (f, spectrum)}, in the units
     noise.output_noise takes. The ring and the pump were measured at one N; the ring's phase noise
     is scaled to N by (N / N_measured)^2, as a ring's phase noise at a fixed power grows with f^2.
-    The reference path is not included."""
+    The reference shares are ck's edge timing noise, the same at every N."""
     measured = blocks["noise"]
     n_ring = int(measured["ratio"])
     isf = measured["ring_isf"]
@@ -91,7 +91,7 @@ def noise_sources(blocks, n, p):
     hold = p.t_ref / 2
     # Scale the pump's noise to this code as its mirrors scale Gm: (Gm / Gm_measured)^2
     pump_scale = (p.gm / blocks["gm_s"][int(measured["pump"]["code"])]) ** 2
-    return {
+    spectra = {
         "ring": (NOISE_GRID, s_ring),
         "resistor": (NOISE_GRID, noise.resistor_noise(p.r, blocks["temp"]) * flat),
         "sampler": (NOISE_GRID, noise.sampled_noise(measured["sampler"]["variance_v2"], hold)
@@ -99,6 +99,9 @@ def noise_sources(blocks, n, p):
         "pump": (np.asarray(measured["pump"]["frequency_hz"]),
                  np.asarray(measured["pump"]["psd_a2_per_hz"]) * pump_scale),
     }
+    spectra.update(noise.reference_spectra(measured.get("reference"), p.n / p.t_ref,
+                                           NOISE_GRID))
+    return spectra
 
 
 def jitter(blocks, results):

@@ -7,9 +7,12 @@ from . import loop
 # periodic noise analysis and its devices are silent in a transient. Spectra are one-sided, S in
 # unit^2/Hz and phase noise S_phi in rad^2/Hz (L(f) = S_phi / 2).
 ESTIMATE = ("jitter is an estimate from .noise at held and cycle bias points and the ring's "
-            "impulse sensitivity, not a noise simulation; the reference path is not included")
+            "impulse sensitivity, not a noise simulation; the reference shares are ck's rising "
+            "edge timing noise from refbuf and from refin's 200 Ohm source, sampled once a "
+            "reference period")
 
 BOLTZMANN = 1.380649e-23
+REFERENCE_SHARES = ("reference", "refbuf", "reference_source")
 BAND = (1e4, 1e8)           # integration band of the jitter, Hz
 GRID_POINTS = 2001          # log-spaced points of the integration grid
 
@@ -132,6 +135,7 @@ def output_noise(params, f, source, spectrum):
     """Output phase noise in rad^2/Hz from one source's spectrum at offsets f:
         ring        S_phi of the free ring                 x |1 / (1 + L)|^2
         reference   ring-referred reference S_phi (N^2 in)  x |L / (1 + L)|^2
+        (refbuf and reference_source are reference shares)
         sampler     held voltage noise V^2/Hz / Kpd^2       x |L / (1 + L)|^2
         pump        output current noise A^2/Hz / (Kpd Gm)^2 x |L / (1 + L)|^2
         resistor    4 k T R (V^2/Hz)  x |H_R Kvco / s|^2 x |1 / (1 + L)|^2"""
@@ -142,7 +146,7 @@ def output_noise(params, f, source, spectrum):
     error = np.abs(loop.error_transfer(p, s)) ** 2
     if source == "ring":
         return spectrum * error
-    if source == "reference":
+    if source in REFERENCE_SHARES:
         return spectrum * closed
     if source == "sampler":
         return spectrum / p.kpd ** 2 * closed
@@ -162,6 +166,56 @@ def sampled_noise(variance, hold):
     """One-sided density of a held sample sequence of this variance, one sample per HOLD, at
     offsets far below 1 / HOLD: 2 variance hold."""
     return 2 * variance * hold
+
+
+# --- The reference path ------------------------------------------------------------------------
+
+def reference_phase_noise(timing_psd, f_out):
+    """Ring-referred phase noise in rad^2/Hz of a reference timing noise S_t in s^2/Hz:
+    (2 pi f_ref)^2 S_t of reference phase, times N^2, is (2 pi f_out)^2 S_t."""
+    timing_psd = np.asarray(timing_psd, dtype=float)
+    if not np.isfinite(f_out) or f_out <= 0:
+        raise ValueError("carrier frequency %r is not positive" % f_out)
+    if np.any(~np.isfinite(timing_psd)) or np.any(timing_psd < 0):
+        raise ValueError("reference timing noise not finite and non-negative")
+    return (2 * np.pi * f_out) ** 2 * timing_psd
+
+
+def reference_timing_noise(jitter, period, f, excess=None):
+    """One-sided timing noise in s^2/Hz of an edge with white rms JITTER in s, one edge every
+    PERIOD: 2 jitter^2 period (sampled_noise), plus EXCESS (s^2/Hz at f, the noise below the
+    white floor), if given."""
+    f = np.asarray(f, dtype=float)
+    if not (np.isfinite(jitter) and jitter >= 0 and np.isfinite(period) and period > 0):
+        raise ValueError("reference jitter %r s every %r s is not usable" % (jitter, period))
+    s = np.full(f.shape, sampled_noise(jitter ** 2, period))
+    if excess is not None:
+        excess = np.asarray(excess, dtype=float)
+        if excess.shape != f.shape or np.any(~np.isfinite(excess)) or np.any(excess < 0):
+            raise ValueError("reference excess noise not finite and non-negative on f")
+        s = s + excess
+    return s
+
+
+def reference_spectra(measured, f_out, f):
+    """The reference shares for output_noise at offsets f, from the noise bench's 'reference'
+    entry: {'refbuf': (f, S_phi), 'reference_source': (f, S_phi)}, ring-referred at f_out."""
+    if not isinstance(measured, dict):
+        raise ValueError("no reference noise entry from the noise bench")
+    out = {}
+    for share, key in (("refbuf", "refbuf"), ("reference_source", "source")):
+        try:
+            jitter = float(measured["%s_jitter_s" % key])
+            period = float(measured["period_s"])
+            f_measured = np.asarray(measured["frequency_hz"], dtype=float)
+            excess = np.asarray(measured["%s_excess_s2_per_hz" % key], dtype=float)
+        except (KeyError, TypeError) as e:
+            raise ValueError("reference noise entry lacks %s" % e) from None
+        # Interpolate the excess alone: white plus a power law is no power law
+        f = np.asarray(f, dtype=float)
+        timing = reference_timing_noise(jitter, period, f, log_interp(f, f_measured, excess))
+        out[share] = (f, reference_phase_noise(timing, f_out))
+    return out
 
 
 def jitter_by_source(params, spectra, f_out=None, band=BAND):

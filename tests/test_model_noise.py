@@ -14,7 +14,7 @@ def test_flat_spectrum_jitter():
     """A flat S_phi that integrates to (2 pi f 1 ps)^2 over 10 kHz to 100 MHz is 1 ps rms."""
     s0 = (2 * np.pi * F_OUT * 1e-12) ** 2 / (BAND[1] - BAND[0])
     f = np.array([1e3, 1e9])
-    assert noise.rms_jitter(f, np.full(2, s0), F_OUT) == pytest.approx(1e-12, rel=1e-9)
+    assert noise.rms_jitter(f, np.full(2, s0), F_OUT) == pytest.approx(1e-12, rel=1e-9, abs=0)
 
 
 def test_power_law_integral():
@@ -22,7 +22,7 @@ def test_power_law_integral():
     f = np.logspace(3, 9, 7)
     a = 1e-3
     expect = a * (1 / BAND[0] - 1 / BAND[1])
-    assert noise.integrate(f, a / f ** 2) == pytest.approx(expect, rel=1e-4)
+    assert noise.integrate(f, a / f ** 2) == pytest.approx(expect, rel=1e-4, abs=0)
 
 
 def test_band_limits_the_integral():
@@ -54,12 +54,12 @@ def test_zero_carrier_fails():
 
 def test_resistor_noise():
     """4 k T R of 8 kOhm at 25 C is 1.317e-16 V^2/Hz (T in kelvin, not Celsius)."""
-    assert noise.resistor_noise(8e3, 25.0) == pytest.approx(4 * 1.380649e-23 * 298.15 * 8e3)
+    assert noise.resistor_noise(8e3, 25.0) == pytest.approx(4 * 1.380649e-23 * 298.15 * 8e3, abs=0)
 
 
 def test_sampled_noise():
     """A held sequence of variance s^2, one sample every 2 ns, has density 2 s^2 2 ns."""
-    assert noise.sampled_noise(1e-6, 2e-9) == pytest.approx(4e-15)
+    assert noise.sampled_noise(1e-6, 2e-9) == pytest.approx(4e-15, abs=0)
 
 
 LOOP = loop.Loop(kpd=0.3, gm=1.05e-6, r=8e3, c1=10e-12, c2=0.5e-12, kvco=2 * np.pi * 2.6e9,
@@ -70,24 +70,24 @@ def test_ring_noise_passes_above_bandwidth():
     """The ring's own noise passes unchanged far above the bandwidth and is suppressed far
     below it by |1/L|^2."""
     high = noise.output_noise(LOOP, np.array([20e9]), "ring", np.array([1.0]))[0]
-    assert high == pytest.approx(1.0, rel=2e-3)
+    assert high == pytest.approx(1.0, rel=2e-3, abs=0)
     low_f = 1e4
     s = 2j * np.pi * low_f
     expect = 1 / abs(loop.open_loop(LOOP, s)) ** 2
     low = noise.output_noise(LOOP, np.array([low_f]), "ring", np.array([1.0]))[0]
-    assert low == pytest.approx(expect, rel=1e-3) and low < 1e-4
+    assert low == pytest.approx(expect, rel=1e-3, abs=0) and low < 1e-4
 
 
 def test_pump_noise_referred_to_phase():
     """Pump current noise inside the bandwidth appears as S_i / (Kpd Gm)^2 of phase."""
     out = noise.output_noise(LOOP, np.array([1e3]), "pump", np.array([1e-24]))[0]
-    assert out == pytest.approx(1e-24 / (0.3 * 1.05e-6) ** 2, rel=1e-3)
+    assert out == pytest.approx(1e-24 / (0.3 * 1.05e-6) ** 2, rel=1e-3, abs=0)
 
 
 def test_sampler_noise_referred_to_phase():
     """Held voltage noise inside the bandwidth appears as S_v / Kpd^2 of phase."""
     out = noise.output_noise(LOOP, np.array([1e3]), "sampler", np.array([1e-12]))[0]
-    assert out == pytest.approx(1e-12 / 0.3 ** 2, rel=1e-3)
+    assert out == pytest.approx(1e-12 / 0.3 ** 2, rel=1e-3, abs=0)
 
 
 def test_resistor_noise_far_out():
@@ -97,7 +97,7 @@ def test_resistor_noise_far_out():
     w = 2 * np.pi * f
     expect = 1e-16 * LOOP.kvco ** 2 / (w ** 4 * (LOOP.r * LOOP.c2) ** 2)
     out = noise.output_noise(LOOP, np.array([f]), "resistor", np.array([1e-16]))[0]
-    assert out == pytest.approx(expect, rel=1e-2)
+    assert out == pytest.approx(expect, rel=1e-2, abs=0)
 
 
 def test_unknown_source_fails():
@@ -111,10 +111,10 @@ def test_jitter_by_source_adds_in_squares():
     f = np.array([1e3, 1e10])
     spectra = {"ring": (f, np.full(2, 1e-13)), "pump": (f, np.full(2, 1e-25))}
     out = noise.jitter_by_source(LOOP, spectra)
-    assert out["total"] == pytest.approx(np.hypot(out["ring"], out["pump"]))
+    assert out["total"] == pytest.approx(np.hypot(out["ring"], out["pump"]), abs=0)
     g = noise.grid()
     ring = noise.rms_jitter(g, noise.output_noise(LOOP, g, "ring", np.full(g.size, 1e-13)), F_OUT)
-    assert out["ring"] == pytest.approx(ring, rel=1e-9)
+    assert out["ring"] == pytest.approx(ring, rel=1e-9, abs=0)
 
 
 # the ring's impulse sensitivity ------------------------------------------------------------------
@@ -146,7 +146,7 @@ def test_isf_recovered():
         return 1e14 * (np.sin(x) + 0.3)
     crossings, kicks, x = kicked_ring(h)
     phase, isf, period = noise.isf_from_crossings(crossings, kicks, CHARGE)
-    assert period == pytest.approx(T, rel=1e-6)
+    assert period == pytest.approx(T, rel=1e-6, abs=0)
     assert phase == pytest.approx(np.sort(x), abs=1e-6)
     assert isf == pytest.approx(h(np.sort(x)), rel=1e-3, abs=1e11)
 
@@ -180,7 +180,7 @@ def test_ring_phase_noise_white_sine_isf():
     psd = {"mn": np.full((x.size, 2), s)}
     f = np.array([1e5, 1e7])
     out = noise.ring_phase_noise(f, x, h1 * np.sin(x), x, f_noise, psd, 6e9, shared=())
-    assert out == pytest.approx(3 * h1 ** 2 * s / 2 / (2 * np.pi * f) ** 2, rel=1e-6)
+    assert out == pytest.approx(3 * h1 ** 2 * s / 2 / (2 * np.pi * f) ** 2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("shared, weight", [((), 3), (("bias",), 9)])
@@ -193,7 +193,7 @@ def test_ring_phase_noise_constant_isf(shared, weight):
     f = np.array([1e6])
     out = noise.ring_phase_noise(f, x, np.full(x.size, h0), x, np.array([1e3, 1e12]), psd, 6e9,
                                  shared=shared)
-    assert out[0] == pytest.approx(weight * h0 ** 2 * s / (2 * np.pi * 1e6) ** 2, rel=1e-6)
+    assert out[0] == pytest.approx(weight * h0 ** 2 * s / (2 * np.pi * 1e6) ** 2, rel=1e-6, abs=0)
 
 
 def test_ring_phase_noise_garbled_fails():
