@@ -32,7 +32,8 @@
 #     predicts, and from its third phase on at least as far again as its phases span, until
 #     every case is bracketed. That reaches 0.45 of a ring period either side of ck within
 #     PASSES passes; a seed with no zero there has no lock point. The other seeds go on, every
-#     seed's zeros are printed, and the bench then fails with no static_phase.
+#     seed's zeros are printed, and the bench then exits with NO_LOCK_POINT_EXIT and no
+#     static_phase.
 #  6. Figure. The current into the held node is the pump's mean over one whole reference period at
 #     vdd/2, plus its static change at the level, plus the leakage. Its zero is the static phase
 #     error of that seed and case: p0's rising crossing against ck's, positive when p0 is late.
@@ -47,9 +48,10 @@
 # band of N's ring edge at pre_lo and pre_hi give the frequencies, and model/trim.replay counts
 # them as the logic does (fb phases from TRIM_SEED) and looks the code up in the trim table.
 #
-# Cost: a transient instance takes about 9 s a pass at tt on KLU (1843 time points of about 200
-# devices at the 5 ps step). The shape costs 8 instances at each N, and most seeds need one pass
-# or two (doc/notes/offset-search-from-shape.md). bench_cpu_s prints the core time at the exit.
+# Cost: a transient instance takes about 8 s a pass at tt on KLU (1139 time points of about 200
+# devices, 1843 before the step of doc/notes/offset-bench-cost.md). The shape costs 8 instances at
+# each N, and most seeds need one pass or two (doc/notes/offset-search-from-shape.md).
+# bench_cpu_s prints the core time at the exit.
 import argparse
 import os
 import sys
@@ -84,13 +86,21 @@ SOLVER = ".options klu"
 HARMONICS = 9               # Fourier terms of the ring source
 # Step: the sampling edges need fine steps (a 10 ps step across ck's edge moves it by 3 ps), so
 # breakpoints every FINE_STEP from each reference edge to past the last clock edge it makes force
-# them there. Elsewhere TMAX holds: with 10 ps, trap stepped across the ring's edges in one or two
-# steps and some placements stopped with "timestep too small" at the tap inverter (tt, N = 28) or
-# near refin (ff, -40 C) on every solver and option set; 5 ps ran both, and moved the current by
-# 0.2 nA at most against 3 ps.
-TMAX = 5e-12
+# them there. Elsewhere the step is at most a twentieth of a ring period (largest_step: 10 ps at
+# N = 20, 7 ps at N = 28). Between those spans the held values and the pump barely move, and that
+# step read every instance's phase and current as 5 ps did, within 0.003 nA (tt, N = 20 and 28,
+# doc/notes/offset-bench-cost.md), with about 35 % fewer time points. 10 ps at N = 28 and 15 ps at
+# N = 20 stopped with "timestep too small" at refin on some placements, since trap stepped across
+# the ring's edges in one or two steps. A deck that fails at its step on the first option set runs
+# again at TMAX_RETRY with every option set and solver; 5 ps moved the current by 0.2 nA at most
+# against 3 ps.
+STEPS_PER_RING = 20
+TMAX_RETRY = 5e-12
 FINE_STEP = 4e-12
 FINE_SPAN = (-5e-12, 170e-12)   # the timing run's; the rest take theirs from it
+# Fine steps end this long after the last clock crossing. 20 ps read every instance as 60 ps did,
+# within 0.003 nA (tt, N = 20), with 160 fewer time points a deck.
+FINE_AFTER = 20e-12
 # Reference timing: a short first pulse so that A and B both hold a real sample early, then a
 # regular 250 MHz reference. The pump's mirrors settle with a tail of about 0.6 ns, so the figure
 # is read over the whole period that starts WINDOW_DELAY after B's first sample. B's held nodes
@@ -357,6 +367,11 @@ def pump_nets(code, **over):
     return nets
 
 
+# Nets of an instance that stand for nets between blocks: the sampler's input, its clocks, refbuf's
+# clk to the logic, the bias currents, the holds and the pump output
+WIRED = ("p0", "ck", "ckb", "clk", "ibs", "ibc", "ibp", "ibv", "vap", "van", "vbp", "vbn", "out")
+
+
 def instance_lines(cells, tag, s, code, ring):
     """One seed's transient instance: nets end in _S, subcircuits in TAG ('' for nominal).
     RING is its ring source's expression."""
@@ -368,10 +383,12 @@ def instance_lines(cells, tag, s, code, ring):
              "Ntapp_%s tap_%s p0_%s vdd vdd pmos_rvt l=20n nfin=2" % (s, s, s),
              "Ntapn_%s tap_%s p0_%s 0 0 nmos_rvt l=20n nfin=2" % (s, s, s),
              "Ctap_%s tap_%s 0 0.3f" % (s, s),
-             "* bias outputs that the deck does not use, into consumer diodes; clk's logic load",
+             "* bias outputs that the deck does not use, into consumer diodes",
              "Nibv_%s ibv_%s ibv_%s 0 0 nmos_rvt l=40n nfin=2" % (s, s, s),
              "Nibp_%s ibp_%s ibp_%s 0 0 nmos_rvt l=40n nfin=2" % (s, s, s),
-             "Cclk_%s clk_%s 0 2f" % (s, s)]
+             "* wire loads on the nets between blocks, and the logic's pins on clk",
+             benchlib.wire_loads(["%s_%s" % (net, s) for net in WIRED]),
+             benchlib.logic_loads({"clk": "clk_%s" % s})]
     sn = sampler_nets()
     for block in ("bias", "refbuf", "sspd"):
         lines.append(instance(cells, block, block + tag, sn, s))
@@ -392,9 +409,15 @@ def write_cells(ctx, name, base, texts):
     return path
 
 
-def transient(ctx, name, cells_file, members, tstop, code, span, held=None):
-    """Run one transient deck. MEMBERS: [(tag, suffix, ring expression or None)]. HELD, when
-    given, starts B's held nodes there; SPAN is the fine-step span about each reference edge."""
+def largest_step(n):
+    """The step between the fine spans at ratio N: STEPS_PER_RING a ring period, in whole ps."""
+    return np.floor(1e12 / (n * FREF * STEPS_PER_RING)) * 1e-12
+
+
+def transient(ctx, name, cells_file, members, tstop, code, span, held=None, n=RATIOS[0]):
+    """Run one transient deck at ratio N. MEMBERS: [(tag, suffix, ring expression or None)].
+    HELD, when given, starts B's held nodes there; SPAN is the fine-step span about each
+    reference edge."""
     cells = benchlib.subcircuits(open(cells_file).read())
     body = [SOLVER, "Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}", ".param vmid={vdd/2}",
             "Vref refsrc 0 %s" % refin_pwl(ctx, tstop)] + fine_lines(tstop, span)
@@ -404,9 +427,20 @@ def transient(ctx, name, cells_file, members, tstop, code, span, held=None):
         saves += instance_saves(s)
         if held is not None:
             body.append(".ic v(vbp_%s)=%.6f v(vbn_%s)=%.6f" % (s, held, s, held))
-    deck = ctx.deck(name, "\n".join(body), tstop=tstop, tmax=TMAX, saves=saves, name=name,
-                    netlist=cells_file)
-    return run_solvers(ctx, name, deck, tstop)
+    def deck(tmax):
+        return ctx.deck(name, "\n".join(body), tstop=tstop, tmax=tmax, saves=saves, name=name,
+                        netlist=cells_file)
+    # Try the larger step on the first option set alone, since the second one biases the figure
+    try:
+        first = deck(largest_step(n)).replace("{OPTIONS}", spicerun.OPTION_SETS[0])
+        return spicerun._run_once(ctx.dir, name, first, tstop)
+    except spicerun.SimFailed:
+        log = os.path.join(ctx.dir, name + ".log")
+        if os.path.exists(log):
+            os.replace(log, os.path.join(ctx.dir, name + "_first.log"))
+        print("note: %s did not finish at a %g ps step (see %s_first.log); run again at %g ps"
+              % (name, largest_step(n) * 1e12, name, TMAX_RETRY * 1e12), flush=True)
+        return run_solvers(ctx, name, deck(TMAX_RETRY), tstop)
 
 
 def run_solvers(ctx, name, deck, tstop):
@@ -562,6 +596,15 @@ class Unbracketed(ValueError):
     pass
 
 
+# Exit code when every simulation ran but a seed has no lock point: the wireload bench tells this
+# measured result from a failed simulation, and goes on judging its other parts' rows
+NO_LOCK_POINT_EXIT = 3
+
+
+class NoLockPoint(spicerun.SimFailed):
+    pass
+
+
 def phase_limit(n):
     """Largest input phase from ck at ratio N: LIMIT_SHARE of the ring period."""
     return LIMIT_SHARE / (n * FREF)
@@ -587,7 +630,7 @@ def ck_time(ctx, base, code):
         raise spicerun.SimFailed("timing run: ck or ckb edge missing in the window")
     if not t0 < ck[0] < t1:
         raise spicerun.SimFailed("timing run: ck crossing at %g s outside the window" % ck[0])
-    span = (-5e-12, max(ck[0], ckb[0]) - (T_B0 + TREF / 2) + 60e-12)
+    span = (-5e-12, max(ck[0], ckb[0]) - (T_B0 + TREF / 2) + FINE_AFTER)
     return float(ck[0]), float(data["v(van_n)"][0]), span
 
 
@@ -857,7 +900,7 @@ def main():
             a, b = edges[n]
             rows = [(tag, sfx, ring_source(a, b, n, t_ck + phase)) for tag, sfx, phase in members]
             path = write_cells(ctx, name, base, seed_texts(rows))
-            data = transient(ctx, name, path, rows, tstop, codes[n], span, held)
+            data = transient(ctx, name, path, rows, tstop, codes[n], span, held, n)
             out = [(sfx, read_instance(ctx, data, sfx, t0, t1)) for _, sfx, _ in members]
             benchlib.progress("%s: %d instances, %d time points, %.0f s"
                               % (name, len(members), len(data["time"]), time.time() - started))
@@ -1026,7 +1069,7 @@ def main():
                     for c, level in enumerate(LEVELS):
                         print("n%d_%s_%s_ps = %.3f" % (n, s, level, zeros[(n, s)][c]))
         if missing:
-            raise spicerun.SimFailed(
+            raise NoLockPoint(
                 "%s. Within 0.45 of a ring period either side of ck the pump cannot cancel the "
                 "offset of %s, so %s no lock point and static_phase cannot be met"
                 % ("; ".join(missing), "this seed" if len(missing) == 1 else "these seeds",
@@ -1036,7 +1079,7 @@ def main():
     except (spicerun.SimFailed, ValueError) as e:
         print("error: %s" % e, flush=True)
         print("bench_wall_s = %.1f" % (time.time() - started))
-        sys.exit(1)
+        sys.exit(NO_LOCK_POINT_EXIT if isinstance(e, NoLockPoint) else 1)
 
 
 def report(zeros, statics, chosen):

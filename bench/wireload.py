@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """putbackpll wire load bench."""
 import argparse
+import csv
 import math
 import os
 import re
@@ -18,28 +19,47 @@ DOUBLED = "0.3f"            # every wire load doubled
 NOMINAL = benchlib.CW       # the wire load of every other bench
 NOMINAL_TAG = "cw015"
 ORDER = ("vco", "offset", "model", "loop")
-DEFAULT_PARTS = ("vco",)
-# Drop what would change a part's own runs: the loop's whole run, the model's noise switch
-DROPPED = ("PUTBACKPLL_WHOLE", "PUTBACKPLL_NOISE", "PUTBACKPLL_WIRE_PARTS",
-           "PUTBACKPLL_WIRE_COMPARE")
+DEFAULT_PARTS = ("vco", "offset", "loop")
+# Drop what would change a part's own runs: the loop's whole run or lock-only run, the model's
+# noise switch
+DROPPED = ("PUTBACKPLL_WHOLE", "PUTBACKPLL_LOCK_ONLY", "PUTBACKPLL_NOISE",
+           "PUTBACKPLL_WIRE_PARTS", "PUTBACKPLL_WIRE_COMPARE")
+# In CI the loop part runs only what its rows need: the fit, a settling run with no reference
+# step and the two ten-cycle transistor runs, with no model comparison
+LOCK_ONLY = {"PUTBACKPLL_LOCK_ONLY": "1"}
+# The 0.15 fF figures of the last clean-clone CI run, written by tools/wire_reference.py
+REFERENCE_FILE = os.path.join(HERE, "wire_reference.csv")
+REFERENCE_HEADER = ["corner", "figure", "value", "row", "where"]
 
 
 class Part:
-    """A bench rerun by this one: its script under bench/, its options, the figures it gives."""
+    """A bench rerun by this one: its script under bench/, its options, the figures it gives, and
+    the variables it runs with in CI (none with --compare)."""
 
-    def __init__(self, name, script, options, figures):
+    def __init__(self, name, script, options, figures, ci_environment=None, measured=None):
         self.name = name
         self.script = script
         self.options = tuple(options)
         self.figures = tuple(figures)
+        self.ci_environment = dict(ci_environment or {})
+        # exit codes by which the part says that it measured but has no figure, and why
+        self.measured = dict(measured or {})
 
 
 PARTS = {
     "vco": Part("vco", "vco.py", ["--own-temperature"], ["fmin_ghz", "fmax_ghz", "overlap_pct"]),
-    "offset": Part("offset", "offset.py", [], ["spe3s_ps"]),
+    "offset": Part("offset", "offset.py", [], ["spe3s_ps"],
+                   measured={3: "a seed has no lock point (offset.NO_LOCK_POINT_EXIT)"}),
     "model": Part("model", "model.py", [],
                   ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps"]),
-    "loop": Part("loop", "pll.py", [], ["locked", "spur250_dbc", "spur500_dbc"]),
+    "loop": Part("loop", "pll.py", [], ["locked", "spur250_dbc", "spur500_dbc"], LOCK_ONLY),
+}
+# What each part's figures come from, for the bench's output
+SOURCES = {
+    "vco": "bench/vco.py --own-temperature, every band at the corner's own temperature",
+    "offset": "bench/offset.py, seeds 1 to 20 at N = 20 and 28 and three output levels",
+    "model": "bench/model.py, the blocks measured at this load and the model refitted to them",
+    "loop": "bench/pll.py, its own fit, settling run and ten-cycle transistor runs",
 }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -91,14 +111,53 @@ def number(value):
     return "%d" % value if value == int(value) and abs(value) < 1e9 else "%.4f" % value
 
 
+# --- the 0.15 fF record ---------------------------------------------------------------------------
+
+def read_reference(text, corner):
+    """(run, {figure: value or None}) of CORNER from the record's TEXT (tools/wire_reference.py):
+    comment lines, then `run,<the run's name>`, the header, and one line a corner and figure with
+    its value, empty where that run printed none. Raises ValueError on anything else."""
+    rows = [r for r in csv.reader(line for line in text.splitlines()
+                                  if line.strip() and not line.startswith("#"))]
+    if len(rows) < 2 or len(rows[0]) != 2 or rows[0][0] != "run" or not rows[0][1].strip():
+        raise ValueError("the record does not begin with the run it came from")
+    if rows[1] != REFERENCE_HEADER:
+        raise ValueError("the record's header is %r" % ",".join(rows[1]))
+    found, corners = {}, set()
+    for row in rows[2:]:
+        if len(row) != len(REFERENCE_HEADER):
+            raise ValueError("garbled record line %r" % ",".join(row))
+        where, figure, value = row[0], row[1], row[2].strip()
+        if not FIGURE_LINE.match("%s = " % figure) or not where:
+            raise ValueError("garbled record line %r" % ",".join(row))
+        if value and (not NUMBER.fullmatch(value) or not math.isfinite(float(value))):
+            raise ValueError("garbled value in record line %r" % ",".join(row))
+        corners.add(where)
+        if where != corner:
+            continue
+        if figure in found:
+            raise ValueError("%s recorded twice at %s" % (figure, corner))
+        found[figure] = float(value) if value else None
+    if corner not in corners:
+        raise ValueError("the record has no figures at %s" % corner)
+    return rows[0][1].strip(), found
+
+
+def reference(corner, path=None):
+    """read_reference of the committed record (or of PATH)."""
+    with open(path or REFERENCE_FILE) as f:
+        return read_reference(f.read(), corner)
+
+
 # --- runs ----------------------------------------------------------------------------------------
 
-def child_environment(folder, cw, environ=None):
+def child_environment(folder, cw, environ=None, extra=None):
     """The environment of a part's run: signoff's variables with SIGNOFF_DIR set to FOLDER, the
-    header and netlist as absolute paths, and PUTBACKPLL_CW = CW."""
+    header and netlist as absolute paths, PUTBACKPLL_CW = CW, and the part's EXTRA variables."""
     env = dict(os.environ if environ is None else environ)
     for key in DROPPED:
         env.pop(key, None)
+    env.update(extra or {})
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         env[key] = os.path.abspath(env[key])
     env["SIGNOFF_DIR"] = folder
@@ -111,21 +170,25 @@ def children_cpu():
     return use.ru_utime + use.ru_stime
 
 
-def run_part(part, cw, top):
-    """Run PART at wire load CW in its own folder under TOP. Returns (figures or None, the reason
-    it failed or None, wall s, CPU s). Its output goes to bench.log there; its progress lines
-    are passed on as they come."""
+def run_part(part, cw, top, extra=None):
+    """Run PART at wire load CW in its own folder under TOP, with the EXTRA variables. Returns
+    (figures, or {} when it measured and has none, or None; the reason it failed or has none, or
+    None; wall s; CPU s). Its output goes to bench.log there; its progress and error lines are
+    passed on as they come."""
     tag = "cw%03d" % round(benchlib.spice_number(cw) * 1e17)
     label = "%s at %s" % (part.name, cw)
     folder = os.path.join(top, "%s_%s" % (part.name, tag))
     os.makedirs(folder, exist_ok=True)
     log_path = os.path.join(folder, "bench.log")
     command = [sys.executable, os.path.join(HERE, part.script)] + list(part.options)
-    benchlib.progress("%s: %s in %s" % (label, " ".join(command[1:]), folder))
+    benchlib.progress("%s: %s%s in %s" % (label, "".join("%s=%s " % kv for kv in
+                                                         sorted((extra or {}).items())),
+                                           " ".join(command[1:]), folder))
     started, cpu = time.time(), children_cpu()
     lines = []
     with open(log_path, "w") as log:
-        process = subprocess.Popen(command, cwd=benchlib.ROOT, env=child_environment(folder, cw),
+        process = subprocess.Popen(command, cwd=benchlib.ROOT,
+                                   env=child_environment(folder, cw, extra=extra),
                                    stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, errors="replace")
         for line in process.stdout:
@@ -134,9 +197,14 @@ def run_part(part, cw, top):
             lines.append(line)
             if line.startswith("progress: "):
                 benchlib.progress("%s: %s" % (label, line[len("progress: "):].rstrip()))
+            elif line.startswith("error: "):
+                print("note: %s: %s" % (label, line.rstrip()), flush=True)
         code = process.wait()
     wall, cpu = time.time() - started, children_cpu() - cpu
     benchlib.progress("%s: exit %d, wall %.0f s, CPU %.0f s" % (label, code, wall, cpu))
+    if code in part.measured:
+        return {}, "%s: exit %d, %s (see %s)" % (label, code, part.measured[code], log_path), \
+            wall, cpu
     if code != 0:
         return None, "%s: exit %d (see %s)" % (label, code, log_path), wall, cpu
     try:
@@ -160,18 +228,33 @@ def choose_parts(text):
 
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description="putbackpll wire load bench")
-    parser.add_argument("--parts", default=os.environ.get("PUTBACKPLL_WIRE_PARTS",
-                                                          ",".join(DEFAULT_PARTS)),
-                        help="parts to run, of %s or all (default vco)" % ",".join(ORDER))
+    parser.add_argument("--parts", default=os.environ.get("PUTBACKPLL_WIRE_PARTS"),
+                        help="parts to run, of %s or all (default %s, and all with --compare)"
+                        % (",".join(ORDER), ",".join(DEFAULT_PARTS)))
     parser.add_argument("--compare", action="store_true",
                         default=os.environ.get("PUTBACKPLL_WIRE_COMPARE", "") == "1",
-                        help="run each part at %s as well and print each figure's move" % NOMINAL)
+                        help="run each part at %s as well, the loop part whole, and print each "
+                        "figure's move from this run" % NOMINAL)
     args = parser.parse_args(argv)
+    if args.parts is None:
+        args.parts = "all" if args.compare else ",".join(DEFAULT_PARTS)
     try:
         args.parts = choose_parts(args.parts)
     except ValueError as e:
         parser.error(str(e))
     return args
+
+
+def print_moves(doubled, nominal, sources):
+    """Each figure's nominal value and move, and a note that names where each value came from:
+    SOURCES[figure] is the nominal's source."""
+    for figure, value in comparison(doubled, nominal):
+        print("%s = %s" % (figure, number(value)))
+    for figure, value in doubled.items():
+        share = relative_move(value, nominal[figure])
+        print("note: %s moves from %s at %s (%s) to %s at %s (this run)%s" % (
+            figure, number(nominal[figure]), NOMINAL, sources[figure], number(value), DOUBLED,
+            "" if share is None else ", %+.2f %%" % share))
 
 
 def main(argv=None):
@@ -187,35 +270,62 @@ def main(argv=None):
                          " and %s" % NOMINAL if args.compare else ""))
     print("cw_doubled_ff = %g" % (benchlib.spice_number(DOUBLED) * 1e15))
     failures = []
+    # Read the 0.15 fF record in CI, where no part runs at 0.15 fF
+    run, recorded = None, {}
+    if not args.compare:
+        try:
+            run, recorded = reference(ctx.corner)
+            print("note: figures at %s come from %s (bench/wire_reference.csv, "
+                  "tools/wire_reference.py), figures at %s from this run"
+                  % (NOMINAL, run, DOUBLED), flush=True)
+        except (OSError, ValueError) as e:
+            failures.append("the 0.15 fF record: %s" % e)
+            print("note: no figures at %s: the record cannot be read (%s)" % (NOMINAL, e),
+                  flush=True)
     for name in args.parts:
         part = PARTS[name]
         loads = [DOUBLED, NOMINAL] if args.compare else [DOUBLED]
+        extra = {} if args.compare else part.ci_environment
+        how = SOURCES.get(name, part.script) + "".join(" with %s=%s" % kv
+                                                       for kv in sorted(extra.items()))
+        print("note: %s figures at %s come from %s" % (name, DOUBLED, how), flush=True)
         results = {}
         for cw in loads:
-            figures, failure, wall, cpu = run_part(part, cw, ctx.dir)
+            figures, failure, wall, cpu = run_part(part, cw, ctx.dir, extra)
             prefix = name if cw == DOUBLED else "%s_%s" % (name, NOMINAL_TAG)
             print("%s_wall_s = %.0f" % (prefix, wall))
             print("%s_cpu_s = %.0f" % (prefix, cpu), flush=True)
-            if failure:
+            if figures == {}:
+                # a measured result, not a failed simulation: its rows fail for want of a figure
+                print("note: %s has no figures: %s" % (name, failure), flush=True)
+            elif failure:
                 failures.append(failure)
+                print("note: %s failed: %s" % (name, failure), flush=True)
             else:
                 results[cw] = figures
+        if args.compare:
+            nominal = results.get(NOMINAL)
+            sources = {figure: "this run" for figure in part.figures}
+        else:
+            nominal = {f: recorded[f] for f in part.figures if recorded.get(f) is not None}
+            sources = {f: run for f in nominal}
+            for figure in part.figures:
+                if recorded.get(figure, 0) is None:
+                    print("note: %s has no value at %s: %s printed none" % (figure, NOMINAL, run))
+                elif run and figure not in recorded:
+                    print("note: %s has no value at %s: the record holds none" % (figure, NOMINAL))
         # Print the doubled load's figures, then the nominal's and the moves
         if DOUBLED in results:
             for figure, value in results[DOUBLED].items():
                 print("%s = %s" % (figure, number(value)))
-        if DOUBLED in results and NOMINAL in results:
-            for figure, value in comparison(results[DOUBLED], results[NOMINAL]):
-                print("%s = %s" % (figure, number(value)))
-            for figure, value in results[DOUBLED].items():
-                share = relative_move(value, results[NOMINAL][figure])
-                print("note: %s moves from %s to %s%s" % (
-                    figure, number(results[NOMINAL][figure]), number(value),
-                    "" if share is None else " (%+.2f %%)" % share))
-        elif NOMINAL in results:
-            for figure, value in results[NOMINAL].items():
+            common = {f: v for f, v in results[DOUBLED].items() if nominal and f in nominal}
+            if common:
+                print_moves(common, {f: nominal[f] for f in common}, sources)
+        elif nominal:
+            for figure, value in nominal.items():
                 print("%s_%s = %s" % (figure, NOMINAL_TAG, number(value)))
-            print("note: %s runs at %s but not at %s" % (name, NOMINAL, DOUBLED))
+            print("note: %s has figures at %s (%s) but none at %s"
+                  % (name, NOMINAL, "this run" if args.compare else run, DOUBLED))
         elif args.compare:
             print("note: %s fails at %s as well as at %s" % (name, NOMINAL, DOUBLED))
         sys.stdout.flush()

@@ -381,3 +381,30 @@ def test_shape_step_past_the_limit_fails():
     with pytest.raises(offset.OffShape):
         offset.shape_step(shape, [0.0], np.array([[offset.shape_at(shape, 0.0) - 90 * NA]]),
                           (1 * PS, 2 * PS), 20 * PS)
+
+
+# loads on the nets between blocks ----------------------------------------------------------------
+
+def test_instance_lines_carry_the_wire_and_logic_loads():
+    """Every net between blocks of an instance carries {cw} once, and clk the logic's pins."""
+    cells = {"bias": (["pd", "ib_sspd", "ib_cp", "ib_pfd", "ib_vco", "vdd", "vss"], "", []),
+             "refbuf": (["refin", "ck", "ckb", "clk", "pd", "vdd", "vss"], "", []),
+             "sspd": (["vin", "ck", "ckb", "ib", "vap", "van", "vbp", "vbn", "pd", "vdd", "vss"],
+                      "", []),
+             "cp": (["vap", "van", "vbp", "vbn", "ck", "ckb", "ib", "out", "pd", "vdd", "vss"],
+                    "", [])}
+    lines = "\n".join(offset.instance_lines(cells, "_s3", "s3", 8, "0")).splitlines()
+    loads = [x.split() for x in lines if x.startswith("Cw_")]
+    assert sorted(w[1] for w in loads) == sorted(n + "_s3" for n in offset.WIRED)
+    assert all(w[2:] == ["0", "{cw}"] for w in loads)
+    clk = [x.split() for x in lines if x.startswith("Clogic_")]
+    pins = "%.4ff" % (benchlib.logic_pins()["clk"] * 1e15)
+    assert clk == [["Clogic_clk_s3", "clk_s3", "0", pins]]
+    assert 70 < benchlib.logic_pins()["clk"] * 1e15 < 90
+
+
+def test_largest_step_is_a_twentieth_of_the_ring():
+    """10 ps at N = 20 (200 ps ring period), 7 ps at N = 28 (142.9 ps, rounded down)."""
+    assert offset.largest_step(20) == pytest.approx(10e-12)
+    assert offset.largest_step(28) == pytest.approx(7e-12)
+    assert offset.largest_step(28) < offset.largest_step(24) < offset.largest_step(20)
