@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """putbackpll wire load bench."""
 import argparse
+import concurrent.futures
 import csv
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -165,11 +165,6 @@ def child_environment(folder, cw, environ=None, extra=None):
     return env
 
 
-def children_cpu():
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return use.ru_utime + use.ru_stime
-
-
 def run_part(part, cw, top, extra=None):
     """Run PART at wire load CW in its own folder under TOP, with the EXTRA variables. Returns
     (figures, or {} when it measured and has none, or None; the reason it failed or has none, or
@@ -184,7 +179,7 @@ def run_part(part, cw, top, extra=None):
     benchlib.progress("%s: %s%s in %s" % (label, "".join("%s=%s " % kv for kv in
                                                          sorted((extra or {}).items())),
                                            " ".join(command[1:]), folder))
-    started, cpu = time.time(), children_cpu()
+    started = time.time()
     lines = []
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, cwd=benchlib.ROOT,
@@ -199,8 +194,11 @@ def run_part(part, cw, top, extra=None):
                 benchlib.progress("%s: %s" % (label, line[len("progress: "):].rstrip()))
             elif line.startswith("error: "):
                 print("note: %s: %s" % (label, line.rstrip()), flush=True)
-        code = process.wait()
-    wall, cpu = time.time() - started, children_cpu() - cpu
+        # Reap the part alone: its own core time, with the runs it waited for, while the other
+        # parts still run
+        _, status, use = os.wait4(process.pid, 0)
+        code = process.returncode = os.waitstatus_to_exitcode(status)
+    wall, cpu = time.time() - started, use.ru_utime + use.ru_stime
     benchlib.progress("%s: exit %d, wall %.0f s, CPU %.0f s" % (label, code, wall, cpu))
     if code in part.measured:
         return {}, "%s: exit %d, %s (see %s)" % (label, code, part.measured[code], log_path), \
@@ -282,16 +280,23 @@ def main(argv=None):
             failures.append("the 0.15 fF record: %s" % e)
             print("note: no figures at %s: the record cannot be read (%s)" % (NOMINAL, e),
                   flush=True)
+    # Run every part at every load side by side, each with its own runs, then print in order
+    loads = [DOUBLED, NOMINAL] if args.compare else [DOUBLED]
+    jobs = [(name, cw) for name in args.parts for cw in loads]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {(name, cw): pool.submit(run_part, PARTS[name], cw, ctx.dir,
+                                           {} if args.compare else PARTS[name].ci_environment)
+                   for name, cw in jobs}
+    outcomes = {job: future.result() for job, future in futures.items()}
     for name in args.parts:
         part = PARTS[name]
-        loads = [DOUBLED, NOMINAL] if args.compare else [DOUBLED]
         extra = {} if args.compare else part.ci_environment
         how = SOURCES.get(name, part.script) + "".join(" with %s=%s" % kv
                                                        for kv in sorted(extra.items()))
         print("note: %s figures at %s come from %s" % (name, DOUBLED, how), flush=True)
         results = {}
         for cw in loads:
-            figures, failure, wall, cpu = run_part(part, cw, ctx.dir, extra)
+            figures, failure, wall, cpu = outcomes[(name, cw)]
             prefix = name if cw == DOUBLED else "%s_%s" % (name, NOMINAL_TAG)
             print("%s_wall_s = %.0f" % (prefix, wall))
             print("%s_cpu_s = %.0f" % (prefix, cpu), flush=True)
