@@ -252,6 +252,175 @@ def measure_pump(ctx):
     return gm
 
 
+# --- pfd, helper and lock detector ---------------------------------------------------------------
+
+DETECTOR_FIRST = 0.6e-9             # first reference edge: the pfd's flops re-arm after en rises
+# Largest time step. Step marks as in the delay bench cost four times the steps, and at 10 ps the
+# reference source's node stopped the run.
+DETECTOR_TMAX = 5e-12
+DETECTOR_LK_READ = 3e-9             # lk read this long after refd (after its retiming)
+DETECTOR_PLACE = 1.5e-9             # fb after the source's edge in the run that finds refd
+FB_EDGE = 15e-12                    # fb's source edges, into a copy of divn's output stage
+# fb's offsets from refd on each side in the coarse run: the two outermost give the helper current
+COARSE_OFFSETS = (10e-12, 22e-12, 34e-12, 46e-12, 58e-12, 70e-12, 150e-12, 300e-12)
+FINE_STEP = 5e-12                   # fine run: offsets this far apart inside each edge's interval
+THRESHOLD_PS = 1.0                  # dead zone ends where the charge a cycle is 1 ps of the current
+DELTA_RATIOS = (20, 28)             # fb's offset from refd measured at the ends of N's range
+
+
+def fb_source(rises, vdd):
+    """fb's source: high from time zero, low at 0.2 ns, then rising at each of RISES for half a
+    reference period. The detector's operating point does not converge with fb low at time zero."""
+    points = [(0.0, vdd), (0.2e-9, vdd), (0.2e-9 + FB_EDGE, 0.0)]
+    for rise in rises:
+        for edge, low, high in ((rise, 0.0, vdd), (rise + 0.5 / F_REF, vdd, 0.0)):
+            points += [(edge - FB_EDGE / 2, low), (edge + FB_EDGE / 2, high)]
+    return "PWL(" + " ".join("%.6e %.6g" % p for p in points) + ")"
+
+
+def detector_deck(ctx, name, offsets, base, tstop=None):
+    """The pfd and the lock detector wired as in the loop, the helper enabled and its output
+    held at vdd / 2, fb from a copy of divn's output stage. In reference cycle k, fb's stage input
+    rises OFFSETS[k] after BASE from the reference source's edge, BASE putting fb on refd."""
+    import delay
+    vdd = ctx.vdd
+    period = 1 / F_REF
+    tstop = tstop or DETECTOR_FIRST + (len(offsets) - 1) * period + base + DETECTOR_LK_READ + 0.1e-9
+    rises = [DETECTOR_FIRST + k * period + base + o for k, o in enumerate(offsets)]
+    body = ["Vdd vdd 0 {vdd}",
+            "Vlo lo 0 0",
+            delay.refin_source(ctx, DETECTOR_FIRST - delay.T_FIRST, tstop),
+            "Xrefbuf refin ck ckb clk lo vdd 0 refbuf",
+            "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
+            "* bias outputs other than the pfd's into their consumers' diodes",
+            "Nd_sspd ib_sspd ib_sspd 0 0 nmos_rvt l=40n nfin=2",
+            "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
+            "Nd_cp ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=2",
+            "* en rises after the operating point, which does not converge with en = 1",
+            "Ven en 0 PWL(0 0 20p %.6g)" % vdd,
+            "Xpfd clk fb en ib_pfd help refd vdd 0 pfd",
+            "* helper output held, its current read",
+            "Vhelp help hold 0",
+            "Vhold hold 0 %.6g" % (vdd / 2),
+            "Xlockdet refd fb lk vdd 0 lockdet",
+            "* fb from a copy of divn's output stage, its input x0 a stepped source",
+            "Vx0 x0 0 %s" % fb_source(rises, vdd),
+            "Nb1p xo x0 vdd vdd pmos_rvt l=20n nfin=1 $ as divn Nb1p",
+            "Nb1n xo x0 0 0 nmos_rvt l=20n nfin=1 $ as divn Nb1n",
+            "Nb2p fb xo vdd vdd pmos_rvt l=20n nfin=4 $ as divn Nb2p",
+            "Nb2n fb xo 0 0 nmos_rvt l=20n nfin=3 $ as divn Nb2n",
+            benchlib.wire_loads(["ck", "ckb", "clk", "xo", "fb", "refd", "lk"]),
+            benchlib.logic_loads(["clk", "fb", "lk"]),
+            "* sampler and pump loads on ck and ckb left out: only clk reaches the pfd"]
+    deck = ctx.deck("pfd and lock detector, %d offsets" % len(offsets), "\n".join(body),
+                    tstop=tstop, tmax=DETECTOR_TMAX, saves=["v(refin)", "v(refd)", "v(fb)",
+                                                            "v(lk)", "i(vhelp)"], name=name)
+    return deck, tstop
+
+
+def detector_rows(ctx, name, offsets, base, tstop=None):
+    """Run detector_deck. Returns each cycle's (fb minus refd, the helper's charge over the
+    cycle, lk) and refd's mean delay after refin's rising edge, in s and C."""
+    import pump
+    deck, tstop = detector_deck(ctx, name, offsets, base, tstop)
+    benchlib.progress("detector run %s: %d cycles, fb from %+.0f to %+.0f ps about refd"
+                      % (name, len(offsets), min(offsets) * 1e12, max(offsets) * 1e12))
+    data = ctx.run(name, deck, tstop)
+    t = data["time"]
+    level = ctx.vdd / 2
+    period = 1 / F_REF
+    refin = spicerun.crossings(t, data["v(refin)"], level)
+    refd_all = spicerun.crossings(t, data["v(refd)"], level)
+    fb_all = spicerun.crossings(t, data["v(fb)"], level)
+    rows, delays = [], []
+    for k in range(len(offsets)):
+        t0 = DETECTOR_FIRST + k * period - 0.2e-9
+        t1 = min(t0 + period, t[-1])
+        refd = refd_all[(refd_all > t0) & (refd_all < t1)]
+        if refd.size != 1 or fb_all.size == 0 or not (refin < refd[0]).any():
+            raise spicerun.SimFailed("%s, cycle %d: no single refd edge" % (name, k))
+        f = fb_all[np.argmin(np.abs(fb_all - refd[0]))]
+        charge = pump.mean_over(t, pump._vector(data, "vhelp"), t0, t1) * (t1 - t0)
+        lk = bool(np.interp(refd[0] + DETECTOR_LK_READ, t, data["v(lk)"]) > level)
+        rows.append((float(f - refd[0]), float(charge), lk))
+        delays.append(float(refd[0] - refin[refin < refd[0]][-1]))
+    return rows, float(np.mean(delays))
+
+
+def detector_figures(rows):
+    """Helper current, dead zone and lock window on each side (early: fb before refd, the DN
+    side) from ROWS of (offset, charge, lk), in A and s. The current is the charge's slope over
+    the two outermost offsets; the dead zone ends where the charge reaches THRESHOLD_PS of it."""
+    import delay
+    out = {}
+    for side, sign in (("early", -1), ("late", 1)):
+        mine = sorted((r for r in rows if r[0] * sign > 0), key=lambda r: abs(r[0]))
+        if len(mine) < 3:
+            raise spicerun.SimFailed("detector: %d offsets on the %s side" % (len(mine), side))
+        (o1, q1, _), (o2, q2, _) = mine[-2], mine[-1]
+        current = (q2 - q1) / (o2 - o1)
+        if not current > 0:
+            raise spicerun.SimFailed("detector: the helper's charge does not grow with fb %s"
+                                     % side)
+        offsets = [r[0] for r in mine]
+        threshold = abs(current) * THRESHOLD_PS * 1e-12
+        out[side] = {"helper_a": abs(current),
+                     "dead_zone_s": delay.charge_edge(offsets, [r[1] for r in mine], threshold),
+                     "window_s": delay.window_edge(offsets, [r[2] for r in mine])}
+    return out
+
+
+def measure_delta(ctx, lock):
+    """fb's offset from refd (delta) at DELTA_RATIOS from delay.py's chain runs, each N's band
+    from the band search with vctl held at vdd / 2."""
+    import delay
+    out = {}
+    for n in DELTA_RATIOS:
+        band = lock[n]["band"]
+        benchlib.progress("delta: chain run at N = %d, band %d" % (n, band))
+        d = delay.chain_delays(delay.chain_run(ctx, n, band), ctx.vdd, n)
+        out[n] = float(delay.offset_delta(d, n))
+        benchlib.progress("delta: N = %d, fb - refd %.2f ps" % (n, out[n] * 1e12))
+    return out
+
+
+def measure_detector(ctx):
+    """The pfd's dead zone and helper current and the lock detector's window on both sides: a
+    cycle to find refd, then a coarse and a fine run of one offset a cycle about it."""
+    import delay
+    # Place fb on refd as the first run measures it, fb's stage delay included
+    place, _ = detector_rows(ctx, "detector_place", [DETECTOR_PLACE], 0.0,
+                             DETECTOR_FIRST + DETECTOR_PLACE + 0.1e-9)
+    base = DETECTOR_PLACE - place[0][0]
+    coarse = [-o for o in COARSE_OFFSETS[::-1]] + list(COARSE_OFFSETS)
+    rows, refd_delay = detector_rows(ctx, "detector_coarse", coarse, base)
+    # Place the fine run on refd as the coarse run measured it
+    base += float(np.mean([o - r[0] for o, r in zip(coarse, rows)]))
+    first = detector_figures(rows)
+    fine = set()
+    for side in ("early", "late"):
+        for key in ("dead_zone_s", "window_s"):
+            if first[side][key] is None:
+                raise spicerun.SimFailed("detector: the coarse run found no %s edge of the %s "
+                                         "from %.0f to %.0f ps" % (side, key[:-2].replace("_", " "),
+                                                                   COARSE_OFFSETS[0] * 1e12,
+                                                                   COARSE_OFFSETS[-3] * 1e12))
+            fine.update(round(o, 15) for o in delay.bracket(rows, first[side][key], side,
+                                                            FINE_STEP))
+    fine_rows, _ = detector_rows(ctx, "detector_fine", sorted(fine), base)
+    out = detector_figures(rows + fine_rows)
+    for side in ("early", "late"):
+        f = out[side]
+        if f["dead_zone_s"] is None or f["window_s"] is None:
+            raise spicerun.SimFailed("detector: no %s dead zone or window" % side)
+        benchlib.progress("detector: fb %s, helper %.2f uA, dead zone %.2f ps, window %.2f ps"
+                          % (side, f["helper_a"] * 1e6, f["dead_zone_s"] * 1e12,
+                             f["window_s"] * 1e12))
+    out["refd_after_refin_s"] = refd_delay
+    out["rows"] = sorted(rows + fine_rows)
+    return out
+
+
 class Stopwatch:
     """Wall and CPU time of the bench's stages, the simulator's runs included."""
 
@@ -296,6 +465,10 @@ def main():
     clock.stage("oscillator")
     blocks["gm_s"] = measure_pump(ctx)
     clock.stage("pump")
+    blocks["delta"] = measure_delta(ctx, blocks["lock"])
+    clock.stage("delta")
+    blocks["detector"] = measure_detector(ctx)
+    clock.stage("detector")
     if os.environ.get("PUTBACKPLL_NOISE", "1") != "0":
         import noise as noise_decks
         blocks["noise"] = noise_decks.measure(ctx, blocks, clock)
@@ -313,6 +486,14 @@ def main():
     # Print Kpd at every N, interpolated between the measured ratios
     for n in RATIOS:
         print("kpd_n%d_v_per_rad = %.4f" % (n, trim.kpd_at(blocks["sampler"], n)))
+    for n, delta in blocks["delta"].items():
+        print("delta_n%d_ps = %.2f" % (n, delta * 1e12))
+    detector = blocks["detector"]
+    for side, pulse in (("late", "up"), ("early", "down")):
+        print("helper_%s_ua = %.2f" % (pulse, detector[side]["helper_a"] * 1e6))
+        print("dead_zone_%s_ps = %.2f" % (pulse, detector[side]["dead_zone_s"] * 1e12))
+    for side in ("early", "late"):
+        print("lock_window_%s_ps = %.2f" % (side, detector[side]["window_s"] * 1e12))
     for c, g in enumerate(blocks["gm_s"]):
         print("gm_code%02d_us = %.4f" % (c, g * 1e6))
     for n, p in blocks["lock"].items():

@@ -8,29 +8,20 @@ from scipy.interpolate import PchipInterpolator
 from . import logic as logic_model
 from . import trim
 
-# Parameters the blocks file does not hold: name, value (one value, or one for tt, ss and ff),
-# unit, and where it comes from. None of them is measured by a kept bench yet.
+# Parameters that no bench of this landing measures: name, value, unit, and the reason. The pfd's
+# dead zone and helper current, the lock window and fb's offset from refd come from the blocks.
 PARAMETERS = {
-    # pfd
-    "dead_zone_ps": ({"tt": 34.0, "ss": 41.5, "ff": 27.5}, "ps",
-                     "doc/notes/pfd-deadzone-spread.md, mean of UP and DN (scratch run)"),
-    "helper_a": (60e-6, "A", "architecture (pfd row), spice/pfd.sp mirror sizes"),
-    "refd_offset_ps": ((-15.0, 15.0), "ps",
-                       "architecture: offset of fb from refd in lock within 15 ps; both ends run"),
     "refd_delay_ps": (150.0, "ps", "placement of refd after clk; places fb in the trace only"),
-    # lockdet
-    "lock_window_ps": ({"tt": 44.0, "ss": 52.0, "ff": 36.0}, "ps",
-                       "doc/notes/lockdet-window.md (scratch run)"),
-    # lf
     "preset_tau_s": (2e-9, "s", "spice/lf.sp: 200 ohm taps into C1, 32 ns to settle"),
     "leak_a": (1e-9, "A", "architecture: pfd leakage onto out with en = 0, its bound"),
     "compliance_v": (0.18, "V", "architecture: usable range, vctl 0.18 V from either rail"),
-    # refbuf and skewcmp
-    "trim_step_ps": ({"tt": 1.6, "ss": 2.0, "ff": 1.25}, "ps",
-                     "design review R18 (ss and ff), tt between them"),
+    "trim_step_ps": (1.6, "ps", "the refbuf delay trim d[7:0] is not in the deck yet, so no bench "
+                     "measures its step; design review R18 gives 2.0 ps at ss and 1.25 ps at ff"),
     "skew_per_duty_ps": (40.0, "ps per %", "architecture: 1 % of the 4 ns reference"),
-    "comparator_offset_sigma_v": (5e-3 / 3, "V", "architecture: 5 mV at 3 sigma, seeded"),
-    "comparator_noise_v": (0.3e-3, "V", "assumed rms noise a decision, seeded"),
+    "comparator_offset_sigma_v": (5e-3 / 3, "V", "skewcmp is not in the deck yet; architecture: "
+                                  "5 mV at 3 sigma, seeded"),
+    "comparator_noise_v": (0.3e-3, "V", "skewcmp is not in the deck yet; assumed rms noise a "
+                           "decision, seeded"),
 }
 
 T_REF = 1 / trim.F_CLOCK        # s, one clk cycle
@@ -46,10 +37,43 @@ GRID = 1e-3                     # V, step of the ring's frequency tables
 CHARACTERISTIC_POINTS = 512     # samples of the sampler's characteristic over one ring period
 
 
-def parameter(name, corner):
-    """A parameter's value at CORNER."""
-    value = PARAMETERS[name][0]
-    return value[corner] if isinstance(value, dict) else value
+def parameter(name):
+    """A typed parameter's value, the same at every corner."""
+    return PARAMETERS[name][0]
+
+
+def detector(blocks):
+    """The pfd's and the lock detector's figures that the model bench measured at the corner, in
+    s and A: {"dead_zone_up", "dead_zone_down", "helper_up", "helper_down", "window_early",
+    "window_late"}. fb late brings UP pulses, fb early DN pulses."""
+    try:
+        d = blocks["detector"]
+        out = {"dead_zone_up": d["late"]["dead_zone_s"],
+               "dead_zone_down": d["early"]["dead_zone_s"],
+               "helper_up": d["late"]["helper_a"], "helper_down": d["early"]["helper_a"],
+               "window_early": d["early"]["window_s"], "window_late": d["late"]["window_s"]}
+        out = {k: float(v) for k, v in out.items()}
+    except KeyError as e:
+        raise ValueError("blocks: the pfd's and lock detector's %s is not measured (the model "
+                         "bench measures it at the corner)" % e.args[0]) from None
+    except (TypeError, ValueError) as e:
+        raise ValueError("blocks: the pfd's and lock detector's figures are not measured: %s"
+                         % e) from None
+    bad = [k for k, v in out.items() if not (math.isfinite(v) and v > 0)]
+    if bad:
+        raise ValueError("blocks: the detector's %s not usable" % ", ".join(bad))
+    return out
+
+
+def deltas(blocks):
+    """fb's offset from refd in lock measured at the corner, {N: ps}."""
+    try:
+        out = {int(n): float(v) * 1e12 for n, v in blocks["delta"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as e:
+        raise ValueError("blocks: fb's offset from refd (delta) is not measured: %s" % e) from None
+    if not out or not all(math.isfinite(v) for v in out.values()):
+        raise ValueError("blocks: fb's offset from refd (delta) is not measured")
+    return out
 
 
 # --- Blocks --------------------------------------------------------------------------------------
@@ -57,9 +81,7 @@ def parameter(name, corner):
 def check_blocks(blocks):
     """Raise ValueError unless BLOCKS holds what the stepped mode reads."""
     try:
-        corner = blocks["corner"]
-        if corner not in ("tt", "ss", "ff"):
-            raise ValueError("corner %r" % corner)
+        str(blocks["corner"])
         float(blocks["vdd"])
         for key in ("r_ohm", "c1_f", "c2_f"):
             if not blocks["filter"][key] > 0:
@@ -79,6 +101,8 @@ def check_blocks(blocks):
         raise ValueError("blocks: %s missing or garbled" % e) from None
     except ValueError as e:
         raise ValueError("blocks: %s missing or garbled" % e) from None
+    detector(blocks)
+    deltas(blocks)
     return blocks
 
 
@@ -269,13 +293,14 @@ class Analog:
         self.ring = Ring(blocks, kvco_scale)
         self.characteristics = {n: Characteristic(blocks, n) for n in RATIOS}
         self.rng = np.random.default_rng(seed)
-        p = {name: parameter(name, self.corner) for name in PARAMETERS}
-        self.dead_zone = p["dead_zone_ps"] * 1e-12
-        self.helper = p["helper_a"]
+        p = {name: parameter(name) for name in PARAMETERS}
+        d = detector(blocks)
+        self.dead_zone_up, self.dead_zone_down = d["dead_zone_up"], d["dead_zone_down"]
+        self.helper_up, self.helper_down = d["helper_up"], d["helper_down"]
+        self.window_early, self.window_late = d["window_early"], d["window_late"]
         self.refd_delay = p["refd_delay_ps"] * 1e-12
-        offset = p["refd_offset_ps"][-1] if offset_ps is None else offset_ps
+        offset = offsets(blocks)[-1] if offset_ps is None else offset_ps
         self.fb_delay = (p["refd_delay_ps"] + offset) * 1e-12
-        self.window = p["lock_window_ps"] * 1e-12
         self.preset_tau = p["preset_tau_s"]
         self.leak = p["leak_a"]
         self.compliance = p["compliance_v"]
@@ -417,10 +442,10 @@ class Analog:
             if preset is None:
                 if sampling:
                     current += gm * (held_a if t < b_time else held_b * out["ben"])
-                if self.up is not None and t >= self.up + self.dead_zone:
-                    current += self.helper
-                if self.down is not None and t >= self.down + self.dead_zone:
-                    current -= self.helper
+                if self.up is not None and t >= self.up + self.dead_zone_up:
+                    current += self.helper_up
+                if self.down is not None and t >= self.down + self.dead_zone_down:
+                    current -= self.helper_down
                 current = self.clip(current) + self.leak
             # Find the next event
             events = [end]
@@ -429,9 +454,9 @@ class Analog:
             if sampling and not b_done:
                 events.append(b_time)
             events += [a for a in self.pending if a > t]
-            for pulse in (self.up, self.down):
-                if pulse is not None and pulse + self.dead_zone > t:
-                    events.append(pulse + self.dead_zone)
+            for pulse, zone in ((self.up, self.dead_zone_up), (self.down, self.dead_zone_down)):
+                if pulse is not None and pulse + zone > t:
+                    events.append(pulse + zone)
             stop = min(events)
             saved = (self.vctl, self.vc1, self.theta)
             theta = self.advance(b, current, stop - t, preset)
@@ -476,7 +501,7 @@ class Analog:
         # Take divn's clocks of the interval
         if self.ring_on:
             self.divider.run(math.floor(self.theta), code, reset)
-        lk = int(any(abs(a - refd) <= self.window for a in arrivals))
+        lk = int(any(-self.window_early <= a - refd <= self.window_late for a in arrivals))
         sk = 0
         if sampling:
             decision = held_a - held_b + self.comparator_offset
@@ -672,16 +697,17 @@ def worst(values):
     return None if not values or None in values else max(values)
 
 
-def offsets(corner):
-    """The offsets of fb from refd that the figures run, in ps."""
-    return parameter("refd_offset_ps", corner)
+def offsets(blocks):
+    """The offsets of fb from refd that the figures run, in ps: each one the model bench measured
+    (at the ends of N's range), so that both ends of its spread run."""
+    return tuple(sorted(set(round(v, 3) for v in deltas(blocks).values())))
 
 
 def cold_runs(blocks, ratios=RATIOS):
     """A cold start at every N and both ends of the fb offset: {(n, offset): (run, cycles)}."""
     check_blocks(blocks)
     return {(n, offset): cold(blocks, n, offset_ps=offset)
-            for n in ratios for offset in offsets(blocks["corner"])}
+            for n in ratios for offset in offsets(blocks)}
 
 
 def cold_start(blocks, ratios=RATIOS, runs=None):
@@ -733,7 +759,7 @@ def acquisition(blocks, ratios=(20, 28), phases=START_PHASES):
     check_blocks(blocks)
     out = {}
     for n in ratios:
-        for offset in offsets(blocks["corner"]):
+        for offset in offsets(blocks):
             run = Run(blocks, "acquire_n%d" % n, seed=100 + n, offset_ps=offset)
             run.reset(2)
             run.until(run.in_state(STATE["BIAS"]), 8)

@@ -115,3 +115,47 @@ def test_filter_fit_garbled_fails(case):
         f = f[::-1]
     with pytest.raises(ValueError):
         bench.filter_fit(f, y)
+
+
+def detector_rows(offsets, zone=(30e-12, 25e-12), current=(62e-6, 60e-6), window=(45e-12, 40e-12)):
+    """Rows of (offset, charge, lk) of a pfd whose helper charges CURRENT past ZONE, DN side
+    first, and a lock detector that reads 1 within WINDOW."""
+    rows = []
+    for o in offsets:
+        k = 0 if o < 0 else 1
+        charge = np.sign(o) * current[k] * max(abs(o) - zone[k] + 1e-12, 0.0)
+        rows.append((o, charge, abs(o) <= window[k]))
+    return rows
+
+
+def test_detector_figures():
+    """Current from the two outermost offsets, dead zone at 1 ps of it, window between points."""
+    steps = np.arange(1, 100) * 2e-12
+    offsets = list(-steps[::-1]) + list(steps) + [-300e-12, 300e-12]
+    figures = bench.detector_figures(detector_rows(offsets))
+    early, late = figures["early"], figures["late"]
+    assert early["helper_a"] == pytest.approx(62e-6) and late["helper_a"] == pytest.approx(60e-6)
+    assert early["dead_zone_s"] == pytest.approx(30e-12, abs=1e-14)
+    assert late["dead_zone_s"] == pytest.approx(25e-12, abs=1e-14)
+    assert early["window_s"] == pytest.approx(45e-12, abs=2e-12)
+    assert late["window_s"] == pytest.approx(40e-12, abs=2e-12)
+
+
+def test_detector_figures_need_both_sides():
+    """Too few offsets on a side, or a charge that does not grow, raises SimFailed."""
+    with pytest.raises(SimFailed):
+        bench.detector_figures(detector_rows([-50e-12, 10e-12, 50e-12, 300e-12]))
+    rows = detector_rows([-300e-12, -150e-12, -20e-12, 20e-12, 150e-12, 300e-12])
+    rows[-1] = (300e-12, 0.0, False)
+    with pytest.raises(SimFailed):
+        bench.detector_figures(rows)
+
+
+def test_fb_source_starts_high():
+    """fb's source is high at time zero and rises at each given time."""
+    text = bench.fb_source([1e-9, 5e-9], 0.7)
+    values = [float(x) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == 0.7 and times == sorted(times)
+    assert np.interp(1e-9 + bench.FB_EDGE, times, levels) == 0.7
+    assert np.interp(1e-9 - bench.FB_EDGE, times, levels) == 0.0

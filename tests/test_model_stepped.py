@@ -250,8 +250,66 @@ def test_garbled_blocks_fail(tmp_path):
     broken["oscillator_points"] = [p for p in b["oscillator_points"] if p[0] == 15]
     with pytest.raises(ValueError):
         stepped.Ring(broken)
+    without = {k: v for k, v in b.items() if k != "detector"}
     with pytest.raises(ValueError):
-        stepped.cold_start(dict(b, corner="xx"))
+        stepped.cold_start(without)
+
+
+def test_no_parameter_differs_by_corner():
+    # A typed value the same at every corner, so that the model runs at any corner's blocks
+    for name, (value, unit, reason) in stepped.PARAMETERS.items():
+        assert not isinstance(value, dict), name
+        assert reason, name
+    for name in ("dead_zone_ps", "lock_window_ps", "helper_a", "refd_offset_ps"):
+        assert name not in stepped.PARAMETERS
+
+
+def test_runs_at_a_corner_it_was_never_given():
+    # Blocks measured at one corner, named as a corner that the old table did not have
+    for source, name in (("tt", "tt_cold"), ("ss", "ss_hot")):
+        b = dict(blocks(source), corner=name)
+        run, cycles = stepped.cold(b, 24)
+        print("progress: cold start at %s from %s's blocks: %s cycles" % (name, source, cycles))
+        assert cycles is not None and run.name.endswith(name)
+        assert stepped.offsets(b) == tuple(sorted(round(v * 1e12, 3)
+                                                  for v in b["delta"].values()))
+
+
+def test_measured_figures_are_read_from_the_blocks():
+    b = copy.deepcopy(blocks())
+    b["detector"]["late"]["dead_zone_s"] = 21e-12
+    b["detector"]["early"]["helper_a"] = 40e-6
+    b["detector"]["early"]["window_s"] = 30e-12
+    b["delta"] = {"20": -3e-12, "28": 4e-12}
+    a = stepped.Analog(b)
+    assert a.dead_zone_up == 21e-12 and a.helper_down == 40e-6 and a.window_early == 30e-12
+    assert stepped.offsets(b) == (-3.0, 4.0)
+    assert abs(a.fb_delay - (stepped.parameter("refd_delay_ps") + 4.0) * 1e-12) < 1e-18
+
+
+@pytest.mark.parametrize("side,key", [(side, key) for side in ("early", "late")
+                                      for key in ("dead_zone_s", "helper_a", "window_s")])
+def test_blocks_without_a_measured_figure_fail(side, key):
+    b = copy.deepcopy(blocks())
+    del b["detector"][side][key]
+    with pytest.raises(ValueError, match="not measured"):
+        stepped.check_blocks(b)
+    with pytest.raises(ValueError, match="not measured"):
+        stepped.Analog(b)
+    b = copy.deepcopy(blocks())
+    b["detector"][side][key] = None
+    with pytest.raises(ValueError):
+        stepped.cold_start(b)
+
+
+def test_blocks_without_delta_fail():
+    b = copy.deepcopy(blocks())
+    del b["delta"]
+    with pytest.raises(ValueError, match="delta"):
+        stepped.check_blocks(b)
+    b["delta"] = {}
+    with pytest.raises(ValueError, match="delta"):
+        stepped.offsets(b)
 
 
 def test_strip_blocks(tmp_path):
