@@ -23,6 +23,7 @@ WINDOW_TMAX = 20e-12        # largest time step of the window runs between edges
 MARK_STEP = 4e-12           # step marks (breakpoints) this far apart around the edges
 MARK_BEFORE = 25e-12        # marks start this long before a reference edge
 MARK_TAIL = 400e-12         # and end this long after the refd or fb edge it brings
+STAGE_TAIL = 80e-12         # window runs: x0 leads fb and refd by up to 48 ps (ss); marks run on
 SKEW_CODE = 128             # refbuf's ckb trim at its nominal
 ANCHOR_BANDS = (4, 14)      # first oscillator runs, at or next to N = 28's and 20's bands
 
@@ -212,7 +213,7 @@ def bands_for(ctx, ratios):
 
 CHAIN_SAVES = ["v(p0)", "v(xpll.xdiv2.xb)", "v(xpll.q)", "v(fb)", "v(refin)", "v(xpll.ck)",
                "v(clk)", "v(refd)", "v(xpll.xsspd.x)", "v(xpll.xsspd.m)", "v(div_rst)",
-               "v(pfd_en)"]
+               "v(pfd_en)", "v(xpll.xdivn.x0)"]
 
 # The sequencer's start (design reviews R19 and R24): div_rst held from time zero with the ring
 # running, pfd_en raised on the second clk edge and divn released on the third, each output
@@ -246,11 +247,27 @@ Cw_rst_b rst_b 0 {cw}
 """ % {"delay": LOGIC_DELAY}
 
 
+LOGIC_NETS = ("clk", "fb", "lk")   # the logic's input pins the decks carry (sk: no deck here)
+
+
+def with_logic_pins(text):
+    """Deck TEXT with the logic's input pins on each of LOGIC_NETS that it does not load yet
+    (clogic_<net> in a line that is not a comment, as a name or a parameter), so that pins that
+    bench/loop.sp carries itself are never doubled."""
+    lines = [x for x in text.splitlines() if not x.lstrip().startswith("*")]
+    missing = [n for n in LOGIC_NETS
+               if not any(re.search(r"clogic_%s\b" % n, x, re.I) for x in lines)]
+    if not missing:
+        return text
+    return text.rstrip("\n") + "\n* the logic's input pins\n" + benchlib.logic_loads(missing) + "\n"
+
+
 def chain_text():
     """bench/loop.sp with its pfd_en and div_rst sources taken out for START, and lo carrying
     step marks from just before each rising reference edge to CHAIN_MARK_TAIL after it. Without
-    them the run stopped at ff at the clk edge on which the first start output changed."""
-    text = open(os.path.join(HERE, "loop.sp")).read()
+    them the run stopped at ff at the clk edge on which the first start output changed. The
+    logic's pins on clk, fb and lk are added where loop.sp has none."""
+    text = with_logic_pins(open(os.path.join(HERE, "loop.sp")).read())
     rising = [T_FIRST + CHAIN_REF + k * TREF for k in range(int(CHAIN_STOP / TREF) + 1)]
     marks = step_marks([(r - MARK_BEFORE, r + CHAIN_MARK_TAIL) for r in rising], MARK_STEP,
                        CHAIN_STOP)
@@ -340,8 +357,10 @@ def chain_delays(d, vdd, ratio):
     if fb.size < 1 or refd.size < 1:
         raise spicerun.SimFailed("chain run N = %d: %d fb and %d refd edges after the release"
                                  % (ratio, fb.size, refd.size))
-    tap, div2, divn = [], [], []
+    x0 = edges("v(xpll.xdivn.x0)")
+    tap, div2, divn, stage = [], [], [], []
     for f in fb:
+        stage.append(f - last_before(x0, f, "x0"))
         q_k = last_before(q, f, "q")
         xb_k = last_before(xb, q_k, "div2 tap")
         p0_k = last_before(p0, xb_k, "p0")
@@ -368,6 +387,7 @@ def chain_delays(d, vdd, ratio):
             "tap_sampler": float(np.mean(tap_sampler)) if tap_sampler else float("nan"),
             "f_ring": f_ring, "fb_edges": int(fb.size), "refd_edges": int(refd.size),
             "refd_after_source": float((refd[0] - T_FIRST - CHAIN_REF) % TREF),
+            "fb_after_x0": float(np.mean(stage)),
             "release": start["release"], "en_lead": start["en_lead"],
             "en_after_clk": start["en_after_clk"],
             "release_after_clk": start["release_after_clk"]}
@@ -376,12 +396,15 @@ def chain_delays(d, vdd, ratio):
 # --- 3. window runs ----------------------------------------------------------------------------
 
 WINDOW_SAVES = ["v(refd)", "v(fb)", "v(lk)", "i(vhelp)"]
+WINDOW_WIRES = ("refin", "lo", "ck", "ckb", "clk", "ib_sspd", "ib_cp", "ib_pfd", "ib_vco", "en",
+                "help", "refd", "fb", "lk")
 
 
 def window_deck(ctx, name, offsets, base):
     """The pfd (helper enabled, output held) and the lock detector, ref from refbuf's clk, fb from
     a copy of divn's output stage whose input steps OFFSETS (one a reference period, after
-    LEAD_CYCLES at zero) from the expected refd edge (BASE after the reference source's edge)."""
+    LEAD_CYCLES at zero) from BASE after the reference source's edge, where fb is expected on
+    refd."""
     vdd = ctx.vdd
     cycles = [0.0] * LEAD_CYCLES + list(offsets)
     tstop = T_FIRST + (len(cycles) + 0.5) * TREF
@@ -397,7 +420,7 @@ def window_deck(ctx, name, offsets, base):
     spans = [(0.0, T_FIRST)]
     for k, o in enumerate(cycles + [0.0]):
         for edge in (T_FIRST + k * TREF, T_FIRST + (k + 0.5) * TREF):
-            spans.append((edge - MARK_BEFORE, edge + base + abs(o) + MARK_TAIL))
+            spans.append((edge - MARK_BEFORE, edge + base + abs(o) + MARK_TAIL + STAGE_TAIL))
     marks = step_marks(spans, MARK_STEP, tstop)
     nets = {"refin": "refin", "ck": "ck", "ckb": "ckb", "clk": "clk", "pd": "lo", "vss": "0"}
     body = "\n".join([
@@ -421,9 +444,14 @@ def window_deck(ctx, name, offsets, base):
         "Nb1n xo x0 0 0 nmos_rvt l=20n nfin=1 $ as divn Nb1n",
         "Nb2p fb xo vdd vdd pmos_rvt l=20n nfin=4 $ as divn Nb2p",
         "Nb2n fb xo 0 0 nmos_rvt l=20n nfin=3 $ as divn Nb2n",
-        "Cw_xo xo 0 {cw}",
-        "Cw_fb fb 0 {cw}",
+        "* divn's own wire loads on xo and fb",
+        "Cw_divn_xo xo 0 {cw}",
+        "Cw_divn_fb fb 0 {cw}",
         "* sampler and pump loads on ck and ckb left out: only clk reaches the pfd",
+        "* wire loads on the nets between blocks (help and hold are one wire)",
+        benchlib.wire_loads(WINDOW_WIRES),
+        "* the logic's input pins",
+        benchlib.logic_loads(LOGIC_NETS),
     ])
     return ctx.deck("window run %s, %d offsets" % (name, len(offsets)), body, tstop=tstop,
                     tmax=WINDOW_TMAX, saves=WINDOW_SAVES, name=name), tstop
@@ -506,8 +534,8 @@ def marks_pwl(marks):
 
 
 def windows(ctx, guess):
-    """Dead-zone half-widths and window, both sides, from a coarse and a fine pass. GUESS: refd
-    after the reference source's edge (s), from the chain runs."""
+    """Dead-zone half-widths and window, both sides, from a coarse and a fine pass. GUESS: x0's
+    edge after the reference source's edge (s) that puts fb on refd, from the chain runs."""
     benchlib.progress("window run, coarse pass: %d offsets from %.0f to %.0f ps"
                       % (len(COARSE), COARSE[0] * 1e12, COARSE[-1] * 1e12))
     rows = window_run(ctx, "window_coarse", COARSE, guess)
@@ -557,11 +585,14 @@ def main_delay(ctx):
         print("replica_%s_ps = %.2f" % (tag, s["replica"] * 1e12))
         print("ring_period_%s_ps = %.2f" % (tag, 1e12 / (ratio * FREF)))
         print("delta_%s_ps = %.2f" % (tag, deltas[ratio] * 1e12))
+        print("fb_after_x0_%s_ps = %.2f" % (tag, s["fb_after_x0"] * 1e12))
         print("release_%s_ns = %.3f" % (tag, s["release"] * 1e9))
         print("helper_lead_%s_ns = %.3f" % (tag, s["en_lead"] * 1e9))
         print("en_after_clk_%s_ps = %.1f" % (tag, s["en_after_clk"] * 1e12))
         print("release_after_clk_%s_ps = %.1f" % (tag, s["release_after_clk"] * 1e12))
+    # place x0's edge one output stage (x0 to fb) before refd, so that fb lands on refd
     guess = float(np.mean([chain_delays(d, ctx.vdd, r)["refd_after_source"]
+                           - chain_delays(d, ctx.vdd, r)["fb_after_x0"]
                            for r, d in zip(RATIOS, runs)]))
     (dz_early, dz_late, w_early, w_late), rows = windows(ctx, guess)
     print("dead_zone_early_ps = %.2f" % (dz_early * 1e12))
@@ -639,8 +670,9 @@ Abo [pumpb] [pd_seq] seq_out
 
 
 def loop_text(sequenced):
-    """bench/loop.sp, its pump power-down source driven by the sequencer when SEQUENCED."""
-    text = open(os.path.join(HERE, "loop.sp")).read()
+    """bench/loop.sp with the logic's pins, its pump power-down source driven by the sequencer
+    when SEQUENCED."""
+    text = with_logic_pins(open(os.path.join(HERE, "loop.sp")).read())
     if not sequenced:
         return text
     pattern = re.compile(r"^Vpdcp\s+pd_cp\s+0\s+.*$", re.M | re.I)

@@ -56,11 +56,12 @@ Xf4 x3 clk x4 vdd vss divn_ff
 Xf5 x4 clk x5 vdd vss divn_ff
 Xf6 x5 clk x6 vdd vss divn_ff
 * ---- fb buffer
-* The pfd replicates flop 0 and this buffer for refd. Change both together, and put no load on fb
-* that refd does not also see: an extra load delays fb against refd.
+* The pfd replicates flop 0 and this buffer for refd, with the logic's clock pins on fb copied as a
+* capacitor on refd. Change both together, and put no load on fb that refd does not also see: each
+* fF on this 4-fin driver delays fb against refd by about 3 ps.
 Nb1p xo x0 vdd vdd pmos_rvt l=20n nfin=1 $ minimum: keeps x0's load small
 Nb1n xo x0 vss vss nmos_rvt l=20n nfin=1 $ minimum
-Nb2p fb xo vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: fb rise drives pfd, lockdet and logic
+Nb2p fb xo vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: fb rise drives pfd, lockdet and the logic's 6 fF
 Nb2n fb xo vss vss nmos_rvt l=20n nfin=3 $ 3 fins: fb fall is untimed
 Cw_d1a d1a vss {cw}
 Cw_s4 s4 vss {cw}

@@ -37,6 +37,11 @@ Nb1p xor x0r vdd vdd pmos_rvt l=20n nfin=1 $ as divn Nb1p
 Nb1n xor x0r vss vss nmos_rvt l=20n nfin=1 $ as divn Nb1n
 Nb2p refd xor vdd vdd pmos_rvt l=20n nfin=4 $ as divn Nb2p
 Nb2n refd xor vss vss nmos_rvt l=20n nfin=3 $ as divn Nb2n
+* The logic's 13 flop clock pins on fb (bench/logic_pins.csv), copied on refd so that the replica
+* drives what divn drives. It is the logic's pin capacitance, which every deck puts on fb unscaled,
+* so it takes no cap_scale. Gate dummies do not copy it: their capacitance moves with the corner,
+* by up to 3.4 ps of fb against refd at ss.
+Cfbpins refd vss 6.018f
 * ===== UP flop: set by refd rising, cleared by rst (au: armed while refd low, bu = not(up))
 Nua1 ua1 refd vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: re-arm au against its keeper
 Nua2 au rst ua1 vdd pmos_rvt l=20n nfin=3 $ 3 fins: series with Nua1

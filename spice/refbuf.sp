@@ -34,13 +34,24 @@ Nmp8 y2b y2 vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins: as the ck buffer
 Nmn8 y2b y2 vss vss nmos_rvt l=20n nfin=3 $ 3 fins: as the ck buffer
 Nmp9 ckb y2b vdd vdd pmos_rvt l=20n nfin=6 $ 6 fins: as ck
 Nmn9 ckb y2b vss vss nmos_rvt l=20n nfin=6 $ 6 fins: as ck
-* clk buffer from y1, so the logic load does not skew ck; a dummy on y2 keeps y1 and y2 equal
-Nmp10 y1c y1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: clk first stage
-Nmn10 y1c y1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: clk first stage
-Nmp11 clk y1c vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: drives about 2 fF of logic
-Nmn11 clk y1c vss vss nmos_rvt l=20n nfin=4 $ 4 fins: drives about 2 fF of logic
-Nmp12 y2c y2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: dummy, equal load on y2 as the clk stage on y1
-Nmn12 y2c y2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: dummy
+* y1 and y2 carry equal gate loads and nothing else, so ck and ckb stay matched
+Nmp10 vdd y1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: gate load on y1, matched on y2
+Nmn10 vss y1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: gate load on y1
+Nmp11 vdd y2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: the same on y2
+Nmn11 vss y2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: the same on y2
+* clk path: its own input gate on refin, then a taper into the logic's 78 fF of clock pins.
+* Its four stages match the six of the ck path (refin to ck) within 1 ps at tt, ss and ff. A load
+* on refin does not move ck, so the logic's load reaches neither ck nor ckb.
+Nmp12a clk1s refin vdd vdd pmos_rvt l=20n nfin=5 $ 5 fins: series pair; clk1's rise (refin falling) is untimed
+Nmp12b clk1 pd clk1s vdd pmos_rvt l=20n nfin=5 $ 5 fins: pd device in series, equal to the refin device
+Nmn12a clk1 refin vss vss nmos_rvt l=20n nfin=4 $ 4 fins: the timed clk1 fall; with the taper it sets clk on ck
+Nmn12b clk1 pd vss vss nmos_rvt l=20n nfin=1 $ 1 fin: only holds clk1 low in power down (clk high, as ck)
+Nmp13 clk2 clk1 vdd vdd pmos_rvt l=20n nfin=10 $ 10 fins: taper 2.5
+Nmn13 clk2 clk1 vss vss nmos_rvt l=20n nfin=10 $ 10 fins: equal to the pmos
+Nmp14 clk3 clk2 vdd vdd pmos_rvt l=20n nfin=40 $ 40 fins: taper 4
+Nmn14 clk3 clk2 vss vss nmos_rvt l=20n nfin=40 $ 40 fins: equal to the pmos
+Nmp15 clk clk3 vdd vdd pmos_rvt l=20n nfin=112 $ 112 fins: 169 flop clock pins (78.3 fF); smaller stages spread clk over corners
+Nmn15 clk clk3 vss vss nmos_rvt l=20n nfin=112 $ 112 fins: equal to the pmos
 * wire loads
 Cw_n1a n1a vss {cw}
 Cw_n1 n1 vss {cw}
@@ -53,8 +64,10 @@ Cw_y1s y1s vss {cw}
 Cw_y2s y2s vss {cw}
 Cw_y1b y1b vss {cw}
 Cw_y2b y2b vss {cw}
-Cw_y1c y1c vss {cw}
-Cw_y2c y2c vss {cw}
+Cw_clk1s clk1s vss {cw}
+Cw_clk1 clk1 vss {cw}
+Cw_clk2 clk2 vss {cw}
+Cw_clk3 clk3 vss {cw}
 Cw_ck ck vss {cw}
 Cw_ckb ckb vss {cw}
 Cw_clk clk vss {cw}

@@ -1,4 +1,7 @@
 """Tests of the delay bench's arithmetic (bench/delay.py)."""
+import os
+import re
+
 import pytest
 
 import delay
@@ -224,8 +227,65 @@ def test_chain_text_takes_out_both_sources():
 
 def test_chain_text_garbled_loop_fails(tmp_path, monkeypatch):
     """A loop deck with two sources on div_rst fails instead of driving it twice."""
-    text = open(delay.os.path.join(delay.HERE, "loop.sp")).read()
+    text = open(os.path.join(delay.HERE, "loop.sp")).read()
     (tmp_path / "loop.sp").write_text(text + "Vrst2 div_rst 0 0\n")
     monkeypatch.setattr(delay, "HERE", str(tmp_path))
     with pytest.raises(SimFailed):
         delay.chain_text()
+
+
+# logic pins and wire loads -------------------------------------------------------------------
+
+def logic_lines(text, net):
+    """Non-comment lines of TEXT that load NET with the logic's pins."""
+    return [x for x in text.splitlines()
+            if not x.lstrip().startswith("*") and re.search(r"clogic_%s\b" % net, x, re.I)]
+
+
+def test_logic_pins_added_where_missing():
+    """A deck with no logic pins gets one load on each of clk, fb and lk, at benchlib's values."""
+    text = delay.with_logic_pins("Vdd vdd 0 {vdd}\n* Clogic_clk clk 0 {clogic_clk}\n")
+    pins = delay.benchlib.logic_pins()
+    for net in delay.LOGIC_NETS:
+        lines = logic_lines(text, net)
+        assert len(lines) == 1
+        words = lines[0].split()
+        assert words[1] == net and words[2] == "0"
+        assert float(words[3].rstrip("f")) == pytest.approx(pins[net] * 1e15, abs=1e-3)
+
+
+def test_logic_pins_not_doubled():
+    """Pins the deck already carries, by parameter or by name, are not added again."""
+    text = delay.with_logic_pins("Clogic_clk clk 0 {clogic_clk}\nCfb fb 0 { clogic_fb }\n")
+    assert len(logic_lines(text, "clk")) == 1
+    assert len(logic_lines(text, "fb")) == 1
+    assert len(logic_lines(text, "lk")) == 1
+
+
+def test_chain_and_loop_text_carry_each_pin_once():
+    for text in (delay.chain_text(), delay.loop_text(False), delay.loop_text(True)):
+        for net in delay.LOGIC_NETS:
+            assert len(logic_lines(text, net)) == 1
+
+
+def test_window_deck_loads():
+    """The window deck carries {cw} on every net between blocks, divn's own loads under their
+    own names, and the logic's pins on clk, fb and lk."""
+    ctx = type("Ctx", (), {"vdd": 0.7, "netlist": os.path.join(delay.HERE, "..", "spice",
+                                                                     "refbuf.sp"),
+                           "deck": lambda self, title, body, **kw: body})()
+    body, _ = delay.window_deck(ctx, "w", [0.0, 10 * PS], 60 * PS)
+    names = [x.split()[0] for x in body.splitlines() if x and x[0] in "Cc"]
+    assert len(names) == len(set(n.lower() for n in names))
+    for net in delay.WINDOW_WIRES:
+        assert "Cw_%s %s 0 {cw}" % (net, net) in body
+    for net in delay.LOGIC_NETS:
+        assert len(logic_lines(body, net)) == 1
+
+
+def test_pfd_dummy_is_the_logic_on_fb():
+    """The capacitor on the pfd's refd replica equals the logic's pins on fb."""
+    text = open(os.path.join(delay.HERE, "..", "spice", "pfd.sp")).read()
+    m = re.search(r"^Cfbpins\s+refd\s+vss\s+([0-9.]+)f\s*$", text, re.M)
+    assert m
+    assert float(m.group(1)) == pytest.approx(delay.benchlib.logic_pins()["fb"] * 1e15, abs=1e-3)
