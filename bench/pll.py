@@ -7,6 +7,9 @@ netlist that signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and simulate
  1. the oscillator run (bench/vcosweep.py on the loads in use): the band nearest N x 250 MHz at
     vdd/2, its frequency at pre_lo and pre_hi (the count difference of the gain trim, and the
     pump code that model/trim.py gives for it), and the control voltage for N x 250 MHz;
+    then Kpd and Gm as the model bench measures them: the sampler's characteristic at N with a
+    pump at that code on every hold, the ring at the oscillator run's band and control voltage
+    (sampler.characteristic), and Gm at that code (pump.gm_of);
  2. the fit: two open-loop runs of the whole transistor deck (pump and helper off, vctl held)
     either side of that control voltage, side by side, whose line gives the lock point and Kvco
     there, the p0 waveform and the divider's delay;
@@ -17,11 +20,18 @@ netlist that signoff hands over ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and simulate
  4. ten reference cycles of the whole transistor deck, twice, started in lock from the settling
     run's end with the ring 3 ps early and 3 ps late: ring cycles a period, the pump's correction,
     the phase walk, spurs and power;
- 5. the model's response (model/loop.py, with Kpd Gm from the settling run and Kvco from the fit)
-    against the settling run's after the reference step.
+ 5. the model's response (model/loop.py, with Kpd and Gm from the block runs of step 1, Kvco
+    from the fit's line, R, C1 and C2 from the netlist) against the settling run's after the
+    reference step (design review R20). The settling run's own Kpd Gm is printed over the
+    model's as settle_over_model_kpd_gm and is never used for the row.
+
+With --lock-only (or PUTBACKPLL_LOCK_ONLY=1, what the wireload bench's loop part needs) it runs
+steps 1 to 4 without the block runs, its settling run has no reference step and is LOCK_STOP
+long, and it prints locked, the spurs and power, and no model comparison.
 
 With --settle-table it prints instead the model's drift and spread over the settling run's judged
-periods at each corner's recorded figures (REHEARSAL), for the run lengths it lists.
+periods at each corner's recorded figures (REHEARSAL), for the run lengths it lists; with
+--lock-only as well, those of the lock-only run.
 
 With --whole (or PUTBACKPLL_WHOLE=1, what `make loop` sets) it runs instead the whole transistor
 loop for 600 ns after the oscillator run and a free run, and prints its progress every tenth.
@@ -73,6 +83,7 @@ HARMONICS = 7               # p0 waveform: Fourier terms (bench/behavioural/ring
 SETTLE_START = -3e-12       # settling run: ring edge against ck at the start (early)
 SETTLE_STEP = 10e-9         # settling run: reference step from here (mid-period) on
 SETTLE_STOP = 328e-9        # settling run: length, from settle_table (filter zero's tail)
+LOCK_STOP = 248e-9          # lock-only settling run: length, from settle_table with no step
 SETTLE_TEN = 2e-9           # settling run: helper enabled (mid-period)
 HANDOVER_LIMIT = 2e-4       # hand-over frequency error allowed (design review R16)
 CYCLES = 10                 # transistor cycles a run
@@ -81,6 +92,10 @@ OFFSET = 3e-12              # transistor cycles: ring placed this far off the se
 
 def whole_requested():
     return "--whole" in sys.argv[1:] or os.environ.get("PUTBACKPLL_WHOLE", "") == "1"
+
+
+def lock_only_requested():
+    return "--lock-only" in sys.argv[1:] or os.environ.get("PUTBACKPLL_LOCK_ONLY", "") == "1"
 
 
 def refin(ctx, delay, tstop, step_at=None):
@@ -328,8 +343,9 @@ def shape(ctx, d):
 
 # --- 3. settling run ----------------------------------------------------------------------------
 
-def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
-    """The settling run's deck; returns it with the reference step's time.
+def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0, t_stop=SETTLE_STOP, step=True):
+    """The settling run's deck, T_STOP long; returns it with the reference step's time (None
+    when STEP is false, as in the lock-only run).
 
     The ring starts SETTLE_START early at vctl0, with the filter's C1 at the same voltage, so
     that only a small phase error is left to settle. An early start adds to the later reference
@@ -355,7 +371,7 @@ def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
         params["p0_b%d" % (k + 1)] = "%.7e" % sh["b"][k]
     for k, b in enumerate(benchlib.bits(code, 4)):
         params["gg%d" % k] = b
-    step_at = T_FIRST + SETTLE_STEP
+    step_at = T_FIRST + SETTLE_STEP if step else None
     # start the sampler's holds at the mid-level, as in the transistor cycles, so that the
     # first half period pumps nothing
     holds = " ".join("v(%s)=%g" % (n, ctx.vdd / 2) for n in ("vap", "van", "vbp", "vbn"))
@@ -363,19 +379,20 @@ def settle_deck(ctx, name, code, f0, kvco, v0, sh, vctl0):
         ".include %s" % os.path.join(HERE, "behavioural", "ring.sp"),
         ".include %s" % os.path.join(HERE, "behavioural", "divider.sp"),
         ".include %s" % os.path.join(HERE, "settle.sp"),
-        refin(ctx, 0.0, SETTLE_STOP, step_at),
+        refin(ctx, 0.0, t_stop, step_at),
         ".ic v(psi)=%.9f v(vctl)=%.6f v(xlf.c1n)=%.6f" % (psi0, vctl0, vctl0),
         ".ic " + holds])
     saves = ["v(p0)", "v(ck)", "v(vctl)", "v(xlf.c1n)", "v(fb)", "v(refd)", "v(psi)",
              "i(vcp)", "i(vhelp)", "v(lk)"]
     deck = ctx.deck("settling run, code %d, fitted ring and divider" % code, body,
-                    tstop=SETTLE_STOP, tmax=TMAX, saves=saves, name=name, params=params)
+                    tstop=t_stop, tmax=TMAX, saves=saves, name=name, params=params)
     return deck, step_at
 
 
 def settle_report(ctx, d, step_at, folder, phase_c):
     """Lock, step response and hand-over state of the settling run. The ring's edges come from
-    its phase psi, which PHASE_C (cycles) places against p0's crossing of vdd/2."""
+    its phase psi, which PHASE_C (cycles) places against p0's crossing of vdd/2. A run with no
+    reference step (STEP_AT None) gives no step response and no Kpd Gm."""
     vdd = ctx.vdd
     t = d["time"]
     p0 = lm.phase_edges(t, d["v(psi)"], F_TARGET, phase_c, "settle ring phase", 100)
@@ -399,13 +416,14 @@ def settle_report(ctx, d, step_at, folder, phase_c):
     # step response: the ring edge against the unstepped reference grid, at each ck edge, from
     # the settled phase. The start's transient is still there at the step, so the periods
     # before it give no baseline, and the response holds the start's tail too.
-    stepped = ck > step_at
+    stepped = ck > (np.inf if step_at is None else step_at)
     r = e + np.where(stepped, D_STEP, 0.0)
     before = s["phase"]
-    resp = (r[stepped] - before) / D_STEP
-    peak, settle10 = lm.step_figures(ck[stepped] - ck[stepped][0], resp)
-    print("settle_step_peak_pct = %.1f" % (100 * peak))
-    print("settle_step_settle10_ns = %.1f" % (settle10 * 1e9))
+    if step_at is not None:
+        resp = (r[stepped] - before) / D_STEP
+        peak, settle10 = lm.step_figures(ck[stepped] - ck[stepped][0], resp)
+        print("settle_step_peak_pct = %.1f" % (100 * peak))
+        print("settle_step_settle10_ns = %.1f" % (settle10 * 1e9))
     np.savetxt(os.path.join(folder, "step.csv"), np.column_stack([ck, e, r]), delimiter=",",
                header="ck_rise_s,ring_minus_ck_s,ring_vs_unstepped_grid_s")
     # state at the hand-over and the pump's mean current once settled
@@ -418,10 +436,13 @@ def settle_report(ctx, d, step_at, folder, phase_c):
     print("settle_fb_minus_refd_ps = %.2f" % (fb_refd * 1e12))
     # Kpd Gm: each period's mean pump current against the ring phase at its start, from the step
     # on (the sampler and pump are the transistor ones)
-    i_k = np.array([lm.mean_over(t, d["i(vcp)"], ck[j], ck[j + 1]) for j in range(len(ck) - 1)])
-    after = np.nonzero(stepped[:-1])[0]
-    kpd_gm = lm.gain_slope(2 * np.pi * F_TARGET * (e[after] - s["phase"]), i_k[after])
-    print("settle_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
+    kpd_gm = None
+    if step_at is not None:
+        i_k = np.array([lm.mean_over(t, d["i(vcp)"], ck[j], ck[j + 1])
+                        for j in range(len(ck) - 1)])
+        after = np.nonzero(stepped[:-1])[0]
+        kpd_gm = lm.gain_slope(2 * np.pi * F_TARGET * (e[after] - s["phase"]), i_k[after])
+        print("settle_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
     print("settle_pump_mean_na = %.3f" % (i_pump * 1e9))
     print("settle_vctl_end_v = %.5f" % d["v(vctl)"][-1])
     return {"settled": s["settled"], "phase": s["phase"], "e_end": e[-1],
@@ -444,24 +465,26 @@ TABLE_STARTS = (-2e-12, 0.0, 2e-12)     # start against SETTLE_START less the se
 TABLE_DRIFT = 0.5e-12                   # margin: half the lock test's drift limit
 TABLE_SPREAD = 1.5e-12                  # and half its spread limit
 TABLE_LENGTHS = tuple(np.arange(240, 404, 8) * 1e-9)
+LOCK_LENGTHS = tuple(np.arange(136, 404, 8) * 1e-9)     # lock-only run: no step
 
 
 def settle_model(loop, params, x0, t_stop, step_at=T_FIRST + SETTLE_STEP, ck0=T_FIRST):
     """Phase drift and spread over the settling run's judged periods in model/loop.py, as
     settle_report judges them (loopmeasure.settling over the last N_LAST whole periods before
     T_STOP). The ring starts X0 off its settled phase at the first ck edge CK0, and the reference
-    steps D_STEP later from STEP_AT on."""
+    steps D_STEP later from STEP_AT on (never when STEP_AT is None, as in the lock-only run)."""
     ck = ck0 + np.arange(int((t_stop - ck0) / TREF) + 1) * TREF
-    stepped = ck > step_at
+    stepped = ck > (np.inf if step_at is None else step_at)
     ck = ck + np.where(stepped, D_STEP, 0.0)
     keep = ck < t_stop
     ck, stepped = ck[keep], stepped[keep]
-    if len(ck) < N_LAST + 1 or not stepped[-1]:
-        raise ValueError("settle_model: %.0f ns holds no judged periods after the step"
-                         % (t_stop * 1e9))
+    if len(ck) < N_LAST + 1 or (step_at is not None and not stepped[-1]):
+        raise ValueError("settle_model: %.0f ns holds no judged periods%s"
+                         % (t_stop * 1e9, "" if step_at is None else " after the step"))
     e = x0 * (1 - loop.step_response(params, ck - ck[0]))
-    t_s = ck[stepped][0]
-    e[stepped] += D_STEP * (loop.step_response(params, ck[stepped] - t_s) - 1)
+    if stepped.any():
+        t_s = ck[stepped][0]
+        e[stepped] += D_STEP * (loop.step_response(params, ck[stepped] - t_s) - 1)
     s = lm.settling(e[len(ck) - N_LAST - 1:len(ck) - 1], np.full(N_LAST, N), N)
     return s["drift"], s["spread"]
 
@@ -492,10 +515,12 @@ def corner_loop(loop, r, c1, c2, kpd_gm, kvco, scale):
                      kvco=2 * np.pi * kvco, n=N, t_ref=TREF)
 
 
-def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS):
+def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS,
+                 step_at=T_FIRST + SETTLE_STEP):
     """The worst drift and spread of settle_model at each corner and run length, over
     TABLE_GAINS and TABLE_STARTS, and the shortest length from which on every longer one meets
-    TABLE_DRIFT and TABLE_SPREAD (None when none does). R, C1 and C2 are the filter at tt."""
+    TABLE_DRIFT and TABLE_SPREAD (None when none does). R, C1 and C2 are the filter at tt.
+    STEP_AT None gives the lock-only run's table, with no reference step."""
     out = {}
     for corner, (kpd_gm, kvco, phase, scale) in figures.items():
         worst = np.zeros((len(lengths), 2))
@@ -504,7 +529,7 @@ def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS):
             for dx in TABLE_STARTS:
                 for k, t_stop in enumerate(lengths):
                     worst[k] = np.maximum(worst[k], settle_model(
-                        loop, params, SETTLE_START - phase + dx, t_stop))
+                        loop, params, SETTLE_START - phase + dx, t_stop, step_at))
         ok = (worst[:, 0] <= TABLE_DRIFT) & (worst[:, 1] <= TABLE_SPREAD)
         bad = np.nonzero(~ok)[0]
         if not ok[-1]:
@@ -517,21 +542,30 @@ def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS):
     return out
 
 
-def print_settle_table():
-    """settle_table at the REHEARSAL figures with the filter of spice/lf.sp, as a table."""
+def print_settle_table(lock_only=False):
+    """settle_table at the REHEARSAL figures with the filter of spice/lf.sp, as a table: the
+    settling run's, or with LOCK_ONLY the lock-only run's (no reference step)."""
     r, c1, c2 = filter_values(os.path.join(ROOT, "spice", "lf.sp"), 1.0, 1.0)
-    table = settle_table(model_module("loop"), r, c1, c2)
+    lengths = LOCK_LENGTHS if lock_only else TABLE_LENGTHS
+    table = settle_table(model_module("loop"), r, c1, c2, lengths=lengths,
+                         step_at=None if lock_only else T_FIRST + SETTLE_STEP)
     print("model drift / spread (ps) over the judged %d periods, worst of Kpd Gm x %s and start "
-          "%s ps about its place" % (N_LAST, "/".join("%.1f" % g for g in TABLE_GAINS),
-                                      "/".join("%+.0f" % (x * 1e12) for x in TABLE_STARTS)))
+          "%s ps about its place, %s" % (
+              N_LAST, "/".join("%.1f" % g for g in TABLE_GAINS),
+              "/".join("%+.0f" % (x * 1e12) for x in TABLE_STARTS),
+              "no reference step (lock-only run)" if lock_only else
+              "reference stepped at %.1f ns" % ((T_FIRST + SETTLE_STEP) * 1e9)))
     print("| length (ns) | %s |" % " | ".join(table))
     print("|---|" + "---|" * len(table))
-    for k, t_stop in enumerate(TABLE_LENGTHS):
+    for k, t_stop in enumerate(lengths):
         print("| %.0f | %s |" % (t_stop * 1e9, " | ".join(
             "%.2f / %.2f" % tuple(v["worst"][k] * 1e12) for v in table.values())))
     for corner, v in table.items():
         print("settle_shortest_ns_%s = %s" % (corner, "none" if v["shortest"] is None
                                                 else "%.0f" % (v["shortest"] * 1e9)))
+    if lock_only:
+        print("lock_stop_ns = %.0f" % (lock_stop() * 1e9))
+        return table
     print("settle_stop_ns = %.0f" % (SETTLE_STOP * 1e9))
     # show what a wrong gain does to model_match with this start, step and length
     for corner, (kpd_gm, kvco, phase, scale) in REHEARSAL.items():
@@ -541,6 +575,13 @@ def print_settle_table():
                                                              SETTLE_START - phase, g)
                                for g in (0.5, 2.0))))
     return table
+
+
+def lock_stop():
+    """The lock-only settling run's length: LOCK_STOP."""
+    if LOCK_STOP is None:
+        raise spicerun.SimFailed("no lock-only run length")
+    return LOCK_STOP
 
 
 # --- 4. ten transistor cycles -------------------------------------------------------------------
@@ -679,7 +720,6 @@ def model_compare(loop, ctx, hand, kvco, kpd_gm):
     model = (hand["phase"] + x0 * (1 - loop.step_response(params, p0[m] - ck[0]))
              + D_STEP * loop.step_response(params, p0[m] - t_s))
     err = lm.model_error_pct(p0[m], x[m] / D_STEP, model / D_STEP, stepped)
-    print("model_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
     print("model_bandwidth_mhz = %.2f" % (loop.bandwidth(params) / 1e6))
     print("model_phase_margin_deg = %.1f" % loop.phase_margin(params))
     return err
@@ -693,7 +733,29 @@ def kpd_gm_from(cycle_runs):
     return lm.gain_slope(2 * np.pi * F_TARGET * e, i)
 
 
-def main_ci(ctx):
+def measure_blocks(ctx, band, vctl, code):
+    """Kpd and Gm as the model bench measures them, in this bench's own runs: the sampler's
+    characteristic at N with a pump at CODE on every hold, the ring at BAND and VCTL
+    (sampler.characteristic), and Gm at CODE with out held at vdd/2 (pump.gm_of). Returns the
+    characteristic's dict and Gm in S."""
+    import pump
+    import sampler
+    c = sampler.characteristic(ctx, N, band=band, vctl=vctl, pump_code=code)
+    gm, _, _ = pump.gm_of(ctx, [(code, ctx.vdd / 2)], tag="gm_code%02d" % code)
+    return c, float(gm[0])
+
+
+def model_kpd_gm(kpd, gm):
+    """The model's Kpd Gm in A/rad from the sampler's Kpd (V/rad, the size of the falling zero's
+    slope) and the pump's Gm (S). A value that is not a positive number fails the bench: a
+    swapped sign of either would lock the model's loop on the wrong zero."""
+    for name, value in (("Kpd", kpd), ("Gm", gm)):
+        if not (np.isfinite(value) and value > 0):
+            raise spicerun.SimFailed("model %s is %r, not a positive number" % (name, value))
+    return float(kpd * gm)
+
+
+def main_ci(ctx, lock_only=False):
     vdd = ctx.vdd
     # 1. oscillator run
     benchlib.progress("oscillator run (vcosweep): band search and control voltage")
@@ -709,6 +771,24 @@ def main_ci(ctx):
     print("osc_f_pre_hi_ghz = %.5f" % (f_hi / 1e9))
     print("gain_code = %d" % code)
     print("gain code from %s" % source)
+    # 1b. Kpd and Gm for the model, as the model bench measures them
+    if not lock_only:
+        benchlib.progress("blocks: Kpd at N = %d with the pump at code %d on every hold, Gm at "
+                          "code %d" % (N, code, code))
+        stage = Stage("blocks")
+        sampled, gm = measure_blocks(ctx, band, v_osc, code)
+        stage.done()
+        kpd = sampled["kpd_v_per_rad"]
+        print("model Kpd from run sampler_n%d (sampler.characteristic: band %d, vctl %.5f V, ring "
+              "%.4f GHz, a pump at code %d on every hold)" % (N, sampled["band"],
+                                                             sampled["vctl_v"],
+                                                             sampled["ring_hz"] / 1e9, code))
+        print("model_kpd_v_per_rad = %.4f" % kpd)
+        print("model Gm from runs gm_code%02d_plus and gm_code%02d_minus (pump.gm_of: code %d, out "
+              "at %.3f V)" % (code, code, code, vdd / 2))
+        print("model_gm_us = %.4f" % (gm * 1e6))
+        kpd_gm = model_kpd_gm(kpd, gm)
+        print("model_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
     # 2. fit
     benchlib.progress("fit: open-loop runs of the whole deck about vctl %.4f V" % v_osc)
     stage = Stage("fit")
@@ -733,12 +813,14 @@ def main_ci(ctx):
     print("fit_refd_after_ck_ps = %.2f" % (sh["refd_after_ck"] * 1e12))
     print("fit_ck_latency_ps = %.2f" % (sh["latency"] * 1e12))
     # 3. settling run
-    benchlib.progress("settling run: %.0f ns, fitted ring and divider, code %d"
-                      % (SETTLE_STOP * 1e9, code))
+    t_settle = lock_stop() if lock_only else SETTLE_STOP
+    benchlib.progress("settling run: %.0f ns, fitted ring and divider, code %d%s"
+                      % (t_settle * 1e9, code, ", no reference step" if lock_only else ""))
     stage = Stage("settle")
-    deck, step_at = settle_deck(ctx, "settle", code, F_TARGET, kvco, v_lock, sh, v_lock)
-    d, wall = run_with_progress(ctx, "settle", deck, SETTLE_STOP, "settling run")
-    print("settle_stop_ns = %.0f" % (SETTLE_STOP * 1e9))
+    deck, step_at = settle_deck(ctx, "settle", code, F_TARGET, kvco, v_lock, sh, v_lock,
+                                t_stop=t_settle, step=not lock_only)
+    d, wall = run_with_progress(ctx, "settle", deck, t_settle, "settling run")
+    print("settle_stop_ns = %.0f" % (t_settle * 1e9))
     report_run("settle", d, wall)
     hand = settle_report(ctx, d, step_at, ctx.dir, sh["phase_c"])
     stage.done()
@@ -770,15 +852,22 @@ def main_ci(ctx):
     print("spur250_dbc = %.2f" % max(f["s250"] for f in figures))
     print("spur500_dbc = %.2f" % max(f["s500"] for f in figures))
     print("power_mw = %.3f" % (1e3 * np.mean([f["power"] for f in figures])))
-    # 5. model comparison: Kpd Gm from the settling run, Kvco from the fit
+    if lock_only:
+        return
+    # 5. model comparison: Kpd and Gm from the block runs, Kvco from the fit
     benchlib.progress("model comparison: model/loop.py step_response against the settling run")
     try:
         loop = model_module("loop")
     except ImportError as e:
         print("model_error_pct not measured: %s" % e)
         return
-    error = model_compare(loop, ctx, hand, kvco, hand["kpd_gm"])
-    print("model_error_pct from the settling run against model/loop.py step_response")
+    print("model Kvco from the fit runs' line (%s)" % ", ".join(d["name"] for d in runs))
+    print("model_kvco_ghz_per_v = %.4f" % (kvco / 1e9))
+    print("settling run's own Kpd Gm (never used for the row) over the model's")
+    print("settle_over_model_kpd_gm = %.3f" % (hand["kpd_gm"] / kpd_gm))
+    error = model_compare(loop, ctx, hand, kvco, kpd_gm)
+    print("model_error_pct from the settling run against model/loop.py step_response, Kpd Gm "
+          "from runs sampler_n%d and gm_code%02d, Kvco from the fit" % (N, code))
     print("model_error_pct = %.2f" % error)
 
 
@@ -872,6 +961,7 @@ def whole_model_error(ctx, d, hand, kvco):
     kpd_gm = lm.gain_slope(2 * np.pi * F_TARGET * (e[after] - hand["phase"]), i_k[after])
     print("kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
     print("kvco_ghz_per_v = %.4f" % (kvco / 1e9))
+    print("model_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
     return model_compare(model_module("loop"), ctx, hand, kvco, kpd_gm)
 
 
@@ -948,14 +1038,14 @@ def main_whole(ctx):
 
 def main():
     if "--settle-table" in sys.argv[1:]:
-        print_settle_table()
+        print_settle_table(lock_only_requested())
         return 0
     try:
         ctx = benchlib.Context()
         if whole_requested():
             main_whole(ctx)
         else:
-            main_ci(ctx)
+            main_ci(ctx, lock_only_requested())
     except spicerun.SimFailed as e:
         print("loop bench failed: %s" % e)
         return 1

@@ -13,8 +13,10 @@ and the sampler's clock from their own decks and brings them together in a third
     voltage for N x 250 MHz, and its last run records p0.
  2. p0's waveform is fitted by a Fourier series of HARMONICS harmonics of the run's own frequency.
  3. The bank run holds refbuf, clocked as above, the bias, and several samplers. The first sampler
-    takes ck, ckb and ib straight from refbuf and the bias and drives the pump (out held at
-    vdd/2), so refbuf sees its load as in use. The others take copies of ck, ckb and ib, and each
+    takes ck, ckb and ib straight from refbuf and the bias, and its pump takes ck, ckb and ib_cp,
+    so refbuf sees its load as in use. The others take copies of ck, ckb and ib. Every sampler
+    drives a pump of its own (out held at vdd/2), whose gates load its holds as in use, and the
+    nets between blocks carry the wire load {cw}, clk the logic's clock pins. Each sampler
     reads the recorded ring waveform, played back at exactly N x 250 MHz with its own delay, so one
     reference period gives one sample of the characteristic a sampler. COARSE samplers cover the
     ring period and FINE more lie about the falling zero; a second bank follows only when the zero
@@ -58,7 +60,6 @@ HOLD_END = benchlib.HOLD_END
 HOLD_READ = 0.6e-9          # length of the averaged part of the hold (the whole hold: None)
 FIT_HALFWIDTH = 0.6         # rad about the zero used for the slope
 PUMP_CODE = benchlib.SAMPLER_PUMP_CODE
-PUMP_NETS = benchlib.SAMPLER_PUMP_NETS
 
 
 # --- fits: plain functions on arrays ---------------------------------------------------------------
@@ -139,15 +140,34 @@ def phases_at_edges(t_edges, t_ring):
 
 
 # --- bank run --------------------------------------------------------------------------------------
-def _pump_line(ctx):
-    nets = dict(PUMP_NETS)
-    for k, bit in enumerate(benchlib.bits(PUMP_CODE, 4)):
-        nets["g%d" % k] = "hi" if bit else "lo"
+def _pump_line(ctx, k, code, nets):
+    """Pump instance K at CODE on the nets NETS names (the cp ports not named are its code)."""
+    nets = dict(nets)
+    for j, bit in enumerate(benchlib.bits(code, 4)):
+        nets["g%d" % j] = "hi" if bit else "lo"
     ports = benchlib.ports(ctx.netlist, "cp")
     missing = [p for p in ports if p not in nets]
     if missing:
         raise spicerun.SimFailed("pump port(s) %s unknown to the sampler bench" % " ".join(missing))
-    return "Xcp %s cp" % " ".join(nets[p] for p in ports)
+    return "Xcp%d %s cp" % (k, " ".join(nets[p] for p in ports))
+
+
+def _pumps(ctx, count, code, bare=()):
+    """Deck lines of a pump at CODE on the holds of samplers 0 to COUNT - 1, out held at vdd/2,
+    except on those in BARE. The first takes refbuf's clocks and the bias's ib_cp, as in use, and
+    the others take copies."""
+    lines = ["Vibcp ib_cp ibcp0 0"]
+    for k in range(count):
+        if k in bare:
+            continue
+        nets = {"vap": "vap%d" % k, "van": "van%d" % k, "vbp": "vbp%d" % k, "vbn": "vbn%d" % k,
+                "ck": "ck" if k == 0 else "ckc", "ckb": "ckb" if k == 0 else "ckbc",
+                "ib": "ibcp%d" % k, "out": "cpout%d" % k, "pd": "lo", "ben": "hi",
+                "vdd": "vdd", "vss": "0"}
+        if k > 0:
+            lines.append("Fibcp%d vdd ibcp%d Vibcp 1" % (k, k))
+        lines += ["Vcpout%d cpout%d 0 {vdd/2}" % (k, k), _pump_line(ctx, k, code, nets)]
+    return lines
 
 
 def _source(name, node, c, a, b, omega, delay):
@@ -159,14 +179,17 @@ def _source(name, node, c, a, b, omega, delay):
     return "B%s %s 0 V = %s" % (name, node, "".join(terms))
 
 
-def _bank(ctx, n, wave, delays, name, with_b, hold, netlist=None, probes=(), cells=None):
+def _bank(ctx, n, wave, delays, name, with_b, hold, netlist=None, probes=(), cells=None,
+          pump_code=PUMP_CODE, bare=()):
     """Bank run: sampler k reads the wave delayed by delays[k], as subcircuit cells[k] when
-    CELLS is given (k >= 1). Returns the data and its stop."""
+    CELLS is given (k >= 1), with a pump at PUMP_CODE on its holds unless k is in BARE. Returns
+    the data and its stop."""
     c, a, b = wave
     omega = 2 * np.pi * n * FREF
     last = T_FIRST + (TREF / 2 if with_b else 0.0) + 0.1e-9       # the last clock edge read
     tstop = last + HOLD_START + (TREF / 2 if hold is None else hold)
     pwl = spicerun.pwl_clock(TREF, T_FIRST, tstop, ctx.vdd, REF_EDGE)
+    count = len(delays)
     body = ["Vdd vdd 0 {vdd}",
             "Vlo lo 0 0",
             "Vhi hi 0 {vdd}",
@@ -177,25 +200,35 @@ def _bank(ctx, n, wave, delays, name, with_b, hold, netlist=None, probes=(), cel
             "* bias outputs of other blocks into their consumers' diodes",
             "Nd_pfd ib_pfd ib_pfd 0 0 nmos_rvt l=40n nfin=2",
             "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
-            "* first sampler as in use: refbuf's clocks, the bias, the pump on its outputs",
+            "* first sampler as in use: refbuf's clocks and the bias",
             "Vib0 ib_sspd ib0 0",
             "Vdd0 vdd0 0 {vdd}",
-            "Vcpout cpout 0 {vdd/2}",
-            _pump_line(ctx),
             "Xs0 in0 ck ckb ib0 vap0 van0 vbp0 vbn0 lo vdd0 0 sspd",
             _source("in0", "in0", c, a, b, omega, delays[0]),
             "* further samplers on copies of the clocks and of ib",
             "Eck ckc 0 ck 0 1",
             "Eckb ckbc 0 ckb 0 1"]
-    for k in range(1, len(delays)):
+    for k in range(1, count):
         body += ["Fib%d vdd ib%d Vib0 1" % (k, k),
                  "Xs%d in%d ckc ckbc ib%d vap%d van%d vbp%d vbn%d lo vdd 0 %s"
                  % (k, k, k, k, k, k, k, cells[k] if cells else "sspd"),
                  _source("in%d" % k, "in%d" % k, c, a, b, omega, delays[k])]
+    # load the holds as in use: a pump on every sampler
+    body.append("* a pump on each sampler's holds, out held at vdd/2")
+    body += _pumps(ctx, count, pump_code, bare)
+    # load the nets between blocks
+    between = ["ck", "ckb", "ckc", "ckbc", "ib_sspd", "ib_cp"]
+    for k in range(count):
+        between += ["in%d" % k, "ib%d" % k, "vap%d" % k, "van%d" % k, "vbp%d" % k, "vbn%d" % k]
+        if k not in bare:
+            between += ["ibcp%d" % k, "cpout%d" % k]
+    body += ["* wire loads and the logic's clock pins",
+             benchlib.wire_loads(between), "Clogic_clk clk 0 {clogic_clk}"]
     saves = ["v(ck)", "v(ckb)", "i(vdd0)", "i(vib0)", "i(bin0)"] + list(probes)
-    for k in range(len(delays)):
+    for k in range(count):
         saves += ["v(vap%d)" % k, "v(van%d)" % k, "v(vbp%d)" % k, "v(vbn%d)" % k]
-    text = ctx.deck("sampler bank, N = %d, %d samplers" % (n, len(delays)), "\n".join(body),
+    text = ctx.deck("sampler bank, N = %d, %d samplers, pumps at code %d"
+                    % (n, count, pump_code), "\n".join(body),
                     tstop=tstop, tmax=BANK_TMAX, saves=saves, name=name, netlist=netlist)
     return ctx.run(name, text, tstop), tstop
 
@@ -222,7 +255,7 @@ def _read(ctx, data, delays, omega, phi_c, clock, p, m, hold):
 
 # --- characteristic --------------------------------------------------------------------------------
 def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, scan=None,
-                   centre=0.0, netlist=None, probes=()):
+                   centre=0.0, netlist=None, probes=(), pump_code=PUMP_CODE):
     """The sampler's characteristic with the ring at N x 250 MHz.
 
     Returns a dict: phase_rad and vdiff_v (T/H A, sorted by phase), kpd_v_per_rad and zero_ps
@@ -236,7 +269,7 @@ def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, s
     frequencies from one call to the next. The fine samplers lie about CENTRE (rad), and a second
     bank lies about the zero when it falls outside them. NETLIST replaces the cells' netlist in the
     bank runs (a sampler under development); PROBES are further vectors saved there, returned with
-    the run under 'bank'."""
+    the run under 'bank'. Every sampler of the bank carries a pump at PUMP_CODE on its holds."""
     target = n * FREF
     omega = 2 * np.pi * target
     benchlib.progress("sampler N = %d: band and control voltage" % n)
@@ -253,7 +286,8 @@ def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, s
         phases = np.concatenate([2 * np.pi * np.arange(COARSE) / COARSE,
                                  centre + np.linspace(-FINE_HALFWIDTH, FINE_HALFWIDTH, FINE)])
         delays = [t_ck - (th + phi_c) / omega for th in phases]
-        data, _ = _bank(ctx, n, wave, delays, "sampler_n%d" % n, with_b, hold, netlist, probes)
+        data, _ = _bank(ctx, n, wave, delays, "sampler_n%d" % n, with_b, hold, netlist, probes,
+                        pump_code=pump_code)
         _, phase, held = _read(ctx, data, delays, omega, phi_c, "ck", "vap", "van", hold)
         zero, slope = locking_zero(phase, held)
         if abs(_wrap(zero - centre)) > FINE_HALFWIDTH - 0.2:
@@ -262,7 +296,8 @@ def characteristic(ctx, n, band=None, vctl=None, with_b=False, hold=HOLD_READ, s
                               % (n, zero))
             more = zero + np.linspace(-FINE_HALFWIDTH, FINE_HALFWIDTH, FINE)
             delays2 = [delays[0]] + [t_ck - (th + phi_c) / omega for th in more]
-            data2, _ = _bank(ctx, n, wave, delays2, "sampler_n%d_again" % n, False, hold, netlist)
+            data2, _ = _bank(ctx, n, wave, delays2, "sampler_n%d_again" % n, False, hold, netlist,
+                             pump_code=pump_code)
             _, phase2, held2 = _read(ctx, data2, delays2, omega, phi_c, "ck", "vap", "van", hold)
             phase = np.concatenate([phase, phase2[1:]])
             held = np.concatenate([held, held2[1:]])
@@ -333,21 +368,22 @@ def mismatch_offsets(ctx, n=MISMATCH_N, seeds=SEEDS, scan=None, nominal=None):
     omega = 2 * np.pi * n * FREF
     zero = nominal["zero_ps"] * 1e-12 * omega
     delay = nominal["t_ck"] - (zero + nominal["phi_c"]) / omega
-    names = ["sspd", "sspd"] + ["sspd_s%d" % s for s in seeds]
+    # sampler 1 is the nominal as in use, sampler 2 the nominal without its pump
+    names = ["sspd", "sspd", "sspd"] + ["sspd_s%d" % s for s in seeds]
     delays = [delay] * len(names)
     benchlib.progress("sampler mismatch N = %d: %d seeds at the nominal's zero, %.3f rad"
                       % (n, len(seeds), zero))
     data, _ = _bank(ctx, n, nominal["wave"], delays, "sampler_mismatch_n%d" % n, True,
-                    HOLD_READ, path, cells=names)
+                    HOLD_READ, path, cells=names, bare=(2,))
     try:
         out = {"nominal": nominal}
         for side, clock, p, m, kpd in (("a", "ck", "vap", "van", nominal["kpd_v_per_rad"]),
                                        ("b", "ckb", "vbp", "vbn", nominal["kpd_b_v_per_rad"])):
             _, _, held = _read(ctx, data, delays, omega, nominal["phi_c"], clock, p, m, HOLD_READ)
-            volts, seconds = held_offsets(held[2:], held[1], kpd, omega)
+            volts, seconds = held_offsets(held[3:], held[1], kpd, omega)
             out[side + "_v"], out[side + "_s"] = volts, seconds
-            out[side + "_nominal_v"] = float(held[1])
-            out[side + "_loaded_v"] = float(held[0])
+            out[side + "_nominal_v"] = float(held[2])
+            out[side + "_loaded_v"] = float(held[1])
     except ValueError as e:
         raise spicerun.SimFailed("sampler mismatch: %s" % e)
     return out
@@ -388,7 +424,7 @@ def main():
     both = (m["a_s"] + m["b_s"]) / 2
     print("mismatch_ab_mean_ps = %.3f" % (np.mean(both) * 1e12))
     print("mismatch_ab_sigma_ps = %.3f" % (np.std(both, ddof=1) * 1e12))
-    # the pump's gates on the first sampler's hold nodes, against the unloaded nominal
+    # the pump's gates on a nominal sampler's hold nodes, against one without them
     print("pump_load_a_mv = %.3f" % ((m["a_loaded_v"] - m["a_nominal_v"]) * 1e3))
     print("pump_load_b_mv = %.3f" % ((m["b_loaded_v"] - m["b_nominal_v"]) * 1e3))
     # Kvco grows about as f, so Kpd x N stands for Kpd x Kvco over N

@@ -506,22 +506,23 @@ def test_settle_table_finds_no_length_when_too_short():
 # the settling run's report ----------------------------------------------------------------------
 
 def settle_run(walk=0.0, tau=8e-9, gain=0.2e-6, phase=-1e-12, phase_c=0.3, t_stop=220e-9,
-               start=0.0):
+               start=0.0, step=True):
     """A settling run on a 1 ps grid: the behavioural ring's phase psi puts its edge PHASE from ck
     and follows the 10 ps reference step with a first-order response (TAU), plus a WALK in s/s
-    and a START error that decays with 20 ns from the first ck edge.
+    and a START error that decays with 20 ns from the first ck edge. With STEP false the
+    reference never steps, as in the lock-only run, and the step time returned is None.
     The pump's current in each period is GAIN times the ring phase from its settled place; fb
     comes 1 ps after refd."""
     f = pll.F_TARGET
     step_at = pll.T_FIRST + pll.SETTLE_STEP
     ck = pll.T_FIRST + 0.1e-9 + np.arange(int(t_stop / TREF)) * TREF
-    stepped = ck > step_at
-    t_s = ck[stepped][0]
+    t_s = ck[ck > step_at][0]
+    stepped = (ck > step_at) & step
     ck = ck + np.where(stepped, pll.D_STEP, 0.0)
     t = np.arange(0, t_stop, 1e-12)
 
     def x(u):
-        after = u > t_s
+        after = (u > t_s) & step
         rise = 1 - np.exp(-np.clip(u - t_s, 0, None) / tau)
         return (phase + walk * u + pll.D_STEP * after * rise
                 + start * np.exp(-np.clip(u - ck[0], 0, None) / 20e-9))
@@ -536,7 +537,7 @@ def settle_run(walk=0.0, tau=8e-9, gain=0.2e-6, phase=-1e-12, phase_c=0.3, t_sto
          "v(fb)": sample(t, clock_points(refd + 1e-12, refd + 1e-12 + TREF / 2, EDGE, VDD)),
          "i(vcp)": 3e-9 + gain * 2 * np.pi * f * (e_ck[k] - phase),
          "v(vctl)": np.full_like(t, 0.37), "v(xlf.c1n)": np.full_like(t, 0.37)}
-    return d, step_at, phase_c
+    return d, step_at if step else None, phase_c
 
 
 def test_settle_report_settled_run(tmp_path, capsys):
@@ -590,3 +591,113 @@ def test_settle_report_step_from_the_settled_phase(tmp_path, capsys):
     fig = figures(capsys.readouterr().out)
     assert fig["settle_step_peak_pct"] == pytest.approx(100, abs=0.5)
     assert fig["settle_step_settle10_ns"] < 40
+
+
+# the lock-only run ------------------------------------------------------------------------------
+
+def test_settle_model_without_step_known_answer():
+    """With no reference step the judged periods hold only the start's first-order tail, X0
+    exp(-(t - ck0) / tau), and no step's."""
+    tau, t_stop, x0 = 30e-9, 200e-9, -2e-12
+    drift, spread = pll.settle_model(FirstOrder(tau), None, x0, t_stop, step_at=None)
+    ck = pll.T_FIRST + np.arange(60) * TREF
+    ck = ck[ck < t_stop]
+    e = x0 * np.exp(-(ck - ck[0]) / tau)
+    judged = e[-33:-1]
+    assert drift == pytest.approx(abs(judged[-8:].mean() - judged[:8].mean()), rel=1e-9)
+    assert spread == pytest.approx(judged.max() - judged.min(), rel=1e-9)
+    assert drift > 0.001e-12
+
+
+def test_settle_model_without_step_from_the_settled_place():
+    """A ring that starts on its settled place with no step has nothing to settle, where a step
+    leaves a tail."""
+    loop = FirstOrder(30e-9)
+    assert pll.settle_model(loop, None, 0.0, 160e-9, step_at=None) == (0.0, 0.0)
+    assert pll.settle_model(loop, None, 0.0, 160e-9, step_at=pll.T_FIRST)[0] > 1e-15
+
+
+def test_settle_model_without_step_too_short_fails():
+    """A lock-only run shorter than the judged periods raises ValueError."""
+    with pytest.raises(ValueError):
+        pll.settle_model(FirstOrder(30e-9), None, 0.0, pll.N_LAST * TREF, step_at=None)
+
+
+def test_lock_stop_is_the_shortest_that_meets_the_margins():
+    """LOCK_STOP is the shortest length from which on the lock-only run meets the margins at
+    every corner, and one 8 ns shorter misses them at one corner at least."""
+    r, c1, c2 = pll.filter_values(os.path.join(pll.ROOT, "spice", "lf.sp"), 1.0, 1.0)
+    table = pll.settle_table(pll.model_module("loop"), r, c1, c2, lengths=pll.LOCK_LENGTHS,
+                             step_at=None)
+    shortest = max(v["shortest"] for v in table.values())
+    print("lock-only shortest length %.0f ns, LOCK_STOP %.0f ns"
+          % (shortest * 1e9, pll.LOCK_STOP * 1e9))
+    assert shortest == pytest.approx(pll.LOCK_STOP, abs=1e-12)
+    before = pll.LOCK_LENGTHS.index(min(pll.LOCK_LENGTHS, key=lambda x: abs(x - pll.LOCK_STOP))) - 1
+    assert any(v["worst"][before, 0] > pll.TABLE_DRIFT or v["worst"][before, 1] > pll.TABLE_SPREAD
+               for v in table.values())
+
+
+def test_settle_report_without_step(tmp_path, capsys):
+    """A lock-only run locks and reads its phase, and prints no step response and no Kpd Gm."""
+    d, step_at, phase_c = settle_run(step=False, start=-2e-12)
+    assert step_at is None
+    hand = pll.settle_report(Corner(), d, step_at, str(tmp_path), phase_c)
+    fig = figures(capsys.readouterr().out)
+    assert hand["settled"] and fig["settle_settled"] == 1
+    assert hand["phase"] == pytest.approx(-1e-12, abs=0.01e-12)
+    assert hand["kpd_gm"] is None
+    assert not {"settle_step_peak_pct", "settle_step_settle10_ns",
+                "settle_kpd_gm_ua_per_rad"} & set(fig)
+
+
+def test_lock_only_requested(monkeypatch):
+    """The lock-only mode comes from --lock-only or PUTBACKPLL_LOCK_ONLY=1, and from nothing
+    else."""
+    monkeypatch.setattr(pll.sys, "argv", ["pll.py"])
+    monkeypatch.delenv("PUTBACKPLL_LOCK_ONLY", raising=False)
+    assert not pll.lock_only_requested()
+    monkeypatch.setenv("PUTBACKPLL_LOCK_ONLY", "0")
+    assert not pll.lock_only_requested()
+    monkeypatch.setenv("PUTBACKPLL_LOCK_ONLY", "1")
+    assert pll.lock_only_requested()
+    monkeypatch.delenv("PUTBACKPLL_LOCK_ONLY")
+    monkeypatch.setattr(pll.sys, "argv", ["pll.py", "--lock-only"])
+    assert pll.lock_only_requested()
+
+
+# the model's gain from the block runs (design review R20) --------------------------------------
+
+def test_model_kpd_gm_known_answer():
+    """0.265 V/rad and 0.75 uS give 0.19875 uA/rad."""
+    assert pll.model_kpd_gm(0.265, 0.75e-6) == pytest.approx(0.19875e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("kpd, gm", [(-0.265, 0.75e-6), (0.265, -0.75e-6), (0.0, 0.75e-6),
+                                     (float("nan"), 0.75e-6), (0.265, float("inf"))])
+def test_model_kpd_gm_bad_values_fail(kpd, gm):
+    """A swapped sign, a zero or a value that is not a number fails the bench."""
+    with pytest.raises(SimFailed):
+        pll.model_kpd_gm(kpd, gm)
+
+
+def test_measure_blocks_at_the_trimmed_code(monkeypatch):
+    """The block runs take N = 24, the oscillator run's band and control voltage and the trimmed
+    code for both the sampler's pumps and Gm, with out at vdd/2."""
+    import pump
+    import sampler
+    seen = {}
+
+    def characteristic(ctx, n, band=None, vctl=None, pump_code=None, **kw):
+        seen["sampler"] = (n, band, vctl, pump_code, kw)
+        return {"kpd_v_per_rad": 0.25}
+
+    def gm_of(ctx, cases, tag="gm"):
+        seen["pump"] = (cases, tag)
+        return np.array([0.8e-6]), None, None
+    monkeypatch.setattr(sampler, "characteristic", characteristic)
+    monkeypatch.setattr(pump, "gm_of", gm_of)
+    c, gm = pll.measure_blocks(Corner(), 9, 0.3715, 7)
+    assert seen["sampler"] == (pll.N, 9, 0.3715, 7, {})
+    assert seen["pump"] == ([(7, Corner.vdd / 2)], "gm_code07")
+    assert c["kpd_v_per_rad"] == 0.25 and gm == pytest.approx(0.8e-6)
