@@ -168,7 +168,7 @@ fitted blocks.
 |---|---|
 | `make standby CORNER=ss` | the model through standby and wake at +1 % and -1 % drift, every N, on the corner's fitted blocks (the last `make model` run's, else those of the last CI rehearsal in tests/cases/); prints each relock and the worst |
 | `make logic` | the RTL bench: the reset test and every case of the reference-stepped mode replayed into the RTL in Icarus |
-| `make wireload CORNER=tt` | the vco, offset, model and loop benches again with every wire load doubled, each figure beside its 0.15 fF value (about 215 core-minutes a corner) |
+| `make wireload CORNER=tt` | the vco, offset, model and loop benches again with every wire load doubled, each part at 0.15 fF as well in the same run, the loop bench whole and the model refitted from the doubled-load benches; prints each figure beside its 0.15 fF value and its move |
 | `make delay CORNER=tt` | design review R1's delay bench: where fb sits against refd, the dead zone and the lock window |
 | `make acquire` | the whole transistor loop at N = 28 acquiring from fb one ring period late (about 45 minutes at tt) |
 
@@ -253,20 +253,19 @@ standby or reset leaves it.
 |---|---|---|
 | vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C, each temperature once; at the corner's own temperature also the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply | fmin, fmax, band_overlap, and at each corner's own temperature vco_drift_*, vco_tuning_*, vco_kvco_chord_* |
 | offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, each at the pump code that the trim gives there, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V; each seed's zero found from the nominal die's current against phase, scaled by the seed's own Gm, in one or two runs; a seed whose pump current has no zero within 0.45 of a ring period fails the bench once every other seed's zeros are printed | static_phase |
-| model (bench/model.py) | the block measurements above, the loop filter measured from its netlist, and the phase-domain model (model/) with the gain trim replayed from quantised counts | bw_min, bw_max, phase_margin, jitter |
+| model (bench/model.py) | the block measurements above (the sampler with the pump on every hold), the loop filter measured from its netlist, the pfd's dead zone and helper current and the lock window from a deck of the pfd and lock detector with fb stepped, fb's offset from refd from the whole deck at N = 20 and 28, the reference path's noise, and the phase-domain model (model/) with the gain trim replayed from quantised counts and its reference-stepped mode | bw_min, bw_max, phase_margin, jitter, relock, cold_start |
 | logic (bench/logic.py), tt only | the reset test, 44 cases of the model's reference-stepped mode (cold start at every N on the three corners' fitted blocks, standby and wake, changes of N, illegal writes, a trim that cannot succeed, duty 45 and 55 %, reset in every state, a cold start and a wake from an unreset divider) and 4 seeded random traces, replayed into the RTL in Icarus, every output compared each cycle; every trace is also checked against the divider's rules (r changes only inside div_rst, a window opens only after two cycles of reset with the ring running, the helper is enabled before the release) | logic_failures, logic_cases |
-| wireload (bench/wireload.py) | the vco bench again with every wire load at 0.3 fF, at the corner's own temperature | wire_fmin, wire_fmax, wire_band_overlap |
+| wireload (bench/wireload.py) | every wire load at 0.3 fF: the vco bench at the corner's own temperature, the offset bench and the loop bench's lock-only run (fit, a settling run of 248 ns with no reference step, the two ten-cycle transistor runs), side by side; each figure is printed beside its 0.15 fF value from the last clean-clone CI run (bench/wire_reference.csv, written by tools/wire_reference.py), and the output names the run of each | wire_fmin, wire_fmax, wire_band_overlap, wire_locked, wire_spur_250m, wire_spur_500m, wire_static_phase |
 | delay (bench/delay.py) | the tap, divider, clock and replica delays at N = 20 and 28 in the whole deck, started as the sequencer starts it (div_rst held two clk cycles with the ring running, pfd_en one cycle before the release, both from clk), and the pfd's dead zone and the lock window from the helper's charge and lk against a stepped fb | r1_offset, r1_dead_zone, r1_dead_zone_margin, r1_window_margin |
 | divider (bench/divider.py) | div2 and divn on transistors, the ring's own p0 waveform on div2 and fb loaded with the pfd's, the lock detector's and the logic's gates; ten runs started by .ic in drawn states (every flop low, every flop high, the alternating pattern, seeded unused states), reset two clk cycles with the clock running and released as the sequencer releases them, r = 0 at 7 GHz and at the fastest band, r = 1 to 4 from unused states | divider_flush_failures, divider_flush_cases |
-| loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring by two open-loop runs, a settling run of a fixed 328 ns with that ring and behavioural dividers and every other block on transistors (started 3 ps early at the fitted lock point, the reference stepped 10 ps at 10.5 ns, the length from the model's table in doc/notes/loop-settling-stop.md), then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late | locked_tt, locked, spur_250m, spur_500m, power, model_match |
+| loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring by two open-loop runs, a settling run of a fixed 328 ns with that ring and behavioural dividers and every other block on transistors (started 3 ps early at the fitted lock point, the reference stepped 10 ps at 10.5 ns, the length from the model's table in doc/notes/loop-settling-stop.md), then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late; model_match compares the settling run with the model built from the bench's own block runs (Kpd at N = 24 with the pump at the trimmed code on every hold, Gm at that code, the fit's Kvco), and the settling run's own Kpd Gm over the model's is printed beside it | locked_tt, locked, spur_250m, spur_500m, power, model_match |
 
 The sign-off also plants two circuit faults and one logic fault, each in a copy of the project:
 tests/faults/model-c2-drawn-as-c1.patch (the filter's C2 drawn with C1's value) must fail jitter
 at ss, tests/faults/divn-reset-tied-off.patch (divn's reset inverter drawn on vss, so a drawn
 state is never flushed) must fail divider_flush_failures, and
 tests/faults/logic-skew-step-direction.patch (the skew calibration steps the ckb delay the wrong
-way) must fail logic_failures. The rows wire_locked, wire_spur_250m, wire_spur_500m and
-wire_static_phase are not run in CI (see signoff/pending): `make wireload` runs them.
+way) must fail logic_failures.
 
 The rows vco_drift_*, vco_tuning_* and vco_kvco_chord_* (design review R11 and R8, one row a corner
 at its own temperature), the r1_* rows (R1) and the divider_* rows (R19) are the project's own;
