@@ -4,6 +4,7 @@ import json
 import os
 import re
 import sys
+import time
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -30,6 +31,9 @@ SLOPE_STEP = 0.02                   # V either side of the lock point for the lo
 # faster point again at its default step.
 OSCILLATOR_TMAX = 2.5e-12
 FILTER_SWEEP = (1e5, 1e9, 10)       # filter's .ac sweep: Hz from, Hz to, points a decade
+# Block measurements run side by side after the oscillator stage: at least this many at once,
+# so that the bench's wall time stays short when it runs alone (a planted fault's rerun)
+BLOCK_JOBS = 4
 FILTER_FIT_LIMIT = 0.02             # largest rms misfit of R, C1 and C2 to the filter's admittance
 
 
@@ -222,12 +226,12 @@ def measure_oscillator(ctx):
     return out, points
 
 
-def measure_sampler(ctx, lock):
-    """Kpd and the characteristic at N = 20, 24 and 28, the ring at each N's lock point, and B's
-    Kpd at SAMPLER_B_RATIO."""
+def measure_sampler(ctx, lock, ratios=SAMPLER_RATIOS):
+    """Kpd and the characteristic at RATIOS (N = 20, 24 and 28), the ring at each N's lock point,
+    and B's Kpd at SAMPLER_B_RATIO."""
     import sampler
     out = {}
-    for n in SAMPLER_RATIOS:
+    for n in ratios:
         benchlib.progress("sampler: characteristic at N = %d" % n)
         c = sampler.characteristic(ctx, n, band=lock[n]["band"], vctl=lock[n]["vctl_lock_v"],
                                    with_b=n == SAMPLER_B_RATIO)
@@ -370,12 +374,12 @@ def detector_figures(rows):
     return out
 
 
-def measure_delta(ctx, lock):
-    """fb's offset from refd (delta) at DELTA_RATIOS from delay.py's chain runs, each N's band
-    from the band search with vctl held at vdd / 2."""
+def measure_delta(ctx, lock, ratios=DELTA_RATIOS):
+    """fb's offset from refd (delta) at RATIOS (DELTA_RATIOS) from delay.py's chain runs, each
+    N's band from the band search with vctl held at vdd / 2."""
     import delay
     out = {}
-    for n in DELTA_RATIOS:
+    for n in ratios:
         band = lock[n]["band"]
         benchlib.progress("delta: chain run at N = %d, band %d" % (n, band))
         d = delay.chain_delays(delay.chain_run(ctx, n, band), ctx.vdd, n)
@@ -421,6 +425,19 @@ def measure_detector(ctx):
     return out
 
 
+def side_by_side(tasks, jobs):
+    """{name: result} of (name, function) TASKS run JOBS at a time, in the order given; each
+    prints its wall time. The first error is raised once every task has ended."""
+    def timed(task):
+        name, function = task
+        started = time.time()
+        result = function()
+        benchlib.progress("task %s: wall %.1f s" % (name, time.time() - started))
+        return result
+    results = benchlib.run_all(timed, tasks, jobs)
+    return {name: r for (name, _), r in zip(tasks, results)}
+
+
 class Stopwatch:
     """Wall and CPU time of the bench's stages, the simulator's runs included."""
 
@@ -463,17 +480,26 @@ def main():
                           % (n, p["band"], p["vctl_lock_v"], p["kvco_hz_per_v"] / 1e9,
                              p["chord_hz_per_v"] / 1e9))
     clock.stage("oscillator")
-    blocks["gm_s"] = measure_pump(ctx)
-    clock.stage("pump")
-    blocks["delta"] = measure_delta(ctx, blocks["lock"])
-    clock.stage("delta")
-    blocks["detector"] = measure_detector(ctx)
-    clock.stage("detector")
+    # Measure what needs only the lock points side by side, the longest first
+    lock = blocks["lock"]
+    tasks = []
     if os.environ.get("PUTBACKPLL_NOISE", "1") != "0":
         import noise as noise_decks
-        blocks["noise"] = noise_decks.measure(ctx, blocks, clock)
-    blocks["sampler"] = measure_sampler(ctx, blocks["lock"])
-    clock.stage("sampler")
+        tasks.append(("noise", lambda: noise_decks.measure(ctx, blocks)))
+    tasks += [("pump", lambda: measure_pump(ctx)),
+              ("detector", lambda: measure_detector(ctx))]
+    tasks += [("sampler_n%d" % n, lambda n=n: measure_sampler(ctx, lock, (n,))[n])
+              for n in SAMPLER_RATIOS]
+    tasks += [("delta_n%d" % n, lambda n=n: measure_delta(ctx, lock, (n,))[n])
+              for n in DELTA_RATIOS]
+    done = side_by_side(tasks, max(BLOCK_JOBS, benchlib.workers()))
+    blocks["gm_s"] = done["pump"]
+    blocks["detector"] = done["detector"]
+    blocks["sampler"] = {n: done["sampler_n%d" % n] for n in SAMPLER_RATIOS}
+    blocks["delta"] = {n: done["delta_n%d" % n] for n in DELTA_RATIOS}
+    if "noise" in done:
+        blocks["noise"] = done["noise"]
+    clock.stage("blocks side by side")
     with open(os.path.join(ctx.dir, "blocks.json"), "w") as f:
         json.dump(blocks, f, indent=1, default=lambda x: x.tolist())
     benchlib.progress("blocks written to %s, wall %.0f s" % (os.path.join(ctx.dir, "blocks.json"),
