@@ -1022,6 +1022,11 @@ def main_whole(ctx):
     refd = lm.rising_edges(t, fr["v(refd)"], vdd / 2, "free refd", 1)
     if len(fb) < 1:
         raise spicerun.SimFailed("free run: no fb edge after divn's release")
+    # Start the loop where the whole deck's own ring runs at N x 250 MHz: the oscillator run's
+    # curve moved by the free run's frequency error (R6), so the start holds a phase error alone
+    slope = float(np.polyval(np.polyder(curve), vctl))
+    vctl = float(vctl + (F_TARGET - f_free) / slope)
+    print("vctl_loop_start_v = %.5f" % vctl)
     # place the reference so that refd lags fb by PHI0: the ring starts PHI0 early
     delay = (fb[0] - refd[0] + PHI0) % TREF
     print("ref_delay_ns = %.4f" % (delay * 1e9))
