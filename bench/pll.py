@@ -268,7 +268,22 @@ def whole_deck(ctx, name, band, code, tstop, delay=0.0, step_at=None, hold=None,
 FIT_SAVES = ["v(p0)", "v(xpll.q)", "v(fb)", "v(xpll.ck)", "v(refd)"]
 
 
+FIT_RETRY_DV = 0.001        # fit runs: a run that fails is run again this much higher
+
+
 def fit_run(ctx, band, code, v):
+    """An open-loop run of the whole deck with vctl held at V. A run whose operating point fails
+    runs again FIT_RETRY_DV higher: the bias's start-up node (xbias.pdb) fails now and then at
+    ff, -40 C, converges 1 mV away, and the fit's line takes each run's own vctl."""
+    try:
+        return fit_run_at(ctx, band, code, v)
+    except spicerun.SimFailed as e:
+        benchlib.progress("fit run at %.5f V failed (%s); again %.0f mV higher"
+                          % (v, e, FIT_RETRY_DV * 1e3))
+        return fit_run_at(ctx, band, code, v + FIT_RETRY_DV)
+
+
+def fit_run_at(ctx, band, code, v):
     name = "fit_v%05d" % round(v * 1e5)
     t0 = time.time()
     d = ctx.run(name, whole_deck(ctx, name, band, code, FIT_STOP, hold=v, saves=FIT_SAVES),

@@ -701,3 +701,25 @@ def test_measure_blocks_at_the_trimmed_code(monkeypatch):
     assert seen["sampler"] == (pll.N, 9, 0.3715, 7, {})
     assert seen["pump"] == ([(7, Corner.vdd / 2)], "gm_code07")
     assert c["kpd_v_per_rad"] == 0.25 and gm == pytest.approx(0.8e-6)
+
+
+def test_fit_run_retries_one_millivolt_higher(monkeypatch):
+    """A fit run whose operating point fails runs again 1 mV higher, once."""
+    calls = []
+
+    def fake(ctx, band, code, v):
+        calls.append(v)
+        if len(calls) == 1:
+            raise pll.spicerun.SimFailed("timestep too small at xbias.pdb")
+        return {"vctl": v}
+    monkeypatch.setattr(pll, "fit_run_at", fake)
+    assert pll.fit_run(None, 8, 6, 0.3617)["vctl"] == pytest.approx(0.3627, abs=1e-12)
+    assert calls == [0.3617, pytest.approx(0.3627, abs=1e-12)]
+
+
+def test_fit_run_fails_when_the_retry_fails(monkeypatch):
+    def fake(ctx, band, code, v):
+        raise pll.spicerun.SimFailed("no operating point")
+    monkeypatch.setattr(pll, "fit_run_at", fake)
+    with pytest.raises(pll.spicerun.SimFailed):
+        pll.fit_run(None, 8, 6, 0.3617)
