@@ -344,8 +344,7 @@ Review of the corners stage
 ---------------------------
 
 Findings R19 to R24 come from the review of the corners stage, and R25 to R29 from the review of
-its plan. R20 to R23, R27 and R28 are built in the issues after the divider and CI work, and stay
-open here.
+its plan. R22, R27 and R28 are built in the issues after the loaded nets, and stay open here.
 
 .. list-table::
    :header-rows: 1
@@ -385,21 +384,35 @@ open here.
        C2 were independent of it.
      - high
      - The loop bench measures the blocks as the model bench does and compares the settling
-       run with the model built from those measurements.
+       run with the model built from those measurements: Kpd at N = 24 with the pump at the
+       trimmed code on every sampler's holds, Gm at that code, the fit's Kvco. The model bench's
+       Kpd is measured with the same pump load.
      - model_match from the independent model at every corner, with the ratio of the settling
-       run's Kpd · Gm to the model's printed.
-     - not yet run
-     - open
+       run's Kpd · Gm to the model's printed (settle_over_model_kpd_gm).
+     - Schematic, loop bench, CI rehearsal of 2026-12-21, 18:31 UTC (.ci/run on a clean clone of 602fcef): model_match 3.12 / 5.02 / 3.15 % at tt / ss / ff; the
+       settling run's Kpd · Gm is 1.061 / 1.130 / 1.015 times the model's (0.2050 against
+       0.1932, 0.1886 against 0.1669, 0.2351 against 0.2316 µA/rad). The model still reads a
+       halved or doubled gain at 40 / 42.5 % (tt) and 32.6 / 37.3 % (ss) in the settling run's
+       sensitivity (doc/notes/loop-model-from-block-runs.md).
+     - met; the gap at ss is open (signoff/pending, review-R20)
    * - R21
      - fb clocks 13 flops of the logic and clk the whole logic, but only the offset deck loaded
        clk. Each fF on the 4-fin drivers moves an edge by about 3 ps against R1's 15 ps.
      - medium
-     - The logic's input pin capacitance on clk and fb in every deck, counted from the
-       synthesised netlist.
+     - The logic's input pin capacitance on clk, fb and lk in every deck, counted from the
+       synthesised netlist (tools/logic_pins.py writes bench/logic_pins.csv). refbuf drives clk
+       from its own tapered path on refin, and the pfd's refd replica carries the logic's fb
+       pins, so fb − refd stays where it was.
      - The delay bench's figures with those loads, at every corner.
-     - The divider bench loads fb with 6.2 fF for 13 flop clock pins of 0.475 fF each (DFFHQNx1,
-       RVT, TT) beside the pfd's and lock detector's gates. The other decks are not yet loaded.
-     - open
+     - yosys on rtl/ onto the RVT TT NLDM cells of the ORFS asap7 platform: clk 169 flop clock
+       pins (166 DFFASRHQNx1_ASAP7_75t_R at 0.462899 fF, 3 DFFHQx4_ASAP7_75t_R at 0.475542 fF),
+       78.27 fF; fb 13 DFFASRHQNx1 clock pins, 6.02 fF; lk one D pin, 0.56 fF. With the old
+       refbuf, 78 fF put clk 230 ps after ck (tt). Delay bench, CI rehearsal of 2026-12-21, 18:31 UTC (.ci/run on a clean clone of 602fcef): fb − refd at most
+       4.27 / 2.06 / 5.02 ps, dead zone 35.30 / 43.58 / 27.69 ps, dead-zone margin
+       31.03 / 41.52 / 22.68 ps, window margin 37.61 / 48.31 / 29.65 ps at tt / ss / ff
+       (doc/notes/refbuf-clk-logic-load.md). The check against the routed netlist's pins and
+       wires comes with the logic's flow.
+     - met for the decks; the routed netlist's check open
    * - R22
      - N = 28, ss. fb − refd in lock is δ plus the static phase, and the landed pump's mismatch
        gives about 25 ps at 3σ against 5.6 ps of hand-over margin.
@@ -414,10 +427,14 @@ open here.
        of spice/pll.sp carried no wire load, so doubling the wire load made the ring faster.
      - medium
      - spice/pll.sp and every bench deck that stands for a net between blocks carry {cw} there.
-     - The wireload bench shows the ring slower at 0.3 fF at every corner.
-     - The divider bench carries {cw} on every net between its blocks. The other decks are not
-       yet loaded.
-     - open
+     - tests/test_nets.py fails on any net of spice/pll.sp without its wire load. The wireload
+       bench shows the ring slower at 0.3 fF at every corner.
+     - tests/test_nets.py: each of the 41 nets of spice/pll.sp carries {cw} (cpo and help are
+       one wire with vctl). CI rehearsal of 2026-12-21, 18:31 UTC (.ci/run on a clean clone of 602fcef), vco bench at each corner's own temperature against the
+       wireload bench's vco part: fmax 9.1694 / 9.1624 GHz (tt), 8.4105 / 8.4013 GHz (ss),
+       9.6221 / 9.6173 GHz (ff) at 0.15 / 0.3 fF, fmin 4.3399 / 4.3372, 4.3978 / 4.3941,
+       4.1750 / 4.1732 GHz; the ring is slower at 0.3 fF at every corner.
+     - met
    * - R24
      - Every acquisition. The helper was enabled on the clk edge that released the divider, and
        refd follows clk by 58 to 81 ps, so the helper could miss that refd and pump down.
@@ -448,7 +465,11 @@ open here.
        54), vco 55 (45; landed 67, now 9 runs in place of 12), model 40 (33), delay 23 (10),
        wireload 22 (100), divider 10, logic 1 (2), planted faults' reruns 17 (15; landed 34).
        The rehearsal of 12:58 UTC on 71c5a80 took 3016 s and 333 core-minutes.
-     - met for the whole of CI; open for the loop, offset, vco, model, delay and fault budgets
+       CI rehearsal of 2026-12-21, 18:31 UTC (.ci/run on a clean clone of 602fcef), with the wire rows, the independent model and the
+       measured stepped parameters in CI and two whole make loop runs on two cores beside it:
+       4974 s and 476 core-minutes; loop 103, wireload 128, model 69, offset 45, vco 62,
+       delay 27, divider 11, logic 1, planted faults 31.
+     - open: the whole of CI is over its budget again (signoff/pending, ci-wall-time)
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
        second circuit fault waited for static_phase.
