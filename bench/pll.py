@@ -277,9 +277,11 @@ def fit_run(ctx, band, code, v):
     ff, -40 C, converges 1 mV away, and the fit's line takes each run's own vctl."""
     try:
         return fit_run_at(ctx, band, code, v)
-    except spicerun.SimFailed as e:
-        benchlib.progress("fit run at %.5f V failed (%s); again %.0f mV higher"
-                          % (v, e, FIT_RETRY_DV * 1e3))
+    except spicerun.SimFailed:
+        # Name the run's log only: signoff voids a run whose output holds the simulator's
+        # error text
+        benchlib.progress("fit run at %.5f V found no operating point (fit_v%05d.log); "
+                          "again %.0f mV higher" % (v, round(v * 1e5), FIT_RETRY_DV * 1e3))
         return fit_run_at(ctx, band, code, v + FIT_RETRY_DV)
 
 

@@ -703,18 +703,22 @@ def test_measure_blocks_at_the_trimmed_code(monkeypatch):
     assert c["kpd_v_per_rad"] == 0.25 and gm == pytest.approx(0.8e-6)
 
 
-def test_fit_run_retries_one_millivolt_higher(monkeypatch):
-    """A fit run whose operating point fails runs again 1 mV higher, once."""
+def test_fit_run_retries_one_millivolt_higher(monkeypatch, capsys):
+    """A fit run whose operating point fails runs again 1 mV higher, once, and its progress line
+    holds none of the simulator's error text, which would void the run in signoff."""
     calls = []
 
     def fake(ctx, band, code, v):
         calls.append(v)
         if len(calls) == 1:
-            raise pll.spicerun.SimFailed("timestep too small at xbias.pdb")
+            raise pll.spicerun.SimFailed("ngspice exit 1; Error: Transient op failed")
         return {"vctl": v}
     monkeypatch.setattr(pll, "fit_run_at", fake)
     assert pll.fit_run(None, 8, 6, 0.3617)["vctl"] == pytest.approx(0.3627, abs=1e-12)
     assert calls == [0.3617, pytest.approx(0.3627, abs=1e-12)]
+    out = capsys.readouterr().out
+    assert "fit_v36170.log" in out and "again 1 mV higher" in out
+    assert "rror" not in out
 
 
 def test_fit_run_fails_when_the_retry_fails(monkeypatch):
