@@ -24,6 +24,13 @@ converges. The loop bench's fit runs had no such retry. A copy of the failed dec
 
 bench/pll.py's fit_run runs a deck that fails once more, FIT_RETRY_DV (1 mV) higher. The fit's
 line takes each run's own vctl, so the lock point and Kvco need nothing else. tests/test_pll.py
-checks the retry and that a second failure still fails the bench. The lock-only run at ff and
-0.3 fF, rerun outside CI with the retry, took the retry on the same run (fit_v36170, then
-fit_v36270) and went on.
+checks the retry and that a second failure still fails the bench.
+
+## The retry's own line voided the run
+
+The first rerun of the lock-only run at ff and 0.3 fF outside CI, with the retry, took it on the
+same run (fit_v36170, then fit_v36270) and went on to the end. signoff still took no figure from
+it: the retry's progress line quoted the simulator's message ("Error: Transient op failed ..."),
+and signoff voids a run whose output holds such text. The line now names the run's log and not
+its text, as spicerun's own retry notes do, and benchlib.ring_tuning's retry of an oscillator run
+was mended in the same way. The test checks that the line holds no error text.
