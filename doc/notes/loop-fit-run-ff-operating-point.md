@@ -30,8 +30,7 @@ checks the retry and that a second failure still fails the bench.
 
 The first rerun of the lock-only run at ff and 0.3 fF outside CI, with the retry, took it on the
 same run (fit_v36170, then fit_v36270) and went on through its settling run to the transistor
-cycles. signoff still took no figure from
-it: the retry's progress line quoted the simulator's message ("Error: Transient op failed ..."),
-and signoff voids a run whose output holds such text. The line now names the run's log and not
+cycles. signoff still took no figure from it: the retry's progress line quoted the simulator's
+message ("Error: Transient op failed ..."), and signoff voids a run whose output holds such text. The line now names the run's log and not
 its text, as spicerun's own retry notes do, and benchlib.ring_tuning's retry of an oscillator run
 was mended in the same way. The test checks that the line holds no error text.
