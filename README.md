@@ -135,36 +135,37 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 
 `make loop` finds the band and control voltage for 6.0 GHz in an oscillator run on the loads in use,
 checks a free run of the whole deck against it (design review R6), and then runs 600 ns of the
-closed whole transistor loop, started with the ring about 20 ps early and with a 10 ps reference
-step at 250 ns. It takes one to two hours a corner on one core and prints its progress as it runs.
+closed whole transistor loop, started at the control voltage where that free run meets 6.0 GHz,
+with the ring about 20 ps early and a 10 ps reference step at 250 ns. It takes about an hour a
+corner on one core, and prints its stage and simulated time on the terminal as it runs.
 Each corner writes to its own folder, build/signoff/loop.CORNER, so you can run two corners side by
 side.
 
-These are the whole runs of 2026-12-20, started at 21:00 UTC from a clean clone of commit 6349c80
-(the blocks as they stand now), one core each beside other work:
+These are the whole runs of 2026-12-21, `make loop CORNER=tt` and `make loop CORNER=ss` started at
+19:33 UTC side by side from a clean clone of commit 6b4e424 with an empty HOME, beside other work.
+Both exited 0, and each printed its stages and simulated time on the terminal as it ran.
 
 | figure | tt | ss |
 |---|---|---|
-| band, pump code from the trim table | 9, 7 | 7, 9 |
-| free run of the whole deck against the oscillator run (R6) | 0.108 % | 0.124 % |
+| band, pump code from the trim table | 8, 7 | 7, 9 |
+| free run of the whole deck against the oscillator run (R6) | 0.132 % | 0.124 % |
+| control voltage at the start, moved by that error | 0.33192 V | 0.31660 V |
+| ring edge against ck at the start | -26.08 ps | -23.32 ps |
 | ring cycles in every reference period, last 32 periods | 24 | 24 |
-| ring edge against ck, last 32 periods | -0.95 ps | -3.80 ps |
-| phase drift and spread, last 32 periods | 0.05, 0.06 ps | 0.13, 0.19 ps |
-| spur at 250 MHz and 500 MHz | -79.8, -66.7 dBc | -98.3, -79.5 dBc |
-| power, every block | 2.105 mW | 1.583 mW |
+| ring edge against ck, last 32 periods | -2.32 ps | -5.17 ps |
+| phase drift and spread, last 32 periods | 0.60, 0.76 ps | 0.29, 0.39 ps |
+| 10 ps reference step at 250 ns: peak, settled within 10 % | 110.8 %, 90 ns | 111.7 %, 102 ns |
+| spur at 250 MHz and 500 MHz | -80.31, -69.24 dBc | -85.84, -84.63 dBc |
+| power, every block | 2.064 mW | 1.598 mW |
+| model against the whole run (Kpd Gm from the run's own pump current) | 3.99 % | 4.65 % |
 | locked | 1 | 1 |
-| time points, wall time | 183,620, 5794 s | 183,620, 5438 s |
+| time points, wall time of the whole run, of make | 183,620, 3672 s, 65 min | 183,615, 3540 s, 63 min |
 
-At tt the 10 ps reference step peaked at 118 % of the step and settled within 10 % after 138 ns. At
-ss the acquisition from 20 ps early had not settled when the reference stepped (the phase still
-fell by about 0.5 ps a ns), so the step figures that run printed (37 % and 346 ns) do not describe
-the step. Both runs ended with `make` reporting an error, because the whole run printed no
-model_error_pct, which the loop bench's row model_match reads. The whole run now compares the
-model with its own phase from the first reference edge on, with Kpd Gm read from the pump's
-current after the step. Replayed on the saved waveforms of these two runs, with Kvco from the CI rehearsal's fit at each
-corner in place of the oscillator run's curve, that comparison gives
-6.0 % at tt and 17.7 % at ss against a limit of 20 %. `make loop` has not been run again since, so
-the item stays in signoff/pending.
+The model comparison of the whole run still takes Kpd Gm from the run it judges; the loop bench's
+comparison in CI takes it from its own block runs (design review R20). The runs of 18:21 UTC from
+8ea0574, before the start moved to the whole deck's own lock point, locked at both corners but
+missed the model comparison at ss (78.95 %), since the loop started 0.124 % off frequency and its
+phase swung to +46 ps (doc/notes/loop-whole-run-start-frequency.md).
 
 `make model CORNER=ff` measures the blocks at that corner (the sampler's characteristic at N = 20,
 24 and 28, the pump's Gm per code, the ring's bands and local gain, the noise of the ring, sampler,
