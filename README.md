@@ -117,8 +117,9 @@ bench at any corner. At tt and ss the bench printed, at 0.3 fF: fmin 4.3372 and 
 9.1624 and 8.4013 GHz, band overlap 495.56 and 374.78 %, locked 1 and 1, spurs -75.19 / -72.25 and
 -76.96 / -80.12 dBc at 250 / 500 MHz, and static phase 29.51 ps at tt (at ss seed 10 has no lock
 point). At ff its vco part gave fmin 4.1732 GHz, fmax 9.6173 GHz and overlap 517 %, and its offset
-part 28.26 ps. A lock-only run of the loop bench at ff and 0.3 fF with the retry, outside CI, is
-recorded in the closing note of this stop.
+part 28.26 ps. The loop bench's lock-only run at ff and 0.3 fF with the retry, run alone through
+`signoff sim` on a clean clone of 15467fb outside CI (2026-12-21, 20:18 UTC), retried that fit run
+1 mV higher and locked, with spurs of -74.58 / -77.50 dBc and 2.845 mW.
 
 ## Set-up on a fresh machine
 

@@ -34,3 +34,7 @@ cycles. signoff still took no figure from it: the retry's progress line quoted t
 message ("Error: Transient op failed ..."), and signoff voids a run whose output holds such text. The line now names the run's log and not
 its text, as spicerun's own retry notes do, and benchlib.ring_tuning's retry of an oscillator run
 was mended in the same way. The test checks that the line holds no error text.
+
+A second rerun, on a clean clone of 15467fb through `signoff sim` with PUTBACKPLL_CW=0.3f and
+PUTBACKPLL_LOCK_ONLY=1 (2026-12-21, 20:18 UTC), retried the same fit run, and signoff took its
+figures: locked 1, spurs -74.58 / -77.50 dBc at 250 / 500 MHz, power 2.845 mW at ff.
