@@ -469,7 +469,13 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        measured stepped parameters in CI and two whole make loop runs on two cores beside it:
        4974 s and 476 core-minutes; loop 103, wireload 128, model 69, offset 45, vco 62,
        delay 27, divider 11, logic 1, planted faults 31.
-     - open: the whole of CI is over its budget again (signoff/pending, ci-wall-time)
+       CI rehearsal of 2026-12-21, 21:25 UTC (.ci/run on a clean clone of 604912e, nothing else
+       running): 2133 s and 259 core-minutes, SIGNOFF OPEN with every unmet row pending; loop 52,
+       wireload 80, model 36, offset 26, vco 27, delay 15, divider 6, logic 1, planted faults 17.
+       The core time counted here moves with the machine's load (476 against 259 for the same
+       benches less two retry mends).
+     - met for the whole of CI; open for three benches over their own figure: model, delay and
+       the planted faults' reruns (signoff/pending, ci-bench-budgets)
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
        second circuit fault waited for static_phase.
