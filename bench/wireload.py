@@ -334,7 +334,7 @@ def main(argv=None):
         elif args.compare:
             print("note: %s fails at %s as well as at %s" % (name, NOMINAL, DOUBLED))
         sys.stdout.flush()
-    benchlib.print_cpu()
+    # benchlib prints the core time at exit (the Context registers it)
     print("bench_wall_s = %.0f" % (time.time() - started), flush=True)
     for failure in failures:
         print("wireload part failed: %s" % failure, file=sys.stderr)
