@@ -10,10 +10,18 @@ OUT = build/signoff/$(1).$(CORNER)
 SIM = $(call OUT,$(1))/spec/$(1)/$(CORNER)
 # Run bench $(1) through signoff sim with the environment $(2), and print its progress lines on
 # the terminal as they reach its command.log (signoff prints the bench's output when it ends).
+# signoff sim's exit status is kept beside the output folder, so that the figures are printed
+# whether a row missed or not; ENDED then exits with that status.
 define FOLLOWED
-	rm -rf $(call OUT,$(1))
+	rm -rf $(call OUT,$(1)) $(call OUT,$(1)).status
 	$(2) signoff sim $(CFG) $(1) --corner $(CORNER) --out $(call OUT,$(1)) & pid=$$!; \
-	$(PYTHON) tools/follow.py $$pid $(call SIM,$(1))/command.log; wait $$pid
+	$(PYTHON) tools/follow.py $$pid $(call SIM,$(1))/command.log; wait $$pid; \
+	echo $$? > $(call OUT,$(1)).status
+endef
+define ENDED
+	@status=$$(cat $(call OUT,$(1)).status); if [ "$$status" != 0 ]; then \
+	echo "signoff sim $(1) at $(CORNER) exited $$status: a row above missed or a run failed"; fi; \
+	exit $$status
 endef
 
 .PHONY: all deps loop model standby logic wireload delay acquire unit test clean
@@ -31,13 +39,15 @@ build/.deps: requirements.txt
 loop: deps
 	$(call FOLLOWED,loop,PUTBACKPLL_WHOLE=1)
 	@echo "== loop at $(CORNER) (from $(call SIM,loop)/command.log)"
-	@grep -E '^(locked|spur250_dbc|spur500_dbc|power_mw|helper_charge_fc|lk_high_share|fosc_ghz|ffree_ghz|r6_error_pct|timepoints|loop_wall_s) = ' $(call SIM,loop)/command.log
+	@grep -E '^(locked|spur250_dbc|spur500_dbc|power_mw|helper_charge_fc|lk_high_share|fosc_ghz|ffree_ghz|r6_error_pct|timepoints|loop_wall_s) = ' $(call SIM,loop)/command.log || true
+	$(call ENDED,loop)
 
 # The phase-domain model fitted to the corner's block benches.
 model: deps
 	$(call FOLLOWED,model,)
 	@echo "== model at $(CORNER) (from $(call SIM,model)/command.log)"
-	@grep -E '^(bw_min_mhz|bw_max_mhz|pm_min_deg|jitter_ps|coldstart_us|relock_ns) = ' $(call SIM,model)/command.log
+	@grep -E '^(bw_min_mhz|bw_max_mhz|pm_min_deg|jitter_ps|coldstart_us|relock_ns) = ' $(call SIM,model)/command.log || true
+	$(call ENDED,model)
 
 # Standby and wake in the model's reference-stepped mode, on the corner's fitted blocks: the
 # latest make model run's where there is one, else the committed ones of the last CI rehearsal.
@@ -45,12 +55,15 @@ BLOCKS = $(firstword $(wildcard $(call SIM,model)/blocks.json) tests/cases/block
 standby: deps
 	$(PYTHON) -m model standby $(BLOCKS)
 
-# Every wire load doubled: the vco, offset, model and loop benches at 0.3 fF beside 0.15 fF. About
-# 215 core-minutes a corner; the loop part alone runs about 50 minutes.
+# Every wire load doubled: the vco, offset, model and loop benches at 0.3 fF beside 0.15 fF, the
+# model refitted to the blocks measured at each load and the loop bench as CI runs it (fit,
+# settling run with its step, ten transistor cycles, model comparison). At tt, from a clean clone
+# on 8 idle cores, 2026-12-21: 75 core-minutes, 15 minutes of wall time.
 wireload: deps
 	$(call FOLLOWED,wireload,PUTBACKPLL_WIRE_PARTS=all PUTBACKPLL_WIRE_COMPARE=1)
 	@echo "== wireload at $(CORNER) (from $(call SIM,wireload)/command.log)"
-	@grep -E '^[a-z0-9_]+(_cw015|_move)? = |^note: .* moves' $(call SIM,wireload)/command.log
+	@grep -E '^[a-z0-9_]+(_cw015|_move)? = |^note: .* moves' $(call SIM,wireload)/command.log || true
+	$(call ENDED,wireload)
 
 # Design review R1: the delays that place fb against refd, the pfd's dead zone and the lock window
 # at N = 20 and 28 (ten minutes a corner), and the whole transistor loop at N = 28 acquiring from

@@ -231,8 +231,8 @@ def arguments(argv=None):
                         % (",".join(ORDER), ",".join(DEFAULT_PARTS)))
     parser.add_argument("--compare", action="store_true",
                         default=os.environ.get("PUTBACKPLL_WIRE_COMPARE", "") == "1",
-                        help="run each part at %s as well, the loop part whole, and print each "
-                        "figure's move from this run" % NOMINAL)
+                        help="run each part at %s as well, the loop part with its step and model "
+                        "comparison, and print each figure's move from this run" % NOMINAL)
     args = parser.parse_args(argv)
     if args.parts is None:
         args.parts = "all" if args.compare else ",".join(DEFAULT_PARTS)

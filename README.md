@@ -111,15 +111,14 @@ The loop bench (bench/pll.py) at each corner, N = 24, from the same run (CI rehe
 
 <!-- end of results -->
 
-In that run the wireload bench's loop part failed at ff (a fit run found no operating point; such a
-run now goes again 1 mV higher, as the oscillator runs do), so signoff took no wire row from the
-bench at any corner. At tt and ss the bench printed, at 0.3 fF: fmin 4.3372 and 4.3941 GHz, fmax
-9.1624 and 8.4013 GHz, band overlap 495.56 and 374.78 %, locked 1 and 1, spurs -75.19 / -72.25 and
--76.96 / -80.12 dBc at 250 / 500 MHz, and static phase 29.51 ps at tt (at ss seed 10 has no lock
-point). At ff its vco part gave fmin 4.1732 GHz, fmax 9.6173 GHz and overlap 517 %, and its offset
-part 28.26 ps. The loop bench's lock-only run at ff and 0.3 fF with the retry, run alone through
-`signoff sim` on a clean clone of 15467fb outside CI (2026-12-21, 20:18 UTC), retried that fit run
-1 mV higher and locked, with spurs of -74.58 / -77.50 dBc and 2.845 mW.
+`make wireload CORNER=tt` on a clean clone of 604912e with an empty HOME (2026-12-21, 22:04 UTC,
+923 s of wall time, 75 core-minutes, 8 idle cores) ran every part at both loads and printed, at
+0.15 / 0.3 fF: fmin 4.3399 / 4.3372 GHz, fmax 9.1694 / 9.1624 GHz, band overlap 496.09 / 495.56 %,
+static phase 24.77 / 29.51 ps; from the model refitted to the blocks measured at each load,
+bandwidth 9.344 to 10.753 / 8.315 to 9.987 MHz, phase margin 61.53 / 60.71 deg and jitter 2.3253 /
+2.4248 ps over N (the trim table stays the one generated at 0.15 fF); from the loop bench, locked 1 /
+1 and spurs -78.37 / -75.70 dBc at 250 MHz and -68.46 / -72.77 dBc at 500 MHz. signoff sim exited
+non-zero, since wire_static_phase missed (pending, with static_phase).
 
 ## Set-up on a fresh machine
 
@@ -179,7 +178,7 @@ fitted blocks.
 |---|---|
 | `make standby CORNER=ss` | the model through standby and wake at +1 % and -1 % drift, every N, on the corner's fitted blocks (the last `make model` run's, else those of the last CI rehearsal in tests/cases/); prints each relock and the worst |
 | `make logic` | the RTL bench: the reset test and every case of the reference-stepped mode replayed into the RTL in Icarus |
-| `make wireload CORNER=tt` | the vco, offset, model and loop benches again with every wire load doubled, each part at 0.15 fF as well in the same run, the loop bench whole and the model refitted from the doubled-load benches; prints each figure beside its 0.15 fF value and its move |
+| `make wireload CORNER=tt` | the vco, offset, model and loop benches again with every wire load doubled, each part at 0.15 fF as well in the same run, the loop bench as CI runs it (fit, settling run with its step, ten transistor cycles, model comparison) and the model refitted from the doubled-load benches; prints each figure beside its 0.15 fF value and its move, and exits non-zero when a row misses (75 core-minutes and 15 minutes at tt) |
 | `make delay CORNER=tt` | design review R1's delay bench: where fb sits against refd, the dead zone and the lock window |
 | `make acquire` | the whole transistor loop at N = 28 acquiring from fb one ring period late (about 45 minutes at tt) |
 
