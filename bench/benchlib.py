@@ -358,6 +358,22 @@ def ring_run(ctx, band, vctl, n, tag):
     return f, t[keep], v[keep], float(edges[0])
 
 
+RETRY_DV = 0.001    # a run held at a control voltage that fails is run again this much higher
+
+
+def run_or_higher(run, v, what):
+    """RUN(V), or RUN(V + RETRY_DV) once where the first finds no operating point: the bias's
+    start-up node (xbias.pdb) fails now and then at ff, -40 C, and converges 1 mV away, which moves
+    the ring by less than 0.1 %. The progress line names the run (WHAT) and not the simulator's
+    error text, which makes signoff void the run."""
+    try:
+        return run(v)
+    except spicerun.SimFailed:
+        progress("%s at %.5f V found no operating point; again %.0f mV higher"
+                 % (what, v, RETRY_DV * 1e3))
+        return run(v + RETRY_DV)
+
+
 def ring_tuning(ctx, n, band=None, vctl=None, scan=None):
     """Band, control voltage, ring frequency, recorded p0 (t, v) and ck's first rising edge, with
     the ring within RING_TOLERANCE of N x 250 MHz, from oscillator runs on the loads in use. BAND
@@ -372,16 +388,8 @@ def ring_tuning(ctx, n, band=None, vctl=None, scan=None):
     def at(b, v):
         key = (b, round(v, 5))
         if key not in runs:
-            try:
-                runs[key] = ring_run(ctx, b, v, n, "n%d" % n)
-            except spicerun.SimFailed:
-                # The bias's operating point fails now and then at ff, -40 C; 1 mV away it
-                # converges, and 1 mV moves the ring by less than 0.1 %.
-                # Name the run only: signoff voids a run whose output holds the simulator's
-                # error text
-                progress("oscillator run at band %d, %.4f V found no operating point; again "
-                         "1 mV higher" % (b, v))
-                runs[key] = ring_run(ctx, b, v + 0.001, n, "n%d" % n)
+            runs[key] = run_or_higher(lambda x: ring_run(ctx, b, x, n, "n%d" % n), v,
+                                      "oscillator run at band %d" % b)
             if abs(v - mid) < 1e-9:
                 scan[b] = runs[key][0]
         return runs[key]

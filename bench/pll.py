@@ -268,21 +268,11 @@ def whole_deck(ctx, name, band, code, tstop, delay=0.0, step_at=None, hold=None,
 FIT_SAVES = ["v(p0)", "v(xpll.q)", "v(fb)", "v(xpll.ck)", "v(refd)"]
 
 
-FIT_RETRY_DV = 0.001        # fit runs: a run that fails is run again this much higher
-
-
 def fit_run(ctx, band, code, v):
-    """An open-loop run of the whole deck with vctl held at V. A run whose operating point fails
-    runs again FIT_RETRY_DV higher: the bias's start-up node (xbias.pdb) fails now and then at
-    ff, -40 C, converges 1 mV away, and the fit's line takes each run's own vctl."""
-    try:
-        return fit_run_at(ctx, band, code, v)
-    except spicerun.SimFailed:
-        # Name the run's log only: signoff voids a run whose output holds the simulator's
-        # error text
-        benchlib.progress("fit run at %.5f V found no operating point (fit_v%05d.log); "
-                          "again %.0f mV higher" % (v, round(v * 1e5), FIT_RETRY_DV * 1e3))
-        return fit_run_at(ctx, band, code, v + FIT_RETRY_DV)
+    """An open-loop run of the whole deck with vctl held at V, or 1 mV higher where its operating
+    point fails (benchlib.run_or_higher); the fit's line takes each run's own vctl."""
+    return benchlib.run_or_higher(lambda x: fit_run_at(ctx, band, code, x), v,
+                                  "fit run (fit_v%05d.log)" % round(v * 1e5))
 
 
 def fit_run_at(ctx, band, code, v):
