@@ -57,8 +57,8 @@ standby: deps
 
 # Every wire load doubled: the vco, offset, model and loop benches at 0.3 fF beside 0.15 fF, the
 # model refitted to the blocks measured at each load and the loop bench as CI runs it (fit,
-# settling run with its step, ten transistor cycles, model comparison). At tt, from a clean clone
-# on 8 idle cores, 2026-12-21: 75 core-minutes, 15 minutes of wall time.
+# settling run with its step, ten transistor cycles, model comparison). make wireload CORNER=tt on
+# a clean clone of 604912e, 8 idle cores, 2026-12-21, 22:04 UTC: 75 core-minutes, 923 s of wall time.
 wireload: deps
 	$(call FOLLOWED,wireload,PUTBACKPLL_WIRE_PARTS=all PUTBACKPLL_WIRE_COMPARE=1)
 	@echo "== wireload at $(CORNER) (from $(call SIM,wireload)/command.log)"
