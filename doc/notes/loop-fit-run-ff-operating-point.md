@@ -22,8 +22,8 @@ converges. The loop bench's fit runs had no such retry. A copy of the failed dec
 
 ## Fix
 
-bench/pll.py's fit_run runs a deck that fails once more, 1 mV higher. Since 2026-12-21, 23:10 UTC
-the fit runs and benchlib.ring_tuning's oscillator runs share one retry, benchlib.run_or_higher
+bench/pll.py's fit_run runs a deck that fails once more, 1 mV higher. The fit runs
+and benchlib.ring_tuning's oscillator runs now share one retry, benchlib.run_or_higher
 (RETRY_DV, 1 mV). The fit's
 line takes each run's own vctl, so the lock point and Kvco need nothing else. tests/test_pll.py
 checks the retry and that a second failure still fails the bench.
