@@ -1,5 +1,6 @@
 """Logic bench: the RTL against the model, cycle by cycle."""
 import argparse
+import copy
 import os
 import random
 import re
@@ -22,6 +23,8 @@ CORNERS = ("tt", "ss", "ff")
 JOBS = 2                    # vvp runs side by side
 RANDOM_CYCLES = 4000        # edges a random case
 RANDOM_CASES = 4            # random cases beside the model's
+STICKY_BITS = {"lol": 0x20, "err": 0x40}    # STATUS bits of the sticky flags
+STICKY_STEP = 1.03          # frequency step that loses lock in the sticky case
 RESULT = re.compile(r"^cycles (\d+) mismatches (\d+)$", re.M)
 RESET_RESULT = re.compile(r"^reset checks (\d+) failures (\d+)$", re.M)
 MISMATCH = re.compile(r"^mismatch: .*$", re.M)
@@ -174,16 +177,78 @@ def load_corner_blocks():
     return blocks
 
 
+def clear_on_set(run, flag, limit):
+    """Step RUN until the edge on which the logic sets FLAG (lol or err), at most LIMIT edges, and
+    write a STATUS clear of FLAG on that edge. A copy of the run one edge ahead finds the edge.
+    Returns whether the edge came."""
+    for _ in range(limit):
+        ahead = copy.deepcopy(run)
+        ahead.step()
+        if getattr(ahead.logic.reg, flag) and not getattr(run.logic.reg, flag):
+            run.write(logic.ADDR_STATUS, STICKY_BITS[flag])
+            return True
+        run.step()
+    return False
+
+
+def sticky_case(stepped, blocks):
+    """A sticky flag set by the logic in the cycle of a STATUS write that clears it stays set
+    (design review R32). A ring with 0.4 of the measured tuning ends its trim in ERROR, which sets
+    err. In ERROR, with the ring off, the measured ring takes its place, an N write reruns the
+    sequence to lock, and a 3 % frequency step loses lock, which sets lol."""
+    name = "sticky_set_in_clear_cycle"
+    run = stepped.Run(blocks, name, seed=13, kvco_scale=0.4)
+    failures = []
+    run.reset(2)
+
+    # Clear err on the edge that sets it
+    run.until(run.in_state(stepped.STATE["TRIM"]), stepped.COLD_CYCLES)
+    if not clear_on_set(run, "err", stepped.COLD_CYCLES):
+        failures.append("the trim did not set the error bit")
+    elif not run.logic.reg.err or not run.read(logic.ADDR_STATUS) & STICKY_BITS["err"]:
+        failures.append("the error bit was cleared by a STATUS write in its set cycle")
+    run.write(logic.ADDR_STATUS, STICKY_BITS["err"])
+    if run.read(logic.ADDR_STATUS) & STICKY_BITS["err"]:
+        failures.append("a STATUS write in ERROR did not clear the error bit")
+
+    # Lock on the measured ring
+    if run.out["pd_vco"] != 1:
+        failures.append("the ring runs in ERROR")
+    run.analog.ring = stepped.Ring(blocks)
+    run.write(logic.ADDR_N, 24)
+    if run.settle(stepped.COLD_CYCLES) is None:
+        failures.append("did not lock at N = 24 after ERROR")
+
+    # Clear lol on the edge that sets it
+    run.analog.drift *= STICKY_STEP
+    if not clear_on_set(run, "lol", stepped.COLD_CYCLES):
+        failures.append("the frequency step did not lose lock")
+    elif not run.logic.reg.lol or not run.read(logic.ADDR_STATUS) & STICKY_BITS["lol"]:
+        failures.append("the loss-of-lock bit was cleared by a STATUS write in its set cycle")
+    if run.settle(stepped.COLD_CYCLES) is None:
+        failures.append("did not lock again after the step")
+    if not run.read(logic.ADDR_STATUS) & STICKY_BITS["lol"]:
+        failures.append("the loss-of-lock bit did not hold through the relock")
+    run.cycles(16)
+    return stepped.Case(name, run, failures)
+
+
 def model_cases():
-    """The reference-stepped model's cases at the three corners' blocks."""
+    """The reference-stepped model's cases at the three corners' blocks, and the sticky case on
+    tt's."""
     try:
         from model import stepped
     except ImportError as e:
         raise BenchFailed("model/stepped.py does not import (%s)" % e) from None
     try:
-        return stepped.logic_cases(load_corner_blocks())
+        blocks = load_corner_blocks()
+        cases = stepped.logic_cases(blocks)
+        case = sticky_case(stepped, blocks["tt"])
     except ValueError as e:
         raise BenchFailed("the model's cases: %s" % e) from None
+    progress("case %s: %d cycles, %d model failures" % (case.name, case.figures["cycles"],
+                                                       len(case.failures)))
+    return cases + [case]
 
 
 def case_text(case):

@@ -8,8 +8,12 @@ Vdd   vdd 0 {vdd}
 Vlo   lo 0 0
 * pump powered down until tcp
 Vpdcp pd_cp 0 PWL(0 {vdd*pdcp0} {tcp} {vdd*pdcp0} {tcp+10p} {vdd*pdcp})
-* The helper is enabled at ten, no earlier than the edge that releases divn (the sequencer's
-* acquire step), so it never sees refd without fb.
+* helper enabled at ten, divn released at trel
+* The bench sets both times. These sources do not follow the sequencer, which enables the helper
+* one clk cycle before it releases divn (design review R24). The delay bench's chain runs put the
+* sequencer's own start in their place, and its acquisition run enables the helper just before the
+* first fb or refd after the release. The loop bench starts near lock and enables the helper at the
+* release in the whole run, and after the first fb in the ten-cycle runs.
 Ven   pfd_en 0 PWL(0 0 {ten} 0 {ten+10p} {vdd*pfden})
 Vrst  div_rst 0 PWL(0 {vdd} {trel} {vdd} {trel+10p} 0)
 Vb0 b0 0 {vdd*bb0}

@@ -256,6 +256,43 @@ def measure_pump(ctx):
     return gm
 
 
+def measure_pump_curve(ctx):
+    """The pump's large-signal curve at code 8 with the output at vdd / 2, from static decks: its
+    shape s = (I - I(0)) / Gm0 in V against the held difference (design review R35), which the
+    stepped model scales by each code's Gm."""
+    import pump
+    benchlib.progress("pump: large-signal curve at code %d, %.4f V" % (pump.NOMINAL_CODE,
+                                                                       ctx.vdd / 2))
+    dv, current, _ = pump.pump_curve(ctx)
+    try:
+        shape = pump.pump_shape(dv, current)
+    except ValueError as e:
+        raise spicerun.SimFailed("pump curve not usable: %s" % e)
+    source = ("bench/pump.py pump_curve at %s, static decks, out at %.4f V"
+              % (ctx.corner, ctx.vdd / 2))
+    return {"code": pump.NOMINAL_CODE, "vout_v": ctx.vdd / 2, "dv_v": shape["dv_v"],
+            "shape_v": shape["shape_v"], "current_a": [float(i) for i in current],
+            "gm0_s": shape["gm0_s"], "offset_v": shape["offset_v"],
+            "asymmetry": shape["asymmetry"], "generated_by": source}
+
+
+def print_pump_curve(curve, gm_s):
+    """The curve's figures as name = number lines; its Gm at zero against the code's Gm from the
+    transient decks where GM_S is given."""
+    import pump
+    print("pump_curve_gm0_us = %.4f" % (curve["gm0_s"] * 1e6))
+    if gm_s is not None:
+        print("pump_curve_gm0_over_gm = %.4f" % (curve["gm0_s"] / gm_s[curve["code"]]))
+    print("pump_curve_offset_mv = %.3f" % (curve["offset_v"] * 1e3))
+    print("pump_curve_asymmetry_pct = %.2f" % (curve["asymmetry"] * 100))
+    for name, value in pump.curve_figures(curve["dv_v"], curve["shape_v"]):
+        print("pump_curve_%s = %.4f" % (name, value))
+    # Print the curve's points for the log
+    for dv, i, s in zip(curve["dv_v"], curve["current_a"], curve["shape_v"]):
+        benchlib.progress("pump curve: %+6.1f mV held, %+8.3f nA, shape %+7.2f mV"
+                          % (dv * 1e3, i * 1e9, s * 1e3))
+
+
 # --- pfd, helper and lock detector ---------------------------------------------------------------
 
 DETECTOR_FIRST = 0.6e-9             # first reference edge: the pfd's flops re-arm after en rises
@@ -487,6 +524,7 @@ def main():
         import noise as noise_decks
         tasks.append(("noise", lambda: noise_decks.measure(ctx, blocks)))
     tasks += [("pump", lambda: measure_pump(ctx)),
+              ("pump_curve", lambda: measure_pump_curve(ctx)),
               ("detector", lambda: measure_detector(ctx))]
     tasks += [("sampler_n%d" % n, lambda n=n: measure_sampler(ctx, lock, (n,))[n])
               for n in SAMPLER_RATIOS]
@@ -494,6 +532,7 @@ def main():
               for n in DELTA_RATIOS]
     done = side_by_side(tasks, max(BLOCK_JOBS, benchlib.workers()))
     blocks["gm_s"] = done["pump"]
+    blocks["pump_curve"] = done["pump_curve"]
     blocks["detector"] = done["detector"]
     blocks["sampler"] = {n: done["sampler_n%d" % n] for n in SAMPLER_RATIOS}
     blocks["delta"] = {n: done["delta_n%d" % n] for n in DELTA_RATIOS}
@@ -522,6 +561,7 @@ def main():
         print("lock_window_%s_ps = %.2f" % (side, detector[side]["window_s"] * 1e12))
     for c, g in enumerate(blocks["gm_s"]):
         print("gm_code%02d_us = %.4f" % (c, g * 1e6))
+    print_pump_curve(blocks["pump_curve"], blocks["gm_s"])
     for n, p in blocks["lock"].items():
         kpd = trim.kpd_at(blocks["sampler"], n)
         print("band_n%d = %d" % (n, p["band"]))

@@ -1,21 +1,25 @@
 #!/usr/bin/env python3
 """putbackpll pump bench: the transconductance pump and the helper's leakage, at one corner.
 
-Run by signoff as a command bench, or imported by the model bench (gm_per_code). Every deck holds
-the bias block, refbuf driven from a 250 MHz source through its source resistance with finite
-edges, and pump instances, one a code, each with its output held by its own source. Pair A of
-every pump sees ck and ckb as refbuf drives them into one pump. Held inputs come from ideal
-sources at the sampler's common level, and each p input tracks a 6 GHz wave while its clock is
-low, as the sampler's tap does. The figures are mean currents over whole reference periods.
+Run by signoff as a command bench (main: static decks only), or imported by the model bench
+(gm_per_code, pump_curve). The static decks hold pump instances at their operating point, pair A
+held on (ck high) or pair B, the held inputs from ideal sources about vdd/2, out held by a source,
+and an ideal copy of the bias block's current into ib. The transient decks hold the bias block,
+refbuf driven from a 250 MHz source through its source resistance with finite edges, and pump
+instances, one a code; each p input tracks a 6 GHz wave while its clock is low, as the sampler's
+tap does, and the figures are mean currents over whole reference periods.
 
     gm_per_code(ctx, vout)       16 Gm values in S, from held differences of both signs
+    static_gm(ctx, code, vout, temp)  Gm at a code from static decks, at any temperature
     offset_current(ctx, vout)    current into out at zero held difference, code 8, in A
     helper_leak(ctx, vout)       current into out from the pfd with en = 0, in A
     helper_charges(ctx, vout)    the helper's charge a cycle against fb's offset from refd, en = 1
     mismatch_offsets(ctx, vout)  each seed's offset with A's pair on and with B's, static decks
     device_sensitivity(ctx, vout)  each device's share of the offset, one device at +1 sigma
+    pump_curve(ctx)              the mean current against the held difference out to the rails
 
-With --sensitivity it prints each device's share and the sigma that the shares predict.
+With --sensitivity it prints each device's share and the sigma that the shares predict, and with
+--transient it runs every code, the offset, the power down and the helper in transient decks.
 """
 import os
 import sys
@@ -97,6 +101,99 @@ def span(gm):
     gm = np.asarray(gm, dtype=float)
     step_ratios(gm)
     return float(gm[-1] / gm[0])
+
+
+CURVE_DIP = 0.02            # largest fall of a curve between two held differences, of its largest
+CURVE_RATIO_DV = 0.05       # held difference at which the curve's ratio to its slope is printed
+CURVE_SHARE = 0.9           # share of the end current that counts as saturated
+
+
+def _curve_input(name, dv, current):
+    """DV and CURRENT as checked arrays, and the index of the zero held difference."""
+    dv = np.asarray(dv, dtype=float)
+    current = np.asarray(current, dtype=float)
+    _finite(name, dv, current)
+    if dv.ndim != 1 or dv.shape != current.shape:
+        raise ValueError("%s: held differences and currents differ in shape" % name)
+    if np.any(np.diff(dv) <= 0):
+        raise ValueError("%s: held differences not rising" % name)
+    zero = np.nonzero(dv == 0)[0]
+    if zero.size != 1 or zero[0] < 2 or zero[0] > dv.size - 3:
+        raise ValueError("%s: need a zero held difference and two of each sign" % name)
+    return dv, current, int(zero[0])
+
+
+def slope_at_zero(dv, current):
+    """Gm at zero held difference in S: the slope between the two points either side of zero,
+    which cancels the offset as gm_from_pair does."""
+    dv, current, k = _curve_input("slope_at_zero", dv, current)
+    return float((current[k + 1] - current[k - 1]) / (dv[k + 1] - dv[k - 1]))
+
+
+def pump_shape(dv, current, dip=CURVE_DIP):
+    """The pump's large-signal shape from its mean current CURRENT at held differences DV (rising,
+    zero among them): s = (I - I(0)) / Gm0 in V, Gm0 the slope at zero, so that s has a slope of
+    one there. The offset I(0) / Gm0 is taken out and returned beside it, and the asymmetry is the
+    largest |s(x) + s(-x)| over the largest |s|. Raises unless the current rises with the held
+    difference (a fall of up to DIP of its largest passes) and takes its sign.
+    Returns {"dv_v", "shape_v", "gm0_s", "offset_v", "asymmetry"}."""
+    dv, current, k = _curve_input("pump_shape", dv, current)
+    gm0 = slope_at_zero(dv, current)
+    if not gm0 > 0:
+        raise ValueError("pump_shape: slope at zero %.3g S not positive (sign swapped or pump "
+                         "dead)" % gm0)
+    shape = (current - current[k]) / gm0
+    largest = float(np.max(np.abs(shape)))
+    # Check the curve rises, within DIP
+    falls = shape[:-1] - shape[1:]
+    j = int(np.argmax(falls))
+    if falls[j] > dip * largest:
+        raise ValueError("pump_shape: the current falls by %.1f %% of its largest from %+.1f to "
+                         "%+.1f mV" % (100 * falls[j] / largest, dv[j] * 1e3, dv[j + 1] * 1e3))
+    if np.any(shape[dv > 0] <= 0) or np.any(shape[dv < 0] >= 0):
+        raise ValueError("pump_shape: current of the wrong sign for its held difference")
+    # Compare each side with the other mirrored, where both are measured
+    inside = (-dv >= dv[0]) & (-dv <= dv[-1])
+    mirrored = np.interp(-dv[inside], dv, shape)
+    asymmetry = float(np.max(np.abs(shape[inside] + mirrored)) / largest)
+    return {"dv_v": dv.tolist(), "shape_v": shape.tolist(), "gm0_s": gm0,
+            "offset_v": float(current[k] / gm0), "asymmetry": asymmetry}
+
+
+def _saturation(x, s, share):
+    """Held difference on one side (X rising from zero) where S first reaches SHARE of its end."""
+    target = share * s[-1]
+    j = int(np.nonzero(s >= target)[0][0])
+    if j == 0:
+        return float(x[0])
+    return float(x[j - 1] + (target - s[j - 1]) * (x[j] - x[j - 1]) / (s[j] - s[j - 1]))
+
+
+def curve_figures(dv, shape, at=CURVE_RATIO_DV, share=CURVE_SHARE):
+    """Figures of a shape s(dv) in V with a slope of one at zero, each side and the worst, as
+    [(name, value)]: the ratio s / dv at +-AT and at either end (1 for a linear pump, less where
+    it saturates), the end in mV, and the held difference in mV where s reaches SHARE of its end
+    value."""
+    dv, shape, k = _curve_input("curve_figures", dv, shape)
+    if not (dv[0] <= -at and at <= dv[-1] and 0 < share < 1):
+        raise ValueError("curve_figures: %.0f mV lies outside the curve" % (at * 1e3))
+    if np.any(shape[dv > 0] <= 0) or np.any(shape[dv < 0] >= 0):
+        raise ValueError("curve_figures: shape of the wrong sign for its held difference")
+    sides = {"plus": (dv[k:], shape[k:]), "minus": (-dv[k::-1], -shape[k::-1])}
+    out, ratios, ends, saturations = [], [], [], []
+    for side, (x, s) in sides.items():
+        ratio = float(np.interp(at, x, s) / at)
+        end = float(s[-1] / x[-1])
+        saturation = _saturation(x, s, share)
+        out += [("ratio_%.0fmv_%s" % (at * 1e3, side), ratio), ("ratio_end_%s" % side, end),
+                ("end_%s_mv" % side, float(x[-1] * 1e3)),
+                ("saturation_%s_mv" % side, saturation * 1e3)]
+        ratios.append(ratio)
+        ends.append(end)
+        saturations.append(saturation)
+    out += [("ratio_%.0fmv_min" % (at * 1e3), min(ratios)), ("ratio_end_min", min(ends)),
+            ("saturation_max_mv", max(saturations) * 1e3)]
+    return out
 
 
 # --- decks ---------------------------------------------------------------------------------------
@@ -374,51 +471,72 @@ def _static_analysis():
     return ".options rshunt=%s\n.tran 1p %.6e 0 1e-12" % (RSHUNT, STATIC_STOP)
 
 
-def bias_current(ctx):
-    """The bias block's current into the pump's ib, from its own static deck."""
+def _temperature(ctx, data, temp):
+    """Check that a deck ran at the temperature asked for (the corner's when TEMP is None)."""
+    want = ctx.temp if temp is None else temp
+    seen = float(data["v(tsense)"][-1])
+    if abs(seen - want) > 0.01:
+        raise spicerun.SimFailed("a static deck ran at %g C, not %g C" % (seen, want))
+
+
+def _header_extra(temp):
+    """A .temp line after the corner's header, so that the last .temp wins, or nothing."""
+    return "" if temp is None else ".temp %g" % temp
+
+
+def bias_current(ctx, temp=None):
+    """The bias block's current into the pump's ib, from its own static deck, at the corner's
+    temperature or at TEMP."""
     body = "\n".join(["Vdd vdd 0 {vdd}", "Vlo lo 0 0",
                       "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
                       "Nd_sspd ib_sspd ib_sspd 0 0 nmos_rvt l=40n nfin=2",
                       "Nd_vco ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=2",
                       "Nd_pfd ib_pfd ib_pfd 0 0 nmos_rvt l=40n nfin=2",
                       "Vib_cp ib_cp ibd_cp 0",
-                      "Nd_cp ibd_cp ibd_cp 0 0 nmos_rvt l=40n nfin=2"])
-    deck = ctx.deck("pump bias current", body, saves=["i(vib_cp)"], name="mismatch_bias",
-                    analysis=_static_analysis())
-    data = ctx.run("mismatch_bias", deck, STATIC_STOP)
+                      "Nd_cp ibd_cp ibd_cp 0 0 nmos_rvt l=40n nfin=2",
+                      "Btemp tsense 0 V=temper"])
+    name = "mismatch_bias" if temp is None else "bias_%+04.0f" % temp
+    deck = ctx.deck("pump bias current", body, saves=["i(vib_cp)", "v(tsense)"], name=name,
+                    analysis=_static_analysis(), header_extra=_header_extra(temp))
+    data = ctx.run(name, deck, STATIC_STOP)
+    _temperature(ctx, data, temp)
     return float(_vector(data, "vib_cp")[-1])
 
 
-def _static_deck(ctx, name, cells_file, members, vout, vd, ib):
-    """Operating point of MEMBERS [(cell, code, pair, signed vd)]: current into each out.
-    Every pump takes an ideal copy IB of the bias current: with the bias block in each deck,
-    its operating point moved from deck to deck and every pump's offset with it, by 3 nA."""
+def _static_deck(ctx, name, cells_file, members, vout, vd, ib, temp=None):
+    """Operating point of MEMBERS [(cell, code, pair, signed vd)]: current into each out, at the
+    corner's temperature or at TEMP. Every pump takes an ideal copy IB of the bias current: with
+    the bias block in each deck, its operating point moved from deck to deck and every pump's
+    offset with it, by 3 nA."""
     body = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
             "Vmid mid 0 %.6g" % (ctx.vdd / 2),
             "Vip ip 0 %.6g" % (ctx.vdd / 2 + vd / 2), "Vin in 0 %.6g" % (ctx.vdd / 2 - vd / 2)]
     for k, (cell, code, pair, held) in enumerate(members):
         body.append(_static_pump(k, cell, code, vout, pair, ib, held))
+    body.append("Btemp tsense 0 V=temper")
     saves = ["i(vo%d)" % k for k in range(len(members))]
-    saves += ["i(vdp%d)" % k for k in range(len(members))]
+    saves += ["i(vdp%d)" % k for k in range(len(members))] + ["v(tsense)"]
     deck = ctx.deck("pump mismatch %s" % name, "\n".join(body), saves=saves, name=name,
-                    netlist=cells_file, analysis=_static_analysis())
+                    netlist=cells_file, analysis=_static_analysis(),
+                    header_extra=_header_extra(temp))
     data = ctx.run(name, deck, STATIC_STOP)
+    _temperature(ctx, data, temp)
     return (np.array([_vector(data, "vo%d" % k)[-1] for k in range(len(members))]),
             np.array([-_vector(data, "vdp%d" % k)[-1] for k in range(len(members))]))
 
 
-def _static_split(ctx, name, cells_file, members, vout, vd, ib):
+def _static_split(ctx, name, cells_file, members, vout, vd, ib, temp=None):
     """_static_deck, split in halves down to single pumps when an operating point fails: at ff
     and -40 C a deck of ten pumps found none on either option set."""
     try:
-        return _static_deck(ctx, name, cells_file, members, vout, vd, ib)
+        return _static_deck(ctx, name, cells_file, members, vout, vd, ib, temp)
     except spicerun.SimFailed:
         if len(members) == 1:
             raise
         half = len(members) // 2
         print("note: %s found no operating point; run again in two halves" % name, flush=True)
-        first = _static_split(ctx, name + "a", cells_file, members[:half], vout, vd, ib)
-        second = _static_split(ctx, name + "b", cells_file, members[half:], vout, vd, ib)
+        first = _static_split(ctx, name + "a", cells_file, members[:half], vout, vd, ib, temp)
+        second = _static_split(ctx, name + "b", cells_file, members[half:], vout, vd, ib, temp)
         return tuple(np.concatenate(pair) for pair in zip(first, second))
 
 
@@ -503,8 +621,81 @@ def print_sensitivity(ctx):
         print("predicted_%s_sigma_mv = %.3f" % (tag, np.sqrt(np.sum(values ** 2)) / gm * 1e3))
 
 
-# --- the bench -----------------------------------------------------------------------------------
-def main():
+# --- large-signal curve --------------------------------------------------------------------------
+# The mean current into out against the held difference out to vdd/2 either way (design review
+# R35), from static decks as the mismatch decks have them: A's pair on and then B's, averaged,
+# every pump with held sources of its own and an ideal copy of the bias current.
+CURVE_STEPS = (0.005, 0.01, 0.02, 0.035, 0.05, 0.08, 0.12, 0.18, 0.25)  # V, each sign, below vdd/2
+
+
+def curve_grid(vdd):
+    """Held differences of the curve, rising: zero, and CURVE_STEPS below vdd/2 and vdd/2 of
+    each sign."""
+    steps = [s for s in CURVE_STEPS if s < vdd / 2 - 0.01] + [vdd / 2]
+    return np.array([-s for s in steps[::-1]] + [0.0] + steps)
+
+
+def _curve_pump(k, code, vout, pair, ib, vcm, vd):
+    """A pump instance with pair A (PAIR 0) or B (1) held on, its inputs at VCM +- VD/2, fed IB."""
+    g = ["hi" if b else "lo" for b in benchlib.bits(code, 4)]
+    ck, ckb = ("hi", "lo") if pair == 0 else ("lo", "hi")
+    return "\n".join([
+        "Vp%d p%d 0 %.6g" % (k, k, vcm + vd / 2),
+        "Vn%d n%d 0 %.6g" % (k, k, vcm - vd / 2),
+        "Vdp%d vdp%d 0 {vdd}" % (k, k),
+        "Iib%d vdp%d ib%d %.6e" % (k, k, k, ib),
+        "Vo%d o%d 0 %.6g" % (k, k, vout),
+        "Xcp%d p%d n%d p%d n%d %s %s %s ib%d o%d lo vdp%d 0 cp"
+        % (k, k, k, k, k, ck, ckb, " ".join(g), k, k, k),
+    ])
+
+
+def _curve_deck(ctx, name, members, code, vout, ib):
+    """Operating point of MEMBERS [(pair, held difference)] at CODE: the current into each out."""
+    body = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}"]
+    body += [_curve_pump(k, code, vout, pair, ib, ctx.vdd / 2, vd)
+             for k, (pair, vd) in enumerate(members)]
+    saves = ["i(vo%d)" % k for k in range(len(members))]
+    deck = ctx.deck("pump curve %s" % name, "\n".join(body), saves=saves, name=name,
+                    analysis=_static_analysis())
+    data = ctx.run(name, deck, STATIC_STOP)
+    return np.array([_vector(data, "vo%d" % k)[-1] for k in range(len(members))])
+
+
+def _curve_split(ctx, name, members, code, vout, ib):
+    """_curve_deck, split in halves down to single pumps when an operating point fails."""
+    try:
+        return _curve_deck(ctx, name, members, code, vout, ib)
+    except spicerun.SimFailed:
+        if len(members) == 1:
+            raise
+        half = len(members) // 2
+        print("note: %s found no operating point; run again in two halves" % name, flush=True)
+        return np.concatenate((_curve_split(ctx, name + "a", members[:half], code, vout, ib),
+                               _curve_split(ctx, name + "b", members[half:], code, vout, ib)))
+
+
+def pump_curve(ctx, vout=None, code=NOMINAL_CODE):
+    """The mean current into out held at VOUT (vdd/2 unless given) against the held difference at
+    CODE, the mean of A's pair on and B's, PUMPS_PER_DECK pumps a static deck. Returns (held
+    differences, currents, Gm at zero) in V, A and S."""
+    vout = ctx.vdd / 2 if vout is None else vout
+    dv = curve_grid(ctx.vdd)
+    ib = bias_current(ctx)
+    members = [(pair, v) for v in dv for pair in (0, 1)]
+    currents = []
+    for first in range(0, len(members), PUMPS_PER_DECK):
+        part = members[first:first + PUMPS_PER_DECK]
+        benchlib.progress("pump curve at %.3f V, code %d: held %+.0f to %+.0f mV, both pairs"
+                          % (vout, code, part[0][1] * 1e3, part[-1][1] * 1e3))
+        name = "curve%03d_%02d" % (round(vout * 1e3), first // PUMPS_PER_DECK)
+        currents += list(_curve_split(ctx, name, part, code, vout, ib))
+    current = np.array(currents).reshape(dv.size, 2).mean(axis=1)
+    return dv, current, slope_at_zero(dv, current)
+
+
+# --- the transient characterisation, by hand ------------------------------------------------------
+def characterise():
     ctx = benchlib.Context()
     lo, hi, mid = 0.18, ctx.vdd - 0.18, ctx.vdd / 2
     rfilter = FILTER_R * ctx.res_scale
@@ -576,11 +767,92 @@ def main():
     print("wall_s = %.0f" % ctx.wall())
 
 
+# --- the bench -----------------------------------------------------------------------------------
+GM_R_PLAN = 8.4e-3          # Gm x R at code 8: 1.05 uS x 8 kOhm, where the trim table centres
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+
+def gm_r_error(values, plan=GM_R_PLAN):
+    """Largest departure of the Gm x R VALUES from PLAN, in per cent."""
+    v = np.asarray(values, dtype=float)
+    _finite("gm_r_error", v)
+    if v.ndim != 1 or v.size == 0 or np.any(v <= 0):
+        raise ValueError("gm_r_error: need Gm x R values above zero (sign swapped or pump dead)")
+    return float(np.max(np.abs(v / plan - 1)) * 100)
+
+
+def static_gm(ctx, code=NOMINAL_CODE, vout=None, temp=None):
+    """Gm at CODE from static decks, the mean of A's pair on and B's, at +-VD, out at VOUT
+    (vdd/2 unless given), at the corner's temperature or at TEMP."""
+    vout = ctx.vdd / 2 if vout is None else vout
+    ib = bias_current(ctx, temp)
+    members = [("cp", code, pair, sign * VD) for sign in (1, -1) for pair in (0, 1)]
+    tag = "corner" if temp is None else "%+04.0f" % temp
+    cur, _ = _static_split(ctx, "gm%02d_%03d_%s" % (code, round(vout * 1e3), tag), ctx.netlist,
+                           members, vout, VD, ib, temp)
+    return float(np.mean(gm_from_pair(cur[:2], cur[2:], VD)))
+
+
+def main():
+    """The pump bench of the sign-off: static decks only. Gm x R at code 8 at the corner's
+    temperature and at both ends of the range, the nominal's offset at the three output levels,
+    the offset of seeds 1 to 20 and the large-signal curve."""
+    ctx = benchlib.Context()
+    lo, hi, mid = 0.18, ctx.vdd - 0.18, ctx.vdd / 2
+    rfilter = FILTER_R * ctx.res_scale
+    benchlib.progress("pump bench at %s, %.3f V, %g C" % (ctx.corner, ctx.vdd, ctx.temp))
+
+    # Gm x R at the corner's temperature and both ends, the filter's R at the corner
+    values = []
+    for temp in sorted(set((ctx.temp,) + TEMPERATURE_ENDS)):
+        own = abs(temp - ctx.temp) < 1e-9
+        benchlib.progress("Gm at code %d, %g C" % (NOMINAL_CODE, temp))
+        gm = static_gm(ctx, temp=None if own else temp)
+        tags = ["corner"] if own else []
+        tags += [("m%.0f" if temp < 0 else "p%.0f") % abs(temp)] if temp in TEMPERATURE_ENDS else []
+        for tag in tags:
+            print("gm_code08_%s_us = %.4f" % (tag, gm * 1e6))
+            print("gm_r_code08_%s = %.5f" % (tag, gm * rfilter))
+        values.append(gm * rfilter)
+    print("gm_r_error_pct = %.2f" % gm_r_error(values))
+
+    # offset of the nominal at the three output levels
+    ib = bias_current(ctx)
+    benchlib.progress("offset at %.3f, %.3f, %.3f V, both pairs" % (lo, mid, hi))
+    for tag, vout in (("lo", lo), ("mid", mid), ("hi", hi)):
+        members = [("cp", NOMINAL_CODE, pair, 0.0) for pair in (0, 1)]
+        cur, _ = _static_split(ctx, "offset_%s" % tag, ctx.netlist, members, vout, 0.0, ib)
+        print("offset_%s_na = %.3f" % (tag, np.mean(cur) * 1e9))
+
+    # offset under mismatch, each pair and their mean (the pump in use), at vdd/2
+    a, b, gm_static = mismatch_offsets(ctx, mid)
+    print("mismatch_seeds = %d" % len(a))
+    print("mismatch_gm_static_us = %.4f" % (gm_static * 1e6))
+    for tag, v in (("a", a), ("b", b), ("ab", (a + b) / 2)):
+        mean, sigma = mismatch_spread(v)
+        print("mismatch_%s_mean_mv = %.3f" % (tag, mean / gm_static * 1e3))
+        print("mismatch_%s_sigma_mv = %.3f" % (tag, sigma / gm_static * 1e3))
+
+    # the large-signal curve, for the model
+    dv, current, gm0 = pump_curve(ctx)
+    shape = pump_shape(dv, current)
+    print("curve_gm0_us = %.4f" % (gm0 * 1e6))
+    print("curve_asymmetry_pct = %.2f" % (shape["asymmetry"] * 100))
+    for name, value in curve_figures(shape["dv_v"], shape["shape_v"]):
+        print("curve_%s = %.4f" % (name, value))
+    print("wall_s = %.0f" % ctx.wall())
+
+
 if __name__ == "__main__":
     try:
         # by hand: python3 bench/pump.py --sensitivity prints each device's share of the offset
+        # python3 bench/pump.py --transient runs the pump in use at every code and the helper
         if sys.argv[1:] == ["--sensitivity"]:
             print_sensitivity(benchlib.Context())
+        elif sys.argv[1:] == ["--transient"]:
+            characterise()
+        elif sys.argv[1:]:
+            raise ValueError("usage: python3 bench/pump.py [--sensitivity | --transient]")
         else:
             main()
     except (spicerun.SimFailed, ValueError) as e:

@@ -460,10 +460,12 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        bench's repeated temperature run dropped, the faults aimed at short benches.
      - .ci/run prints each bench run's wall and core time and the total, on a clean clone.
      - CI rehearsal of 2026-12-21, 13:52 UTC (.ci/run on a clean clone of 8d64500): 2820 s of
-       wall time and 320 core-minutes in all, against 60 minutes and 360. For the three corners:
-       loop 89 (budget 60; landed about 90), offset 63 (45 with the duty cases to come; landed
-       54), vco 55 (45; landed 67, now 9 runs in place of 12), model 40 (33), delay 23 (10),
-       wireload 22 (100), divider 10, logic 1 (2), planted faults' reruns 17 (15; landed 34).
+       wall time and 320 core-minutes in all, against 60 minutes and 360. For the three corners,
+       with each bench's share from design review R33 in parentheses: loop 89 (60; landed about
+       90), offset 63 (45 with the duty cases to come; landed 54), vco 55 (30; landed 67, now 9
+       runs in place of 12), model 40 (40), delay 23 (14), wireload 22 (90), divider 10 (8),
+       logic 1 (2), planted faults' reruns 17 (25; landed 34). The pump bench (6), skewcmp (15)
+       and the flow (25) have shares too and are not in CI yet.
        The rehearsal of 12:58 UTC on 71c5a80 took 3016 s and 333 core-minutes.
        CI rehearsal of 2026-12-21, 18:31 UTC (.ci/run on a clean clone of 602fcef), with the wire rows, the independent model and the
        measured stepped parameters in CI and two whole make loop runs on two cores beside it:
@@ -474,22 +476,22 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        wireload 80, model 36, offset 26, vco 27, delay 15, divider 6, logic 1, planted faults 17.
        The core time counted here moves with the machine's load (476 against 259 for the same
        benches less two retry mends).
-     - met for the whole of CI; open for three benches over their own figure: model, delay and
-       the planted faults' reruns (signoff/pending, ci-bench-budgets)
+     - met for the whole of CI; open for the delay bench, 15 core-minutes at 21:25 UTC against
+       its share of 14 (signoff/pending, ci-bench-budgets)
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
        second circuit fault waited for static_phase.
      - medium
      - The model fault aims at jitter, judged at ss alone. The second circuit fault is planted on
        the divider bench, whose row passes.
-     - Both circuit faults and the logic fault caught in CI, their reruns within 15
-       core-minutes.
+     - Both circuit faults and the logic fault caught in CI, their reruns within their share of
+       CI, 25 core-minutes since design review R33 (15 before it).
      - CI rehearsal of 2026-12-21, 13:52 UTC: the three faults caught, their reruns 17
        core-minutes (model bench at ss 8, divider bench at three corners 8, logic bench 1).
        Model bench at ss on a copy with the C2 fault (development run of 2026-12-21): phase margin
        17.44°, bandwidth 3.90 to 4.53 MHz, jitter 6.30 ps against 4 ps. Divider bench at tt on a
        copy with the reset fault: 10 of 10 runs fail.
-     - met (faults), open (their rerun budget)
+     - met
    * - R27
      - The static phase budget converted at N = 24's slope and left the refbuf, bias and duty
        terms out, so \|mean\| + 3σ came to 3.9 ps before the duty residual.
@@ -505,9 +507,13 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        the window's 0.734.
      - medium
      - Gm · R within ±5 % over corners and temperature by design.
-     - The pump bench's Gm · R at tt, ss and ff and both temperature extremes.
-     - not yet run
-     - open
+     - The pump bench's Gm · R at code 8 at tt, ss and ff and both temperature extremes, the
+       row pump_gm_r of the project's own configuration.
+     - Schematic, static decks, ``signoff sim signoff/putbackpll.toml pump`` at tt, ss and ff
+       (development runs of 2026-12-22): Gm · R 8.26 / 8.37 / 8.48e-3 at -40 / 25 / 125 C at tt,
+       8.32 / 8.35e-3 at -40 / 125 C at ss, 8.25 / 8.57e-3 at -40 / 125 C at ff; the largest
+       departure from 8.4e-3 is 1.67 / 0.91 / 1.97 %.
+     - met for the pump in use
    * - R29
      - The first repair order held the start-up repairs, every net loaded, the wire rows, the
        model comparison and two whole ``make loop`` runs in one order.
@@ -518,3 +524,84 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
      - The divider and the CI cuts are this landing; every net loaded and the model comparison
        come next.
      - met
+
+Review of the nets-and-model stage
+----------------------------------
+
+Findings R30 to R33 and R38 come from the review of the nets-and-model stage, and R34 to R37 from
+the review of its plan. R31 and R36 belong to the sampler's issue, R37 to the release and R38 to
+the issue of the flow and the small machine, and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 20 16 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - R30
+     - The pump's first stage runs at 0.33 V of I/Gm, so every copy's current error of 1 % is
+       3.3 mV at the input, and the pump's offset is far over the 3.2 mV of the static phase
+       budget.
+     - high
+     - A first stage with little or no degeneration, the pair's own fins, copies at low gm/Id.
+     - The pump bench's offset sigma over seeds 1 to 20 (static decks, the mean of A and B), the
+       row pump_offset; the offset bench's static_phase.
+     - Schematic, the pump in use (development runs of 2026-12-22): 50.4 / 40.9 / 57.2 mV at
+       tt / ss / ff against 3.2 mV. Attempt 1 of 3 (doc/notes/cp-offset-undegenerated-pair.md,
+       not adopted): 4.1 mV at tt, but its output current took 2.65 ns to follow a step where
+       the pump in use takes 0.24 ns, and its Gm · R fell 25 % at 125 C.
+     - open
+   * - R31
+     - The pump's gate load on the tracking hold node delays p's sample and moves the zero.
+     - medium
+     - The switch, the hold capacitor and the pair's gate sized together.
+     - The offset bench's nominal deck at tt, ss and ff.
+     - not yet run
+     - open
+   * - R32
+     - A loss of lock or an error set in the cycle that clears its flag left no trace.
+     - medium
+     - The hardware set wins over the STATUS clear (rtl/registers.sv and the model's copy of
+       the logic).
+     - The logic bench's case sticky_set_in_clear_cycle: an error and a loss of lock each set on
+       the edge of a STATUS clear.
+     - RTL bench in Icarus (``python3 bench/logic.py``, 2026-12-22): 50 cases, no failure; the
+       RTL as it stood fails the case from cycle 1492.
+     - met
+   * - R33
+     - Three benches ran over their shares of the CI budget while others kept room.
+     - low
+     - Shares moved within 360 core-minutes: vco 30, offset 45, model 40, loop 60, wireload 90,
+       pump 6, skewcmp 15, delay 14, divider 8, flow 25, logic 2, faults 25.
+     - .ci/run's core-minute lines on a clean clone (signoff/pending, ci-bench-budgets).
+     - See R25.
+     - open for the delay bench
+   * - R34
+     - A multiplier holds gm · Rb only for devices of its own kind and density, and the pump's
+       pair is neither the shared core's kind nor its density.
+     - medium
+     - The pump's current from a multiplier of its own pair's kind and density.
+     - The pump bench's Gm · R at every corner and both temperature extremes (see R28).
+     - The pump in use takes its Gm from the 65 kOhm between its pair's sources, so Gm · R holds
+       within 1.97 % (R28). For an undegenerated pair, a multiplier of slvt devices lost 1/R at
+       125 C (its diodes sat at 35 mV), and one of lvt devices at the pair's 10 nA a fin held
+       n · Ut · ln 4 within 3 % at every corner (attempt 1, not adopted).
+     - met for the pump in use; open for an undegenerated pair
+   * - R35
+     - A pump without degeneration saturates near 35 mV, so the helper's hand-over and relock
+       pull in with a fifth of the current, which a linear Gm in the model hides.
+     - high
+     - The pump's measured current against the held difference in the model, and a coarse path
+       where relock or cold start fail.
+     - The model bench measures the curve from -vdd/2 to +vdd/2 at the corner (static decks,
+       bench/pump.py pump_curve) and the stepped model runs on it; relock and cold_start.
+     - Model, committed blocks of the CI rehearsal of 2026-12-21 with the pump in use's curve
+       (development runs of 2026-12-22): relock 768 / 944 / 628 ns and cold start 7.17 / 7.26 /
+       7.06 µs at tt / ss / ff, where the linear pump gave 768 / 940 / 628 ns. A tanh stand-in
+       that saturates at 67 mV relocks in 1008 ns at ss.
+     - met for the pump in use; open for an undegenerated pair

@@ -188,6 +188,12 @@ class Logic:
             addr, data = int(inputs["addr"]) & 15, int(inputs["wdata"]) & 255
             restart, manual, clear_bits = self.write(old, new, addr, data)
 
+        # Clear the sticky flags ahead of the sequence's step, so that a set wins
+        if clear_bits & 0x20:
+            new.lol = 0
+        if clear_bits & 0x40:
+            new.err = 0
+
         # Restart on a new N, then standby, then the state's own step
         request = old.sleep_s2 | old.standby
         if restart:
@@ -203,13 +209,9 @@ class Logic:
         else:
             self.advance(old, new)
 
-        # Let manual codes and status clears win over the sequence
+        # Let manual codes win over the sequence
         if manual is not None:
             setattr(new, manual[0], manual[1])
-        if clear_bits & 0x20:
-            new.lol = 0
-        if clear_bits & 0x40:
-            new.err = 0
 
     def read(self, r, addr):
         value = {

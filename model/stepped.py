@@ -1,4 +1,5 @@
 """Reference-stepped mode of the loop."""
+import bisect
 import copy
 import math
 
@@ -35,6 +36,7 @@ EDGE_MARGIN_V = 0.02            # lock vctl this far inside the usable range for
 START_PHASES = 16               # ring phases at the divider's release (R1)
 GRID = 1e-3                     # V, step of the ring's frequency tables
 CHARACTERISTIC_POINTS = 512     # samples of the sampler's characteristic over one ring period
+SHAPE_SLOPE_TOLERANCE = 0.05    # a pump curve's slope at zero may miss one by this share
 
 
 def parameter(name):
@@ -103,6 +105,7 @@ def check_blocks(blocks):
         raise ValueError("blocks: %s missing or garbled" % e) from None
     detector(blocks)
     deltas(blocks)
+    PumpShape(blocks)
     return blocks
 
 
@@ -198,6 +201,63 @@ class Characteristic:
         return (1 - w) * self.values[i] + w * self.values[(i + 1) % CHARACTERISTIC_POINTS]
 
 
+class PumpShape:
+    """The pump's current over its small-signal Gm against the held difference, s(held) in V, from
+    blocks["pump_curve"] (design review R35): linear between the measured held differences and
+    held at the end values beyond them. It has a slope of one at zero, so each code's Gm scales
+    it and the small-signal loop keeps that Gm. The curve is measured with out at vdd / 2; the
+    compliance near the rails is Analog.clip's. A curve marked linear (linear_pump) gives
+    s(held) = held, the model before R35."""
+
+    def __init__(self, blocks):
+        curve = blocks.get("pump_curve")
+        if curve is None:
+            raise ValueError("blocks: the pump's large-signal curve (pump_curve) is not measured "
+                             "(the model bench measures it at the corner); take "
+                             "stepped.linear_pump(blocks) to run a linear pump on purpose")
+        try:
+            self.linear = curve.get("linear") is True
+            if self.linear:
+                return
+            self.dv = [float(x) for x in curve["dv_v"]]
+            self.s = [float(x) for x in curve["shape_v"]]
+        except (AttributeError, KeyError, TypeError, ValueError) as e:
+            raise ValueError("blocks: pump_curve missing or garbled: %s" % e) from None
+        if len(self.dv) != len(self.s) or len(self.dv) < 3:
+            raise ValueError("blocks: pump_curve needs three or more points, one shape a point")
+        if not all(math.isfinite(x) for x in self.dv + self.s):
+            raise ValueError("blocks: pump_curve is not finite")
+        if any(b <= a for a, b in zip(self.dv, self.dv[1:])):
+            raise ValueError("blocks: pump_curve's held differences are not rising")
+        if not self.dv[0] < 0 < self.dv[-1]:
+            raise ValueError("blocks: pump_curve does not take both signs of held difference")
+        # Check the curve is normalised: a slope of one through zero (a sign or scale error fails)
+        slope = (self(1e-3) - self(-1e-3)) / 2e-3
+        if abs(slope - 1) > SHAPE_SLOPE_TOLERANCE or abs(self(0.0)) > 1e-3:
+            raise ValueError("blocks: pump_curve's slope at zero is %.3g, not one (a current in "
+                             "A, or a sign swapped?)" % slope)
+
+    def __call__(self, held):
+        """s(HELD) in V."""
+        if self.linear:
+            return held
+        dv, s = self.dv, self.s
+        if held <= dv[0]:
+            return s[0]
+        if held >= dv[-1]:
+            return s[-1]
+        i = bisect.bisect_right(dv, held) - 1
+        return s[i] + (held - dv[i]) * (s[i + 1] - s[i]) / (dv[i + 1] - dv[i])
+
+
+def linear_pump(blocks):
+    """A copy of BLOCKS whose pump is linear, s(held) = held: the model before design review R35,
+    for comparison with the measured curve."""
+    out = dict(blocks)
+    out["pump_curve"] = {"linear": True, "generated_by": "model/stepped.py linear_pump"}
+    return out
+
+
 # --- The divider ---------------------------------------------------------------------------------
 
 DIVN_FLOPS = 7
@@ -290,6 +350,7 @@ class Analog:
         f = blocks["filter"]
         self.r, self.c1, self.c2 = f["r_ohm"], f["c1_f"], f["c2_f"]
         self.gm = list(blocks["gm_s"])
+        self.shape = PumpShape(blocks)
         self.ring = Ring(blocks, kvco_scale)
         self.characteristics = {n: Characteristic(blocks, n) for n in RATIOS}
         self.rng = np.random.default_rng(seed)
@@ -428,6 +489,9 @@ class Analog:
         gm = self.gm[out["g"]]
         held_a = characteristic.held(self.theta) if sampling else 0.0
         held_b = 0.0
+        # Take each pair's current from the pump's large-signal shape
+        pumped_a = self.shape(held_a)
+        pumped_b = 0.0
         b_time = start + T_REF / 2 + self.duty_skew + (out["d"] - 128) * self.trim_step
         refd = start + self.refd_delay
         levels = [(out["pre_lo"], 0.30), (out["pre_mid"], 0.50), (out["pre_hi"], 0.70)]
@@ -441,7 +505,7 @@ class Analog:
             current = 0.0
             if preset is None:
                 if sampling:
-                    current += gm * (held_a if t < b_time else held_b * out["ben"])
+                    current += gm * (pumped_a if t < b_time else pumped_b * out["ben"])
                 if self.up is not None and t >= self.up + self.dead_zone_up:
                     current += self.helper_up
                 if self.down is not None and t >= self.down + self.dead_zone_down:
@@ -488,6 +552,7 @@ class Analog:
             if sampling and not b_done and t >= b_time:
                 b_done = True
                 held_b = characteristic.held(self.theta)
+                pumped_b = self.shape(held_b)
             for a in [a for a in self.pending if a <= t]:
                 self.pending.remove(a)
                 if a < start:

@@ -59,7 +59,7 @@ module registers (
   // Clear the sticky flags by a status write of bits 5 and 6 alone
   assign status_clear = we && addr == STATUS && !refused;
 
-  // Hold the control bits and sticky flags, a status clear winning over a set
+  // Hold the control bits and sticky flags, a set winning over a status clear
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       n       <= 5'd24;
@@ -69,10 +69,10 @@ module registers (
     end else begin
       if (n_write) n <= wdata[4:0];
       if (we && addr == CTRL && !refused) standby <= wdata[0];
-      if (status_clear && wdata[5]) lol <= 1'b0;
-      else if (lol_set)             lol <= 1'b1;
-      if (status_clear && wdata[6]) err <= 1'b0;
-      else if (err_set || refused)  err <= 1'b1;
+      if (lol_set)                       lol <= 1'b1;
+      else if (status_clear && wdata[5]) lol <= 1'b0;
+      if (err_set || refused)            err <= 1'b1;
+      else if (status_clear && wdata[6]) err <= 1'b0;
     end
   end
 

@@ -98,3 +98,47 @@ def test_mismatch_spread_garbled_fails(values):
     """One seed, none, or a NaN raise."""
     with pytest.raises(ValueError):
         pump.mismatch_spread(values)
+
+
+def test_gm_r_error_worst_of_both_sides():
+    """The largest departure from 8.4e-3 in per cent, whichever side and order it falls on."""
+    assert pump.gm_r_error([8.4e-3, 8.82e-3, 8.19e-3]) == pytest.approx(5.0, rel=1e-9)
+    assert pump.gm_r_error([7.56e-3, 8.4e-3]) == pytest.approx(10.0, rel=1e-9)
+    assert pump.gm_r_error([8.4e-3, 7.56e-3]) == pytest.approx(10.0, rel=1e-9)
+    # a Gm x R at half the plan is 50 %, not 100 % or 200 %
+    assert pump.gm_r_error([4.2e-3]) == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[], [8.4e-3, -8.4e-3], [0.0], [np.nan], [[8.4e-3]]])
+def test_gm_r_error_garbled_fails(values):
+    """No value, a swapped sign, a dead pump, a NaN or a table in place of a list raise."""
+    with pytest.raises(ValueError):
+        pump.gm_r_error(values)
+
+
+class TemperatureContext:
+    """What bias_current asks of a bench context; its decks report TEMP_SEEN."""
+
+    def __init__(self, temp, seen):
+        self.temp, self.seen, self.extra = temp, seen, []
+
+    def deck(self, title, body, header_extra="", **kw):
+        self.extra.append(header_extra)
+        return body
+
+    def run(self, name, deck, tstop):
+        return {"i(vib_cp)": np.array([1e-5, 1e-5]), "v(tsense)": np.array([self.seen, self.seen])}
+
+
+def test_bias_current_at_a_temperature():
+    """A deck at 125 C carries its own .temp line after the header and reads the bias there."""
+    ctx = TemperatureContext(25.0, 125.0)
+    assert pump.bias_current(ctx, 125.0) == pytest.approx(1e-5)
+    assert ctx.extra == [".temp 125"]
+
+
+@pytest.mark.parametrize("temp, seen", [(None, 125.0), (-40.0, 25.0), (125.0, -40.0)])
+def test_bias_current_at_the_wrong_temperature_fails(temp, seen):
+    """A deck that ran at another temperature than asked for fails."""
+    with pytest.raises(pump.spicerun.SimFailed):
+        pump.bias_current(TemperatureContext(25.0, seen), temp)
