@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """putbackpll pump bench: the transconductance pump and the helper's leakage, at one corner.
 
-Run by signoff as a command bench (main: static decks only), or imported by the model bench
+Run by signoff as a command bench (main: static decks and one step), or imported by the model bench
 (gm_per_code, pump_curve). The static decks hold pump instances at their operating point, pair A
 held on (ck high) or pair B, the held inputs from ideal sources about vdd/2, out held by a source,
 and an ideal copy of the bias block's current into ib. The transient decks hold the bias block,
@@ -17,6 +17,7 @@ tap does, and the figures are mean currents over whole reference periods.
     mismatch_offsets(ctx, vout)  each seed's offset with A's pair on and with B's, static decks
     device_sensitivity(ctx, vout)  each device's share of the offset, one device at +1 sigma
     pump_curve(ctx)              the mean current against the held difference out to the rails
+    step_response(ctx)           the lag of the output current after a step of the held difference
 
 With --sensitivity it prints each device's share and the sigma that the shares predict, and with
 --transient it runs every code, the offset, the power down and the helper in transient decks.
@@ -194,6 +195,31 @@ def curve_figures(dv, shape, at=CURVE_RATIO_DV, share=CURVE_SHARE):
     out += [("ratio_%.0fmv_min" % (at * 1e3), min(ratios)), ("ratio_end_min", min(ends)),
             ("saturation_max_mv", max(saturations) * 1e3)]
     return out
+
+
+def step_delay(t, current, t_step):
+    """Mean delay and 63 % time in s of a step response CURRENT(t) whose input stepped at T_STEP:
+    the mean delay is the integral of (1 - f) after the step, f the response normalised from its
+    mean before the step (0) to its last tenth (1), which is the lag that the response adds to a
+    loop at frequencies well below its poles; the 63 % time is the last time f is below 0.632."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(current, dtype=float)
+    _finite("step_delay", t, i)
+    if t.shape != i.shape or t.ndim != 1 or np.any(np.diff(t) < 0):
+        raise ValueError("step_delay: time and current differ in shape or time falls")
+    before = (t < t_step) & (t >= t_step / 2)
+    tail = t >= t[-1] - (t[-1] - t_step) / 10
+    if not (t[0] < t_step < t[-1]) or before.sum() < 2 or tail.sum() < 2:
+        raise ValueError("step_delay: the step lies outside the data")
+    i0, i1 = float(np.mean(i[before])), float(np.mean(i[tail]))
+    if i1 - i0 <= 0:
+        raise ValueError("step_delay: the response does not rise (sign swapped or pump dead)")
+    f = (i - i0) / (i1 - i0)
+    after = t >= t_step
+    mean = float(np.trapezoid(1 - f[after], t[after]))
+    below = np.nonzero((f < 0.632) & after)[0]
+    t63 = float(t[below[-1]] - t_step) if below.size else 0.0
+    return mean, t63
 
 
 # --- decks ---------------------------------------------------------------------------------------
@@ -694,6 +720,34 @@ def pump_curve(ctx, vout=None, code=NOMINAL_CODE):
     return dv, current, slope_at_zero(dv, current)
 
 
+# --- step response --------------------------------------------------------------------------------
+STEP_AT = 1e-9              # the held difference steps here
+STEP_STOP = 16e-9           # long enough for the slowest candidate pump to settle within 1 %
+STEP_VD = 0.005             # held difference before (-) and after (+) the step
+
+
+def step_response(ctx, code=NOMINAL_CODE, vout=None):
+    """The pump's current into out held at VOUT (vdd/2 unless given) after its held difference
+    steps from -STEP_VD to +STEP_VD, pair A held on and an ideal copy of the bias current in ib.
+    Returns (mean delay, 63 % time) in s (step_delay)."""
+    vout = ctx.vdd / 2 if vout is None else vout
+    ib = bias_current(ctx)
+    g = ["hi" if b else "lo" for b in benchlib.bits(code, 4)]
+    low, high = ctx.vdd / 2 - STEP_VD / 2, ctx.vdd / 2 + STEP_VD / 2
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+        "Vip ip 0 PWL(0 %.6g %.6e %.6g %.6e %.6g)" % (low, STEP_AT, low, STEP_AT + 1e-12, high),
+        "Vin in 0 %.6g" % (ctx.vdd / 2 - STEP_VD / 2),
+        "Iib vdd ib %.6e" % ib, "Vo o 0 %.6g" % vout,
+        "Xcp ip in ip in hi lo %s ib o lo vdd 0 cp" % " ".join(g)])
+    name = "step%02d" % code
+    deck = ctx.deck("pump step", body, saves=["i(vo)"], name=name,
+                    analysis=".options rshunt=%s\n.tran 2p %.6e 0 5e-12" % (RSHUNT, STEP_STOP))
+    benchlib.progress("%s: held difference stepped by %.0f mV at code %d" % (name, STEP_VD * 2e3, code))
+    data = ctx.run(name, deck, STEP_STOP)
+    return step_delay(data["time"], _vector(data, "vo"), STEP_AT)
+
+
 # --- the transient characterisation, by hand ------------------------------------------------------
 def characterise():
     ctx = benchlib.Context()
@@ -794,9 +848,10 @@ def static_gm(ctx, code=NOMINAL_CODE, vout=None, temp=None):
 
 
 def main():
-    """The pump bench of the sign-off: static decks only. Gm x R at code 8 at the corner's
-    temperature and at both ends of the range, the nominal's offset at the three output levels,
-    the offset of seeds 1 to 20 and the large-signal curve."""
+    """The pump bench of the sign-off: Gm x R at code 8 at the corner's temperature and at both
+    ends of the range, the lag after a step of the held difference, the nominal's offset at the
+    three output levels, the offset of seeds 1 to 20 and the large-signal curve. Every deck but
+    the step's is static."""
     ctx = benchlib.Context()
     lo, hi, mid = 0.18, ctx.vdd - 0.18, ctx.vdd / 2
     rfilter = FILTER_R * ctx.res_scale
@@ -815,6 +870,11 @@ def main():
             print("gm_r_code08_%s = %.5f" % (tag, gm * rfilter))
         values.append(gm * rfilter)
     print("gm_r_error_pct = %.2f" % gm_r_error(values))
+
+    # the lag of the pump's output current after a step of the held difference
+    delay, t63 = step_response(ctx)
+    print("step_delay_ns = %.3f" % (delay * 1e9))
+    print("step_t63_ns = %.3f" % (t63 * 1e9))
 
     # offset of the nominal at the three output levels
     ib = bias_current(ctx)

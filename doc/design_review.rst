@@ -554,7 +554,11 @@ the issue of the flow and the small machine, and stay open here.
      - Schematic, the pump in use (development runs of 2026-12-22): 50.4 / 40.9 / 57.2 mV at
        tt / ss / ff against 3.2 mV. Attempt 1 of 3 (doc/notes/cp-offset-undegenerated-pair.md,
        not adopted): 4.1 mV at tt, but its output current took 2.65 ns to follow a step where
-       the pump in use takes 0.24 ns, and its Gm · R fell 25 % at 125 C.
+       the pump in use takes 0.23 ns, and its Gm · R fell 25 % at 125 C. Attempt 2 of 3
+       (doc/notes/cp-offset-lvt-pair-rvt-mirrors.md, not adopted): 2.92 / 2.97 / 2.97 mV at
+       tt / ss / ff on static decks, with a lag of 3.2 to 3.9 ns and a saturated current of
+       about 50 nA, which the filter, the model and a coarse path must take before it can go
+       into the loop.
      - open
    * - R31
      - The pump's gate load on the tracking hold node delays p's sample and moves the zero.
@@ -590,7 +594,8 @@ the issue of the flow and the small machine, and stay open here.
      - The pump in use takes its Gm from the 65 kOhm between its pair's sources, so Gm · R holds
        within 1.97 % (R28). For an undegenerated pair, a multiplier of slvt devices lost 1/R at
        125 C (its diodes sat at 35 mV), and one of lvt devices at the pair's 10 nA a fin held
-       n · Ut · ln 4 within 3 % at every corner (attempt 1, not adopted).
+       n · Ut · ln 4 within 3 % at every corner. With it, attempt 2's lvt pair held Gm · R within
+       ±4.2 % of its centre at every corner and both temperature extremes (not adopted).
      - met for the pump in use; open for an undegenerated pair
    * - R35
      - A pump without degeneration saturates near 35 mV, so the helper's hand-over and relock
@@ -603,5 +608,6 @@ the issue of the flow and the small machine, and stay open here.
      - Model, committed blocks of the CI rehearsal of 2026-12-21 with the pump in use's curve
        (development runs of 2026-12-22): relock 768 / 944 / 628 ns and cold start 7.17 / 7.26 /
        7.06 µs at tt / ss / ff, where the linear pump gave 768 / 940 / 628 ns. A tanh stand-in
-       that saturates at 67 mV relocks in 1008 ns at ss.
+       that saturates at 67 mV relocks in 1008 ns at ss; attempt 2's pump saturates at about
+       50 nA.
      - met for the pump in use; open for an undegenerated pair

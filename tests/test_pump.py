@@ -142,3 +142,36 @@ def test_bias_current_at_the_wrong_temperature_fails(temp, seen):
     """A deck that ran at another temperature than asked for fails."""
     with pytest.raises(pump.spicerun.SimFailed):
         pump.bias_current(TemperatureContext(25.0, seen), temp)
+
+
+def test_step_delay_first_order():
+    """A first-order response of 1 ns after a step at 2 ns: mean delay and 63 % time both 1 ns."""
+    t = np.linspace(0, 20e-9, 20001)
+    i = np.where(t < 2e-9, -5e-9, -5e-9 + 10e-9 * (1 - np.exp(-(t - 2e-9) / 1e-9)))
+    mean, t63 = pump.step_delay(t, i, 2e-9)
+    assert mean == pytest.approx(1e-9, rel=0.01)
+    assert t63 == pytest.approx(1e-9, rel=0.01)
+
+
+def test_step_delay_pure_delay():
+    """A step that arrives 0.5 ns late has a mean delay of 0.5 ns, not 0 or 1 ns."""
+    t = np.linspace(0, 10e-9, 10001)
+    i = np.where(t < 1.5e-9, 0.0, 3e-9)
+    mean, _ = pump.step_delay(t, i, 1e-9)
+    assert mean == pytest.approx(0.5e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["falling", "outside", "nan", "shape"])
+def test_step_delay_garbled_fails(case):
+    """A response that falls, a step outside the data, a NaN or unequal arrays raise."""
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where(t < 1e-9, 0.0, 1e-9)
+    if case == "falling":
+        i = -i
+    if case == "nan":
+        i[500] = np.nan
+    step = 12e-9 if case == "outside" else 1e-9
+    if case == "shape":
+        i = i[:-1]
+    with pytest.raises(ValueError):
+        pump.step_delay(t, i, step)

@@ -267,7 +267,7 @@ that clears it stays set (design review R32), so that you never lose a loss of l
 | model (bench/model.py) | the block measurements above (the sampler with the pump on every hold), the loop filter measured from its netlist, the pfd's dead zone and helper current and the lock window from a deck of the pfd and lock detector with fb stepped, fb's offset from refd from the whole deck at N = 20 and 28, the reference path's noise, and the phase-domain model (model/) with the gain trim replayed from quantised counts and its reference-stepped mode | bw_min, bw_max, phase_margin, jitter, relock, cold_start |
 | logic (bench/logic.py), tt only | the reset test, 44 cases of the model's reference-stepped mode (cold start at every N on the three corners' fitted blocks, standby and wake, changes of N, illegal writes, a trim that cannot succeed, duty 45 and 55 %, reset in every state, a cold start and a wake from an unreset divider), one case in the same mode in which the logic sets each sticky bit in the cycle of a STATUS write that clears it, and 4 seeded random traces, replayed into the RTL in Icarus, every output compared each cycle; every trace is also checked against the divider's rules (r changes only inside div_rst, a window opens only after two cycles of reset with the ring running, the helper is enabled before the release) | logic_failures, logic_cases |
 | wireload (bench/wireload.py) | every wire load at 0.3 fF: the vco bench at the corner's own temperature, the offset bench and the loop bench's lock-only run (fit, a settling run of 248 ns with no reference step, the two ten-cycle transistor runs), side by side; each figure is printed beside its 0.15 fF value from the last clean-clone CI run (bench/wire_reference.csv, written by tools/wire_reference.py), and the output names the run of each | wire_fmin, wire_fmax, wire_band_overlap, wire_locked, wire_spur_250m, wire_spur_500m, wire_static_phase |
-| pump (bench/pump.py) | static decks of the pump at code 8: Gm x R at the corner's temperature and at -40 and 125 C, the nominal's offset at 0.18 V, vdd/2 and vdd - 0.18 V, the offset of seeds 1 to 20 (the offset bench's draws in the pump alone, A's pair and B's and their mean) and the current against the held difference out to the rails, which the model bench measures too and the stepped model runs on | pump_offset, pump_gm_r |
+| pump (bench/pump.py) | static decks of the pump at code 8: Gm x R at the corner's temperature and at -40 and 125 C, the lag of its output current after a 10 mV step of the held difference, the nominal's offset at 0.18 V, vdd/2 and vdd - 0.18 V, the offset of seeds 1 to 20 (the offset bench's draws in the pump alone, A's pair and B's and their mean) and the current against the held difference out to the rails, which the model bench measures too and the stepped model runs on | pump_offset, pump_gm_r |
 | delay (bench/delay.py) | the tap, divider, clock and replica delays at N = 20 and 28 in the whole deck, started as the sequencer starts it (div_rst held two clk cycles with the ring running, pfd_en one cycle before the release, both from clk), and the pfd's dead zone and the lock window from the helper's charge and lk against a stepped fb | r1_offset, r1_dead_zone, r1_dead_zone_margin, r1_window_margin |
 | divider (bench/divider.py) | div2 and divn on transistors, the ring's own p0 waveform on div2 and fb loaded with the pfd's, the lock detector's and the logic's gates; ten runs started by .ic in drawn states (every flop low, every flop high, the alternating pattern, seeded unused states), reset two clk cycles with the clock running and released as the sequencer releases them, r = 0 at 7 GHz and at the fastest band, r = 1 to 4 from unused states | divider_flush_failures, divider_flush_cases |
 | loop (bench/pll.py) | a behavioural ring fitted to the whole deck's ring by two open-loop runs, a settling run of a fixed 328 ns with that ring and behavioural dividers and every other block on transistors (started 3 ps early at the fitted lock point, the reference stepped 10 ps at 10.5 ns, the length from the model's table in doc/notes/loop-settling-stop.md), then ten reference cycles of the whole transistor deck started in lock, 3 ps early and 3 ps late; model_match compares the settling run with the model built from the bench's own block runs (Kpd at N = 24 with the pump at the trimmed code on every hold, Gm at that code, the fit's Kvco), and the settling run's own Kpd Gm over the model's is printed beside it | locked_tt, locked, spur_250m, spur_500m, power, model_match |
