@@ -276,6 +276,24 @@ def measure_pump_curve(ctx):
             "asymmetry": shape["asymmetry"], "generated_by": source}
 
 
+def measure_pump_lag(ctx):
+    """The pump's lag at code 8 with the output at vdd / 2: the mean delay and the 63 % time of
+    its current after a step of the held difference (pump.step_response). The model takes the
+    mean delay as the time constant of a first-order pole, the lag it adds well below the pole."""
+    import pump
+    benchlib.progress("pump: step response at code %d, %.4f V" % (pump.NOMINAL_CODE, ctx.vdd / 2))
+    try:
+        delay, t63 = pump.step_response(ctx)
+    except ValueError as e:
+        raise spicerun.SimFailed("pump step response not usable: %s" % e)
+    # A response that overshoots enough has a negative mean delay, which no pole gives
+    if not (np.isfinite(delay) and delay >= 0 and np.isfinite(t63)):
+        raise spicerun.SimFailed("pump lag %.4g s (63 %% time %.4g s) is not a first-order lag"
+                                 % (delay, t63))
+    benchlib.progress("pump: lag %.3f ns, 63 %% time %.3f ns" % (delay * 1e9, t63 * 1e9))
+    return float(delay), float(t63)
+
+
 def print_pump_curve(curve, gm_s):
     """The curve's figures as name = number lines; its Gm at zero against the code's Gm from the
     transient decks where GM_S is given."""
@@ -525,6 +543,7 @@ def main():
         tasks.append(("noise", lambda: noise_decks.measure(ctx, blocks)))
     tasks += [("pump", lambda: measure_pump(ctx)),
               ("pump_curve", lambda: measure_pump_curve(ctx)),
+              ("pump_lag", lambda: measure_pump_lag(ctx)),
               ("detector", lambda: measure_detector(ctx))]
     tasks += [("sampler_n%d" % n, lambda n=n: measure_sampler(ctx, lock, (n,))[n])
               for n in SAMPLER_RATIOS]
@@ -533,6 +552,7 @@ def main():
     done = side_by_side(tasks, max(BLOCK_JOBS, benchlib.workers()))
     blocks["gm_s"] = done["pump"]
     blocks["pump_curve"] = done["pump_curve"]
+    blocks["pump_lag_s"], blocks["pump_lag_t63_s"] = done["pump_lag"]
     blocks["detector"] = done["detector"]
     blocks["sampler"] = {n: done["sampler_n%d" % n] for n in SAMPLER_RATIOS}
     blocks["delta"] = {n: done["delta_n%d" % n] for n in DELTA_RATIOS}
@@ -562,6 +582,8 @@ def main():
     for c, g in enumerate(blocks["gm_s"]):
         print("gm_code%02d_us = %.4f" % (c, g * 1e6))
     print_pump_curve(blocks["pump_curve"], blocks["gm_s"])
+    print("pump_lag_ns = %.4f" % (blocks["pump_lag_s"] * 1e9))
+    print("pump_lag_t63_ns = %.4f" % (blocks["pump_lag_t63_s"] * 1e9))
     for n, p in blocks["lock"].items():
         kpd = trim.kpd_at(blocks["sampler"], n)
         print("band_n%d = %d" % (n, p["band"]))

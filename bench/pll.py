@@ -517,9 +517,10 @@ def settle_sensitivity(loop, params, x0, gain, t_stop=SETTLE_STOP,
 
 
 def corner_loop(loop, r, c1, c2, kpd_gm, kvco, scale):
-    """model/loop.py's Loop at a corner's Kpd Gm, Kvco (Hz/V) and R and C scale."""
+    """model/loop.py's Loop at a corner's Kpd Gm, Kvco (Hz/V) and R and C scale. The rehearsal's
+    figures hold no pump lag, so the loop has none."""
     return loop.Loop(kpd=1.0, gm=kpd_gm, r=r * scale, c1=c1 * scale, c2=c2 * scale,
-                     kvco=2 * np.pi * kvco, n=N, t_ref=TREF)
+                     kvco=2 * np.pi * kvco, n=N, t_ref=TREF, tau_cp=0.0)
 
 
 def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS,
@@ -705,9 +706,10 @@ def filter_values(netlist, res_scale, cap_scale):
     raise spicerun.SimFailed("no lf subcircuit in %s" % netlist)
 
 
-def model_compare(loop, ctx, hand, kvco, kpd_gm):
+def model_compare(loop, ctx, hand, kvco, kpd_gm, tau_cp):
     """model_error_pct: the model's response against the settling run's after the reference step,
-    both averaged over every reference period after it, as a share of the step.
+    both averaged over every reference period after it, as a share of the step. TAU_CP is the
+    pump's lag in s (model_pump_lag).
 
     The model is model/loop.py's step response used twice, as the loop is linear: the ring
     starts x0 off its settled place at the first ck edge (a step of -x0), and the reference steps
@@ -715,7 +717,7 @@ def model_compare(loop, ctx, hand, kvco, kpd_gm):
     the reference steps, so the model carries it rather than a baseline taken before the step."""
     r, c1, c2 = filter_values(ctx.netlist, ctx.res_scale, ctx.cap_scale)
     params = loop.Loop(kpd=1.0, gm=kpd_gm, r=r, c1=c1, c2=c2, kvco=2 * np.pi * kvco, n=N,
-                       t_ref=TREF)
+                       t_ref=TREF, tau_cp=tau_cp)
     ck = hand["ck"]
     stepped = ck[hand["stepped"]]
     t_s = stepped[0]
@@ -740,16 +742,29 @@ def kpd_gm_from(cycle_runs):
     return lm.gain_slope(2 * np.pi * F_TARGET * e, i)
 
 
+def model_pump_lag(ctx, code):
+    """The pump's lag in s at CODE with out held at vdd/2, as the model bench measures it: the
+    mean delay of its current after a step of the held difference (pump.step_response)."""
+    import pump
+    try:
+        lag, _ = pump.step_response(ctx, code)
+    except ValueError as e:
+        raise spicerun.SimFailed("pump step response at code %d: %s" % (code, e)) from None
+    if not (np.isfinite(lag) and lag >= 0):
+        raise spicerun.SimFailed("pump lag %r s at code %d is not a first-order lag" % (lag, code))
+    return float(lag)
+
+
 def measure_blocks(ctx, band, vctl, code):
-    """Kpd and Gm as the model bench measures them, in this bench's own runs: the sampler's
-    characteristic at N with a pump at CODE on every hold, the ring at BAND and VCTL
-    (sampler.characteristic), and Gm at CODE with out held at vdd/2 (pump.gm_of). Returns the
-    characteristic's dict and Gm in S."""
+    """Kpd, Gm and the pump's lag as the model bench measures them, in this bench's own runs: the
+    sampler's characteristic at N with a pump at CODE on every hold, the ring at BAND and VCTL
+    (sampler.characteristic), Gm at CODE with out held at vdd/2 (pump.gm_of) and the lag at CODE
+    (model_pump_lag). Returns the characteristic's dict, Gm in S and the lag in s."""
     import pump
     import sampler
     c = sampler.characteristic(ctx, N, band=band, vctl=vctl, pump_code=code)
     gm, _, _ = pump.gm_of(ctx, [(code, ctx.vdd / 2)], tag="gm_code%02d" % code)
-    return c, float(gm[0])
+    return c, float(gm[0]), model_pump_lag(ctx, code)
 
 
 def model_kpd_gm(kpd, gm):
@@ -783,7 +798,7 @@ def main_ci(ctx, lock_only=False):
         benchlib.progress("blocks: Kpd at N = %d with the pump at code %d on every hold, Gm at "
                           "code %d" % (N, code, code))
         stage = Stage("blocks")
-        sampled, gm = measure_blocks(ctx, band, v_osc, code)
+        sampled, gm, lag = measure_blocks(ctx, band, v_osc, code)
         stage.done()
         kpd = sampled["kpd_v_per_rad"]
         print("model Kpd from run sampler_n%d (sampler.characteristic: band %d, vctl %.5f V, ring "
@@ -796,6 +811,9 @@ def main_ci(ctx, lock_only=False):
         print("model_gm_us = %.4f" % (gm * 1e6))
         kpd_gm = model_kpd_gm(kpd, gm)
         print("model_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
+        print("model pump lag from run step%02d (pump.step_response: code %d, out at %.3f V)"
+              % (code, code, vdd / 2))
+        print("model_pump_lag_ns = %.4f" % (lag * 1e9))
     # 2. fit
     benchlib.progress("fit: open-loop runs of the whole deck about vctl %.4f V" % v_osc)
     stage = Stage("fit")
@@ -872,9 +890,10 @@ def main_ci(ctx, lock_only=False):
     print("model_kvco_ghz_per_v = %.4f" % (kvco / 1e9))
     print("settling run's own Kpd Gm (never used for the row) over the model's")
     print("settle_over_model_kpd_gm = %.3f" % (hand["kpd_gm"] / kpd_gm))
-    error = model_compare(loop, ctx, hand, kvco, kpd_gm)
+    error = model_compare(loop, ctx, hand, kvco, kpd_gm, lag)
     print("model_error_pct from the settling run against model/loop.py step_response, Kpd Gm "
-          "from runs sampler_n%d and gm_code%02d, Kvco from the fit" % (N, code))
+          "from runs sampler_n%d and gm_code%02d, the pump's lag from run step%02d, Kvco from "
+          "the fit" % (N, code, code))
     print("model_error_pct = %.2f" % error)
 
 
@@ -956,11 +975,12 @@ def phase_report(t, p0v, ckv, vdd, delay, folder):
     return hand, t_a, t_b, int(s["settled"])
 
 
-def whole_model_error(ctx, d, hand, kvco):
+def whole_model_error(ctx, d, hand, kvco, tau_cp):
     """model_error_pct of the whole run: model/loop.py against the ring's phase from the first
-    ck edge on, as model_compare does for the settling run. Kpd Gm is the slope of each period's
-    mean pump current against the ring phase from the reference step on, where the phase stays
-    within the detector's linear range; before it the acquisition swings far wider."""
+    ck edge on, as model_compare does for the settling run, with the pump's lag TAU_CP in s. Kpd
+    Gm is the slope of each period's mean pump current against the ring phase from the reference
+    step on, where the phase stays within the detector's linear range; before it the acquisition
+    swings far wider."""
     t, ck, e = d["time"], hand["ck"], hand["e"]
     i_k = np.array([lm.mean_over(t, d["i(v.xpll.vcp)"], ck[j], ck[j + 1])
                     for j in range(len(ck) - 1)])
@@ -969,10 +989,11 @@ def whole_model_error(ctx, d, hand, kvco):
     print("kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
     print("kvco_ghz_per_v = %.4f" % (kvco / 1e9))
     print("model_kpd_gm_ua_per_rad = %.4f" % (kpd_gm * 1e6))
-    return model_compare(model_module("loop"), ctx, hand, kvco, kpd_gm)
+    print("model_pump_lag_ns = %.4f" % (tau_cp * 1e9))
+    return model_compare(model_module("loop"), ctx, hand, kvco, kpd_gm, tau_cp)
 
 
-def whole_report(ctx, d, delay, folder, kvco):
+def whole_report(ctx, d, delay, folder, kvco, tau_cp):
     t = d["time"]
     vdd = ctx.vdd
     hand, t_a, t_b, locked = phase_report(t, d["v(p0)"], d["v(xpll.ck)"], vdd, delay, folder)
@@ -997,9 +1018,9 @@ def whole_report(ctx, d, delay, folder, kvco):
     print("fb_minus_refd_ps = %.2f" % (1e12 * np.mean(dl)))
     print("locked = %d" % locked)
     benchlib.progress("model comparison: model/loop.py step_response against the whole run")
-    error = whole_model_error(ctx, d, hand, kvco)
+    error = whole_model_error(ctx, d, hand, kvco, tau_cp)
     print("model_error_pct from the whole run against model/loop.py step_response, Kvco from the "
-          "oscillator run's curve at the run's last vctl")
+          "oscillator run's curve at the run's last vctl, the pump's lag from its step run")
     print("model_error_pct = %.2f" % error)
 
 
@@ -1037,6 +1058,8 @@ def main_whole(ctx):
     # place the reference so that refd lags fb by PHI0: the ring starts PHI0 early
     delay = (fb[0] - refd[0] + PHI0) % TREF
     print("ref_delay_ns = %.4f" % (delay * 1e9))
+    # Measure the pump's lag for the model comparison before the long run
+    tau_cp = model_pump_lag(ctx, code)
     benchlib.progress("stage 3 of 3: whole loop, %.0f ns, progress every tenth" % (T_STOP * 1e9))
     saves = ["v(p0)", "v(out)", "v(xpll.ck)", "v(fb)", "v(refd)", "v(lk)", "v(vctl)", "i(vdd)",
              "i(v.xpll.vhelp)", "i(v.xpll.vcp)"]
@@ -1045,7 +1068,7 @@ def main_whole(ctx):
     d, wall = run_with_progress(ctx, "loop", deck, T_STOP, "whole run")
     print("loop_wall_s = %.0f" % wall)
     kvco = float(np.polyval(np.polyder(curve), d["v(vctl)"][-1]))
-    whole_report(ctx, d, delay, ctx.dir, kvco)
+    whole_report(ctx, d, delay, ctx.dir, kvco, tau_cp)
 
 
 def main():

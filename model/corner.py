@@ -30,10 +30,13 @@ def static_phase_limit(path=os.path.join(ROOT, "signoff", "putbackpll.limits.tom
 
 
 def nominal_gain(blocks):
-    """The window of Kpd Gm R Kvco over every corner's R and C, and its centre, in 1/s."""
+    """The window of Kpd Gm R Kvco over every corner's R and C, and its centre, in 1/s. Only this
+    corner's pump lag is at hand, so it stands for every corner's; the trim table's generator
+    takes each corner's own."""
     design = blocks["filter_design"]
+    lag = trim.pump_lag(blocks)
     return trim.gain_window(design["rf"], design["c1"], design["c2"], 1 / trim.F_CLOCK,
-                            corner_scales())
+                            [(r, c, lag) for r, c in corner_scales()])
 
 
 def trimmed(blocks, nominal, table=None):

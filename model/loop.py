@@ -1,5 +1,5 @@
 """Phase-domain loop of the sub-sampling PLL."""
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 
 import numpy as np
 from scipy.linalg import expm
@@ -9,7 +9,9 @@ from scipy.optimize import brentq
 @dataclass
 class Loop:
     """Loop parameters in SI units: kpd in V per rad of ring phase, gm in S, r in Ohm, c1 and c2
-    in F, kvco in rad/s per V, n the ratio, t_ref the reference period in s."""
+    in F, kvco in rad/s per V, n the ratio, t_ref the reference period in s, and tau_cp the
+    pump's lag in s, the time constant of a first-order pole between the held difference and the
+    pump's current. tau_cp has no default: each caller states the lag it models, 0 for none."""
     kpd: float
     gm: float
     r: float
@@ -18,11 +20,22 @@ class Loop:
     kvco: float
     n: int = 24
     t_ref: float = 4e-9
+    tau_cp: float = field(kw_only=True)
 
     def __post_init__(self):
         for f in fields(self):
             value = getattr(self, f.name)
-            if not np.isfinite(value) or value <= 0:
+            try:
+                number = float(value)
+            except (TypeError, ValueError):
+                number = float("nan")
+            if isinstance(value, bool) or not np.isfinite(number):
+                raise ValueError("loop parameter %s = %r is not a number" % (f.name, value))
+            # Take a lag of zero as no lag; every other parameter must be positive
+            if f.name == "tau_cp":
+                if number < 0:
+                    raise ValueError("loop parameter tau_cp = %r is a negative lag" % (value,))
+            elif number <= 0:
                 raise ValueError("loop parameter %s = %r is not a positive number" % (f.name, value))
 
     @property
@@ -47,9 +60,11 @@ def filter_impedance(p, s):
 
 
 def open_loop(params, s):
-    """L(s) = Kpd Gm Z(s) Kvco / s exp(-s T_ref / 4); the hold of T_ref / 2 gives the delay."""
+    """L(s) = Kpd Gm Z(s) Kvco / s exp(-s T_ref / 4) / (1 + s tau_cp); the hold of T_ref / 2
+    gives the delay, and the pump's lag the pole at 1 / tau_cp."""
     p = as_loop(params)
-    return p.kpd * p.gm * filter_impedance(p, s) * p.kvco / s * np.exp(-s * p.t_ref / 4)
+    return (p.kpd * p.gm * filter_impedance(p, s) * p.kvco / s * np.exp(-s * p.t_ref / 4)
+            / (1 + s * p.tau_cp))
 
 
 def closed_loop(params, s):
@@ -64,10 +79,12 @@ def error_transfer(params, s):
 
 
 def open_loop_phase(params, w):
-    """Phase of L(jw) in rad, unwrapped: -pi + atan(w R C1) - atan(w tau_p) - w T_ref / 4."""
+    """Phase of L(jw) in rad, unwrapped:
+    -pi + atan(w R C1) - atan(w tau_p) - w T_ref / 4 - atan(w tau_cp)."""
     p = as_loop(params)
     tau_pole = p.r * p.c1 * p.c2 / (p.c1 + p.c2)
-    return -np.pi + np.arctan(w * p.r * p.c1) - np.arctan(w * tau_pole) - w * p.t_ref / 4
+    return (-np.pi + np.arctan(w * p.r * p.c1) - np.arctan(w * tau_pole) - w * p.t_ref / 4
+            - np.arctan(w * p.tau_cp))
 
 
 def unity_gain_frequency(params):
@@ -113,22 +130,33 @@ def peaking_db(params):
 
 def state_space(params):
     """Filter and ring as dx/dt = A x + B i, x = (vctl, v_c1, theta_out), i the pump current:
-    C2 dvctl/dt = i - (vctl - v_c1) / R, C1 dv_c1/dt = (vctl - v_c1) / R, dtheta/dt = Kvco vctl."""
+    C2 dvctl/dt = i - (vctl - v_c1) / R, C1 dv_c1/dt = (vctl - v_c1) / R, dtheta/dt = Kvco vctl.
+    With a pump lag the current is a fourth state that follows its target i through the lag,
+    x = (vctl, v_c1, theta_out, i_cp): C2 dvctl/dt = i_cp - (vctl - v_c1) / R and
+    tau_cp di_cp/dt = i - i_cp."""
     p = as_loop(params)
-    a = np.array([[-1 / (p.r * p.c2), 1 / (p.r * p.c2), 0.0],
-                  [1 / (p.r * p.c1), -1 / (p.r * p.c1), 0.0],
-                  [p.kvco, 0.0, 0.0]])
-    b = np.array([1 / p.c2, 0.0, 0.0])
+    if p.tau_cp == 0:
+        a = np.array([[-1 / (p.r * p.c2), 1 / (p.r * p.c2), 0.0],
+                      [1 / (p.r * p.c1), -1 / (p.r * p.c1), 0.0],
+                      [p.kvco, 0.0, 0.0]])
+        b = np.array([1 / p.c2, 0.0, 0.0])
+        return a, b
+    a = np.array([[-1 / (p.r * p.c2), 1 / (p.r * p.c2), 0.0, 1 / p.c2],
+                  [1 / (p.r * p.c1), -1 / (p.r * p.c1), 0.0, 0.0],
+                  [p.kvco, 0.0, 0.0, 0.0],
+                  [0.0, 0.0, 0.0, -1 / p.tau_cp]])
+    b = np.array([0.0, 0.0, 0.0, 1 / p.tau_cp])
     return a, b
 
 
 def _propagator(a, b, dt):
     """Phi = exp(A dt) and Gamma = integral of exp(A u) B du over dt, for a held input."""
-    m = np.zeros((4, 4))
-    m[:3, :3] = a * dt
-    m[:3, 3] = b * dt
+    size = a.shape[0]
+    m = np.zeros((size + 1, size + 1))
+    m[:size, :size] = a * dt
+    m[:size, size] = b * dt
     e = expm(m)
-    return e[:3, :3], e[:3, 3]
+    return e[:size, :size], e[:size, size]
 
 
 def step_response(params, t, first_sample=0.0):
@@ -136,8 +164,9 @@ def step_response(params, t, first_sample=0.0):
 
     Honours the sample-and-hold: the sampler reads the phase error e_k = 1 - theta_out(t_k) at
     t_k = first_sample + k T_ref / 2 (A and B in turn), and the pump holds i_k = Kpd Gm e_k until
-    the next sample. Between samples the state moves exactly: x(t_k + u) = Phi(u) x_k + Gamma(u) i_k.
-    Multiply by the step in any unit (a reference delayed by d seconds delays the output by d).
+    the next sample. Between samples the state moves exactly: x(t_k + u) = Phi(u) x_k + Gamma(u) i_k,
+    the pump's lagged current among the states when tau_cp is not zero. Multiply by the step in
+    any unit (a reference delayed by d seconds delays the output by d).
     """
     p = as_loop(params)
     t = np.asarray(t, dtype=float)
@@ -150,7 +179,7 @@ def step_response(params, t, first_sample=0.0):
     phi, gamma = _propagator(a, b, hold)
     out = np.zeros_like(t)
     order = np.argsort(t)
-    x = np.zeros(3)
+    x = np.zeros(a.shape[0])
     k_done = -1                         # last sample taken
     current = 0.0
     t_sample = first_sample

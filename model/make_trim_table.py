@@ -18,11 +18,13 @@ def main(paths):
     names = [c["corner"] for c in corners]
     print("progress: blocks from %s" % ", ".join(names), flush=True)
 
-    # Centre the table on the window that every corner's R and C must meet
+    # Centre the table on the window that every corner's R, C and pump lag must meet
     design = corners[0]["filter_design"]
     if any(c["filter_design"] != design for c in corners):
         raise ValueError("the runs used different filter design values")
-    scales = [(c["res_scale"], c["cap_scale"]) for c in corners]
+    scales = [(c["res_scale"], c["cap_scale"], trim.pump_lag(c)) for c in corners]
+    print("progress: pump lag %s" % ", ".join("%.3f ns at %s" % (s[2] * 1e9, name)
+                                              for s, name in zip(scales, names)), flush=True)
     low, high, nominal = trim.gain_window(design["rf"], design["c1"], design["c2"],
                                           1 / trim.F_CLOCK, scales)
     print("progress: window %.4g to %.4g /s, nominal %.4g /s" % (low, high, nominal), flush=True)

@@ -137,7 +137,7 @@ def output_noise(params, f, source, spectrum):
         reference   ring-referred reference S_phi (N^2 in)  x |L / (1 + L)|^2
         (refbuf and reference_source are reference shares)
         sampler     held voltage noise V^2/Hz / Kpd^2       x |L / (1 + L)|^2
-        pump        output current noise A^2/Hz / (Kpd Gm)^2 x |L / (1 + L)|^2
+        pump        output current noise A^2/Hz / (Kpd Gm)^2 x |L / (1 + L)|^2 x |1 + s tau_cp|^2
         resistor    4 k T R (V^2/Hz)  x |H_R Kvco / s|^2 x |1 / (1 + L)|^2"""
     p = loop.as_loop(params)
     s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -151,7 +151,8 @@ def output_noise(params, f, source, spectrum):
     if source == "sampler":
         return spectrum / p.kpd ** 2 * closed
     if source == "pump":
-        return spectrum / (p.kpd * p.gm) ** 2 * closed
+        # Take the pump's lag back out: its output noise enters behind the lag
+        return spectrum / (p.kpd * p.gm) ** 2 * closed * np.abs(1 + s * p.tau_cp) ** 2
     if source == "resistor":
         return spectrum * np.abs(filter_resistor_transfer(p, s) * p.kvco / s) ** 2 * error
     raise ValueError("unknown noise source %r" % source)

@@ -106,6 +106,7 @@ def check_blocks(blocks):
     detector(blocks)
     deltas(blocks)
     PumpShape(blocks)
+    trim.pump_lag(blocks)
     return blocks
 
 
@@ -351,6 +352,7 @@ class Analog:
         self.r, self.c1, self.c2 = f["r_ohm"], f["c1_f"], f["c2_f"]
         self.gm = list(blocks["gm_s"])
         self.shape = PumpShape(blocks)
+        self.pump_lag = trim.pump_lag(blocks)
         self.ring = Ring(blocks, kvco_scale)
         self.characteristics = {n: Characteristic(blocks, n) for n in RATIOS}
         self.rng = np.random.default_rng(seed)
@@ -372,6 +374,7 @@ class Analog:
         self.drift = drift
         # Loop state
         self.vctl = self.vc1 = 0.0
+        self.pump_current = 0.0         # the pump's current behind its lag, before the clip
         self.theta = 0.0                # ring phase in cycles
         self.ring_on = False
         self.divider = None             # div2 and divn, drawn at each power-up of the ring
@@ -407,6 +410,23 @@ class Analog:
         final = current * self.r * self.c1 / total
         u = final + (self.vctl - self.vc1 - final) * math.exp(-h / tau)
         return mean + u * self.c1 / total, mean - u * self.c2 / total
+
+    def pump_mean(self, target, h):
+        """Mean over H seconds of the pump's current, which follows TARGET from pump_current
+        through the lag tau: target + (i_start - target) tau / h (1 - exp(-h / tau))."""
+        tau = self.pump_lag
+        if tau == 0:
+            return target
+        if h <= 0:
+            return self.pump_current
+        return target + (self.pump_current - target) * tau / h * -math.expm1(-h / tau)
+
+    def pump_end(self, target, h):
+        """The pump's current after H seconds: target + (i_start - target) exp(-h / tau)."""
+        tau = self.pump_lag
+        if tau == 0:
+            return target
+        return target + (self.pump_current - target) * math.exp(-max(h, 0.0) / tau)
 
     def advance(self, b, current, h, preset):
         """Move the filter and the ring H seconds on; returns the ring phase after."""
@@ -500,17 +520,29 @@ class Analog:
         t = start
         end = start + T_REF
         b_done = refd_done = False
+        # Drop the pump's current at once while it is powered down
+        if not sampling:
+            self.pump_current = 0.0
         while t < end:
-            # Set the current of this segment
-            current = 0.0
-            if preset is None:
+            # Set the pump's target of this segment; its current follows through the lag
+            target = 0.0
+            if sampling:
+                target = gm * (pumped_a if t < b_time else pumped_b * out["ben"])
+            up_on = self.up is not None and t >= self.up + self.dead_zone_up
+            down_on = self.down is not None and t >= self.down + self.dead_zone_down
+
+            def segment_current(h):
+                """Mean current into out over H seconds from t (the helper has no lag)."""
+                if preset is not None:
+                    return 0.0
+                current = 0.0
                 if sampling:
-                    current += gm * (pumped_a if t < b_time else pumped_b * out["ben"])
-                if self.up is not None and t >= self.up + self.dead_zone_up:
+                    current += self.pump_mean(target, h)
+                if up_on:
                     current += self.helper_up
-                if self.down is not None and t >= self.down + self.dead_zone_down:
+                if down_on:
                     current -= self.helper_down
-                current = self.clip(current) + self.leak
+                return self.clip(current) + self.leak
             # Find the next event
             events = [end]
             if not refd_done:
@@ -523,23 +555,27 @@ class Analog:
                     events.append(pulse + zone)
             stop = min(events)
             saved = (self.vctl, self.vc1, self.theta)
-            theta = self.advance(b, current, stop - t, preset)
+            theta = self.advance(b, segment_current(stop - t), stop - t, preset)
             # Split the segment at the ring edge that fb follows
             if self.next_edge is not None and theta >= self.next_edge:
                 self.vctl, self.vc1, self.theta = saved
                 h = (stop - t) * (self.next_edge - saved[2]) / (theta - saved[2])
                 for _ in range(2):
                     self.vctl, self.vc1, self.theta = saved
-                    theta = self.advance(b, current, h, preset)
+                    theta = self.advance(b, segment_current(h), h, preset)
                     h += (self.next_edge - theta) / self.frequency(b, self.vctl)
                     h = min(max(h, 0.0), stop - t)
                 self.vctl, self.vc1, self.theta = saved
-                self.advance(b, current, h, preset)
+                self.advance(b, segment_current(h), h, preset)
+                if sampling:
+                    self.pump_current = self.pump_end(target, h)
                 self.pending.append(t + h + self.fb_delay)
                 self.divider.run(self.next_edge, code, False)
                 self.next_edge = self.divider.next_rise(code, False)
                 t += h
                 continue
+            if sampling:
+                self.pump_current = self.pump_end(target, stop - t)
             t = stop
             # Take the events at t
             if not refd_done and t >= refd:

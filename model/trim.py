@@ -63,23 +63,31 @@ def window_limits(path=LIMITS):
         raise ValueError("%s: no %s limit" % (path, e)) from None
 
 
-def feasible(gain, r, c1, c2, t_ref, scale, limits):
+def feasible(gain, r, c1, c2, t_ref, corner, limits):
     """True when the loop of this Kpd Gm R Kvco (1/s) meets LIMITS (least and greatest bandwidth,
-    least phase margin) with R and C scaled by SCALE, a pair (res_scale, cap_scale); Gm R is held,
-    so the product is unchanged."""
-    res_scale, cap_scale = scale
+    least phase margin) at CORNER, a triple (res_scale, cap_scale, tau_cp): R and C scaled, the
+    pump's lag tau_cp in s. Gm R is held, so the product is unchanged."""
+    try:
+        res_scale, cap_scale, tau_cp = corner
+    except (TypeError, ValueError):
+        raise ValueError("corner %r is not (res_scale, cap_scale, tau_cp)" % (corner,)) from None
     p = loop.Loop(kpd=1.0, gm=gain / (r * res_scale), r=r * res_scale, c1=c1 * cap_scale,
-                  c2=c2 * cap_scale, kvco=1.0, t_ref=t_ref)
+                  c2=c2 * cap_scale, kvco=1.0, t_ref=t_ref, tau_cp=tau_cp)
     bw = loop.bandwidth(p)
     return limits[0] <= bw <= limits[1] and loop.phase_margin(p) >= limits[2]
 
 
-def gain_window(r, c1, c2, t_ref, scales, limits=None):
+def gain_window(r, c1, c2, t_ref, corners, limits=None):
     """Least and greatest Kpd Gm R Kvco (1/s) that meet the window (the locked limits unless
-    LIMITS is given) at every (res_scale, cap_scale) of SCALES, and their geometric centre: the
-    nominal the table holds."""
+    LIMITS is given) at every (res_scale, cap_scale, tau_cp) of CORNERS, and their geometric
+    centre: the nominal the table holds."""
     limits = window_limits() if limits is None else limits
-    scales = sorted(set(tuple(s) for s in scales))
+    try:
+        scales = sorted(set(tuple(c) for c in corners))
+    except TypeError:
+        scales = []
+    if not scales or any(len(c) != 3 for c in scales):
+        raise ValueError("corners %r are not triples (res_scale, cap_scale, tau_cp)" % (corners,))
     # Scan a coarse grid, then bisect each edge
     grid = np.logspace(5, 10, 501)
     ok = np.array([all(feasible(g, r, c1, c2, t_ref, s, limits) for s in scales) for g in grid])
@@ -261,13 +269,31 @@ def kpd_ends(sampler, n, offset, f_ref=F_CLOCK):
     return kpd * float(np.interp(n, ns, low)), kpd * float(np.interp(n, ns, high))
 
 
+def pump_lag(blocks):
+    """The pump's lag tau_cp in s that the model bench measured at the corner (pump_lag_s)."""
+    if "pump_lag_s" not in blocks:
+        raise ValueError("blocks: the pump's lag (pump_lag_s) is not measured; the model bench "
+                         "measures it at the corner with bench/pump.py step_response")
+    value = blocks["pump_lag_s"]
+    try:
+        tau = float(value)
+    except (TypeError, ValueError):
+        tau = float("nan")
+    if isinstance(value, bool) or not (np.isfinite(tau) and tau >= 0):
+        raise ValueError("blocks: the pump's lag pump_lag_s = %r is not a lag of zero or more s"
+                         % (value,))
+    return tau
+
+
 def loop_at(blocks, n, code, kpd=None):
-    """The loop at N and pump code from the blocks at one corner (Kpd as measured unless given)."""
+    """The loop at N and pump code from the blocks at one corner (Kpd as measured unless given),
+    the pump's lag as measured."""
     f = blocks["filter"]
     point = blocks["lock"][n]
     return loop.Loop(kpd=kpd_at(blocks["sampler"], n) if kpd is None else kpd,
                      gm=blocks["gm_s"][code], r=f["r_ohm"], c1=f["c1_f"], c2=f["c2_f"],
-                     kvco=2 * np.pi * point["kvco_hz_per_v"], n=n, t_ref=1 / F_CLOCK)
+                     kvco=2 * np.pi * point["kvco_hz_per_v"], n=n, t_ref=1 / F_CLOCK,
+                     tau_cp=pump_lag(blocks))
 
 
 def gain_per_count(blocks, n):

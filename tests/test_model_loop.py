@@ -17,7 +17,8 @@ KPD, GM = 0.25, 1e-6
 
 
 def params(t_ref=4e-9, **change):
-    p = dict(kpd=KPD, gm=GM, r=R, c1=C1, c2=C2, kvco=K / (KPD * GM), n=24, t_ref=t_ref)
+    p = dict(kpd=KPD, gm=GM, r=R, c1=C1, c2=C2, kvco=K / (KPD * GM), n=24, t_ref=t_ref,
+             tau_cp=0.0)
     p.update(change)
     return p
 
@@ -121,3 +122,88 @@ def test_step_response_garbled_times_fail():
         loop.step_response(params(), np.array([0.0, np.nan]))
     with pytest.raises(ValueError):
         loop.step_response(params(), np.array([0.0, 1e-9]), first_sample=2e-9)
+
+
+# the pump's lag ----------------------------------------------------------------------------------
+
+TAU = 3.7e-9
+
+
+def test_lag_takes_phase_atan_w_tau():
+    """At any frequency the lag takes atan(w tau) from the phase of L, in the closed form and in
+    L itself, and leaves |L| divided by sqrt(1 + (w tau)^2): 12.9 degrees at 9.7 MHz."""
+    w = 2 * np.pi * np.array([1e6, 9.7e6, 40e6])
+    plain, lagged = params(), params(tau_cp=TAU)
+    shift = loop.open_loop_phase(plain, w) - loop.open_loop_phase(lagged, w)
+    assert shift == pytest.approx(np.arctan(w * TAU), rel=1e-12, abs=0)
+    assert np.degrees(shift[1]) == pytest.approx(12.88, abs=0.01)
+    ratio = loop.open_loop(lagged, 1j * w) / loop.open_loop(plain, 1j * w)
+    assert np.angle(ratio) == pytest.approx(-np.arctan(w * TAU), rel=1e-12)
+    assert np.abs(ratio) == pytest.approx(1 / np.sqrt(1 + (w * TAU) ** 2), rel=1e-12)
+
+
+def test_lag_phase_margin_known_answer():
+    """Well below its pole the lag acts as a delay: the margin falls by atan(wc tau) at the
+    lagged loop's unity-gain frequency, which moves down by the factor (1 + (wc tau)^2)^(1/4)
+    at most."""
+    plain, lagged = params(), params(tau_cp=TAU)
+    wc = 2 * np.pi * loop.unity_gain_frequency(lagged)
+    expect = (60 + np.degrees(np.arctan(wc * R * C1) - np.arctan(np.sqrt(3)))
+              - np.degrees(wc * 4e-9 / 4 + np.arctan(wc * TAU)))
+    assert loop.phase_margin(lagged) == pytest.approx(expect, abs=0.02)
+    assert loop.phase_margin(plain) - loop.phase_margin(lagged) > 5
+    assert 1 < WC / wc <= (1 + (WC * TAU) ** 2) ** 0.25 + 1e-9
+
+
+def test_zero_lag_is_the_loop_without_lag():
+    """tau_cp = 0 gives today's loop bit for bit: L, its phase and the step response equal the
+    expressions without the lag."""
+    p = loop.as_loop(params())
+    s = 2j * np.pi * np.logspace(3, 10, 71)
+    bare = p.kpd * p.gm * loop.filter_impedance(p, s) * p.kvco / s * np.exp(-s * p.t_ref / 4)
+    assert np.array_equal(loop.open_loop(p, s), bare)
+    w = s.imag
+    tau_pole = R * C1 * C2 / (C1 + C2)
+    bare_phase = -np.pi + np.arctan(w * R * C1) - np.arctan(w * tau_pole) - w * p.t_ref / 4
+    assert np.array_equal(loop.open_loop_phase(p, w), bare_phase)
+    a, b = loop.state_space(p)
+    assert a.shape == (3, 3) and b.shape == (3,)
+
+
+def test_lagged_step_response_follows_the_lag():
+    """With the lag the state holds the pump's current as a fourth state. The first hold's phase
+    step of a loop without its filter's C1 (C1 large, so vctl = R i) is the integral of the
+    lagged current: Kvco R Kpd Gm (u - tau (1 - exp(-u / tau))) at u after the sample."""
+    p = params(c1=1.0, c2=1e-15, tau_cp=TAU, t_ref=40e-9)
+    a, b = loop.state_space(p)
+    assert a.shape == (4, 4)
+    u = np.array([1e-9, 3.7e-9, 10e-9])
+    y = loop.step_response(p, u)
+    gain = p["kvco"] * R * KPD * GM
+    assert y == pytest.approx(gain * (u - TAU * (1 - np.exp(-u / TAU))), rel=2e-3)
+
+
+def test_lagged_step_response_settles_slower():
+    """The lag slows the sampled step response's first rise and adds overshoot, and both settle
+    on the step."""
+    t = np.linspace(0, 1e-6, 401)
+    plain = loop.step_response(params(), t)
+    lagged = loop.step_response(params(tau_cp=TAU), t)
+    assert lagged[4] < plain[4]
+    assert lagged.max() > plain.max()
+    assert lagged[-1] == pytest.approx(1, abs=0.01) and plain[-1] == pytest.approx(1, abs=0.01)
+
+
+@pytest.mark.parametrize("tau", [-1e-9, float("nan"), float("inf"), None, "1e-9", True])
+def test_bad_lag_fails(tau):
+    """A lag that is negative, not finite or not a number raises."""
+    with pytest.raises(ValueError, match="tau_cp"):
+        loop.as_loop(params(tau_cp=tau))
+
+
+def test_missing_lag_fails():
+    """A parameter set without the pump's lag raises: no lag is taken for granted."""
+    p = params()
+    del p["tau_cp"]
+    with pytest.raises(ValueError, match="tau_cp"):
+        loop.phase_margin(p)

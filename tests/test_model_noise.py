@@ -63,7 +63,7 @@ def test_sampled_noise():
 
 
 LOOP = loop.Loop(kpd=0.3, gm=1.05e-6, r=8e3, c1=10e-12, c2=0.5e-12, kvco=2 * np.pi * 2.6e9,
-                 n=24, t_ref=4e-9)
+                 n=24, t_ref=4e-9, tau_cp=0.0)
 
 
 def test_ring_noise_passes_above_bandwidth():

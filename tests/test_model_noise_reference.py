@@ -12,7 +12,7 @@ F_C = 1e6
 # A loop whose closed loop is first order, 1 / (1 + j f / F_C), over the band: the zero far
 # below it, the pole and the hold's delay far above it, Kpd Gm R Kvco = 2 pi F_C.
 FIRST_ORDER = loop.Loop(kpd=1.0, gm=1e-3, r=1e3, c1=1.0, c2=1e-18, kvco=2 * np.pi * F_C,
-                        n=24, t_ref=1e-15)
+                        n=24, t_ref=1e-15, tau_cp=0.0)
 
 
 def measured(jitter=300e-15, source=30e-15, excess=0.0):
@@ -75,7 +75,7 @@ def test_excess_adds_its_integral():
 def test_reference_shares_below_the_bandwidth():
     """Far below the bandwidth of the design loop the output takes the reference as it is."""
     p = loop.Loop(kpd=0.3, gm=1.05e-6, r=8e3, c1=10e-12, c2=0.5e-12,
-                  kvco=2 * np.pi * 2.6e9, n=24, t_ref=T_REF)
+                  kvco=2 * np.pi * 2.6e9, n=24, t_ref=T_REF, tau_cp=0.0)
     s = noise.reference_phase_noise(np.array([1e-33]), F_OUT)
     out = noise.output_noise(p, np.array([1e3]), "refbuf", s)[0]
     assert out == pytest.approx((2 * np.pi * F_OUT) ** 2 * 1e-33, rel=1e-3, abs=0)

@@ -64,7 +64,7 @@ def test_phase_step_settles_at_the_loop_rate():
     kvco = (a.frequency(band, v + 0.01) - a.frequency(band, v - 0.01)) / 0.02
     f = b["filter"]
     p = loop.Loop(kpd=kpd, gm=b["gm_s"][8], r=f["r_ohm"], c1=f["c1_f"], c2=f["c2_f"],
-                  kvco=2 * math.pi * kvco, n=n, t_ref=stepped.T_REF)
+                  kvco=2 * math.pi * kvco, n=n, t_ref=stepped.T_REF, tau_cp=trim.pump_lag(b))
     expected = 10.0 * (1 - loop.step_response(p, t))
     for share in (0.5, 0.2):
         model_time = fall_time(t, np.array(lead), share)

@@ -7,6 +7,7 @@ import pytest
 from model import loop, trim
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+COMMITTED = trim.TABLE
 
 
 def case(name):
@@ -135,20 +136,22 @@ def test_build_table_bad_gains_fail(rho):
 
 # the window the table aims at --------------------------------------------------------------------
 
-def test_gain_window_edges():
-    """At each edge of the gain window one limit is just met at one spread of R and C: the
-    bandwidth at 7 or 14 MHz or the phase margin at 50 degrees. The nominal is their geometric
-    centre, and meets the window at every spread."""
+@pytest.mark.parametrize("lags", [(0.0, 0.0, 0.0), (0.18e-9, 0.23e-9, 0.31e-9),
+                                  (3.7e-9, 3.2e-9, 3.9e-9)])
+def test_gain_window_edges(lags):
+    """At each edge of the gain window one limit is just met at one corner's R, C and pump lag:
+    the bandwidth at 7 or 14 MHz or the phase margin at 50 degrees. The nominal is their
+    geometric centre, and meets the window at every corner."""
     r, c1, c2 = 8e3, 10e-12, 0.5e-12
-    scales = [(0.8, 0.8), (1.0, 1.0), (1.2, 1.2)]
+    scales = [(0.8, 0.8, lags[0]), (1.0, 1.0, lags[1]), (1.2, 1.2, lags[2])]
     low, high, centre = trim.gain_window(r, c1, c2, 4e-9, scales)
     assert centre == pytest.approx(np.sqrt(low * high))
 
     def figures(gain):
         out = []
-        for rs, cs in scales:
+        for rs, cs, lag in scales:
             p = loop.Loop(kpd=1.0, gm=gain / (r * rs), r=r * rs, c1=c1 * cs, c2=c2 * cs, kvco=1.0,
-                          t_ref=4e-9)
+                          t_ref=4e-9, tau_cp=lag)
             out.append((loop.bandwidth(p), loop.phase_margin(p)))
         return np.array(out)
     at_low, at_high, at_centre = figures(low), figures(high), figures(centre)
@@ -159,11 +162,36 @@ def test_gain_window_edges():
     assert np.all((at_centre[:, 0] > 7e6) & (at_centre[:, 0] < 14e6) & (at_centre[:, 1] >= 50))
 
 
+def test_gain_window_without_lag_unchanged():
+    """With no pump lag the window of the design filter over the three corners is the one the
+    committed table's first line gives: 2.9921e7 to 5.7254e7 /s, nominal 4.1389e7 /s."""
+    corners = [(0.8, 0.8, 0.0), (1.0, 1.0, 0.0), (1.2, 1.2, 0.0)]
+    low, high, centre = trim.gain_window(8e3, 10e-12, 0.5e-12, 4e-9, corners)
+    assert (low, high, centre) == pytest.approx((2.9921e7, 5.7254e7, 4.1389e7), rel=2e-5)
+
+
+def test_gain_window_narrows_with_lag():
+    """A pump lag of 3.7 ns takes phase margin away at the top of the window, so the greatest
+    gain falls; the least, set by the bandwidth at 7 MHz, hardly moves."""
+    plain = trim.gain_window(8e3, 10e-12, 0.5e-12, 4e-9, [(1.0, 1.0, 0.0)])
+    lagged = trim.gain_window(8e3, 10e-12, 0.5e-12, 4e-9, [(1.0, 1.0, 3.7e-9)])
+    assert lagged[1] < 0.95 * plain[1]
+    assert lagged[0] == pytest.approx(plain[0], rel=0.1)
+
+
+@pytest.mark.parametrize("corners", [[(1.0, 1.0)], [(1.0, 1.0, -1e-9)],
+                                     [(1.0, 1.0, float("nan"))], [], None])
+def test_gain_window_garbled_corners_fail(corners):
+    """A corner without its lag, with a negative or NaN lag, or no corners at all raise."""
+    with pytest.raises(ValueError):
+        trim.gain_window(8e3, 10e-12, 0.5e-12, 4e-9, corners)
+
+
 def test_gain_window_impossible_fails():
     """A filter with which no gain meets the window raises: with C2 five times C1 the zero and
     the pole lie too close for 50 degrees."""
     with pytest.raises(ValueError):
-        trim.gain_window(8e3, 0.1e-12, 0.5e-12, 4e-9, [(1.0, 1.0)])
+        trim.gain_window(8e3, 0.1e-12, 0.5e-12, 4e-9, [(1.0, 1.0, 0.0)])
 
 
 # the blocks as the model bench measured them -----------------------------------------------------
@@ -187,7 +215,26 @@ def blocks(kpd_24=0.3):
                         28: characteristic(kpd_24 * 24 / 28, 28)},
             "gm_s": list(0.5e-6 * 1.11 ** np.arange(16)),
             "filter": {"r_ohm": 8e3, "c1_f": 10e-12, "c2_f": 0.5e-12},
-            "lock": {24: {"f_low_hz": 5.8e9, "f_high_hz": 6.2e9, "kvco_hz_per_v": 2.6e9}}}
+            "lock": {24: {"f_low_hz": 5.8e9, "f_high_hz": 6.2e9, "kvco_hz_per_v": 2.6e9}},
+            "pump_lag_s": 0.2e-9}
+
+
+def test_loop_at_takes_the_pump_lag():
+    """The loop at a code carries the blocks' pump lag."""
+    assert trim.loop_at(blocks(), 24, 8).tau_cp == 0.2e-9
+
+
+@pytest.mark.parametrize("lag", ["missing", -0.1e-9, float("nan"), None, "0.2e-9", True])
+def test_loop_at_garbled_lag_fails(lag):
+    """Blocks without the pump lag, or with one that is negative, not a number or not finite,
+    raise rather than take no lag."""
+    b = blocks()
+    if lag == "missing":
+        del b["pump_lag_s"]
+    else:
+        b["pump_lag_s"] = lag
+    with pytest.raises(ValueError, match="pump_lag_s"):
+        trim.loop_at(b, 24, 8)
 
 
 def test_kpd_at_follows_one_over_n():
@@ -312,3 +359,63 @@ def test_committed_table():
         codes = [trim.code_for(n, d, table) for d in range(0, trim.DIFFERENCE_LIMIT + 1)]
         assert np.all(np.diff(codes) <= 0), n
         assert codes[0] == 15 and codes[-1] == 0
+
+
+# the table's generator ---------------------------------------------------------------------------
+
+def generate(monkeypatch, tmp_path, paths):
+    """model/make_trim_table.py on PATHS, writing into tmp_path; returns the table's text."""
+    import importlib.util
+    path = os.path.join(os.path.dirname(COMMITTED), "make_trim_table.py")
+    spec = importlib.util.spec_from_file_location("make_trim_table", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    out = tmp_path / "trim_table.csv"
+    monkeypatch.setattr(trim, "TABLE", str(out))
+    module.main([str(p) for p in paths])
+    return out.read_text()
+
+
+def case_blocks(tmp_path, lag=None, drop=False):
+    """The committed blocks of tt, ss and ff, copied with the pump lag set to LAG (as measured
+    unless given) or dropped."""
+    import json
+    paths = []
+    for corner in ("tt", "ss", "ff"):
+        with open(case("blocks-%s.json" % corner)) as f:
+            b = json.load(f)
+        if drop:
+            del b["pump_lag_s"]
+        elif lag is not None:
+            b["pump_lag_s"] = lag
+        path = tmp_path / ("blocks-%s.json" % corner)
+        path.write_text(json.dumps(b))
+        paths.append(path)
+    return paths
+
+
+def test_table_without_lag_is_the_committed_one(monkeypatch, tmp_path):
+    """The table generated from the committed blocks with no pump lag is the committed table,
+    byte for byte: the lag is the generator's only change."""
+    text = generate(monkeypatch, tmp_path, case_blocks(tmp_path, lag=0.0))
+    with open(COMMITTED) as f:
+        assert text == f.read()
+
+
+def test_table_takes_each_corner_lag(monkeypatch, tmp_path, capsys):
+    """The generator prints each corner's own lag and centres the table on the window that the
+    lags narrow: its nominal lies below the one without lag."""
+    lagged = generate(monkeypatch, tmp_path, case_blocks(tmp_path, lag=3.7e-9))
+    plain = generate(monkeypatch, tmp_path, case_blocks(tmp_path, lag=0.0))
+    out = capsys.readouterr().out
+    assert "3.700 ns at tt" in out and "0.000 ns at ff" in out
+
+    def nominal(text):
+        return float(text.split("Nominal Kpd Gm R Kvco ")[1].split()[0])
+    assert nominal(lagged) < 0.97 * nominal(plain)
+
+
+def test_table_without_lag_fails(monkeypatch, tmp_path):
+    """Blocks without the pump lag stop the generator."""
+    with pytest.raises(ValueError, match="pump_lag_s"):
+        generate(monkeypatch, tmp_path, case_blocks(tmp_path, drop=True))

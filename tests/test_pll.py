@@ -351,15 +351,15 @@ def test_cycles_report_short_run_fails():
 
 # model comparison of the whole run --------------------------------------------------------------
 
-def model_run(tmp_path, kvco, kpd_gm, x0=-20e-12, phase=-1e-12):
-    """A whole run whose ring follows model/loop.py exactly: it starts X0 off its settled PHASE at
-    the first ck edge, and the reference steps D_STEP later at T_STEP. Each period's pump current
-    is KPD_GM times the ring phase."""
+def model_run(tmp_path, kvco, kpd_gm, x0=-20e-12, phase=-1e-12, tau_cp=0.0):
+    """A whole run whose ring follows model/loop.py exactly, with the pump's lag TAU_CP: it starts
+    X0 off its settled PHASE at the first ck edge, and the reference steps D_STEP later at T_STEP.
+    Each period's pump current is KPD_GM times the ring phase."""
     loop = pll.model_module("loop")
     path = netlist(tmp_path, ".subckt lf out pre_lo pre_mid pre_hi vdd vss rf=8k c1=10p c2=0.5p")
     r, c1, c2 = pll.filter_values(path, 1.0, 1.0)
     params = loop.Loop(kpd=1.0, gm=kpd_gm, r=r, c1=c1, c2=c2, kvco=2 * np.pi * kvco, n=pll.N,
-                       t_ref=pll.TREF)
+                       t_ref=pll.TREF, tau_cp=tau_cp)
     ck0 = 5.5e-9
     t_s = ck0 + 60 * pll.TREF
     grid = ck0 + np.arange(int(140 * pll.TREF * pll.F_TARGET)) / pll.F_TARGET
@@ -380,17 +380,31 @@ def test_whole_model_error_small_on_the_model(tmp_path, capsys):
     """A run that follows the model gives a model error of a few % at most, and the Kpd Gm fit
     reads back the slope it was made with."""
     ctx, d, hand = model_run(tmp_path, 4.4e9, 0.22e-6)
-    error = pll.whole_model_error(ctx, d, hand, 4.4e9)
+    error = pll.whole_model_error(ctx, d, hand, 4.4e9, 0.0)
     fig = figures(capsys.readouterr().out)
     assert fig["kpd_gm_ua_per_rad"] == pytest.approx(0.22, rel=0.01)
+    assert fig["model_pump_lag_ns"] == 0.0
     assert error < 3
+
+
+def test_whole_model_error_takes_the_pump_lag(tmp_path, capsys):
+    """A run that follows the model with a pump lag of 3.7 ns is judged with that lag: the model
+    prints the lag and the phase margin that the lag takes away (about 11 degrees at 8 MHz)."""
+    ctx, d, hand = model_run(tmp_path, 4.4e9, 0.22e-6, tau_cp=3.7e-9)
+    error = pll.whole_model_error(ctx, d, hand, 4.4e9, 3.7e-9)
+    lagged = figures(capsys.readouterr().out)
+    pll.whole_model_error(ctx, d, hand, 4.4e9, 0.0)
+    plain = figures(capsys.readouterr().out)
+    assert lagged["model_pump_lag_ns"] == pytest.approx(3.7, abs=1e-4)
+    assert error < 3
+    assert 5 < plain["model_phase_margin_deg"] - lagged["model_phase_margin_deg"] < 20
 
 
 @pytest.mark.parametrize("kvco", [2.2e9, 8.8e9])
 def test_whole_model_error_sees_a_wrong_gain(tmp_path, capsys, kvco):
     """The same run judged with Kvco halved or doubled differs from the model by far more."""
     ctx, d, hand = model_run(tmp_path, 4.4e9, 0.22e-6)
-    assert pll.whole_model_error(ctx, d, hand, kvco) > 15
+    assert pll.whole_model_error(ctx, d, hand, kvco, 0.0) > 15
 
 
 # the fit's line ---------------------------------------------------------------------------------
@@ -472,7 +486,8 @@ def model_loop(corner):
     loop = pll.model_module("loop")
     kpd_gm, kvco, phase, scale = pll.REHEARSAL[corner]
     params = loop.Loop(kpd=1.0, gm=kpd_gm, r=8e3 * scale, c1=10e-12 * scale,
-                       c2=0.5e-12 * scale, kvco=2 * np.pi * kvco, n=pll.N, t_ref=TREF)
+                       c2=0.5e-12 * scale, kvco=2 * np.pi * kvco, n=pll.N, t_ref=TREF,
+                       tau_cp=0.0)
     return loop, params, phase
 
 
@@ -695,12 +710,33 @@ def test_measure_blocks_at_the_trimmed_code(monkeypatch):
     def gm_of(ctx, cases, tag="gm"):
         seen["pump"] = (cases, tag)
         return np.array([0.8e-6]), None, None
+
+    def step_response(ctx, code=8, vout=None):
+        seen["step"] = (code, vout)
+        return 0.23e-9, 0.25e-9
     monkeypatch.setattr(sampler, "characteristic", characteristic)
     monkeypatch.setattr(pump, "gm_of", gm_of)
-    c, gm = pll.measure_blocks(Corner(), 9, 0.3715, 7)
+    monkeypatch.setattr(pump, "step_response", step_response)
+    c, gm, lag = pll.measure_blocks(Corner(), 9, 0.3715, 7)
     assert seen["sampler"] == (pll.N, 9, 0.3715, 7, {})
     assert seen["pump"] == ([(7, Corner.vdd / 2)], "gm_code07")
+    assert seen["step"] == (7, None)
     assert c["kpd_v_per_rad"] == 0.25 and gm == pytest.approx(0.8e-6)
+    assert lag == pytest.approx(0.23e-9)
+
+
+@pytest.mark.parametrize("lag", [-0.1e-9, float("nan"), "error"])
+def test_model_pump_lag_garbled_fails(monkeypatch, lag):
+    """A negative or missing lag, or a step response that step_delay refuses, fails the bench."""
+    import pump
+
+    def step_response(ctx, code=8, vout=None):
+        if lag == "error":
+            raise ValueError("step_delay: the response does not rise")
+        return lag, 0.25e-9
+    monkeypatch.setattr(pump, "step_response", step_response)
+    with pytest.raises(SimFailed):
+        pll.model_pump_lag(Corner(), 7)
 
 
 def test_fit_run_retries_one_millivolt_higher(monkeypatch, capsys):

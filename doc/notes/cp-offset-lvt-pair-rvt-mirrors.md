@@ -76,6 +76,30 @@ at ss against 1 µs (design review R35).
 Hold nodes. The 56-fin pairs and their dummies load each hold node with about 3.5 fF where the
 hold capacitor is 0.25 fF, which moves the sampler's zero (R31) and its Kpd.
 
+## A coarse path for pull-in, first sizings
+
+The stepped model on the committed blocks of the CI rehearsal of 2026-12-21, with B2's measured
+curve in place of the pump in use's (the fall at the ends held flat, a stand-in the model bench
+would refuse), relocked in 844 / 1016 / 668 ns at tt / ss / ff. A coarse path was then drawn
+beside B2: split-tail slvt pairs for A and B with 20 kOhm between their sources and 4 uA of
+tail, into pmos loads of their own, whose copies each feed a node that an nmos sink pulls down
+by a threshold current. Only a side's current above the threshold reaches an nmos diode, and
+its copy drives out (the vap side through a pmos turnaround).
+
+| sizing | threshold, of the tail | loads | pairs | curve at +-180 mV, ss | sigma, mean of A and B, tt / ss / ff |
+|---|---|---|---|---|---|
+| C1a | 0.7 | 8 fins | 4 fins | +160, -138 nA | 21.8 / 9.1 / 34.3 mV |
+| C1b | 0.85 | 16 fins over 0.1 V | 16 fins | +62, -47 nA, as B2 | 2.73 / 2.88 / 15.6 mV |
+
+With C1a's curve (held flat at the ends), the stepped model relocked in 768 / 944 / 632 ns, as
+with the pump in use. But C1a conducted at zero held difference in many seeds: its 8-fin loads
+copy within about 29 % in weak inversion, against a margin of 40 % of the tail. C1b's margin
+holds at tt and ss, but its nominal never reached the threshold. By a hand estimate, which no
+operating point was read to confirm, its loads take 0.17 V at the threshold and leave the slvt
+pair's drains within 30 mV of their sources. At ff its sigma of 15.6 mV points to seeds in which
+it conducted. The coarse pair's drain headroom and the threshold's margin over the
+loads' mismatch are the first things to design.
+
 ## What is next
 
 The third attempt is the integration. It takes B2 with its tail centred, measures the pump's lag
