@@ -280,10 +280,17 @@ def measure_pump_lag(ctx):
     """The pump's lag at code 8 with the output at vdd / 2: the mean delay and the 63 % time of
     its current after a step of the held difference (pump.step_response). The model takes the
     mean delay as the time constant of a first-order pole, the lag it adds well below the pole."""
+    import copy
     import pump
-    benchlib.progress("pump: step response at code %d, %.4f V" % (pump.NOMINAL_CODE, ctx.vdd / 2))
+    # Run in a folder of its own: pump_curve, side by side with it, runs the same bias deck
+    own = copy.copy(ctx)
+    own.dir = os.path.join(ctx.dir, "pump_lag")
+    os.makedirs(own.dir, exist_ok=True)
+    spicerun.spiceinit(own.dir)
+    benchlib.progress("pump: step response at code %d, %.4f V, in %s"
+                      % (pump.NOMINAL_CODE, ctx.vdd / 2, own.dir))
     try:
-        delay, t63 = pump.step_response(ctx)
+        delay, t63 = pump.step_response(own)
     except ValueError as e:
         raise spicerun.SimFailed("pump step response not usable: %s" % e)
     # A response that overshoots enough has a negative mean delay, which no pole gives

@@ -29,7 +29,7 @@ class Loop:
                 number = float(value)
             except (TypeError, ValueError):
                 number = float("nan")
-            if isinstance(value, bool) or not np.isfinite(number):
+            if isinstance(value, (bool, str, bytes)) or not np.isfinite(number):
                 raise ValueError("loop parameter %s = %r is not a number" % (f.name, value))
             # Take a lag of zero as no lag; every other parameter must be positive
             if f.name == "tau_cp":

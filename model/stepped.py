@@ -10,7 +10,8 @@ from . import logic as logic_model
 from . import trim
 
 # Parameters that no bench of this landing measures: name, value, unit, and the reason. The pfd's
-# dead zone and helper current, the lock window and fb's offset from refd come from the blocks.
+# dead zone and helper current, the lock window, fb's offset from refd and the pump's lag come
+# from the blocks.
 PARAMETERS = {
     "refd_delay_ps": (150.0, "ps", "placement of refd after clk; places fb in the trace only"),
     "preset_tau_s": (2e-9, "s", "spice/lf.sp: 200 ohm taps into C1, 32 ns to settle"),

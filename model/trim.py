@@ -279,7 +279,7 @@ def pump_lag(blocks):
         tau = float(value)
     except (TypeError, ValueError):
         tau = float("nan")
-    if isinstance(value, bool) or not (np.isfinite(tau) and tau >= 0):
+    if isinstance(value, (bool, str, bytes)) or not (np.isfinite(tau) and tau >= 0):
         raise ValueError("blocks: the pump's lag pump_lag_s = %r is not a lag of zero or more s"
                          % (value,))
     return tau

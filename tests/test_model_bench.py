@@ -159,3 +159,46 @@ def test_fb_source_starts_high():
     assert levels[0] == 0.7 and times == sorted(times)
     assert np.interp(1e-9 + bench.FB_EDGE, times, levels) == 0.7
     assert np.interp(1e-9 - bench.FB_EDGE, times, levels) == 0.0
+
+
+# the pump's lag ----------------------------------------------------------------------------------
+
+class Corner:
+    vdd = 0.7
+
+    def __init__(self, folder):
+        self.dir = str(folder)
+
+
+def test_measure_pump_lag(monkeypatch, tmp_path):
+    """The lag is the step response's mean delay at code 8, beside its 63 % time, run in a
+    folder of its own (pump_curve runs the same bias deck beside it)."""
+    import pump
+    seen = {}
+
+    def step_response(ctx, code=pump.NOMINAL_CODE, vout=None):
+        seen["call"] = (ctx.dir, code, vout)
+        return 0.227e-9, 0.231e-9
+    monkeypatch.setattr(pump, "step_response", step_response)
+    monkeypatch.setattr(bench.spicerun, "spiceinit", lambda folder: seen.update(init=folder))
+    ctx = Corner(tmp_path)
+    assert bench.measure_pump_lag(ctx) == (0.227e-9, 0.231e-9)
+    own = str(tmp_path / "pump_lag")
+    assert seen == {"call": (own, 8, None), "init": own} and ctx.dir == str(tmp_path)
+
+
+@pytest.mark.parametrize("answer", [(-0.05e-9, 0.2e-9), (float("nan"), 0.2e-9),
+                                    (0.2e-9, float("inf")), "refused"])
+def test_measure_pump_lag_garbled_fails(monkeypatch, tmp_path, answer):
+    """A negative or non-finite delay, or a response that step_delay refuses, fails the bench
+    rather than hand the model no lag."""
+    import pump
+    monkeypatch.setattr(bench.spicerun, "spiceinit", lambda folder: None)
+
+    def step_response(ctx, code=pump.NOMINAL_CODE, vout=None):
+        if answer == "refused":
+            return pump.step_delay([0.0, 1e-9, 2e-9], [1.0, 1.0, 0.5], 0.5e-9)
+        return answer
+    monkeypatch.setattr(pump, "step_response", step_response)
+    with pytest.raises(SimFailed):
+        bench.measure_pump_lag(Corner(tmp_path))

@@ -131,28 +131,28 @@ TAU = 3.7e-9
 
 def test_lag_takes_phase_atan_w_tau():
     """At any frequency the lag takes atan(w tau) from the phase of L, in the closed form and in
-    L itself, and leaves |L| divided by sqrt(1 + (w tau)^2): 12.9 degrees at 9.7 MHz."""
+    L itself, and leaves |L| divided by sqrt(1 + (w tau)^2): 12.7 degrees at 9.7 MHz."""
     w = 2 * np.pi * np.array([1e6, 9.7e6, 40e6])
     plain, lagged = params(), params(tau_cp=TAU)
     shift = loop.open_loop_phase(plain, w) - loop.open_loop_phase(lagged, w)
     assert shift == pytest.approx(np.arctan(w * TAU), rel=1e-12, abs=0)
-    assert np.degrees(shift[1]) == pytest.approx(12.88, abs=0.01)
+    assert np.degrees(shift[1]) == pytest.approx(12.71, abs=0.01)
     ratio = loop.open_loop(lagged, 1j * w) / loop.open_loop(plain, 1j * w)
     assert np.angle(ratio) == pytest.approx(-np.arctan(w * TAU), rel=1e-12)
     assert np.abs(ratio) == pytest.approx(1 / np.sqrt(1 + (w * TAU) ** 2), rel=1e-12)
 
 
 def test_lag_phase_margin_known_answer():
-    """Well below its pole the lag acts as a delay: the margin falls by atan(wc tau) at the
-    lagged loop's unity-gain frequency, which moves down by the factor (1 + (wc tau)^2)^(1/4)
-    at most."""
+    """The margin falls by atan(wc tau) at the lagged loop's unity-gain frequency: 4.6 degrees
+    less at 3.4 MHz. About wc, with the zero at wc / sqrt(3), |L| falls as w^-1.25, so the lag's
+    1 / sqrt(1 + (w tau)^2) moves wc down by the factor (1 + (wc tau)^2)^(1 / 2.5)."""
     plain, lagged = params(), params(tau_cp=TAU)
     wc = 2 * np.pi * loop.unity_gain_frequency(lagged)
     expect = (60 + np.degrees(np.arctan(wc * R * C1) - np.arctan(np.sqrt(3)))
               - np.degrees(wc * 4e-9 / 4 + np.arctan(wc * TAU)))
     assert loop.phase_margin(lagged) == pytest.approx(expect, abs=0.02)
-    assert loop.phase_margin(plain) - loop.phase_margin(lagged) > 5
-    assert 1 < WC / wc <= (1 + (WC * TAU) ** 2) ** 0.25 + 1e-9
+    assert loop.phase_margin(plain) - loop.phase_margin(lagged) == pytest.approx(4.6, abs=0.1)
+    assert WC / wc == pytest.approx((1 + (wc * TAU) ** 2) ** 0.4, rel=1e-4)
 
 
 def test_zero_lag_is_the_loop_without_lag():
@@ -174,13 +174,13 @@ def test_lagged_step_response_follows_the_lag():
     """With the lag the state holds the pump's current as a fourth state. The first hold's phase
     step of a loop without its filter's C1 (C1 large, so vctl = R i) is the integral of the
     lagged current: Kvco R Kpd Gm (u - tau (1 - exp(-u / tau))) at u after the sample."""
-    p = params(c1=1.0, c2=1e-15, tau_cp=TAU, t_ref=40e-9)
+    p = params(c1=1.0, c2=1e-19, tau_cp=TAU, t_ref=40e-9)
     a, b = loop.state_space(p)
     assert a.shape == (4, 4)
     u = np.array([1e-9, 3.7e-9, 10e-9])
     y = loop.step_response(p, u)
     gain = p["kvco"] * R * KPD * GM
-    assert y == pytest.approx(gain * (u - TAU * (1 - np.exp(-u / TAU))), rel=2e-3)
+    assert y == pytest.approx(gain * (u - TAU * (1 - np.exp(-u / TAU))), rel=1e-4)
 
 
 def test_lagged_step_response_settles_slower():

@@ -42,14 +42,23 @@ def locked_analog(b, n, offset_ps):
 
 
 def fall_time(t, error, share):
-    """First time at which ERROR falls below SHARE of its first value."""
-    k = np.nonzero(np.abs(error) < share * abs(error[0]))[0]
-    assert k.size, "the error never fell below %.2f of its start" % share
-    return t[k[0]]
+    """First time at which ERROR falls below SHARE of its first value, interpolated between the
+    edges (at whole edges a 0.1 ps difference about the level moved it by a whole period)."""
+    level = share * abs(error[0])
+    k = np.nonzero(np.abs(error) < level)[0]
+    assert k.size and k[0] > 0, "the error never fell below %.2f of its start" % share
+    j = k[0]
+    above, below = abs(error[j - 1]), abs(error[j])
+    return t[j - 1] + (t[j] - t[j - 1]) * (above - level) / (above - below)
 
 
-def test_phase_step_settles_at_the_loop_rate():
+@pytest.mark.parametrize("lag", [None, 3.7e-9])
+def test_phase_step_settles_at_the_loop_rate(lag):
+    """A 10 ps phase step falls at the rate of model/loop.py's step response with the same pump
+    lag: the measured one, and a lag of 3.7 ns."""
     b = blocks()
+    if lag is not None:
+        b = dict(b, pump_lag_s=lag)
     n = 24
     a, out, band = locked_analog(b, n, 10.0)
     edges = 150
@@ -69,7 +78,79 @@ def test_phase_step_settles_at_the_loop_rate():
     for share in (0.5, 0.2):
         model_time = fall_time(t, np.array(lead), share)
         loop_time = fall_time(t, expected, share)
-        assert abs(model_time / loop_time - 1) <= 0.2, (share, model_time, loop_time)
+        assert abs(model_time / loop_time - 1) <= 0.05, (share, model_time, loop_time)
+
+
+def lagged_interval(lag, held=5e-3, intervals=1, pd_cp=0):
+    """A locked analog loop at N = 24 whose sampler holds HELD on both A and B, its pump linear
+    and its lag LAG, run INTERVALS clk intervals from a pump at rest. Returns (analog, charge
+    into the filter less the leak's, pump target current)."""
+    b = dict(blocks(), pump_lag_s=lag)
+    a, out, band = locked_analog(b, 24, 0.0)
+    a.characteristics[24].held = lambda lead: held
+    a.shape = lambda value: value
+    out = dict(out, pd_cp=pd_cp)
+    total = a.c1 + a.c2
+    before = a.c1 * a.vc1 + a.c2 * a.vctl
+    for k in range(1, intervals + 1):
+        a.interval(k, out)
+    charge = a.c1 * a.vc1 + a.c2 * a.vctl - before - a.leak * intervals * stepped.T_REF
+    assert total > 0
+    return a, charge, a.gm[out["g"]] * held
+
+
+def test_pump_mean_known_answer():
+    """From rest towards 1 uA through a 2 ns lag, the first ns carries a mean of
+    1 - 2 (1 - exp(-0.5)) = 0.21306 uA and ends at 1 - exp(-0.5) = 0.39347 uA; the next ns,
+    from there, carries what makes the two the charge of one 2 ns segment."""
+    a = stepped.Analog(dict(blocks(), pump_lag_s=2e-9))
+    assert a.pump_mean(1e-6, 1e-9) == pytest.approx(0.213061319e-6, rel=1e-8)
+    assert a.pump_end(1e-6, 1e-9) == pytest.approx(0.393469340e-6, rel=1e-8)
+    first = a.pump_mean(1e-6, 1e-9)
+    a.pump_current = a.pump_end(1e-6, 1e-9)
+    second = a.pump_mean(1e-6, 1e-9)
+    a.pump_current = 0.0
+    assert first + second == pytest.approx(2 * a.pump_mean(1e-6, 2e-9), rel=1e-12)
+
+
+def test_pump_without_lag_is_its_target():
+    """With no lag the pump's current is its target at once, exactly."""
+    a = stepped.Analog(dict(blocks(), pump_lag_s=0.0))
+    a.pump_current = 3e-6
+    assert a.pump_mean(1.234e-7, 1e-9) == 1.234e-7 and a.pump_end(1.234e-7, 1e-9) == 1.234e-7
+
+
+@pytest.mark.parametrize("intervals", [1, 3])
+def test_lagged_charge_through_the_intervals(intervals):
+    """From rest, a held target i through a 3.7 ns lag puts i (t - tau (1 - exp(-t / tau))) into
+    the filter over t, whichever ring edges and clk intervals split t; with no lag, i t."""
+    t = intervals * stepped.T_REF
+    tau = 3.7e-9
+    a, charge, target = lagged_interval(tau, intervals=intervals)
+    assert charge == pytest.approx(target * (t - tau * (1 - math.exp(-t / tau))), rel=1e-9)
+    assert a.pump_current == pytest.approx(target * (1 - math.exp(-t / tau)), rel=1e-12)
+    _, charge, target = lagged_interval(0.0, intervals=intervals)
+    assert charge == pytest.approx(target * t, rel=1e-9)
+
+
+def test_pump_powered_down_drops_its_current():
+    """With the pump powered down the lagged current is gone at once, and no charge flows."""
+    a, charge, _ = lagged_interval(3.7e-9, pd_cp=1)
+    assert a.pump_current == 0.0 and abs(charge) < 1e-24
+
+
+@pytest.mark.parametrize("lag", ["missing", -1e-9, float("nan"), None])
+def test_blocks_without_a_pump_lag_fail(lag):
+    """Blocks without the pump's lag, or with a garbled one, fail the stepped mode."""
+    b = copy.deepcopy(blocks())
+    if lag == "missing":
+        del b["pump_lag_s"]
+    else:
+        b["pump_lag_s"] = lag
+    with pytest.raises(ValueError, match="pump_lag_s"):
+        stepped.check_blocks(b)
+    with pytest.raises(ValueError, match="pump_lag_s"):
+        stepped.Analog(b)
 
 
 def test_phase_step_sign():
@@ -324,11 +405,14 @@ def test_strip_blocks(tmp_path):
     assert done.returncode == 0, done.stderr
     out = json.load(open(target))
     assert "noise" not in out and out["generated_by"].startswith("tools/strip_blocks.py from a run")
-    del full["gm_s"]
-    source.write_text(json.dumps(full))
-    done = subprocess.run([sys.executable, tool, str(source), str(target), "a run"],
-                          capture_output=True, text=True)
-    assert done.returncode == 1 and "gm_s" in done.stderr
+    assert out["pump_lag_s"] == full["pump_lag_s"]
+    for key in ("gm_s", "pump_lag_s"):
+        broken = dict(full)
+        del broken[key]
+        source.write_text(json.dumps(broken))
+        done = subprocess.run([sys.executable, tool, str(source), str(target), "a run"],
+                              capture_output=True, text=True)
+        assert done.returncode == 1 and key in done.stderr
 
 
 def test_committed_blocks_name_their_generator():
@@ -336,6 +420,7 @@ def test_committed_blocks_name_their_generator():
         b = json.load(open(os.path.join(CASES, "blocks-%s.json" % corner)))
         assert b["generated_by"].startswith("tools/strip_blocks.py")
         assert b["corner"] == corner and "noise" not in b
+        assert "pump_lag_s" in b["generated_by"] and 0.1e-9 < b["pump_lag_s"] < 0.5e-9
 
 
 def test_logic_cases_need_every_corner():

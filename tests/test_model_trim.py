@@ -136,13 +136,14 @@ def test_build_table_bad_gains_fail(rho):
 
 # the window the table aims at --------------------------------------------------------------------
 
-@pytest.mark.parametrize("lags", [(0.0, 0.0, 0.0), (0.18e-9, 0.23e-9, 0.31e-9),
-                                  (3.7e-9, 3.2e-9, 3.9e-9)])
-def test_gain_window_edges(lags):
+@pytest.mark.parametrize("c2, lags", [(0.5e-12, (0.0, 0.0, 0.0)),
+                                      (0.5e-12, (0.18e-9, 0.23e-9, 0.31e-9)),
+                                      (0.1e-12, (3.2e-9, 3.7e-9, 3.9e-9))])
+def test_gain_window_edges(c2, lags):
     """At each edge of the gain window one limit is just met at one corner's R, C and pump lag:
     the bandwidth at 7 or 14 MHz or the phase margin at 50 degrees. The nominal is their
     geometric centre, and meets the window at every corner."""
-    r, c1, c2 = 8e3, 10e-12, 0.5e-12
+    r, c1 = 8e3, 10e-12
     scales = [(0.8, 0.8, lags[0]), (1.0, 1.0, lags[1]), (1.2, 1.2, lags[2])]
     low, high, centre = trim.gain_window(r, c1, c2, 4e-9, scales)
     assert centre == pytest.approx(np.sqrt(low * high))
@@ -171,12 +172,19 @@ def test_gain_window_without_lag_unchanged():
 
 
 def test_gain_window_narrows_with_lag():
-    """A pump lag of 3.7 ns takes phase margin away at the top of the window, so the greatest
-    gain falls; the least, set by the bandwidth at 7 MHz, hardly moves."""
-    plain = trim.gain_window(8e3, 10e-12, 0.5e-12, 4e-9, [(1.0, 1.0, 0.0)])
-    lagged = trim.gain_window(8e3, 10e-12, 0.5e-12, 4e-9, [(1.0, 1.0, 3.7e-9)])
-    assert lagged[1] < 0.95 * plain[1]
-    assert lagged[0] == pytest.approx(plain[0], rel=0.1)
+    """With the design filter over the three corners a pump lag of 2 ns narrows the window from
+    a ratio of 1.91 to 1.58 (phase margin lost at the top, peaking at the bottom), and one of
+    3.2 ns closes it; with C2 at 0.1 pF a lag of 3.7 ns leaves a ratio of 1.70."""
+    def window(c2, lag):
+        return trim.gain_window(8e3, 10e-12, c2, 4e-9, [(s, s, lag) for s in (0.8, 1.0, 1.2)])
+    plain, lagged = window(0.5e-12, 0.0), window(0.5e-12, 2e-9)
+    assert plain[1] / plain[0] == pytest.approx(1.914, abs=0.005)
+    assert lagged[1] / lagged[0] == pytest.approx(1.582, abs=0.005)
+    assert lagged[1] < plain[1] and lagged[0] > plain[0]
+    with pytest.raises(ValueError, match="no loop gain"):
+        window(0.5e-12, 3.2e-9)
+    small = window(0.1e-12, 3.7e-9)
+    assert small[1] / small[0] == pytest.approx(1.699, abs=0.005)
 
 
 @pytest.mark.parametrize("corners", [[(1.0, 1.0)], [(1.0, 1.0, -1e-9)],
@@ -376,9 +384,9 @@ def generate(monkeypatch, tmp_path, paths):
     return out.read_text()
 
 
-def case_blocks(tmp_path, lag=None, drop=False):
-    """The committed blocks of tt, ss and ff, copied with the pump lag set to LAG (as measured
-    unless given) or dropped."""
+def case_blocks(tmp_path, lags=None, drop=False):
+    """The committed blocks of tt, ss and ff, copied with the pump lag set to LAGS {corner: s}
+    (as measured unless given) or dropped."""
     import json
     paths = []
     for corner in ("tt", "ss", "ff"):
@@ -386,8 +394,8 @@ def case_blocks(tmp_path, lag=None, drop=False):
             b = json.load(f)
         if drop:
             del b["pump_lag_s"]
-        elif lag is not None:
-            b["pump_lag_s"] = lag
+        elif lags is not None:
+            b["pump_lag_s"] = lags[corner]
         path = tmp_path / ("blocks-%s.json" % corner)
         path.write_text(json.dumps(b))
         paths.append(path)
@@ -397,22 +405,21 @@ def case_blocks(tmp_path, lag=None, drop=False):
 def test_table_without_lag_is_the_committed_one(monkeypatch, tmp_path):
     """The table generated from the committed blocks with no pump lag is the committed table,
     byte for byte: the lag is the generator's only change."""
-    text = generate(monkeypatch, tmp_path, case_blocks(tmp_path, lag=0.0))
+    text = generate(monkeypatch, tmp_path, case_blocks(tmp_path, dict(tt=0.0, ss=0.0, ff=0.0)))
     with open(COMMITTED) as f:
         assert text == f.read()
 
 
 def test_table_takes_each_corner_lag(monkeypatch, tmp_path, capsys):
-    """The generator prints each corner's own lag and centres the table on the window that the
-    lags narrow: its nominal lies below the one without lag."""
-    lagged = generate(monkeypatch, tmp_path, case_blocks(tmp_path, lag=3.7e-9))
-    plain = generate(monkeypatch, tmp_path, case_blocks(tmp_path, lag=0.0))
-    out = capsys.readouterr().out
-    assert "3.700 ns at tt" in out and "0.000 ns at ff" in out
-
-    def nominal(text):
-        return float(text.split("Nominal Kpd Gm R Kvco ")[1].split()[0])
-    assert nominal(lagged) < 0.97 * nominal(plain)
+    """The generator takes each corner's own lag: 2 ns at ss alone moves the window to the one
+    of gain_window with that lag at ss's R and C."""
+    lags = dict(tt=0.0, ss=2e-9, ff=0.0)
+    text = generate(monkeypatch, tmp_path, case_blocks(tmp_path, lags))
+    assert "0.000 ns at tt, 2.000 ns at ss, 0.000 ns at ff" in capsys.readouterr().out
+    low, high, nominal = trim.gain_window(8e3, 10e-12, 0.5e-12, 4e-9,
+                                          [(0.8, 0.8, 0.0), (1.0, 1.0, 0.0), (1.2, 1.2, 2e-9)])
+    assert "Nominal Kpd Gm R Kvco %.5g /s (window %.5g to %.5g /s)" % (nominal, low, high) in text
+    assert "%.5g" % nominal != "4.1389e+07"
 
 
 def test_table_without_lag_fails(monkeypatch, tmp_path):

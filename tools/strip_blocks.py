@@ -7,7 +7,7 @@ import sys
 USAGE = "usage: python3 tools/strip_blocks.py BLOCKS.json OUT.json SOURCE  (SOURCE names the run)"
 # Keep what model/stepped.py and model/trim.py read; drop the noise data
 KEEP = ("corner", "vdd", "temp", "res_scale", "cap_scale", "filter_design", "filter", "lock",
-        "oscillator_points", "gm_s", "pump_curve", "sampler", "delta", "detector")
+        "oscillator_points", "gm_s", "pump_curve", "pump_lag_s", "sampler", "delta", "detector")
 
 
 def strip(blocks, source):
