@@ -462,11 +462,12 @@ def settle_report(ctx, d, step_at, folder, phase_c):
 
 # Figures of each corner for settle_table: the settling run's Kpd Gm (A/rad) that design review
 # R20 records from a clean-clone CI run, the fit's Kvco (Hz/V) and the settled ring edge against
-# ck (s) from the README's loop table (CI rehearsal of 2026-12-21), and the corner's R and C
-# scales (signoff's corner parameters)
-REHEARSAL = {"tt": (0.2007e-6, 4.3567e9, -0.831e-12, 1.0),
-             "ss": (0.1988e-6, 3.7519e9, -3.518e-12, 1.2),
-             "ff": (0.2429e-6, 4.7614e9, -0.609e-12, 0.8)}
+# ck (s) from the README's loop table (CI rehearsal of 2026-12-21), the corner's R and C scales
+# (signoff's corner parameters), and the pump's lag (s) that the model bench measures on
+# spice/cp.sp (pump_lag_ns, development runs of 2026-12-22)
+REHEARSAL = {"tt": (0.2007e-6, 4.3567e9, -0.831e-12, 1.0, 0.2270e-9),
+             "ss": (0.1988e-6, 3.7519e9, -3.518e-12, 1.2, 0.3102e-9),
+             "ff": (0.2429e-6, 4.7614e9, -0.609e-12, 0.8, 0.1756e-9)}
 TABLE_GAINS = (0.9, 1.0, 1.1)           # Kpd Gm against the corner's figure
 TABLE_STARTS = (-2e-12, 0.0, 2e-12)     # start against SETTLE_START less the settled phase
 TABLE_DRIFT = 0.5e-12                   # margin: half the lock test's drift limit
@@ -516,11 +517,10 @@ def settle_sensitivity(loop, params, x0, gain, t_stop=SETTLE_STOP,
     return lm.model_error_pct(p0, response(params), response(wrong), ck[stepped])
 
 
-def corner_loop(loop, r, c1, c2, kpd_gm, kvco, scale):
-    """model/loop.py's Loop at a corner's Kpd Gm, Kvco (Hz/V) and R and C scale. The rehearsal's
-    figures hold no pump lag, so the loop has none."""
+def corner_loop(loop, r, c1, c2, kpd_gm, kvco, scale, tau_cp):
+    """model/loop.py's Loop at a corner's Kpd Gm, Kvco (Hz/V), R and C scale and pump lag (s)."""
     return loop.Loop(kpd=1.0, gm=kpd_gm, r=r * scale, c1=c1 * scale, c2=c2 * scale,
-                     kvco=2 * np.pi * kvco, n=N, t_ref=TREF, tau_cp=0.0)
+                     kvco=2 * np.pi * kvco, n=N, t_ref=TREF, tau_cp=tau_cp)
 
 
 def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS,
@@ -530,10 +530,10 @@ def settle_table(loop, r, c1, c2, figures=REHEARSAL, lengths=TABLE_LENGTHS,
     TABLE_DRIFT and TABLE_SPREAD (None when none does). R, C1 and C2 are the filter at tt.
     STEP_AT None gives the lock-only run's table, with no reference step."""
     out = {}
-    for corner, (kpd_gm, kvco, phase, scale) in figures.items():
+    for corner, (kpd_gm, kvco, phase, scale, tau_cp) in figures.items():
         worst = np.zeros((len(lengths), 2))
         for g in TABLE_GAINS:
-            params = corner_loop(loop, r, c1, c2, g * kpd_gm, kvco, scale)
+            params = corner_loop(loop, r, c1, c2, g * kpd_gm, kvco, scale, tau_cp)
             for dx in TABLE_STARTS:
                 for k, t_stop in enumerate(lengths):
                     worst[k] = np.maximum(worst[k], settle_model(
@@ -576,8 +576,8 @@ def print_settle_table(lock_only=False):
         return table
     print("settle_stop_ns = %.0f" % (SETTLE_STOP * 1e9))
     # show what a wrong gain does to model_match with this start, step and length
-    for corner, (kpd_gm, kvco, phase, scale) in REHEARSAL.items():
-        params = corner_loop(model_module("loop"), r, c1, c2, kpd_gm, kvco, scale)
+    for corner, (kpd_gm, kvco, phase, scale, tau_cp) in REHEARSAL.items():
+        params = corner_loop(model_module("loop"), r, c1, c2, kpd_gm, kvco, scale, tau_cp)
         print("settle_sensitivity_%s_pct = %s (Kpd Gm x 0.5 / x 2 in the model)" % (
             corner, " / ".join("%.1f" % settle_sensitivity(model_module("loop"), params,
                                                              SETTLE_START - phase, g)

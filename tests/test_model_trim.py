@@ -402,10 +402,10 @@ def case_blocks(tmp_path, lags=None, drop=False):
     return paths
 
 
-def test_table_without_lag_is_the_committed_one(monkeypatch, tmp_path):
-    """The table generated from the committed blocks with no pump lag is the committed table,
-    byte for byte: the lag is the generator's only change."""
-    text = generate(monkeypatch, tmp_path, case_blocks(tmp_path, dict(tt=0.0, ss=0.0, ff=0.0)))
+def test_table_is_the_committed_one(monkeypatch, tmp_path):
+    """The table generated from the committed blocks with their measured pump lags is the
+    committed table, byte for byte."""
+    text = generate(monkeypatch, tmp_path, case_blocks(tmp_path))
     with open(COMMITTED) as f:
         assert text == f.read()
 

@@ -484,7 +484,7 @@ def test_settle_model_too_short_fails():
 
 def model_loop(corner):
     loop = pll.model_module("loop")
-    kpd_gm, kvco, phase, scale = pll.REHEARSAL[corner]
+    kpd_gm, kvco, phase, scale, _ = pll.REHEARSAL[corner]
     params = loop.Loop(kpd=1.0, gm=kpd_gm, r=8e3 * scale, c1=10e-12 * scale,
                        c2=0.5e-12 * scale, kvco=2 * np.pi * kvco, n=pll.N, t_ref=TREF,
                        tau_cp=0.0)
