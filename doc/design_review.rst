@@ -552,20 +552,22 @@ the issue of the flow and the small machine, and stay open here.
      - The pump bench's offset sigma over seeds 1 to 20 (static decks, the mean of A and B), the
        row pump_offset; the offset bench's static_phase.
      - Schematic, the pump in use (development runs of 2026-12-22): 50.4 / 40.9 / 57.2 mV at
-       tt / ss / ff against 3.2 mV. Attempt 1 of 3 (doc/notes/cp-offset-undegenerated-pair.md,
-       not adopted): 4.1 mV at tt, but its output current took 2.65 ns to follow a step where
-       the pump in use takes 0.23 ns, and its Gm · R fell 25 % at 125 C. Attempt 2 of 3
-       (doc/notes/cp-offset-lvt-pair-rvt-mirrors.md, not adopted): 2.92 / 2.97 / 2.97 mV at
-       tt / ss / ff on static decks, with a lag of 3.2 to 3.9 ns and a saturated current of
-       about 50 nA, which the filter, the model and a coarse path must take before it can go
-       into the loop.
-     - open
+       tt / ss / ff against 3.2 mV. Three recorded attempts, none adopted: attempt 1
+       (doc/notes/cp-offset-undegenerated-pair.md) 4.1 mV at tt, its Gm · R 25 % low at 125 C;
+       attempt 2 (doc/notes/cp-offset-lvt-pair-rvt-mirrors.md) 2.92 / 2.97 / 2.97 mV, lagging a
+       step by 3.2 to 3.9 ns and saturating near 50 nA; attempt 3
+       (doc/notes/cp-offset-pump-in-the-loop.md) 3.08 / 3.14 / 3.14 mV with a coarse path and
+       C2 at 0.1 pF, but its 56-fin pairs held Kpd 23 to 50 % down and the bandwidth at ss fell to
+       6.3 MHz.
+     - open: the best figure waits for the sampler's hold nodes (R31)
    * - R31
      - The pump's gate load on the tracking hold node delays p's sample and moves the zero.
      - medium
      - The switch, the hold capacitor and the pair's gate sized together.
-     - The offset bench's nominal deck at tt, ss and ff.
-     - not yet run
+     - The offset bench's nominal deck at tt, ss and ff; the model bench's Kpd with the pump on
+       every hold.
+     - Model bench with attempt 3's pump (development runs of 2026-12-22): Kpd at N = 28 fell from
+       0.204 / 0.166 / 0.223 to 0.119 / 0.083 / 0.151 V/rad at tt / ss / ff.
      - open
    * - R32
      - A loss of lock or an error set in the cycle that clears its flag left no trace.
@@ -594,8 +596,8 @@ the issue of the flow and the small machine, and stay open here.
      - The pump in use takes its Gm from the 65 kOhm between its pair's sources, so Gm · R holds
        within 1.97 % (R28). For an undegenerated pair, a multiplier of slvt devices lost 1/R at
        125 C (its diodes sat at 35 mV), and one of lvt devices at the pair's 10 nA a fin held
-       n · Ut · ln 4 within 3 % at every corner. With it, attempt 2's lvt pair held Gm · R within
-       ±4.2 % of its centre at every corner and both temperature extremes (not adopted).
+       n · Ut · ln 4 within 3 % at every corner. With it, attempt 3's lvt pair held Gm · R within
+       2.50 / 2.44 / 1.93 % of 8.4e-3 at tt / ss / ff and both temperature extremes (not adopted).
      - met for the pump in use; open for an undegenerated pair
    * - R35
      - A pump without degeneration saturates near 35 mV, so the helper's hand-over and relock
@@ -609,5 +611,6 @@ the issue of the flow and the small machine, and stay open here.
        (development runs of 2026-12-22): relock 768 / 944 / 628 ns and cold start 7.17 / 7.26 /
        7.06 µs at tt / ss / ff, where the linear pump gave 768 / 940 / 628 ns. A tanh stand-in
        that saturates at 67 mV relocks in 1008 ns at ss; attempt 2's pump saturates at about
-       50 nA.
+       50 nA, and attempt 3's coarse path, which passes a starved side's deficit to out, brings
+       it to about 300 nA.
      - met for the pump in use; open for an undegenerated pair

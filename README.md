@@ -168,11 +168,12 @@ missed the model comparison at ss (78.95 %), since the loop started 0.124 % off 
 phase swung to +46 ps (doc/notes/loop-whole-run-start-frequency.md).
 
 `make model CORNER=ff` measures the blocks at that corner (the sampler's characteristic at N = 20,
-24 and 28, the pump's Gm per code, the ring's bands and local gain, the noise of the ring, sampler,
-pump and filter) and prints the bandwidth, phase margin and jitter that the phase-domain model gives
-after the gain trim at every N, and the cold start and relock of its reference-stepped mode, which
-runs the control logic's algorithm (model/logic.py, a cycle-by-cycle copy of the RTL) around the
-fitted blocks.
+24 and 28, the pump's Gm per code, its current against the held difference and its lag, the ring's
+bands and local gain, the noise of the ring, sampler, pump and filter) and prints the bandwidth,
+phase margin and jitter that the phase-domain model gives after the gain trim at every N (the pump's
+lag in its loop gain), and the cold start and relock of its reference-stepped mode (the pump's
+measured curve in place of a linear Gm), which runs the control logic's algorithm (model/logic.py, a
+cycle-by-cycle copy of the RTL) around the fitted blocks.
 
 | command | what it does |
 |---|---|
@@ -264,7 +265,7 @@ that clears it stays set (design review R32), so that you never lose a loss of l
 |---|---|---|
 | vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C, each temperature once; at the corner's own temperature also the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply | fmin, fmax, band_overlap, and at each corner's own temperature vco_drift_*, vco_tuning_*, vco_kvco_chord_* |
 | offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, each at the pump code that the trim gives there, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V; each seed's zero found from the nominal die's current against phase, scaled by the seed's own Gm, in one or two runs; a seed whose pump current has no zero within 0.45 of a ring period fails the bench once every other seed's zeros are printed | static_phase |
-| model (bench/model.py) | the block measurements above (the sampler with the pump on every hold), the loop filter measured from its netlist, the pfd's dead zone and helper current and the lock window from a deck of the pfd and lock detector with fb stepped, fb's offset from refd from the whole deck at N = 20 and 28, the reference path's noise, and the phase-domain model (model/) with the gain trim replayed from quantised counts and its reference-stepped mode | bw_min, bw_max, phase_margin, jitter, relock, cold_start |
+| model (bench/model.py) | the block measurements above (the sampler with the pump on every hold, the pump's current against the held difference out to the rails and the lag of its output current after a step), the loop filter measured from its netlist, the pfd's dead zone and helper current and the lock window from a deck of the pfd and lock detector with fb stepped, fb's offset from refd from the whole deck at N = 20 and 28, the reference path's noise, and the phase-domain model (model/) with the gain trim replayed from quantised counts and its reference-stepped mode | bw_min, bw_max, phase_margin, jitter, relock, cold_start |
 | logic (bench/logic.py), tt only | the reset test, 44 cases of the model's reference-stepped mode (cold start at every N on the three corners' fitted blocks, standby and wake, changes of N, illegal writes, a trim that cannot succeed, duty 45 and 55 %, reset in every state, a cold start and a wake from an unreset divider), one case in the same mode in which the logic sets each sticky bit in the cycle of a STATUS write that clears it, and 4 seeded random traces, replayed into the RTL in Icarus, every output compared each cycle; every trace is also checked against the divider's rules (r changes only inside div_rst, a window opens only after two cycles of reset with the ring running, the helper is enabled before the release) | logic_failures, logic_cases |
 | wireload (bench/wireload.py) | every wire load at 0.3 fF: the vco bench at the corner's own temperature, the offset bench and the loop bench's lock-only run (fit, a settling run of 248 ns with no reference step, the two ten-cycle transistor runs), side by side; each figure is printed beside its 0.15 fF value from the last clean-clone CI run (bench/wire_reference.csv, written by tools/wire_reference.py), and the output names the run of each | wire_fmin, wire_fmax, wire_band_overlap, wire_locked, wire_spur_250m, wire_spur_500m, wire_static_phase |
 | pump (bench/pump.py) | static decks of the pump at code 8: Gm x R at the corner's temperature and at -40 and 125 C, the lag of its output current after a 10 mV step of the held difference, the nominal's offset at 0.18 V, vdd/2 and vdd - 0.18 V, the offset of seeds 1 to 20 (the offset bench's draws in the pump alone, A's pair and B's and their mean) and the current against the held difference out to the rails, which the model bench measures too and the stepped model runs on | pump_offset, pump_gm_r |
@@ -279,9 +280,10 @@ state is never flushed) must fail divider_flush_failures, and
 tests/faults/logic-skew-step-direction.patch (the skew calibration steps the ckb delay the wrong
 way) must fail logic_failures.
 
-The rows pump_offset and pump_gm_r (design review R30, R28 and R34), the rows vco_drift_*, vco_tuning_* and vco_kvco_chord_* (design review R11 and R8, one row a corner
-at its own temperature), the r1_* rows (R1) and the divider_* rows (R19) are the project's own;
-every other row is the specification's. The gain trim's table, model/trim_table.csv, is generated
+The rows pump_offset and pump_gm_r (design review R30, R28 and R34), the rows vco_drift_*,
+vco_tuning_* and vco_kvco_chord_* (design review R11 and R8, one row a corner at its own
+temperature), the r1_* rows (R1) and the divider_* rows (R19) are the project's own; every other
+row is the specification's. The gain trim's table, model/trim_table.csv, is generated
 by model/make_trim_table.py from the model bench's block measurements at tt, ss and ff.
 
 ## Repository
