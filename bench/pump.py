@@ -900,7 +900,7 @@ def main():
     print("curve_asymmetry_pct = %.2f" % (shape["asymmetry"] * 100))
     for name, value in curve_figures(shape["dv_v"], shape["shape_v"]):
         print("curve_%s = %.4f" % (name, value))
-    print("wall_s = %.0f" % ctx.wall())
+    print("bench_wall_s = %.0f" % ctx.wall())
 
 
 if __name__ == "__main__":

@@ -476,8 +476,12 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        wireload 80, model 36, offset 26, vco 27, delay 15, divider 6, logic 1, planted faults 17.
        The core time counted here moves with the machine's load (476 against 259 for the same
        benches less two retry mends).
-     - met for the whole of CI; open for the delay bench, 15 core-minutes at 21:25 UTC against
-       its share of 14 (signoff/pending, ci-bench-budgets)
+       CI rehearsal of 2026-12-22, 03:13 UTC (.ci/run on a clean clone of 821e781, nothing else
+       running), with the pump bench and the model's pump curve and lag: 2555 s and
+       313 core-minutes; loop 63, wireload 96, model 43, vco 35, offset 30, delay 18, divider 6,
+       logic 1, pump 2, planted faults 21.
+     - met for the whole of CI; open for the loop, wireload, model, vco and delay benches, over
+       their shares at 03:13 UTC (signoff/pending, ci-bench-budgets)
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
        second circuit fault waited for static_phase.
