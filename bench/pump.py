@@ -478,17 +478,19 @@ def mismatch_spread(values):
     return float(np.mean(v)), float(np.std(v, ddof=1))
 
 
-def _static_pump(k, cell, code, vout, pair, ib, vd=0.0):
-    """A pump instance with pair A (PAIR 0) or B (1) held on, held difference VD, fed IB."""
+def _static_pump(k, cell, code, vout, pair, ib, vcm, vd=0.0):
+    """A pump instance with pair A (PAIR 0) or B (1) held on, its inputs at VCM +- VD/2 from
+    sources of its own (A's and B's alike), fed IB."""
     g = ["hi" if b else "lo" for b in benchlib.bits(code, 4)]
     ck, ckb = ("hi", "lo") if pair == 0 else ("lo", "hi")
-    p, n = ("ip", "in") if vd > 0 else ("in", "ip") if vd < 0 else ("mid", "mid")
     return "\n".join([
+        "Vp%d p%d 0 %.6g" % (k, k, vcm + vd / 2),
+        "Vn%d n%d 0 %.6g" % (k, k, vcm - vd / 2),
         "Vdp%d vdp%d 0 {vdd}" % (k, k),
         "Iib%d vdp%d ib%d %.6e" % (k, k, k, ib),
         "Vo%d o%d 0 %.6g" % (k, k, vout),
-        "Xcp%d %s %s %s %s %s %s %s ib%d o%d lo vdp%d 0 %s"
-        % (k, p, n, p, n, ck, ckb, " ".join(g), k, k, k, cell),
+        "Xcp%d p%d n%d p%d n%d %s %s %s ib%d o%d lo vdp%d 0 %s"
+        % (k, k, k, k, k, ck, ckb, " ".join(g), k, k, k, cell),
     ])
 
 
@@ -529,20 +531,18 @@ def bias_current(ctx, temp=None):
     return float(_vector(data, "vib_cp")[-1])
 
 
-def _static_deck(ctx, name, cells_file, members, vout, vd, ib, temp=None):
-    """Operating point of MEMBERS [(cell, code, pair, signed vd)]: current into each out, at the
-    corner's temperature or at TEMP. Every pump takes an ideal copy IB of the bias current: with
-    the bias block in each deck, its operating point moved from deck to deck and every pump's
-    offset with it, by 3 nA."""
-    body = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
-            "Vmid mid 0 %.6g" % (ctx.vdd / 2),
-            "Vip ip 0 %.6g" % (ctx.vdd / 2 + vd / 2), "Vin in 0 %.6g" % (ctx.vdd / 2 - vd / 2)]
+def _static_deck(ctx, name, cells_file, members, vout, ib, temp=None):
+    """Operating point of MEMBERS [(cell, code, pair, signed held difference)]: current into each
+    out and from each supply, at the corner's temperature or at TEMP. Every pump takes an ideal
+    copy IB of the bias current: with the bias block in each deck, its operating point moved from
+    deck to deck and every pump's offset with it, by 3 nA."""
+    body = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}"]
     for k, (cell, code, pair, held) in enumerate(members):
-        body.append(_static_pump(k, cell, code, vout, pair, ib, held))
+        body.append(_static_pump(k, cell, code, vout, pair, ib, ctx.vdd / 2, held))
     body.append("Btemp tsense 0 V=temper")
     saves = ["i(vo%d)" % k for k in range(len(members))]
     saves += ["i(vdp%d)" % k for k in range(len(members))] + ["v(tsense)"]
-    deck = ctx.deck("pump mismatch %s" % name, "\n".join(body), saves=saves, name=name,
+    deck = ctx.deck("pump static %s" % name, "\n".join(body), saves=saves, name=name,
                     netlist=cells_file, analysis=_static_analysis(),
                     header_extra=_header_extra(temp))
     data = ctx.run(name, deck, STATIC_STOP)
@@ -551,24 +551,25 @@ def _static_deck(ctx, name, cells_file, members, vout, vd, ib, temp=None):
             np.array([-_vector(data, "vdp%d" % k)[-1] for k in range(len(members))]))
 
 
-def _static_split(ctx, name, cells_file, members, vout, vd, ib, temp=None):
+def _static_split(ctx, name, cells_file, members, vout, ib, temp=None):
     """_static_deck, split in halves down to single pumps when an operating point fails: at ff
     and -40 C a deck of ten pumps found none on either option set."""
     try:
-        return _static_deck(ctx, name, cells_file, members, vout, vd, ib, temp)
+        return _static_deck(ctx, name, cells_file, members, vout, ib, temp)
     except spicerun.SimFailed:
         if len(members) == 1:
             raise
         half = len(members) // 2
         print("note: %s found no operating point; run again in two halves" % name, flush=True)
-        first = _static_split(ctx, name + "a", cells_file, members[:half], vout, vd, ib, temp)
-        second = _static_split(ctx, name + "b", cells_file, members[half:], vout, vd, ib, temp)
+        first = _static_split(ctx, name + "a", cells_file, members[:half], vout, ib, temp)
+        second = _static_split(ctx, name + "b", cells_file, members[half:], vout, ib, temp)
         return tuple(np.concatenate(pair) for pair in zip(first, second))
 
 
-def mismatch_offsets(ctx, vout, code=NOMINAL_CODE, seeds=SEEDS):
+def mismatch_offsets(ctx, vout, code=NOMINAL_CODE, seeds=SEEDS, ib=None):
     """Each seed's current into out held at VOUT at zero held difference, pair A on and pair B
-    on, and the nominal's static Gm (mean of A and B) at CODE. Returns (a, b, gm) in A and S."""
+    on, and the nominal's static Gm (mean of A and B) at CODE, fed IB (the bias block's current
+    unless given). Returns (a, b, gm) in A and S."""
     base = open(ctx.netlist).read()
     cells = benchlib.subcircuits(base)
     texts = [benchlib.seeded_cell(cells, s, "cp") for s in seeds]
@@ -576,10 +577,10 @@ def mismatch_offsets(ctx, vout, code=NOMINAL_CODE, seeds=SEEDS):
     with open(path, "w") as f:
         f.write(base + "\n" + "".join(texts))
     tag = "%03d" % round(vout * 1e3)
-    ib = bias_current(ctx)
+    ib = bias_current(ctx) if ib is None else ib
     # nominal Gm from +-VD, both pairs
     members = [("cp", code, pair, sign * VD) for sign in (1, -1) for pair in (0, 1)]
-    cur, _ = _static_split(ctx, "mismatch_gm%s" % tag, path, members, vout, VD, ib)
+    cur, _ = _static_split(ctx, "mismatch_gm%s" % tag, path, members, vout, ib)
     gm = float(np.mean(gm_from_pair(cur[:2], cur[2:], VD)))
     members = [("cp_s%d" % s, code, pair, 0.0) for s in seeds for pair in (0, 1)]
     currents = []
@@ -588,7 +589,7 @@ def mismatch_offsets(ctx, vout, code=NOMINAL_CODE, seeds=SEEDS):
         benchlib.progress("mismatch at %.3f V: seeds %s, both pairs"
                           % (vout, ", ".join(m[0][4:] for m in part[::2])))
         cur, _ = _static_split(ctx, "mismatch%s_%02d" % (tag, first // PUMPS_PER_DECK), path,
-                               part, vout, 0.0, ib)
+                               part, vout, ib)
         currents += list(cur)
     currents = np.array(currents).reshape(len(seeds), 2)
     return currents[:, 0], currents[:, 1], gm
@@ -619,7 +620,7 @@ def device_sensitivity(ctx, vout, code=NOMINAL_CODE):
         f.write(base + "\n" + "".join(texts))
     ib = bias_current(ctx)
     members = [("cp", code, pair, sign * VD) for sign in (1, -1) for pair in (0, 1)]
-    cur, _ = _static_split(ctx, "sensitivity_gm", path, members, vout, VD, ib)
+    cur, _ = _static_split(ctx, "sensitivity_gm", path, members, vout, ib)
     gm = float(np.mean(gm_from_pair(cur[:2], cur[2:], VD)))
     shares = []
     for pair in (0, 1):
@@ -630,7 +631,7 @@ def device_sensitivity(ctx, vout, code=NOMINAL_CODE):
                               "device)" % ("AB"[pair], first + 1,
                                            min(first + PUMPS_PER_DECK, len(members)), len(members)))
             cur, _ = _static_split(ctx, "sensitivity%d_%02d" % (pair, first // PUMPS_PER_DECK),
-                                   path, members[first:first + PUMPS_PER_DECK], vout, 0.0, ib)
+                                   path, members[first:first + PUMPS_PER_DECK], vout, ib)
             currents += list(cur)
         shares.append(np.array(currents[1:]) - currents[0])
     names = [body[k].split()[0] for k in devices]
@@ -661,61 +662,22 @@ def curve_grid(vdd):
     return np.array([-s for s in steps[::-1]] + [0.0] + steps)
 
 
-def _curve_pump(k, code, vout, pair, ib, vcm, vd):
-    """A pump instance with pair A (PAIR 0) or B (1) held on, its inputs at VCM +- VD/2, fed IB."""
-    g = ["hi" if b else "lo" for b in benchlib.bits(code, 4)]
-    ck, ckb = ("hi", "lo") if pair == 0 else ("lo", "hi")
-    return "\n".join([
-        "Vp%d p%d 0 %.6g" % (k, k, vcm + vd / 2),
-        "Vn%d n%d 0 %.6g" % (k, k, vcm - vd / 2),
-        "Vdp%d vdp%d 0 {vdd}" % (k, k),
-        "Iib%d vdp%d ib%d %.6e" % (k, k, k, ib),
-        "Vo%d o%d 0 %.6g" % (k, k, vout),
-        "Xcp%d p%d n%d p%d n%d %s %s %s ib%d o%d lo vdp%d 0 cp"
-        % (k, k, k, k, k, ck, ckb, " ".join(g), k, k, k),
-    ])
-
-
-def _curve_deck(ctx, name, members, code, vout, ib):
-    """Operating point of MEMBERS [(pair, held difference)] at CODE: the current into each out."""
-    body = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}"]
-    body += [_curve_pump(k, code, vout, pair, ib, ctx.vdd / 2, vd)
-             for k, (pair, vd) in enumerate(members)]
-    saves = ["i(vo%d)" % k for k in range(len(members))]
-    deck = ctx.deck("pump curve %s" % name, "\n".join(body), saves=saves, name=name,
-                    analysis=_static_analysis())
-    data = ctx.run(name, deck, STATIC_STOP)
-    return np.array([_vector(data, "vo%d" % k)[-1] for k in range(len(members))])
-
-
-def _curve_split(ctx, name, members, code, vout, ib):
-    """_curve_deck, split in halves down to single pumps when an operating point fails."""
-    try:
-        return _curve_deck(ctx, name, members, code, vout, ib)
-    except spicerun.SimFailed:
-        if len(members) == 1:
-            raise
-        half = len(members) // 2
-        print("note: %s found no operating point; run again in two halves" % name, flush=True)
-        return np.concatenate((_curve_split(ctx, name + "a", members[:half], code, vout, ib),
-                               _curve_split(ctx, name + "b", members[half:], code, vout, ib)))
-
-
-def pump_curve(ctx, vout=None, code=NOMINAL_CODE):
+def pump_curve(ctx, vout=None, code=NOMINAL_CODE, ib=None):
     """The mean current into out held at VOUT (vdd/2 unless given) against the held difference at
-    CODE, the mean of A's pair on and B's, PUMPS_PER_DECK pumps a static deck. Returns (held
-    differences, currents, Gm at zero) in V, A and S."""
+    CODE, the mean of A's pair on and B's, PUMPS_PER_DECK pumps a static deck, fed IB (the bias
+    block's current unless given). Returns (held differences, currents, Gm at zero) in V, A and S."""
     vout = ctx.vdd / 2 if vout is None else vout
     dv = curve_grid(ctx.vdd)
-    ib = bias_current(ctx)
-    members = [(pair, v) for v in dv for pair in (0, 1)]
+    ib = bias_current(ctx) if ib is None else ib
+    members = [("cp", code, pair, v) for v in dv for pair in (0, 1)]
     currents = []
     for first in range(0, len(members), PUMPS_PER_DECK):
         part = members[first:first + PUMPS_PER_DECK]
         benchlib.progress("pump curve at %.3f V, code %d: held %+.0f to %+.0f mV, both pairs"
-                          % (vout, code, part[0][1] * 1e3, part[-1][1] * 1e3))
+                          % (vout, code, part[0][3] * 1e3, part[-1][3] * 1e3))
         name = "curve%03d_%02d" % (round(vout * 1e3), first // PUMPS_PER_DECK)
-        currents += list(_curve_split(ctx, name, part, code, vout, ib))
+        cur, _ = _static_split(ctx, name, ctx.netlist, part, vout, ib)
+        currents += list(cur)
     current = np.array(currents).reshape(dv.size, 2).mean(axis=1)
     return dv, current, slope_at_zero(dv, current)
 
@@ -726,12 +688,12 @@ STEP_STOP = 16e-9           # long enough for the slowest candidate pump to sett
 STEP_VD = 0.005             # held difference before (-) and after (+) the step
 
 
-def step_response(ctx, code=NOMINAL_CODE, vout=None):
+def step_response(ctx, code=NOMINAL_CODE, vout=None, ib=None):
     """The pump's current into out held at VOUT (vdd/2 unless given) after its held difference
-    steps from -STEP_VD to +STEP_VD, pair A held on and an ideal copy of the bias current in ib.
-    Returns (mean delay, 63 % time) in s (step_delay)."""
+    steps from -STEP_VD to +STEP_VD, pair A held on and an ideal copy IB of the bias current in
+    ib (the bias block's unless given). Returns (mean delay, 63 % time) in s (step_delay)."""
     vout = ctx.vdd / 2 if vout is None else vout
-    ib = bias_current(ctx)
+    ib = bias_current(ctx) if ib is None else ib
     g = ["hi" if b else "lo" for b in benchlib.bits(code, 4)]
     low, high = ctx.vdd / 2 - STEP_VD / 2, ctx.vdd / 2 + STEP_VD / 2
     body = "\n".join([
@@ -786,7 +748,7 @@ def characterise():
     print("power_uw = %.2f" % (supply[1] * ctx.vdd * 1e6))
 
     # offset under mismatch, each pair and their mean (the pump in use), at vdd/2
-    a, b, gm_static = mismatch_offsets(ctx, mid)
+    a, b, gm_static = mismatch_offsets(ctx, mid, ib=ib)
     print("mismatch_seeds = %d" % len(a))
     print("mismatch_gm_static_us = %.4f" % (gm_static * 1e6))
     for tag, values in (("a", a), ("b", b), ("ab", (a + b) / 2)):
@@ -835,15 +797,16 @@ def gm_r_error(values, plan=GM_R_PLAN):
     return float(np.max(np.abs(v / plan - 1)) * 100)
 
 
-def static_gm(ctx, code=NOMINAL_CODE, vout=None, temp=None):
+def static_gm(ctx, code=NOMINAL_CODE, vout=None, temp=None, ib=None):
     """Gm at CODE from static decks, the mean of A's pair on and B's, at +-VD, out at VOUT
-    (vdd/2 unless given), at the corner's temperature or at TEMP."""
+    (vdd/2 unless given), at the corner's temperature or at TEMP, the bias current IB (the bias
+    block's at that temperature unless given)."""
     vout = ctx.vdd / 2 if vout is None else vout
-    ib = bias_current(ctx, temp)
+    ib = bias_current(ctx, temp) if ib is None else ib
     members = [("cp", code, pair, sign * VD) for sign in (1, -1) for pair in (0, 1)]
     tag = "corner" if temp is None else "%+04.0f" % temp
     cur, _ = _static_split(ctx, "gm%02d_%03d_%s" % (code, round(vout * 1e3), tag), ctx.netlist,
-                           members, vout, VD, ib, temp)
+                           members, vout, ib, temp)
     return float(np.mean(gm_from_pair(cur[:2], cur[2:], VD)))
 
 
@@ -858,11 +821,12 @@ def main():
     benchlib.progress("pump bench at %s, %.3f V, %g C" % (ctx.corner, ctx.vdd, ctx.temp))
 
     # Gm x R at the corner's temperature and both ends, the filter's R at the corner
+    ib = bias_current(ctx)
     values = []
     for temp in sorted(set((ctx.temp,) + TEMPERATURE_ENDS)):
         own = abs(temp - ctx.temp) < 1e-9
         benchlib.progress("Gm at code %d, %g C" % (NOMINAL_CODE, temp))
-        gm = static_gm(ctx, temp=None if own else temp)
+        gm = static_gm(ctx, temp=None if own else temp, ib=ib if own else None)
         tags = ["corner"] if own else []
         tags += [("m%.0f" if temp < 0 else "p%.0f") % abs(temp)] if temp in TEMPERATURE_ENDS else []
         for tag in tags:
@@ -872,20 +836,19 @@ def main():
     print("gm_r_error_pct = %.2f" % gm_r_error(values))
 
     # the lag of the pump's output current after a step of the held difference
-    delay, t63 = step_response(ctx)
+    delay, t63 = step_response(ctx, ib=ib)
     print("step_delay_ns = %.3f" % (delay * 1e9))
     print("step_t63_ns = %.3f" % (t63 * 1e9))
 
     # offset of the nominal at the three output levels
-    ib = bias_current(ctx)
     benchlib.progress("offset at %.3f, %.3f, %.3f V, both pairs" % (lo, mid, hi))
     for tag, vout in (("lo", lo), ("mid", mid), ("hi", hi)):
         members = [("cp", NOMINAL_CODE, pair, 0.0) for pair in (0, 1)]
-        cur, _ = _static_split(ctx, "offset_%s" % tag, ctx.netlist, members, vout, 0.0, ib)
+        cur, _ = _static_split(ctx, "offset_%s" % tag, ctx.netlist, members, vout, ib)
         print("offset_%s_na = %.3f" % (tag, np.mean(cur) * 1e9))
 
     # offset under mismatch, each pair and their mean (the pump in use), at vdd/2
-    a, b, gm_static = mismatch_offsets(ctx, mid)
+    a, b, gm_static = mismatch_offsets(ctx, mid, ib=ib)
     print("mismatch_seeds = %d" % len(a))
     print("mismatch_gm_static_us = %.4f" % (gm_static * 1e6))
     for tag, v in (("a", a), ("b", b), ("ab", (a + b) / 2)):
@@ -894,7 +857,7 @@ def main():
         print("mismatch_%s_sigma_mv = %.3f" % (tag, sigma / gm_static * 1e3))
 
     # the large-signal curve, for the model
-    dv, current, gm0 = pump_curve(ctx)
+    dv, current, gm0 = pump_curve(ctx, ib=ib)
     shape = pump_shape(dv, current)
     print("curve_gm0_us = %.4f" % (gm0 * 1e6))
     print("curve_asymmetry_pct = %.2f" % (shape["asymmetry"] * 100))

@@ -187,7 +187,7 @@ class FakeSimulator:
     operating point."""
 
     def __init__(self, vdd=0.7, offset=4e-9, fail_above=None, sign=1.0):
-        self.vdd, self.corner, self.temp = vdd, "tt", 25.0
+        self.vdd, self.corner, self.temp, self.netlist = vdd, "tt", 25.0, "cells.spice"
         self.offset, self.fail_above, self.sign = offset, fail_above, sign
         self.decks = []
 
@@ -202,12 +202,13 @@ class FakeSimulator:
         self.decks.append((name, len(pumps)))
         if self.fail_above and len(pumps) > self.fail_above:
             raise spicerun.SimFailed("%s: no operating point" % name)
-        out = {}
+        out = {"v(tsense)": np.array([self.temp, self.temp])}
         for k, ck, ckb in pumps:
             held = float(sources["p" + k]) - float(sources["n" + k])
             pair_offset = self.offset if (ck, ckb) == ("hi", "lo") else -self.offset
             current = self.sign * tanh_current(held) + pair_offset
             out["i(vo%s)" % k] = np.array([0.0, current])
+            out["i(vdp%s)" % k] = np.array([0.0, -1e-6])
         return out
 
 
@@ -236,16 +237,18 @@ def test_pump_curve_single_pump_failure_raises():
         pump.pump_curve(FakeSimulator(fail_above=0.5))
 
 
-def test_curve_pump_matches_the_mismatch_deck():
-    """A curve instance holds p above n by the held difference, takes the mismatch decks' code
-    pins and clock levels, and puts pair B on with ck low."""
-    text = pump._curve_pump(3, 8, 0.35, 0, 2e-6, 0.35, 0.1)
+def test_static_pump_holds_its_own_difference():
+    """A static instance holds p above n by its own held difference (n above p for a negative
+    one), puts pair A on with ck high and pair B on with ck low, and takes the code's pins."""
+    text = pump._static_pump(3, "cp", 8, 0.35, 0, 2e-6, 0.35, 0.1)
     assert "Vp3 p3 0 0.4\n" in text and "Vn3 n3 0 0.3\n" in text
-    mine = text.splitlines()[-1].split()
-    theirs = pump._static_pump(3, "cp", 8, 0.35, 0, 2e-6, 0.1).splitlines()[-1].split()
-    assert mine[5:] == theirs[5:] and mine[5:7] == ["hi", "lo"]
-    assert pump._curve_pump(3, 8, 0.35, 1, 2e-6, 0.35, 0.1).splitlines()[-1].split()[5:7] == \
-        ["lo", "hi"]
+    words = text.splitlines()[-1].split()
+    assert words[1:5] == ["p3", "n3", "p3", "n3"] and words[5:11] == ["hi", "lo", "lo", "lo", "lo", "hi"]
+    assert words[-1] == "cp"
+    text = pump._static_pump(3, "cp_s2", 8, 0.35, 1, 2e-6, 0.35, -0.1)
+    assert "Vp3 p3 0 0.3\n" in text and "Vn3 n3 0 0.4\n" in text
+    assert text.splitlines()[-1].split()[5:7] == ["lo", "hi"]
+    assert text.splitlines()[-1].split()[-1] == "cp_s2"
 
 
 # --- the model bench's use of it ------------------------------------------------------------------
