@@ -256,14 +256,15 @@ def measure_pump(ctx):
     return gm
 
 
-def measure_pump_curve(ctx):
+def measure_pump_curve(ctx, ib=None):
     """The pump's large-signal curve at code 8 with the output at vdd / 2, from static decks: its
     shape s = (I - I(0)) / Gm0 in V against the held difference (design review R35), which the
-    stepped model scales by each code's Gm."""
+    stepped model scales by each code's Gm. IB is the bias current (the bias block's unless
+    given)."""
     import pump
     benchlib.progress("pump: large-signal curve at code %d, %.4f V" % (pump.NOMINAL_CODE,
                                                                        ctx.vdd / 2))
-    dv, current, _ = pump.pump_curve(ctx)
+    dv, current, _ = pump.pump_curve(ctx, ib=ib)
     try:
         shape = pump.pump_shape(dv, current)
     except ValueError as e:
@@ -276,29 +277,23 @@ def measure_pump_curve(ctx):
             "asymmetry": shape["asymmetry"], "generated_by": source}
 
 
-def measure_pump_lag(ctx):
+def measure_pump_lag(ctx, ib=None):
     """The pump's lag at code 8 with the output at vdd / 2: the mean delay and the 63 % time of
-    its current after a step of the held difference (pump.step_response). The model takes the
-    mean delay as the time constant of a first-order pole, the lag it adds well below the pole."""
-    import copy
+    its current after a step of the held difference (pump.pump_lag). The model takes the mean
+    delay as the time constant of a first-order pole, the lag it adds well below the pole. IB is
+    the bias current (the bias block's unless given)."""
     import pump
-    # Run in a folder of its own: pump_curve, side by side with it, runs the same bias deck
-    own = copy.copy(ctx)
-    own.dir = os.path.join(ctx.dir, "pump_lag")
-    os.makedirs(own.dir, exist_ok=True)
-    spicerun.spiceinit(own.dir)
-    benchlib.progress("pump: step response at code %d, %.4f V, in %s"
-                      % (pump.NOMINAL_CODE, ctx.vdd / 2, own.dir))
-    try:
-        delay, t63 = pump.step_response(own)
-    except ValueError as e:
-        raise spicerun.SimFailed("pump step response not usable: %s" % e)
-    # A response that overshoots enough has a negative mean delay, which no pole gives
-    if not (np.isfinite(delay) and delay >= 0 and np.isfinite(t63)):
-        raise spicerun.SimFailed("pump lag %.4g s (63 %% time %.4g s) is not a first-order lag"
-                                 % (delay, t63))
+    benchlib.progress("pump: step response at code %d, %.4f V" % (pump.NOMINAL_CODE, ctx.vdd / 2))
+    delay, t63 = pump.pump_lag(ctx, ib=ib)
     benchlib.progress("pump: lag %.3f ns, 63 %% time %.3f ns" % (delay * 1e9, t63 * 1e9))
-    return float(delay), float(t63)
+    return delay, t63
+
+
+def measure_pump_large_signal(ctx):
+    """The pump's curve and its lag, on one reading of the bias current."""
+    import pump
+    ib = pump.bias_current(ctx)
+    return measure_pump_curve(ctx, ib), measure_pump_lag(ctx, ib)
 
 
 def print_pump_curve(curve, gm_s):
@@ -549,8 +544,7 @@ def main():
         import noise as noise_decks
         tasks.append(("noise", lambda: noise_decks.measure(ctx, blocks)))
     tasks += [("pump", lambda: measure_pump(ctx)),
-              ("pump_curve", lambda: measure_pump_curve(ctx)),
-              ("pump_lag", lambda: measure_pump_lag(ctx)),
+              ("pump_large_signal", lambda: measure_pump_large_signal(ctx)),
               ("detector", lambda: measure_detector(ctx))]
     tasks += [("sampler_n%d" % n, lambda n=n: measure_sampler(ctx, lock, (n,))[n])
               for n in SAMPLER_RATIOS]
@@ -558,8 +552,8 @@ def main():
               for n in DELTA_RATIOS]
     done = side_by_side(tasks, max(BLOCK_JOBS, benchlib.workers()))
     blocks["gm_s"] = done["pump"]
-    blocks["pump_curve"] = done["pump_curve"]
-    blocks["pump_lag_s"], blocks["pump_lag_t63_s"] = done["pump_lag"]
+    blocks["pump_curve"], (blocks["pump_lag_s"], blocks["pump_lag_t63_s"]) = \
+        done["pump_large_signal"]
     blocks["detector"] = done["detector"]
     blocks["sampler"] = {n: done["sampler_n%d" % n] for n in SAMPLER_RATIOS}
     blocks["delta"] = {n: done["delta_n%d" % n] for n in DELTA_RATIOS}

@@ -709,7 +709,7 @@ def filter_values(netlist, res_scale, cap_scale):
 def model_compare(loop, ctx, hand, kvco, kpd_gm, tau_cp):
     """model_error_pct: the model's response against the settling run's after the reference step,
     both averaged over every reference period after it, as a share of the step. TAU_CP is the
-    pump's lag in s (model_pump_lag).
+    pump's lag in s (pump.pump_lag).
 
     The model is model/loop.py's step response used twice, as the loop is linear: the ring
     starts x0 off its settled place at the first ck edge (a step of -x0), and the reference steps
@@ -742,29 +742,16 @@ def kpd_gm_from(cycle_runs):
     return lm.gain_slope(2 * np.pi * F_TARGET * e, i)
 
 
-def model_pump_lag(ctx, code):
-    """The pump's lag in s at CODE with out held at vdd/2, as the model bench measures it: the
-    mean delay of its current after a step of the held difference (pump.step_response)."""
-    import pump
-    try:
-        lag, _ = pump.step_response(ctx, code)
-    except ValueError as e:
-        raise spicerun.SimFailed("pump step response at code %d: %s" % (code, e)) from None
-    if not (np.isfinite(lag) and lag >= 0):
-        raise spicerun.SimFailed("pump lag %r s at code %d is not a first-order lag" % (lag, code))
-    return float(lag)
-
-
 def measure_blocks(ctx, band, vctl, code):
     """Kpd, Gm and the pump's lag as the model bench measures them, in this bench's own runs: the
     sampler's characteristic at N with a pump at CODE on every hold, the ring at BAND and VCTL
     (sampler.characteristic), Gm at CODE with out held at vdd/2 (pump.gm_of) and the lag at CODE
-    (model_pump_lag). Returns the characteristic's dict, Gm in S and the lag in s."""
+    (pump.pump_lag). Returns the characteristic's dict, Gm in S and the lag in s."""
     import pump
     import sampler
     c = sampler.characteristic(ctx, N, band=band, vctl=vctl, pump_code=code)
     gm, _, _ = pump.gm_of(ctx, [(code, ctx.vdd / 2)], tag="gm_code%02d" % code)
-    return c, float(gm[0]), model_pump_lag(ctx, code)
+    return c, float(gm[0]), pump.pump_lag(ctx, code)[0]
 
 
 def model_kpd_gm(kpd, gm):
@@ -1059,7 +1046,8 @@ def main_whole(ctx):
     delay = (fb[0] - refd[0] + PHI0) % TREF
     print("ref_delay_ns = %.4f" % (delay * 1e9))
     # Measure the pump's lag for the model comparison before the long run
-    tau_cp = model_pump_lag(ctx, code)
+    import pump
+    tau_cp = pump.pump_lag(ctx, code)[0]
     benchlib.progress("stage 3 of 3: whole loop, %.0f ns, progress every tenth" % (T_STOP * 1e9))
     saves = ["v(p0)", "v(out)", "v(xpll.ck)", "v(fb)", "v(refd)", "v(lk)", "v(vctl)", "i(vdd)",
              "i(v.xpll.vhelp)", "i(v.xpll.vcp)"]

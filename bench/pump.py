@@ -710,6 +710,20 @@ def step_response(ctx, code=NOMINAL_CODE, vout=None, ib=None):
     return step_delay(data["time"], _vector(data, "vo"), STEP_AT)
 
 
+def pump_lag(ctx, code=NOMINAL_CODE, ib=None):
+    """step_response at CODE as (mean delay, 63 % time) in s, refused unless it is a first-order
+    lag: a response that step_delay cannot read, or a negative or non-finite delay (an overshoot
+    large enough gives a negative mean delay, which no pole does), fails the bench."""
+    try:
+        delay, t63 = step_response(ctx, code, ib=ib)
+    except ValueError as e:
+        raise spicerun.SimFailed("pump step response at code %d: %s" % (code, e)) from None
+    if not (np.isfinite(delay) and delay >= 0 and np.isfinite(t63)):
+        raise spicerun.SimFailed("pump lag %r s (63 %% time %r s) at code %d is not a first-order "
+                                 "lag" % (delay, t63, code))
+    return float(delay), float(t63)
+
+
 # --- the transient characterisation, by hand ------------------------------------------------------
 def characterise():
     ctx = benchlib.Context()
@@ -836,7 +850,7 @@ def main():
     print("gm_r_error_pct = %.2f" % gm_r_error(values))
 
     # the lag of the pump's output current after a step of the held difference
-    delay, t63 = step_response(ctx, ib=ib)
+    delay, t63 = pump_lag(ctx, ib=ib)
     print("step_delay_ns = %.3f" % (delay * 1e9))
     print("step_t63_ns = %.3f" % (t63 * 1e9))
 

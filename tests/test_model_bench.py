@@ -171,20 +171,29 @@ class Corner:
 
 
 def test_measure_pump_lag(monkeypatch, tmp_path):
-    """The lag is the step response's mean delay at code 8, beside its 63 % time, run in a
-    folder of its own (pump_curve runs the same bias deck beside it)."""
+    """The lag is the step response's mean delay at code 8, beside its 63 % time, on the bias
+    current it is handed."""
     import pump
     seen = {}
 
-    def step_response(ctx, code=pump.NOMINAL_CODE, vout=None):
-        seen["call"] = (ctx.dir, code, vout)
+    def step_response(ctx, code=pump.NOMINAL_CODE, vout=None, ib=None):
+        seen["call"] = (ctx.dir, code, vout, ib)
         return 0.227e-9, 0.231e-9
     monkeypatch.setattr(pump, "step_response", step_response)
-    monkeypatch.setattr(bench.spicerun, "spiceinit", lambda folder: seen.update(init=folder))
     ctx = Corner(tmp_path)
-    assert bench.measure_pump_lag(ctx) == (0.227e-9, 0.231e-9)
-    own = str(tmp_path / "pump_lag")
-    assert seen == {"call": (own, 8, None), "init": own} and ctx.dir == str(tmp_path)
+    assert bench.measure_pump_lag(ctx, 1e-5) == (0.227e-9, 0.231e-9)
+    assert seen == {"call": (str(tmp_path), 8, None, 1e-5)}
+
+
+def test_measure_pump_large_signal_reads_the_bias_once(monkeypatch, tmp_path):
+    """The curve and the lag take one reading of the bias current between them."""
+    import pump
+    reads, handed = [], []
+    monkeypatch.setattr(pump, "bias_current", lambda ctx, temp=None: reads.append(1) or 2e-6)
+    monkeypatch.setattr(bench, "measure_pump_curve", lambda ctx, ib=None: handed.append(ib) or "c")
+    monkeypatch.setattr(bench, "measure_pump_lag", lambda ctx, ib=None: handed.append(ib) or (1, 2))
+    assert bench.measure_pump_large_signal(Corner(tmp_path)) == ("c", (1, 2))
+    assert reads == [1] and handed == [2e-6, 2e-6]
 
 
 @pytest.mark.parametrize("answer", [(-0.05e-9, 0.2e-9), (float("nan"), 0.2e-9),
@@ -193,9 +202,8 @@ def test_measure_pump_lag_garbled_fails(monkeypatch, tmp_path, answer):
     """A negative or non-finite delay, or a response that step_delay refuses, fails the bench
     rather than hand the model no lag."""
     import pump
-    monkeypatch.setattr(bench.spicerun, "spiceinit", lambda folder: None)
 
-    def step_response(ctx, code=pump.NOMINAL_CODE, vout=None):
+    def step_response(ctx, code=pump.NOMINAL_CODE, vout=None, ib=None):
         if answer == "refused":
             return pump.step_delay([0.0, 1e-9, 2e-9], [1.0, 1.0, 0.5], 0.5e-9)
         return answer

@@ -711,7 +711,7 @@ def test_measure_blocks_at_the_trimmed_code(monkeypatch):
         seen["pump"] = (cases, tag)
         return np.array([0.8e-6]), None, None
 
-    def step_response(ctx, code=8, vout=None):
+    def step_response(ctx, code=8, vout=None, ib=None):
         seen["step"] = (code, vout)
         return 0.23e-9, 0.25e-9
     monkeypatch.setattr(sampler, "characteristic", characteristic)
@@ -726,17 +726,17 @@ def test_measure_blocks_at_the_trimmed_code(monkeypatch):
 
 
 @pytest.mark.parametrize("lag", [-0.1e-9, float("nan"), "error"])
-def test_model_pump_lag_garbled_fails(monkeypatch, lag):
+def test_pump_lag_garbled_fails(monkeypatch, lag):
     """A negative or missing lag, or a step response that step_delay refuses, fails the bench."""
     import pump
 
-    def step_response(ctx, code=8, vout=None):
+    def step_response(ctx, code=8, vout=None, ib=None):
         if lag == "error":
             raise ValueError("step_delay: the response does not rise")
         return lag, 0.25e-9
     monkeypatch.setattr(pump, "step_response", step_response)
     with pytest.raises(SimFailed):
-        pll.model_pump_lag(Corner(), 7)
+        pump.pump_lag(Corner(), 7)
 
 
 def test_fit_run_retries_one_millivolt_higher(monkeypatch, capsys):
