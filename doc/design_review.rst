@@ -479,9 +479,11 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        CI rehearsal of 2026-12-22, 03:13 UTC (.ci/run on a clean clone of 821e781, nothing else
        running), with the pump bench and the model's pump curve and lag: 2555 s and
        313 core-minutes; loop 63, wireload 96, model 43, vco 35, offset 30, delay 18, divider 6,
-       logic 1, pump 2, planted faults 21.
-     - met for the whole of CI; open for the loop, wireload, model, vco and delay benches, over
-       their shares at 03:13 UTC (signoff/pending, ci-bench-budgets)
+       logic 1, pump 2, planted faults 21. CI rehearsal of 2026-12-22, 04:05 UTC (.ci/run on a
+       clean clone of aab5800): 2463 s and 297 core-minutes; loop 60, wireload 93, model 40,
+       vco 34, offset 29, delay 17, divider 6, logic 1, pump 1, planted faults 19.
+     - met for the whole of CI; open for the wireload, vco and delay benches, over their shares
+       at 04:05 UTC (signoff/pending, ci-bench-budgets)
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
        second circuit fault waited for static_phase.

@@ -273,7 +273,7 @@ def pump_lag(blocks):
     """The pump's lag tau_cp in s that the model bench measured at the corner (pump_lag_s)."""
     if "pump_lag_s" not in blocks:
         raise ValueError("blocks: the pump's lag (pump_lag_s) is not measured; the model bench "
-                         "measures it at the corner with bench/pump.py step_response")
+                         "measures it at the corner with bench/pump.py pump_lag")
     value = blocks["pump_lag_s"]
     try:
         tau = float(value)
