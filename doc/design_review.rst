@@ -573,7 +573,12 @@ the issue of the flow and the small machine, and stay open here.
      - The offset bench's nominal deck at tt, ss and ff; the model bench's Kpd with the pump on
        every hold.
      - Model bench with attempt 3's pump (development runs of 2026-12-22): Kpd at N = 28 fell from
-       0.204 / 0.166 / 0.223 to 0.119 / 0.083 / 0.151 V/rad at tt / ss / ff.
+       0.204 / 0.166 / 0.223 to 0.119 / 0.083 / 0.151 V/rad at tt / ss / ff. With the sampler's
+       switches of 8 fins and its drivers sized against them (the static phase issue's attempt 1,
+       doc/notes/sspd-static-phase-attempt-1.md, development runs of 2026-12-22), Kpd came back to
+       0.212 / 0.185 / 0.232 V/rad at N = 28, and the offset bench's nominal zero at N = 20 and
+       vdd/2 was 0.46 / -0.83 / 1.18 ps at tt / ss / ff (1.57 / 0.29 / 2.68 ps at vdd - 0.18 V).
+       Not adopted: that candidate's loop overshoots a step by 140 % at tt and 176 % at ff.
      - open
    * - R32
      - A loss of lock or an error set in the cycle that clears its flag left no trace.
@@ -620,3 +625,18 @@ the issue of the flow and the small machine, and stay open here.
        50 nA, and attempt 3's coarse path, which passes a starved side's deficit to out, brings
        it to about 300 nA.
      - met for the pump in use; open for an undegenerated pair
+   * - R36
+     - The sampler alone (1.04 ps sigma at N = 20), refbuf and bias give 3.4 ps at 3 sigma with a
+       pump of no offset, and the nominal zero follows the corner and the output level.
+     - high
+     - The replica grows freely, the tap with the ring's rows and Kpd's spread checked, the tap's
+       delay and the hold's Ron x C matched in the sampling clock's path, and the level held by
+       the pump's output conductance and the leakage budget.
+     - The offset bench's apportioning by block and its nominal deck at N = 20 and 28, each level,
+       tt, ss and ff; the settling run's phase to ck.
+     - Attempt 1 of 3 (doc/notes/sspd-static-phase-attempt-1.md, development runs of 2026-12-22,
+       not adopted): with a 12-fin tap and a replica twice its size the sampler's sigma at N = 20
+       was 0.71 ps (seeds 1 to 8, tt, mismatch in sspd alone), static_phase 4.31 / 4.59 / 5.40 ps
+       at tt / ss / ff with every seed's zero, the nominal zero 1.9 ps apart over the output
+       levels, the ring's rows held at tt and ff (fmax 8.92 / 9.35 GHz).
+     - open
