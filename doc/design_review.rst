@@ -564,7 +564,9 @@ the issue of the flow and the small machine, and stay open here.
        step by 3.2 to 3.9 ns and saturating near 50 nA; attempt 3
        (doc/notes/cp-offset-pump-in-the-loop.md) 3.08 / 3.14 / 3.14 mV with a coarse path and
        C2 at 0.1 pF, but its 56-fin pairs held Kpd 23 to 50 % down and the bandwidth at ss fell to
-       6.3 MHz.
+       6.3 MHz. The static phase issue's attempt 2 (doc/notes/sspd-static-phase-attempt-2.md)
+       gave 2.21 / 2.64 / 2.26 mV with cascoded pairs that hand over at their drains, with Gm · R
+       from 8.14e-3 to 8.93e-3, but its loop did not lock within the bench.
      - open: the best figure waits for the sampler's hold nodes (R31)
    * - R31
      - The pump's gate load on the tracking hold node delays p's sample and moves the zero.
@@ -578,7 +580,12 @@ the issue of the flow and the small machine, and stay open here.
        doc/notes/sspd-static-phase-attempt-1.md, development runs of 2026-12-22), Kpd came back to
        0.212 / 0.185 / 0.232 V/rad at N = 28, and the offset bench's nominal zero at N = 20 and
        vdd/2 was 0.46 / -0.83 / 1.18 ps at tt / ss / ff (1.57 / 0.29 / 2.68 ps at vdd - 0.18 V).
-       Not adopted: that candidate's loop overshoots a step by 140 % at tt and 176 % at ff.
+       Not adopted: that candidate's loop overshoots a step by 140 % at tt and 176 % at ff, which
+       attempt 2 (doc/notes/sspd-static-phase-attempt-2.md, development runs of 2026-12-22) traced
+       to the pump's hand-over at its sources. Attempt 2's pairs conduct through the track and hand
+       over at their drains. The held difference then fell by 25 to 46 % within 0.7 ns of the hold
+       with 0.25 fF, and by 10 to 30 % with cascoded drains and 1 fF, Kpd was 0.157 V/rad at
+       N = 20 at tt, and the settling run's Kpd Gm was 0.65 of the model's. Not adopted.
      - open
    * - R32
      - A loss of lock or an error set in the cycle that clears its flag left no trace.
@@ -638,5 +645,9 @@ the issue of the flow and the small machine, and stay open here.
        not adopted): with a 12-fin tap and a replica twice its size the sampler's sigma at N = 20
        was 0.71 ps (seeds 1 to 8, tt, mismatch in sspd alone), static_phase 4.31 / 4.59 / 5.40 ps
        at tt / ss / ff with every seed's zero, the nominal zero 1.9 ps apart over the output
-       levels, the ring's rows held at tt and ff (fmax 8.92 / 9.35 GHz).
+       levels, the ring's rows held at tt and ff (fmax 8.92 / 9.35 GHz). Attempt 2 of 3
+       (doc/notes/sspd-static-phase-attempt-2.md, development runs of 2026-12-22, not adopted):
+       with a drain-steered pump and 1 fF hold capacitors, static_phase 4.33 ps at tt with every
+       seed's zero, sigma 1.08 ps at N = 20, the nominal zero -0.65 / -0.04 / 0.84 ps at 0.18 V,
+       vdd/2 and vdd - 0.18 V, but the loop did not lock within the bench (model_match 35.6 %).
      - open
