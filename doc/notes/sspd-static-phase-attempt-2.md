@@ -44,7 +44,9 @@ the third half period.
 
 On 2026-12-22, as development runs, the loop bench at tt on attempt 1's candidate, and on attempt
 1's candidate with this change: the pump bench at
-tt, ss and ff, and the model, loop and offset benches at tt. The trim table was not generated
+tt, ss and ff, the model, loop and offset benches at tt, and the offset bench with mismatch in
+one block at a time (`python3 bench/offset.py --vary BLOCK --seeds 8`) at tt for sspd, cp,
+refbuf and bias. The trim table was not generated
 again. Scratch decks in a folder outside the repository ran the settling runs above, the sampler
 bench's deck at N = 20 with the held difference read through the hold, and the pump with ideal
 held inputs stepped at their hold edges.
@@ -74,6 +76,16 @@ The other benches at tt:
 | Kpd Gm in the settling run against the model's | 0.096 against 0.148 uA/rad |
 | model_match, locked | 35.55 %, 0 |
 
+Which block carries the spread, at tt, output at vdd/2, seeds 1 to 8 with mismatch in one block:
+
+| varied | N = 20 sigma, ps | N = 28 sigma, ps |
+|---|---|---|
+| sspd | 0.69 | 0.46 |
+| cp | 0.54 | 0.62 |
+| refbuf | 0.53 | 0.52 |
+| bias | 0.08 | 0.05 |
+| every block, seeds 1 to 20 | 1.08 | 0.89 |
+
 ## What fell short, and the cause
 
 - The loop's gain. Each pair now conducts while its hold node tracks, and a held gate sits on its
@@ -92,9 +104,18 @@ The other benches at tt:
 
 ## What is next
 
-The hand-over was the cause of attempt 1's ringing, and a pump that hands over at its drains
-follows the model's step within a few percent when its held gates stay put. The third attempt
-keeps attempt 1's sampler and a pair that is off while it tracks, so that the held difference
-stays flat through the hold, and hands over at the drains with the incoming pair's tail turned on
-before its drains are switched in. The pump's response to alternating pairs goes on a bench, so
-that the model carries it, and the sampler bench reads the held difference over the whole hold.
+The hand-over was the cause of attempt 1's ringing. Development runs at tt after this candidate,
+on 2026-12-22, took its pump without the cascodes, with four always-off dummies that cross each
+held gate onto the other drain of its own pair (as attempt 1's dummies did on dl and dr), and
+with attempt 1's 0.25 fF hold capacitors. In the sampler's deck the held difference then stayed
+within 0.3 mV through the hold, as in attempt 1. The pump bench gave 2.78 / 3.14 / 2.84 mV at
+tt / ss / ff with Gm x R within 2.62 %, the model bench met every row at tt with Kpd 0.208 V/rad
+at N = 20 and a phase margin of 59.9 deg, and the loop bench locked with a step peak of 126.4 %.
+Its model_match was 39.54 %, since the settling run's own Kpd Gm was 0.114 uA/rad against the
+blocks' 0.189. That pump is in `sspd-static-phase-attempt-3-start.patch`, which applies on top of this
+attempt's patch. The third attempt starts from there. It finds where the loop loses that gain,
+between the pump's clocked Gm (0.91 uS at code 8 with ideal held inputs, against 0.97 uS at the
+pump bench's 0.3 ns of settling and 1.08 uS on the static deck) and the sampler's Kpd in a
+periodic steady state rather than at the first hold. The pump's response to alternating pairs
+goes on a bench, so that the model carries it, and the sampler bench reads the held difference
+over the whole hold.
