@@ -43,11 +43,10 @@ the third half period.
 ## What was run
 
 On 2026-12-22, as development runs, the loop bench at tt on attempt 1's candidate, and on attempt
-1's candidate with this change: the pump bench at
-tt, ss and ff, the model, loop and offset benches at tt, and the offset bench with mismatch in
-one block at a time (`python3 bench/offset.py --vary BLOCK --seeds 8`) at tt for sspd, cp,
-refbuf and bias. The trim table was not generated
-again. Scratch decks in a folder outside the repository ran the settling runs above, the sampler
+1's candidate with this change the pump bench at tt, ss and ff, the model, loop and offset
+benches at tt, and the offset bench with mismatch in one block at a time
+(`python3 bench/offset.py --vary BLOCK --seeds 8`) at tt for sspd, cp, refbuf and bias. The trim
+table was not generated again. Scratch decks in a folder outside the repository ran the settling runs above, the sampler
 bench's deck at N = 20 with the held difference read through the hold, and the pump with ideal
 held inputs stepped at their hold edges.
 
