@@ -30,8 +30,11 @@ def spiceinit(folder, osdi=True):
 # ground) gives the flops' dynamic nodes and the hold capacitors an operating point: 0.35 nA at
 # vdd/2, against 19 nA a picosecond of static phase on vctl. noopiter goes straight to gmin
 # stepping: the plain Newton start ran into NaN at ss and ff in some oscillator runs, and so did
-# 10 GOhm. The second set (0.5 GOhm) is the fallback that served where the first did not.
-OPTION_SETS = ["method=trap rshunt=1e9 noopiter", "method=trap rshunt=5e8 noopiter"]
+# 10 GOhm. The second set (0.5 GOhm) is the fallback that served where the first did not. The
+# third solves with KLU in place of Sparse 1.3: oscillator decks whose operating point failed on
+# both sets with either solver option left alone converged on it.
+OPTION_SETS = ["method=trap rshunt=1e9 noopiter", "method=trap rshunt=5e8 noopiter",
+               "method=trap rshunt=1e9 noopiter klu"]
 
 
 def run(folder, name, deck, tstop):

@@ -21,7 +21,7 @@ SLOPE_GRID = (0.30, 0.40, 0.50, 0.60, 0.70)     # slope grid inside the range, s
 DRIFT_TEMPS = (-40.0, 25.0, 125.0)
 DRIFT_SUPPLY = (0.95, 1.00, 1.05)
 FIRST_COARSE = 0.6e-9       # settling of a fresh run to 1e-3
-FIRST_FINE = 0.9e-9         # settling of a fresh run to 1e-4
+FIRST_FINE = 1.5e-9         # settling of a fresh run to 1e-4 (0.9 ns read the band at 7 GHz 1e-4 low)
 DRIFT_WINDOW = 0.6e-9       # three periods at 5 GHz
 DRIFT_SETTLE = 1.2e-9       # a fresh run at ss settles more slowly than at tt
 DRIFT_TMAX = 2.6e-12        # 50 steps a cycle up to 7.7 GHz, the same in every drift run
@@ -214,14 +214,19 @@ def level_run(ctx, name, vctl, bands, periods, fine_bands=(), f_fast=None):
             benchlib.progress("%s: %s; run again with longer steps" % (name, e))
 
 
-def corner_temp(ctx):
-    """The corner's own temperature, from the locked limits."""
+def corner_own(ctx):
+    """The corner's own temperature, from the locked limits, and whether this run is at the
+    corner's own conditions (temperature, supply, resistor and capacitor scales)."""
     path = os.path.join(benchlib.ROOT, "signoff", "putbackpll.limits.toml")
     with open(path, "rb") as f:
         corners = tomllib.load(f)["corner"]
     for c in corners:
         if c["name"] == ctx.corner:
-            return float(c["temp"])
+            params = c.get("params", {})
+            own = (abs(ctx.temp - c["temp"]) < 1e-9 and abs(ctx.vdd - c["vdd"]) < 1e-9
+                   and abs(ctx.res_scale - params.get("res_scale", 1.0)) < 1e-9
+                   and abs(ctx.cap_scale - params.get("cap_scale", 1.0)) < 1e-9)
+            return float(c["temp"]), own
     raise spicerun.SimFailed("corner %s not in %s" % (ctx.corner, path))
 
 
@@ -241,9 +246,11 @@ def main():
         vdd, temp = ctx.vdd, ctx.temp
         lo, hi = vcosweep.usable(vdd)
         mid = 0.5 * vdd
-        home = corner_temp(ctx)
+        home, home_run = corner_own(ctx)
         print("temp_c = %g" % temp)
         print("vdd_v = %g" % vdd)
+        print("res_scale = %g" % ctx.res_scale)
+        print("cap_scale = %g" % ctx.cap_scale)
         bands = list(range(BANDS))
 
         # sweep every band at mid-range
@@ -265,9 +272,8 @@ def main():
         grid_v = np.array([lo] + [s * vdd for s in SLOPE_GRID] + [hi])
         runs = [("sweep_lo", lo, bands, slow, (), fast),
                 ("sweep_hi", hi, bands, period, (), 1.2 * fast)]
-        # Run the slope grid and the drift at the corner's own temperature only: the rows that
-        # read them run there, and the other temperatures need only the three sweeps.
-        home_run = abs(temp - home) < 1e-9
+        # Run the slope grid and the drift at the corner's own conditions only: the rows that
+        # read them run there, and the other temperatures and the crossings need only the sweeps.
         for v in grid_v if home_run else ():
             runs.append(("chord_%03d" % round(1000 * v), v, chord_bands,
                          period if v >= mid else slow, chord_bands, chord_fast))
@@ -279,8 +285,8 @@ def main():
 
         if not home_run:
             report_sweeps(vdd, lo, hi, mid, f_lo, f_mid_a, f_hi)
-            print("note: the slope grid and the drift run at the corner's own temperature, %g C"
-                  % home)
+            print("note: the slope grid and the drift run at the corner's own conditions "
+                  "(%g C, its supply, R and C)" % home)
             print("bench_wall_s = %.0f" % ctx.wall())
             return 0
         if args.own_temperature:

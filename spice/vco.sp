@@ -32,22 +32,22 @@ Ncopy vbp vbn vss vss nmos_rvt l=40n nfin=32 $ 1:1 copy of the footer current in
 Nvbp vbp vbp vdd vdd pmos_slvt l=40n nfin=160 $ header diode: headers at x12.8
 Nvbpu vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pd: headers off
 * band bit buffers, c lines to nmos varactors, t lines to pmos ones
-Nc0p b0c b0 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: 12-fin cells
-Nc0n b0c b0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nt0p b0t b0c vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin
-Nt0n b0t b0c vss vss nmos_rvt l=20n nfin=1 $ 1 fin
-Nc1p b1c b1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: 24-fin cells
-Nc1n b1c b1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins
-Nt1p b1t b1c vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins
-Nt1n b1t b1c vss vss nmos_rvt l=20n nfin=2 $ 2 fins
-Nc2p b2c b2 vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: 48-fin cells
-Nc2n b2c b2 vss vss nmos_rvt l=20n nfin=4 $ 4 fins
-Nt2p b2t b2c vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins
-Nt2n b2t b2c vss vss nmos_rvt l=20n nfin=4 $ 4 fins
-Nc3p b3c b3 vdd vdd pmos_rvt l=20n nfin=9 $ 9 fins: 96-fin cells
-Nc3n b3c b3 vss vss nmos_rvt l=20n nfin=9 $ 9 fins
-Nt3p b3t b3c vdd vdd pmos_rvt l=20n nfin=9 $ 9 fins
-Nt3n b3t b3c vss vss nmos_rvt l=20n nfin=9 $ 9 fins
+Nc0p b0c b0 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: 24-fin cells
+Nc0n b0c b0 vss vss nmos_rvt l=20n nfin=2 $ 2 fins
+Nt0p b0t b0c vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins
+Nt0n b0t b0c vss vss nmos_rvt l=20n nfin=2 $ 2 fins
+Nc1p b1c b1 vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: 48-fin cells
+Nc1n b1c b1 vss vss nmos_rvt l=20n nfin=4 $ 4 fins
+Nt1p b1t b1c vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins
+Nt1n b1t b1c vss vss nmos_rvt l=20n nfin=4 $ 4 fins
+Nc2p b2c b2 vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: 96-fin cells
+Nc2n b2c b2 vss vss nmos_rvt l=20n nfin=8 $ 8 fins
+Nt2p b2t b2c vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins
+Nt2n b2t b2c vss vss nmos_rvt l=20n nfin=8 $ 8 fins
+Nc3p b3c b3 vdd vdd pmos_rvt l=20n nfin=18 $ 18 fins: 192-fin cells
+Nc3n b3c b3 vss vss nmos_rvt l=20n nfin=18 $ 18 fins
+Nt3p b3t b3c vdd vdd pmos_rvt l=20n nfin=18 $ 18 fins
+Nt3n b3t b3c vss vss nmos_rvt l=20n nfin=18 $ 18 fins
 * stage 0: p0 to p1
 Nhead0 h0 vbp vdd vdd pmos_slvt l=40n nfin=2048 $ header: 12.8 x Nvbp; wide and slvt so it starves with little drop at 0.63 V
 Ninvp0 p1 p0 h0 vdd pmos_lvt l=40n nfin=400 $ 400 fins lvt: strong enough that the starving devices set the edge; l=40n for flicker
@@ -69,40 +69,43 @@ Ninvn2 p0 p2 f2 vss nmos_lvt l=40n nfin=400 $ as stage 0
 Nfoot2 f2 vbn vss vss nmos_rvt l=40n nfin=400 $ as stage 0
 Nholdp2 p0 pdb vdd vdd pmos_rvt l=20n nfin=2 $ as stage 0
 Nholdh2 h2 pdb vdd vdd pmos_rvt l=20n nfin=1 $ as stage 0
-* band bank, the same on every ring node, 12 fins a code
+* band bank, the same on every ring node, 24 fins a code
 * MOS varactors follow the process as the inverters do, and an ideal C would spread the bands +-20 %
 * with cap_scale. slvt channels form near the rails, so the load moves less with temperature than
 * with rvt. l=160n gives an on/off ratio near 10.
-Nvn0p1 b0c p1 b0c vss nmos_slvt l=160n nfin=12 $ code 1: 12 fins, 4.4 % step from the fastest band at tt
-Nvp0p1 b0t p1 b0t vdd pmos_slvt l=160n nfin=12 $ code 1, pmos half of the swing
-Nvn1p1 b1c p1 b1c vss nmos_slvt l=160n nfin=24 $ code 2
-Nvp1p1 b1t p1 b1t vdd pmos_slvt l=160n nfin=24 $ code 2
-Nvn2p1 b2c p1 b2c vss nmos_slvt l=160n nfin=48 $ code 4
-Nvp2p1 b2t p1 b2t vdd pmos_slvt l=160n nfin=48 $ code 4
-Nvn3p1 b3c p1 b3c vss nmos_slvt l=160n nfin=96 $ code 8
-Nvp3p1 b3t p1 b3t vdd pmos_slvt l=160n nfin=96 $ code 8
-Nfixn1 vss p1 vss vss nmos_slvt l=160n nfin=72 $ fixed load: places band 0 near 8 GHz at tt
-Nfixp1 vdd p1 vdd vdd pmos_slvt l=160n nfin=72 $ fixed load, pmos half
-Nvn0p2 b0c p2 b0c vss nmos_slvt l=160n nfin=12 $ as on p1
-Nvp0p2 b0t p2 b0t vdd pmos_slvt l=160n nfin=12 $ as on p1
-Nvn1p2 b1c p2 b1c vss nmos_slvt l=160n nfin=24 $ as on p1
-Nvp1p2 b1t p2 b1t vdd pmos_slvt l=160n nfin=24 $ as on p1
-Nvn2p2 b2c p2 b2c vss nmos_slvt l=160n nfin=48 $ as on p1
-Nvp2p2 b2t p2 b2t vdd pmos_slvt l=160n nfin=48 $ as on p1
-Nvn3p2 b3c p2 b3c vss nmos_slvt l=160n nfin=96 $ as on p1
-Nvp3p2 b3t p2 b3t vdd pmos_slvt l=160n nfin=96 $ as on p1
-Nfixn2 vss p2 vss vss nmos_slvt l=160n nfin=72 $ as on p1
-Nfixp2 vdd p2 vdd vdd pmos_slvt l=160n nfin=72 $ as on p1
-Nvn0p0 b0c p0 b0c vss nmos_slvt l=160n nfin=12 $ as on p1
-Nvp0p0 b0t p0 b0t vdd pmos_slvt l=160n nfin=12 $ as on p1
-Nvn1p0 b1c p0 b1c vss nmos_slvt l=160n nfin=24 $ as on p1
-Nvp1p0 b1t p0 b1t vdd pmos_slvt l=160n nfin=24 $ as on p1
-Nvn2p0 b2c p0 b2c vss nmos_slvt l=160n nfin=48 $ as on p1
-Nvp2p0 b2t p0 b2t vdd pmos_slvt l=160n nfin=48 $ as on p1
-Nvn3p0 b3c p0 b3c vss nmos_slvt l=160n nfin=96 $ as on p1
-Nvp3p0 b3t p0 b3t vdd pmos_slvt l=160n nfin=96 $ as on p1
-Nfixn0 vss p0 vss vss nmos_slvt l=160n nfin=72 $ as on p1
-Nfixp0 vdd p0 vdd vdd pmos_slvt l=160n nfin=72 $ as on p1
+* The ring's current follows 1/R and its load follows the gate oxide, so R against the process moves
+* a band by a factor of about 1.9. The bank spans that: the slowest band stays under 5.0 GHz with
+* slow devices and R at -20 %, the fastest over 7.0 GHz with fast devices and R at +20 %.
+Nvn0p1 b0c p1 b0c vss nmos_slvt l=160n nfin=24 $ code 1: 24 fins, 9.4 % step from the fastest band at tt
+Nvp0p1 b0t p1 b0t vdd pmos_slvt l=160n nfin=24 $ code 1, pmos half of the swing
+Nvn1p1 b1c p1 b1c vss nmos_slvt l=160n nfin=48 $ code 2
+Nvp1p1 b1t p1 b1t vdd pmos_slvt l=160n nfin=48 $ code 2
+Nvn2p1 b2c p1 b2c vss nmos_slvt l=160n nfin=96 $ code 4
+Nvp2p1 b2t p1 b2t vdd pmos_slvt l=160n nfin=96 $ code 4
+Nvn3p1 b3c p1 b3c vss nmos_slvt l=160n nfin=192 $ code 8
+Nvp3p1 b3t p1 b3t vdd pmos_slvt l=160n nfin=192 $ code 8
+Nfixn1 vss p1 vss vss nmos_slvt l=160n nfin=40 $ fixed load: band 0 reaches 7.6 GHz with fast devices, 0.665 V and R at +20 %
+Nfixp1 vdd p1 vdd vdd pmos_slvt l=160n nfin=40 $ fixed load, pmos half
+Nvn0p2 b0c p2 b0c vss nmos_slvt l=160n nfin=24 $ as on p1
+Nvp0p2 b0t p2 b0t vdd pmos_slvt l=160n nfin=24 $ as on p1
+Nvn1p2 b1c p2 b1c vss nmos_slvt l=160n nfin=48 $ as on p1
+Nvp1p2 b1t p2 b1t vdd pmos_slvt l=160n nfin=48 $ as on p1
+Nvn2p2 b2c p2 b2c vss nmos_slvt l=160n nfin=96 $ as on p1
+Nvp2p2 b2t p2 b2t vdd pmos_slvt l=160n nfin=96 $ as on p1
+Nvn3p2 b3c p2 b3c vss nmos_slvt l=160n nfin=192 $ as on p1
+Nvp3p2 b3t p2 b3t vdd pmos_slvt l=160n nfin=192 $ as on p1
+Nfixn2 vss p2 vss vss nmos_slvt l=160n nfin=40 $ as on p1
+Nfixp2 vdd p2 vdd vdd pmos_slvt l=160n nfin=40 $ as on p1
+Nvn0p0 b0c p0 b0c vss nmos_slvt l=160n nfin=24 $ as on p1
+Nvp0p0 b0t p0 b0t vdd pmos_slvt l=160n nfin=24 $ as on p1
+Nvn1p0 b1c p0 b1c vss nmos_slvt l=160n nfin=48 $ as on p1
+Nvp1p0 b1t p0 b1t vdd pmos_slvt l=160n nfin=48 $ as on p1
+Nvn2p0 b2c p0 b2c vss nmos_slvt l=160n nfin=96 $ as on p1
+Nvp2p0 b2t p0 b2t vdd pmos_slvt l=160n nfin=96 $ as on p1
+Nvn3p0 b3c p0 b3c vss nmos_slvt l=160n nfin=192 $ as on p1
+Nvp3p0 b3t p0 b3t vdd pmos_slvt l=160n nfin=192 $ as on p1
+Nfixn0 vss p0 vss vss nmos_slvt l=160n nfin=40 $ as on p1
+Nfixp0 vdd p0 vdd vdd pmos_slvt l=160n nfin=40 $ as on p1
 * dummy taps, two tap inputs on every ring node
 * p0 drives sspd's and div2's taps outside, p1 outbuf's.
 Ndum1p d1 p1 vdd vdd pmos_rvt l=20n nfin=2 $ as sspd's tap inverter
