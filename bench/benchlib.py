@@ -113,8 +113,8 @@ class Context:
             ".endc",
             ".end", ""])
 
-    def run(self, name, deck, tstop):
-        return spicerun.run(self.dir, name, deck, tstop)
+    def run(self, name, deck, tstop, first=None):
+        return spicerun.run(self.dir, name, deck, tstop, first)
 
     def wall(self):
         return time.time() - self.started

@@ -636,7 +636,11 @@ def cycles_run(ctx, tag, band, code, hand, place):
     deck = whole_deck(ctx, name, band, code, tstop, delay=delay, ic=(hand["vctl"], hand["c1n"]),
                       helper_at=helper_at, saves=CYCLE_SAVES, holds=True)
     t0 = time.time()
-    d = ctx.run(name, deck, tstop)
+    d = ctx.run(name, deck, tstop, first=hand.get("options"))
+    used = spicerun.used_options(ctx.dir, name)
+    if hand.get("options") and used != hand["options"]:
+        print("note: %s ran with options '%s' and the settling run with '%s', so the pump's "
+              "correction is taken against a baseline on other shunts" % (name, used, hand["options"]))
     d["wall"] = time.time() - t0
     d["name"] = name
     d["ck_first"] = ck_first
@@ -835,6 +839,8 @@ def main_ci(ctx, lock_only=False):
     print("settle_stop_ns = %.0f" % (t_settle * 1e9))
     report_run("settle", d, wall)
     hand = settle_report(ctx, d, step_at, ctx.dir, sh["phase_c"])
+    # Run the ten cycles on the settling run's shunts, so that its pump current is their baseline
+    hand["options"] = spicerun.used_options(ctx.dir, "settle")
     stage.done()
     # hand-over: the whole deck's ring at the settling run's end vctl, from the fit runs
     near = sorted(runs, key=lambda r: abs(r["vctl"] - hand["vctl"]))[:2]

@@ -37,25 +37,43 @@ OPTION_SETS = ["method=trap rshunt=1e9 noopiter", "method=trap rshunt=5e8 noopit
                "method=trap rshunt=1e9 noopiter klu"]
 
 
-def run(folder, name, deck, tstop):
+USED = {}                   # (folder, name): the option set that a finished run used
+
+
+def run(folder, name, deck, tstop, first=None):
     """Write NAME.sp in FOLDER, run it in batch mode there, return its vectors (dict of arrays).
 
     The deck holds the placeholder line `.options {OPTIONS}`, filled from OPTION_SETS; its control
     block must write NAME.raw (binary). A run fails unless ngspice exits 0, its log shows no error
     or abort, and the data reach tstop; a failed run is tried once more with the next option set,
-    and the retry is printed.
+    and the retry is printed. FIRST, an option set, is tried before the others. A deck with a
+    .noise analysis never takes a KLU set, which breaks .noise.
     """
+    sets = [first] if first else []
+    sets += [o for o in OPTION_SETS if o != first]
+    if ".noise" in deck.lower():
+        sets = [o for o in sets if "klu" not in o.split()]
     err = None
-    for k, opts in enumerate(OPTION_SETS):
+    for k, opts in enumerate(sets):
         try:
-            return _run_once(folder, name, deck.replace("{OPTIONS}", opts), tstop)
+            data = _run_once(folder, name, deck.replace("{OPTIONS}", opts), tstop)
+            USED[(folder, name)] = opts
+            return data
         except SimFailed as e:
             err = e
-            if k + 1 < len(OPTION_SETS):
+            if k + 1 < len(sets):
                 # Name the log only: its text would read as a simulator error in the bench's output.
                 print("note: %s did not finish with options '%s' (see %s.log); retried with '%s'"
-                      % (name, opts, name, OPTION_SETS[k + 1]))
+                      % (name, opts, name, sets[k + 1]))
     raise err
+
+
+def used_options(folder, name):
+    """The option set that run NAME in FOLDER finished with."""
+    try:
+        return USED[(folder, name)]
+    except KeyError:
+        raise SimFailed("%s: no finished run in %s" % (name, folder)) from None
 
 
 def _run_once(folder, name, deck, tstop):

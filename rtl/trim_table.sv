@@ -12,25 +12,6 @@ module trim_table (
     valid = 1'b0;
     case (n)
       5'd20: begin
-        valid = difference >= 14'sd56 && difference <= 14'sd242;
-        if (difference <= 14'sd55) code = 4'd15;
-        else if (difference <= 14'sd62) code = 4'd14;
-        else if (difference <= 14'sd68) code = 4'd13;
-        else if (difference <= 14'sd76) code = 4'd12;
-        else if (difference <= 14'sd85) code = 4'd11;
-        else if (difference <= 14'sd94) code = 4'd10;
-        else if (difference <= 14'sd104) code = 4'd9;
-        else if (difference <= 14'sd116) code = 4'd8;
-        else if (difference <= 14'sd129) code = 4'd7;
-        else if (difference <= 14'sd143) code = 4'd6;
-        else if (difference <= 14'sd159) code = 4'd5;
-        else if (difference <= 14'sd176) code = 4'd4;
-        else if (difference <= 14'sd196) code = 4'd3;
-        else if (difference <= 14'sd218) code = 4'd2;
-        else if (difference <= 14'sd242) code = 4'd1;
-        else if (difference <= 14'sd2047) code = 4'd0;
-      end
-      5'd22: begin
         valid = difference >= 14'sd57 && difference <= 14'sd245;
         if (difference <= 14'sd56) code = 4'd15;
         else if (difference <= 14'sd62) code = 4'd14;
@@ -39,14 +20,33 @@ module trim_table (
         else if (difference <= 14'sd86) code = 4'd11;
         else if (difference <= 14'sd95) code = 4'd10;
         else if (difference <= 14'sd106) code = 4'd9;
-        else if (difference <= 14'sd118) code = 4'd8;
-        else if (difference <= 14'sd131) code = 4'd7;
+        else if (difference <= 14'sd117) code = 4'd8;
+        else if (difference <= 14'sd130) code = 4'd7;
         else if (difference <= 14'sd145) code = 4'd6;
         else if (difference <= 14'sd161) code = 4'd5;
         else if (difference <= 14'sd179) code = 4'd4;
         else if (difference <= 14'sd199) code = 4'd3;
-        else if (difference <= 14'sd221) code = 4'd2;
+        else if (difference <= 14'sd220) code = 4'd2;
         else if (difference <= 14'sd245) code = 4'd1;
+        else if (difference <= 14'sd2047) code = 4'd0;
+      end
+      5'd22: begin
+        valid = difference >= 14'sd58 && difference <= 14'sd247;
+        if (difference <= 14'sd57) code = 4'd15;
+        else if (difference <= 14'sd63) code = 4'd14;
+        else if (difference <= 14'sd70) code = 4'd13;
+        else if (difference <= 14'sd78) code = 4'd12;
+        else if (difference <= 14'sd86) code = 4'd11;
+        else if (difference <= 14'sd96) code = 4'd10;
+        else if (difference <= 14'sd107) code = 4'd9;
+        else if (difference <= 14'sd118) code = 4'd8;
+        else if (difference <= 14'sd131) code = 4'd7;
+        else if (difference <= 14'sd146) code = 4'd6;
+        else if (difference <= 14'sd162) code = 4'd5;
+        else if (difference <= 14'sd180) code = 4'd4;
+        else if (difference <= 14'sd200) code = 4'd3;
+        else if (difference <= 14'sd222) code = 4'd2;
+        else if (difference <= 14'sd247) code = 4'd1;
         else if (difference <= 14'sd2047) code = 4'd0;
       end
       5'd24: begin
@@ -57,11 +57,11 @@ module trim_table (
         else if (difference <= 14'sd77) code = 4'd12;
         else if (difference <= 14'sd86) code = 4'd11;
         else if (difference <= 14'sd95) code = 4'd10;
-        else if (difference <= 14'sd105) code = 4'd9;
+        else if (difference <= 14'sd106) code = 4'd9;
         else if (difference <= 14'sd117) code = 4'd8;
         else if (difference <= 14'sd130) code = 4'd7;
         else if (difference <= 14'sd145) code = 4'd6;
-        else if (difference <= 14'sd160) code = 4'd5;
+        else if (difference <= 14'sd161) code = 4'd5;
         else if (difference <= 14'sd178) code = 4'd4;
         else if (difference <= 14'sd198) code = 4'd3;
         else if (difference <= 14'sd220) code = 4'd2;
@@ -69,7 +69,7 @@ module trim_table (
         else if (difference <= 14'sd2047) code = 4'd0;
       end
       5'd26: begin
-        valid = difference >= 14'sd58 && difference <= 14'sd247;
+        valid = difference >= 14'sd58 && difference <= 14'sd248;
         if (difference <= 14'sd57) code = 4'd15;
         else if (difference <= 14'sd63) code = 4'd14;
         else if (difference <= 14'sd70) code = 4'd13;
@@ -79,31 +79,31 @@ module trim_table (
         else if (difference <= 14'sd107) code = 4'd9;
         else if (difference <= 14'sd119) code = 4'd8;
         else if (difference <= 14'sd132) code = 4'd7;
-        else if (difference <= 14'sd146) code = 4'd6;
-        else if (difference <= 14'sd163) code = 4'd5;
-        else if (difference <= 14'sd181) code = 4'd4;
-        else if (difference <= 14'sd201) code = 4'd3;
-        else if (difference <= 14'sd223) code = 4'd2;
-        else if (difference <= 14'sd247) code = 4'd1;
-        else if (difference <= 14'sd2047) code = 4'd0;
-      end
-      5'd28: begin
-        valid = difference >= 14'sd58 && difference <= 14'sd248;
-        if (difference <= 14'sd57) code = 4'd15;
-        else if (difference <= 14'sd63) code = 4'd14;
-        else if (difference <= 14'sd70) code = 4'd13;
-        else if (difference <= 14'sd78) code = 4'd12;
-        else if (difference <= 14'sd87) code = 4'd11;
-        else if (difference <= 14'sd97) code = 4'd10;
-        else if (difference <= 14'sd107) code = 4'd9;
-        else if (difference <= 14'sd119) code = 4'd8;
-        else if (difference <= 14'sd132) code = 4'd7;
         else if (difference <= 14'sd147) code = 4'd6;
         else if (difference <= 14'sd163) code = 4'd5;
         else if (difference <= 14'sd181) code = 4'd4;
         else if (difference <= 14'sd201) code = 4'd3;
         else if (difference <= 14'sd223) code = 4'd2;
         else if (difference <= 14'sd248) code = 4'd1;
+        else if (difference <= 14'sd2047) code = 4'd0;
+      end
+      5'd28: begin
+        valid = difference >= 14'sd59 && difference <= 14'sd251;
+        if (difference <= 14'sd58) code = 4'd15;
+        else if (difference <= 14'sd64) code = 4'd14;
+        else if (difference <= 14'sd71) code = 4'd13;
+        else if (difference <= 14'sd79) code = 4'd12;
+        else if (difference <= 14'sd88) code = 4'd11;
+        else if (difference <= 14'sd98) code = 4'd10;
+        else if (difference <= 14'sd108) code = 4'd9;
+        else if (difference <= 14'sd120) code = 4'd8;
+        else if (difference <= 14'sd134) code = 4'd7;
+        else if (difference <= 14'sd148) code = 4'd6;
+        else if (difference <= 14'sd165) code = 4'd5;
+        else if (difference <= 14'sd183) code = 4'd4;
+        else if (difference <= 14'sd204) code = 4'd3;
+        else if (difference <= 14'sd226) code = 4'd2;
+        else if (difference <= 14'sd251) code = 4'd1;
         else if (difference <= 14'sd2047) code = 4'd0;
       end
       default: ;

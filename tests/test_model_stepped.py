@@ -272,8 +272,10 @@ def test_reset_acts_on_divn_clocks_only():
     """The ring powers up in the f / 4 loop. A reset with the ring off leaves divn's state as it
     was; the same reset with the ring running flushes it within two clk cycles, after which fb
     runs at f / 20."""
-    a = stepped.Analog(blocks(), seed=5)
-    running = {"state": 2, "b": 8, "g": 8, "d": 128, "ben": 0, "r": 0, "pre_lo": 0,
+    b = blocks()
+    a = stepped.Analog(b, seed=5)
+    # Run the ring in the band that holds 6 GHz at mid-range
+    running = {"state": 2, "b": b["lock"][24]["band"], "g": 8, "d": 128, "ben": 0, "r": 0, "pre_lo": 0,
                "pre_mid": 1, "pre_hi": 0, "pfd_en": 0, "pd_vco": 0, "pd_sspd": 1, "pd_cp": 1,
                "div_rst": 0, "lock": 0, "rdata": 0}
     off = dict(running, pd_vco=1, div_rst=1)

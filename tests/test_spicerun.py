@@ -299,3 +299,35 @@ def test_run_stale_raw_fails(fake_ngspice):
     fake_ngspice({})
     with pytest.raises(SimFailed):
         spicerun.run(str(folder), "deck", DECK, 6e-12)
+
+
+def test_run_takes_first_set_first(fake_ngspice):
+    """A run given an option set tries it before the others and records the one that served."""
+    folder = fake_ngspice({"rc": 1}, {"raw": "full.raw"})
+    spicerun.run(str(folder), "deck", DECK, 6e-12, first=spicerun.OPTION_SETS[1])
+    assert calls(folder) == [".options " + spicerun.OPTION_SETS[1]]
+    assert spicerun.used_options(str(folder), "deck") == spicerun.OPTION_SETS[1]
+
+
+def test_run_first_set_then_the_rest_in_order(fake_ngspice):
+    """When the given set fails, the others follow in their own order, none twice."""
+    folder = fake_ngspice({"rc": 1})
+    with pytest.raises(SimFailed):
+        spicerun.run(str(folder), "deck", DECK, 6e-12, first=spicerun.OPTION_SETS[1])
+    rest = [s for s in spicerun.OPTION_SETS if s != spicerun.OPTION_SETS[1]]
+    assert calls(folder) == [".options " + s for s in [spicerun.OPTION_SETS[1]] + rest]
+
+
+def test_run_noise_deck_takes_no_klu(fake_ngspice):
+    """A .noise deck never runs on a KLU set."""
+    folder = fake_ngspice({"rc": 1})
+    deck = DECK.replace(".tran 1p 6p", ".noise v(a) vin dec 10 1k 1g")
+    with pytest.raises(SimFailed):
+        spicerun.run(str(folder), "deck", deck, 6e-12)
+    assert calls(folder) and not any("klu" in c for c in calls(folder))
+
+
+def test_used_options_of_no_run_fails(tmp_path):
+    """Asking for the option set of a run that never finished fails."""
+    with pytest.raises(SimFailed, match="no finished run"):
+        spicerun.used_options(str(tmp_path), "never")

@@ -265,7 +265,7 @@ that clears it stays set (design review R32), so that you never lose a loss of l
 
 | bench | what it runs at each corner | rows |
 |---|---|---|
-| vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C, each temperature once; at the corner's own temperature also the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply | fmin, fmax, band_overlap, and at each corner's own temperature vco_drift_*, vco_tuning_*, vco_kvco_chord_* |
+| vco (bench/vco.py) | every band at 0.18 V, vdd/2 and vdd - 0.18 V on the loads in use, at -40, 25 and 125 C, each temperature once; at the corner's own temperature also the local gain in the bands at 5, 6 and 7 GHz and a fixed band over temperature and supply; the band table alone with the passives crossed against the transistors (ss with R and C at -20 % at -40 and 125 C, ff at 0.665 V with R and C at +20 % at -40 and 125 C, tt with R and C at -20 % at -40 C) | fmin, fmax, band_overlap, and at each corner's own temperature vco_drift_*, vco_tuning_*, vco_kvco_chord_*, and at the crossings fmin_*_rc_*, fmax_*_rc_*, band_overlap_*_rc_* |
 | offset (bench/offset.py) | 20 fixed seeds of threshold mismatch (15 mV over the root of the fin count) on refbuf, bias, sampler and pump, N = 20 and 28, each at the pump code that the trim gives there, the pump output held at 0.18 V, vdd/2 and vdd - 0.18 V; each seed's zero found from the nominal die's current against phase, scaled by the seed's own Gm, in one or two runs; a seed whose pump current has no zero within 0.45 of a ring period fails the bench once every other seed's zeros are printed | static_phase |
 | model (bench/model.py) | the block measurements above (the sampler with the pump on every hold, the pump's current against the held difference out to the rails and the lag of its output current after a step), the loop filter measured from its netlist, the pfd's dead zone and helper current and the lock window from a deck of the pfd and lock detector with fb stepped, fb's offset from refd from the whole deck at N = 20 and 28, the reference path's noise, and the phase-domain model (model/) with the gain trim replayed from quantised counts and its reference-stepped mode | bw_min, bw_max, phase_margin, jitter, relock, cold_start |
 | logic (bench/logic.py), tt only | the reset test, 44 cases of the model's reference-stepped mode (cold start at every N on the three corners' fitted blocks, standby and wake, changes of N, illegal writes, a trim that cannot succeed, duty 45 and 55 %, reset in every state, a cold start and a wake from an unreset divider), one case in the same mode in which the logic sets each sticky bit in the cycle of a STATUS write that clears it, and 4 seeded random traces, replayed into the RTL in Icarus, every output compared each cycle; every trace is also checked against the divider's rules (r changes only inside div_rst, a window opens only after two cycles of reset with the ring running, the helper is enabled before the release) | logic_failures, logic_cases |
@@ -284,7 +284,7 @@ way) must fail logic_failures.
 
 The rows pump_offset and pump_gm_r (design review R30, R28 and R34), the rows vco_drift_*,
 vco_tuning_* and vco_kvco_chord_* (design review R11 and R8, one row a corner at its own
-temperature), the r1_* rows (R1) and the divider_* rows (R19) are the project's own; every other
+temperature), the output range's rows at the crossings (design review R3), the r1_* rows (R1) and the divider_* rows (R19) are the project's own; every other
 row is the specification's. The gain trim's table, model/trim_table.csv, is generated
 by model/make_trim_table.py from the model bench's block measurements at tt, ss and ff.
 
