@@ -1023,16 +1023,18 @@ def case_standby_in_band_search(blocks):
     return Case(run.name, run, failures)
 
 
-def case_off_band(blocks, n=20, drift=0.8):
-    """The ring is pulled 20 % slow after the trim: acquire times out twice, the band search runs
-    again and the loop locks in a faster band."""
+def case_off_band(blocks, n=20, reach=0.9):
+    """The ring is pulled slow after the trim, so that its band reaches only REACH of the target
+    with vctl at the rail: acquire times out twice, the band search runs again and the loop locks
+    in a faster band."""
     run = Run(blocks, "ring_off_band", seed=11)
     run.reset(2)
     run.until(run.in_state(STATE["BIAS"]), 8)
     run.write(1, n)
     run.until(run.in_state(STATE["PRESET"]), COLD_CYCLES)
     first_band = run.out["b"]
-    run.analog.drift = drift
+    # Pull the ring by the band's own reach: a fixed 20 % stays inside a band of the wide bank
+    run.analog.drift = reach * n / T_REF / run.analog.frequency(first_band, run.analog.vdd)
     mark = len(run.states)
     edge = run.settle(2 * COLD_CYCLES)
     failures = []

@@ -120,7 +120,8 @@ static phase 24.77 / 29.51 ps; from the model refitted to the blocks measured at
 bandwidth 9.344 to 10.753 / 8.315 to 9.987 MHz, phase margin 61.53 / 60.71 deg and jitter 2.3253 /
 2.4248 ps over N (the trim table stays the one generated at 0.15 fF); from the loop bench, locked 1 /
 1 and spurs -78.37 / -75.70 dBc at 250 MHz and -68.46 / -72.77 dBc at 500 MHz. signoff sim exited
-non-zero, since wire_static_phase missed (pending, with static_phase).
+non-zero, since wire_static_phase missed (pending, with static_phase). That run predates the widened
+band bank.
 
 ## Set-up on a fresh machine
 
@@ -146,6 +147,9 @@ side.
 These are the whole runs of 2026-12-21, `make loop CORNER=tt` and `make loop CORNER=ss` started at
 19:33 UTC side by side from a clean clone of commit 6b4e424 with an empty HOME, beside other work.
 Both exited 0, and each printed its stages and simulated time on the terminal as it ran.
+They ran on the ring before its band bank was widened to cover the passives crossed against
+the transistors, and have not been run again since; the loop bench in the results above runs
+the ring as it is now.
 
 | figure | tt | ss |
 |---|---|---|

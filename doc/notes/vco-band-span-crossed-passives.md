@@ -72,3 +72,15 @@ with geometric steps would bring the step to about 6.6 % and is not built.
   -40 C with R at -20 % found no operating point on either earlier set, nor with more gmin or
   source steps, and converged with KLU. Other solver options left alone and small changes of the
   .ic converged as well, so the failure is the Newton path's, not the circuit's.
+
+## A logic case whose premise the wide bank broke
+
+The logic bench's case ring_off_band pulled the ring 20 % slow after the trim at N = 20 and
+expected acquire to time out into a second band search. On the widened bank the CI rehearsal of
+2026-12-23, 15:36 UTC (.ci/run on a clean clone of 7e4d4d0) failed it twice: band 8 at tt reaches
+6.37 GHz with vctl at the rail in the model, so the ring pulled to 0.8 still met 5.0 GHz there and
+the model locked in the same band at vctl 0.668 V, outside the usable range. The logic did what it
+should for that ring. The case now pulls the ring by its band's own reach, so that the band meets
+0.9 of the target with vctl at the rail (a pull to 0.706 at tt), and the re-search runs at tt, ss
+and ff. That the model locks with vctl above vdd - 0.18 V when the pump allows it stays open under
+design review R3.
