@@ -592,6 +592,9 @@ def main():
         print("kvco_n%d_ghz_per_v = %.4f" % (n, p["kvco_hz_per_v"] / 1e9))
         print("kvco_chord_ratio_n%d = %.4f" % (n, p["kvco_hz_per_v"] / p["chord_hz_per_v"]))
         print("kpd_kvco_n%d_ghz_per_rad = %.4f" % (n, kpd * p["kvco_hz_per_v"] / 1e9))
+    if "noise" in blocks:
+        # Print the ring noise sum's check: Kvco from the impulse sensitivity over the measured Kvco
+        print("ring_isf_kvco_ratio = %.4f" % blocks["noise"]["ring_noise"]["kvco_ratio"])
 
     # Run the model
     try:

@@ -20,6 +20,7 @@ SETTLE = 1.5e-9                     # bias and ring settling before the first ki
 ISF_STEPS = 200                     # least steps a ring cycle, as a jitter figure needs
 BIAS_POINTS = 12                    # bias points of the ring's cycle for .noise, a multiple of 3
 SHARED_RATIO = 2.0                  # noise into p1 and p0 this close: a device of the bias path
+KVCO_TOLERANCE = 0.10               # Kvco from the impulse sensitivity against the measured one
 REF_EDGE = 50e-12                   # reference source edges, 0 to 100 %
 REF_RS = 200                        # reference source resistance, Ohm (an ideal R: spreads)
 REF_CYCLES = 3                      # reference cycles of the edge run; the last rising edge is read
@@ -86,6 +87,41 @@ def run_noise(ctx, title, body, outputs, source, name, cells=""):
         results.append({"frequency": data["frequency"], "total": data["onoise_spectrum"] ** 2,
                         "devices": devices, "level": float(data["level"][0])})
     return results
+
+
+def run_transfers(ctx, title, body, output, sources, name, cells=""):
+    """DC transfers into the node OUTPUT from each of SOURCES at the operating point, in order.
+    Each tf solves the operating point again, so a deck takes only the sources it needs."""
+    lines = ["* %s (%s)" % (title, ctx.corner), ".include %s" % ctx.header,
+             ".include %s" % ctx.netlist, cells, ".param cw=%s" % ctx.cw, body,
+             ".options {OPTIONS}", ".control", "set filetype=binary", "op",
+             "let time = 1", "write %s.raw time" % name]
+    for j, s in enumerate(sources):
+        lines += ["tf v(%s) %s" % (output, s),
+                  "print transfer_function %s %s.tf" % (">>" if j else ">", name)]
+    lines += [".endc", ".end", ""]
+    path = os.path.join(ctx.dir, name + ".tf")
+    if os.path.exists(path):
+        os.remove(path)
+    ctx.run(name, "\n".join(lines), 1.0)
+    return read_transfers(path, len(sources))
+
+
+def read_transfers(path, count):
+    """COUNT values from the lines 'transfer_function = x' that the deck printed to PATH."""
+    try:
+        lines = [ln for ln in open(path).read().splitlines() if ln.strip()]
+    except OSError:
+        raise spicerun.SimFailed("no DC transfers written to %s" % path)
+    values = []
+    for ln in lines:
+        m = re.match(r"^\s*transfer_function\s*=\s*(\S+)\s*$", ln)
+        if not m:
+            raise spicerun.SimFailed("%s: unparsed line %r" % (path, ln))
+        values.append(float(m.group(1)))
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise spicerun.SimFailed("%s: %d finite transfers of %d" % (path, len(values), count))
+    return values
 
 
 # --- Sampler and pump ---------------------------------------------------------------------------
@@ -196,24 +232,54 @@ def ring_isf(ctx, band, vctl, f_ring):
             "bias_nodes_v": nodes}
 
 
+def probed_subcircuit(text, name):
+    """The subcircuit NAME of the netlist TEXT again as NAME_probe with a source of 0 A across
+    every transistor's channel and every resistor, named Ip and the device's name, through which
+    a DC transfer reads the device's own noise path. Returns (the text, the device names)."""
+    cells = benchlib.subcircuits(text)
+    if name not in cells:
+        raise spicerun.SimFailed("no subcircuit %s in the cells' netlist" % name)
+    ports, params, body = cells[name]
+    probes, names = [], []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "n":
+            benchlib.model_index(words)
+            drain, source = words[1], words[3]
+        elif kind == "r":
+            drain, source = words[1], words[2]
+        elif kind == "c":
+            continue
+        else:
+            raise spicerun.SimFailed("%s: element %s unknown to the noise bench" % (name, words[0]))
+        names.append(words[0].lower())
+        probes.append("Ip%s %s %s dc 0" % (words[0], drain, source))
+    head = ".subckt %s_probe %s %s" % (name, " ".join(ports), params)
+    return "\n".join([head.rstrip()] + body + probes + [".ends %s_probe" % name]), names
+
+
 def ring_node_noise(ctx, band, vctl, nodes):
     """Current noise of every device into p0, and into p1, at each bias point, the ring held there
-    by sources on p0, p1 and p2. A device is shared by every stage (the bias path) when the noise it
-    puts into p1 a third of a cycle later, where stage 0 stands as stage 2 stood, is that into p0
+    by sources on p0, p1 and p2, with the signed DC transfer into p0 of vctl and of a current
+    across each device. A device is shared by every stage (the bias path) when the noise it puts
+    into p1 a third of a cycle later, where stage 0 stands as stage 2 stood, is that into p0
     within a factor of SHARED_RATIO, at 1 MHz."""
-    def one(k):
-        body = "\n".join([
+    def body(k, suffix):
+        return "\n".join([
             "Vdd vdd 0 {vdd}", "Vlo lo 0 0",
             "Vtune vctl 0 dc %.6f ac 1" % vctl,
             "\n".join("Vb%d b%d 0 %s" % (i, i, "{vdd}" if b else "0")
                       for i, b in enumerate(benchlib.bits(band, 4))),
-            "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias",
-            "Xvco vctl ib_vco b0 b1 b2 b3 lo p0 p1 p2 vdd 0 vco",
+            "Xbias lo ib_sspd ib_cp ib_pfd ib_vco vdd 0 bias%s" % suffix,
+            "Xvco vctl ib_vco b0 b1 b2 b3 lo p0 p1 p2 vdd 0 vco%s" % suffix,
             "* ring held at the bias point; the currents into p0 and p1 read as voltages",
             "Vh0 h0 0 %.6f" % nodes["p0"][k], "Vs0 p0 h0 0", "Hs0 s0 0 Vs0 1",
             "Vh1 h1 0 %.6f" % nodes["p1"][k], "Vs1 p1 h1 0", "Hs1 s1 0 Vs1 1",
             "Vh2 p2 0 %.6f" % nodes["p2"][k]])
-        return run_noise(ctx, "ring bias point %d" % k, body, ["s0", "s1"], "Vtune",
+
+    def one(k):
+        return run_noise(ctx, "ring bias point %d" % k, body(k, ""), ["s0", "s1"], "Vtune",
                          "noise_ring_%02d" % k)
     points = len(nodes["p0"])
     if points % 3:
@@ -238,9 +304,30 @@ def ring_node_noise(ctx, band, vctl, nodes):
     peak = max(np.max(v) for v in device_psd.values())
     device_psd = {d: v for d, v in device_psd.items() if np.max(v) > 1e-9 * peak}
     shared = [d for d in shared if d in device_psd]
+    # Read the signed transfer into p0 of vctl and of a current across each noisy device, through
+    # probes named as ngspice names the device, i.xvco.ipnvbn beside n.xvco.nvbn
+    text = open(ctx.netlist).read()
+    cells, probe = [], {}
+    for instance_name, cell in (("xbias", "bias"), ("xvco", "vco")):
+        probed, devices = probed_subcircuit(text, cell)
+        cells.append(probed)
+        probe.update({"%s.%s.%s" % (d[0], instance_name, d): "i.%s.ip%s" % (instance_name, d)
+                      for d in devices})
+    missing = [d for d in device_psd if d not in probe]
+    if missing:
+        raise spicerun.SimFailed("ring noise: no probe across %s" % " ".join(missing))
+    noisy = sorted(device_psd)
+    sources = ["Vtune"] + [probe[d] for d in noisy]
+
+    def two(k):
+        return run_transfers(ctx, "ring bias point %d, transfers into p0" % k, body(k, "_probe"),
+                             "s0", sources, "transfer_ring_%02d" % k, "\n".join(cells))
+    gains = np.array(benchlib.run_all(two, list(range(points))))
     benchlib.progress("noise: ring, %d noisy devices at p0, %d shared by every stage"
                       % (len(device_psd), len(shared)))
-    return {"frequency_hz": f, "device_psd": device_psd, "shared": shared}
+    return {"frequency_hz": f, "device_psd": device_psd, "shared": shared,
+            "device_transfer": {d: gains[:, j + 1] for j, d in enumerate(noisy)},
+            "vctl_transfer_a_per_v": gains[:, 0]}
 
 
 # --- Reference path ------------------------------------------------------------------------------
@@ -463,6 +550,25 @@ def reference_noise(ctx, cell="refbuf"):
     return out
 
 
+def check_ring_gain(isf, ring, point):
+    """The ring's Kvco at the lock point from its impulse sensitivity and vctl's DC transfer into
+    p0 at the held points, through the same sum as the ring's noise, over the Kvco that the
+    oscillator runs measured there. Fails beyond KVCO_TOLERANCE: the noise sum is then wrong."""
+    from model import noise as model_noise
+    kvco = model_noise.ring_gain(isf["phase_rad"], isf["isf_rad_per_c"], isf["bias_phase_rad"],
+                                 ring["vctl_transfer_a_per_v"], 1 / isf["period_s"])
+    ratio = kvco / point["kvco_hz_per_v"]
+    benchlib.progress("noise: Kvco from the impulse sensitivity %.3f GHz/V, %.3f of the "
+                      "oscillator runs' %.3f GHz/V" % (kvco / 1e9, ratio,
+                                                       point["kvco_hz_per_v"] / 1e9))
+    if not abs(ratio - 1) <= KVCO_TOLERANCE:
+        raise spicerun.SimFailed("ring noise: the impulse sensitivity gives Kvco %.3f GHz/V, "
+                                 "%.3f of the %.3f GHz/V measured; the sum that weights the "
+                                 "ring's noise is wrong" % (kvco / 1e9, ratio,
+                                                            point["kvco_hz_per_v"] / 1e9))
+    return ratio
+
+
 def measure(ctx, blocks, clock=None, n=24):
     """Every noise measurement the jitter estimate uses, at the lock point of N. CLOCK, when
     given, times each part (its stage(name) is called after it)."""
@@ -481,6 +587,7 @@ def measure(ctx, blocks, clock=None, n=24):
     stage("noise ring isf")
     out["ring_noise"] = ring_node_noise(ctx, point["band"], point["vctl_lock_v"],
                                         isf["bias_nodes_v"])
+    out["ring_noise"]["kvco_ratio"] = check_ring_gain(isf, out["ring_noise"], point)
     stage("noise ring devices")
     out["reference"] = reference_noise(ctx)
     stage("noise reference")

@@ -88,7 +88,8 @@ def noise_sources(blocks, n, p):
     shared = set(ring["shared"])
     s_ring = noise.ring_phase_noise(NOISE_GRID, isf["phase_rad"], isf["isf_rad_per_c"],
                                     isf["bias_phase_rad"], ring["frequency_hz"],
-                                    ring["device_psd"], n_ring * trim.F_CLOCK, shared)
+                                    ring["device_psd"], ring["device_transfer"],
+                                    n_ring * trim.F_CLOCK, shared)
     s_ring = s_ring * (n / n_ring) ** 2
     flat = np.ones_like(NOISE_GRID)
     hold = p.t_ref / 2

@@ -94,18 +94,22 @@ def periodic_interp(x_new, x, y):
     return np.interp(np.asarray(x_new, dtype=float) % (2 * np.pi), xs, ys)
 
 
-def ring_phase_noise(f, isf_phase, isf, bias_phase, f_noise, device_psd, f_osc, shared,
-                     stages=3):
+def ring_phase_noise(f, isf_phase, isf, bias_phase, f_noise, device_psd, device_transfer, f_osc,
+                     shared, stages=3):
     """Ring phase noise S_phi(f) in rad^2/Hz from the impulse sensitivity and the device noise at
     the cycle's bias points (cyclostationary noise, one stage's node, the others by symmetry).
 
     device_psd[d] is an array [bias point, f_noise] of device d's current noise into the node in
-    A^2/Hz. With a_d(x, f) = sqrt(S_d(x, f)) and <> the mean over the cycle:
-        S_phi(f) = sum_d [w_d |<h a_d(., f)>|^2 + stages (<h^2 S_d(., f_osc)> - |<h a_d(., f_osc)>|^2)]
+    A^2/Hz, and device_transfer[d] the signed transfer of a current across device d into the node
+    at each bias point, whose sign the noise keeps. With a_d(x, f) = sign(T_d(x)) sqrt(S_d(x, f))
+    and <> the mean over the cycle:
+        S_phi(f) = sum_d [w_d <h a_d(., f)>^2 + stages (<h^2 S_d(., f_osc)> - <h a_d(., f_osc)>^2)]
                    / (2 pi f)^2
     The first term is the noise near the carrier itself (flicker included); the second is white
     noise folded down from the harmonics. w_d is stages for a stage's own device and stages^2 for a
-    device SHARED by every stage (the bias path), whose noise moves every stage alike."""
+    device SHARED by every stage (the bias path), whose noise moves every stage alike. A shared
+    device that feeds the header while the node rises and the footer while it falls advances the
+    phase in both halves of the cycle, so its sign must be kept."""
     f = np.asarray(f, dtype=float)
     h = periodic_interp(bias_phase, isf_phase, isf)
     total = np.zeros_like(f)
@@ -113,14 +117,33 @@ def ring_phase_noise(f, isf_phase, isf, bias_phase, f_noise, device_psd, f_osc, 
         psd = np.asarray(psd, dtype=float)
         if psd.shape != (len(bias_phase), len(f_noise)):
             raise ValueError("device %s: noise array of shape %s" % (d, psd.shape))
+        if d not in device_transfer:
+            raise ValueError("device %s: no transfer into the node" % d)
+        sign = np.sign(np.asarray(device_transfer[d], dtype=float))
+        if sign.shape != (len(bias_phase),) or np.any(~np.isfinite(sign)):
+            raise ValueError("device %s: transfer of shape %s or not finite" % (d, sign.shape))
         near = np.array([log_interp(f, f_noise, psd[k]) for k in range(len(bias_phase))])
         at_carrier = np.array([log_interp([f_osc], f_noise, psd[k])[0]
                                for k in range(len(bias_phase))])
-        low = np.mean(h[:, None] * np.sqrt(near), axis=0) ** 2
-        folded = np.mean(h ** 2 * at_carrier) - np.mean(h * np.sqrt(at_carrier)) ** 2
+        low = np.mean((h * sign)[:, None] * np.sqrt(near), axis=0) ** 2
+        folded = np.mean(h ** 2 * at_carrier) - np.mean(h * sign * np.sqrt(at_carrier)) ** 2
         weight = stages ** 2 if d in shared else stages
         total += weight * low + stages * max(folded, 0.0)
     return total / (2 * np.pi * f) ** 2
+
+
+def ring_gain(isf_phase, isf, bias_phase, transfer, f_osc, stages=3):
+    """Frequency shift in Hz per unit of a slow input that moves every stage alike, from its
+    signed transfer into the node at each bias point (A per unit), through ring_phase_noise: a
+    source of that transfer, white far below the carrier and silent at it, gives
+    S_phi = (stages <h T> / 2 pi)^2 / f^2, so the shift is f sqrt(S_phi) = stages |<h T>| / 2 pi."""
+    transfer = np.asarray(transfer, dtype=float)
+    f_slow = f_osc * 1e-6
+    psd = np.stack([transfer ** 2, transfer ** 2 * 1e-24], axis=1)
+    s = ring_phase_noise(np.array([f_slow]), isf_phase, isf, bias_phase,
+                         np.array([f_slow, f_osc]), {"input": psd}, {"input": transfer}, f_osc,
+                         shared={"input"}, stages=stages)
+    return float(f_slow * np.sqrt(s[0]))
 
 
 # --- The loop's transfer of each source ---------------------------------------------------------

@@ -15,7 +15,7 @@ Cc  pb vdd {200f*cap_scale} $ holds pb against supply and switching noise on the
 Nout1 ib_sspd pb vdd vdd pmos_rvt l=40n nfin=4 $ copy of Nm3: 10 uA
 Nout2 ib_cp   pb vdd vdd pmos_rvt l=40n nfin=4 $ copy of Nm3: 10 uA
 Nout3 ib_pfd  pb vdd vdd pmos_rvt l=40n nfin=4 $ copy of Nm3: 10 uA
-Nout4 ib_vco  pb vdd vdd pmos_rvt l=40n nfin=4 $ copy of Nm3: 10 uA
+Nout4 ib_vco  pb vdd vdd pmos_rvt l=40n nfin=32 $ 8 x Nm3: 80 uA, as the vco's bias path runs at a large current for noise
 * --- start-up: su high while nb is low; Nsu then pulls pb down and nb up ---------------------------
 Nsu_p1 s1 pd vdd vdd pmos_rvt l=40n nfin=1 $ weak pull-up, off in power-down
 Nsu_p2 s2 vss s1 vdd pmos_rvt l=40n nfin=1 $ weak pull-up stack: ~ 1 uA when su is held low

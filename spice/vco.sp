@@ -3,33 +3,35 @@
 * power-down inverter
 Npdip pdb pd vdd vdd pmos_rvt l=20n nfin=1 $ static: drives the power-down switch gates
 Npdin pdb pd vss vss nmos_rvt l=20n nfin=1 $ static
+* The bias path's white noise reaches every footer and header, so it runs at a large current, each
+* device at the current density that sets its bias voltage (doc/notes/vco-bias-path-noise.md).
 * fixed current, vgs of Nrefd over Rref
 * Nrefd carries ib and a copy of sum, so ib's supply and temperature slopes reach ref only in part.
-Nrefd ib ref vss vss nmos_slvt l=40n nfin=96 $ 96 fins: weak inversion, its vgs falls with temperature and offsets the tuning branch's rise
-Nreff sum ib ref vss nmos_slvt l=40n nfin=64 $ 64 fins: small vgs keeps ib near 0.3 V, headroom for the bias output at 0.63 V
-Rref ref vss {8k*res_scale} $ 8 kohm: about 22 uA of the 38 uA summed in Nsum at tt; scales as 1/R like Rtune, so Kvco/f holds over R
-Nrefb ib sum vdd vdd pmos_slvt l=40n nfin=24 $ 24 fins: feeds Nrefd about twice ib, so ib's supply slope reaches ref only in part
-Nibz ib pd vss vss nmos_rvt l=20n nfin=2 $ pd: turns Nreff off
+Nrefd ib ref vss vss nmos_slvt l=40n nfin=768 $ 768 fins: weak inversion, its vgs falls with temperature and offsets the tuning branch's rise
+Nreff sum ib ref vss nmos_slvt l=40n nfin=512 $ 512 fins: small vgs keeps ib near 0.35 V, headroom for the bias output at 0.63 V
+Rref ref vss {1k*res_scale} $ 1 kohm: about 175 uA of the 290 uA summed in Nsum at tt; scales as 1/R like Rtune, so Kvco/f holds over R
+Nrefb ib sum vdd vdd pmos_slvt l=40n nfin=192 $ 192 fins: feeds Nrefd about twice ib, so ib's supply slope reaches ref only in part
+Nibz ib pd vss vss nmos_rvt l=20n nfin=16 $ pd: turns Nreff off against ib's 80 uA
 * tuning current, a flipped follower
 * Ndeg's current is held, so deg follows vctl one for one and the slope is 1/Rtune down to 0.18 V.
-Ndeg foldn vctl deg vss nmos_slvt l=40n nfin=48 $ 48 fins: vgs small enough that deg stays above 0 V at vctl = 0.18 V, -40 C
-Nfoldb fold sum vdd vdd pmos_slvt l=40n nfin=2 $ 2 fins: about 2 uA through Ndeg, below the Rtune current at the foot of the range; from sum, which carries no tuning current, so no loop closes through vbn and vbp
-Nfold deg fold vdd vdd pmos_slvt l=40n nfin=48 $ 48 fins: low vsg keeps fold high, drain room for Ndeg at the top of the range
-Nfoldc vbn fold vdd vdd pmos_slvt l=40n nfin=192 $ copy x4 of Nfold into the footer diode: sets Kvco with Rtune
-Rtune deg vss {20k*res_scale} $ 20 kohm: Kvco about 0.7 f per volt, per-band tuning over 8 % at ss
-Ntunes foldn pd fold vdd pmos_slvt l=20n nfin=4 $ pd: opens the follower, so Rtune takes deg to vss; a pmos, as fold sits near 0.5 V
+Ndeg foldn vctl deg vss nmos_slvt l=40n nfin=384 $ 384 fins: vgs small enough that deg stays above 0 V at vctl = 0.18 V, -40 C
+Nfoldb fold sum vdd vdd pmos_slvt l=40n nfin=16 $ 16 fins: about 12 uA through Ndeg, below the Rtune current at the foot of the range; from sum, which carries no tuning current, so no loop closes through vbn and vbp
+Nfold deg fold vdd vdd pmos_slvt l=40n nfin=384 $ 384 fins: low vsg keeps fold high, drain room for Ndeg at the top of the range
+Nfoldc vbn fold vdd vdd pmos_slvt l=40n nfin=576 $ copy x1.5 of Nfold into the footer diode: sets Kvco with Rtune
+Rtune deg vss {2.5k*res_scale} $ 2.5 kohm: Kvco about 0.7 f per volt, per-band tuning over 8 % at ss
+Ntunes foldn pd fold vdd pmos_slvt l=20n nfin=32 $ pd: opens the follower, so Rtune takes deg to vss; a pmos, as fold sits near 0.5 V; 32 fins pass Ndeg's current with little drop
 Nfoldu fold pdb vdd vdd pmos_rvt l=20n nfin=1 $ pd: holds fold high, Nfold and Nfoldc off
 * supply slope
 * A starved ring slows as vdd rises, so this current rises with vdd.
-Rsupply sum supsw {30k*res_scale} $ 30 kohm: about 16 uA at tt, sized for flat frequency over +-5 % vdd at tt and ff
-Nsupz supsw pdb vss vss nmos_rvt l=20n nfin=2 $ pd: cuts Rsupply
+Rsupply sum supsw {3.75k*res_scale} $ 3.75 kohm: about 115 uA at tt, sized for flat frequency over +-5 % vdd at tt and ff
+Nsupz supsw pdb vss vss nmos_rvt l=20n nfin=16 $ pd: cuts Rsupply; 16 fins pass its current with little drop
 * summing diode and copies to the starving devices
-Nsum sum sum vdd vdd pmos_slvt l=40n nfin=48 $ 48 fins: small vsg leaves Nreff drain room
-Nsumc vbn sum vdd vdd pmos_slvt l=40n nfin=192 $ copy x4 into the footer diode
-Nvbn vbn vbn vss vss nmos_rvt l=40n nfin=32 $ footer diode: 32 fins, footers at x12.5, fast enough to settle after the ring starts
+Nsum sum sum vdd vdd pmos_slvt l=40n nfin=384 $ 384 fins: small vsg leaves Nreff drain room
+Nsumc vbn sum vdd vdd pmos_slvt l=40n nfin=576 $ copy x1.5 into the footer diode
+Nvbn vbn vbn vss vss nmos_rvt l=40n nfin=96 $ footer diode: 96 fins, footers at x4.2, a small ratio, as the noise of its current reaches every footer multiplied by it
 Nvbnz vbn pd vss vss nmos_rvt l=20n nfin=2 $ pd: footers off
-Ncopy vbp vbn vss vss nmos_rvt l=40n nfin=32 $ 1:1 copy of the footer current into the header diode
-Nvbp vbp vbp vdd vdd pmos_slvt l=40n nfin=160 $ header diode: headers at x12.8
+Ncopy vbp vbn vss vss nmos_rvt l=40n nfin=96 $ 1:1 copy of the footer current into the header diode
+Nvbp vbp vbp vdd vdd pmos_slvt l=40n nfin=480 $ header diode: headers at x4.3
 Nvbpu vbp pdb vdd vdd pmos_rvt l=20n nfin=2 $ pd: headers off
 * band bit buffers, c lines to nmos varactors, t lines to pmos ones
 Nc0p b0c b0 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: 24-fin cells
@@ -49,10 +51,10 @@ Nc3n b3c b3 vss vss nmos_rvt l=20n nfin=18 $ 18 fins
 Nt3p b3t b3c vdd vdd pmos_rvt l=20n nfin=18 $ 18 fins
 Nt3n b3t b3c vss vss nmos_rvt l=20n nfin=18 $ 18 fins
 * stage 0: p0 to p1
-Nhead0 h0 vbp vdd vdd pmos_slvt l=40n nfin=2048 $ header: 12.8 x Nvbp; wide and slvt so it starves with little drop at 0.63 V
+Nhead0 h0 vbp vdd vdd pmos_slvt l=40n nfin=2048 $ header: 4.3 x Nvbp; wide and slvt so it starves with little drop at 0.63 V
 Ninvp0 p1 p0 h0 vdd pmos_lvt l=40n nfin=400 $ 400 fins lvt: strong enough that the starving devices set the edge; l=40n for flicker
 Ninvn0 p1 p0 f0 vss nmos_lvt l=40n nfin=400 $ as the pmos
-Nfoot0 f0 vbn vss vss nmos_rvt l=40n nfin=400 $ footer: 12.5 x Nvbn, pull-down current equal to the header's
+Nfoot0 f0 vbn vss vss nmos_rvt l=40n nfin=400 $ footer: 4.2 x Nvbn, pull-down current equal to the header's
 Nholdp0 p1 pdb vdd vdd pmos_rvt l=20n nfin=2 $ pd: holds the node high (ring stopped)
 Nholdh0 h0 pdb vdd vdd pmos_rvt l=20n nfin=1 $ pd: holds the header node at vdd
 * stage 1: p1 to p2

@@ -179,7 +179,8 @@ def test_ring_phase_noise_white_sine_isf():
     f_noise = np.array([1e3, 1e12])
     psd = {"mn": np.full((x.size, 2), s)}
     f = np.array([1e5, 1e7])
-    out = noise.ring_phase_noise(f, x, h1 * np.sin(x), x, f_noise, psd, 6e9, shared=())
+    out = noise.ring_phase_noise(f, x, h1 * np.sin(x), x, f_noise, psd, {"mn": np.ones(x.size)},
+                                 6e9, shared=())
     assert out == pytest.approx(3 * h1 ** 2 * s / 2 / (2 * np.pi * f) ** 2, rel=1e-6, abs=0)
 
 
@@ -191,8 +192,8 @@ def test_ring_phase_noise_constant_isf(shared, weight):
     h0, s = 2e13, 1e-24
     psd = {"bias": np.full((x.size, 2), s)}
     f = np.array([1e6])
-    out = noise.ring_phase_noise(f, x, np.full(x.size, h0), x, np.array([1e3, 1e12]), psd, 6e9,
-                                 shared=shared)
+    out = noise.ring_phase_noise(f, x, np.full(x.size, h0), x, np.array([1e3, 1e12]), psd,
+                                 {"bias": np.ones(x.size)}, 6e9, shared=shared)
     assert out[0] == pytest.approx(weight * h0 ** 2 * s / (2 * np.pi * 1e6) ** 2, rel=1e-6, abs=0)
 
 
@@ -201,4 +202,41 @@ def test_ring_phase_noise_garbled_fails():
     x = np.linspace(0, 2 * np.pi, 8, endpoint=False)
     with pytest.raises(ValueError):
         noise.ring_phase_noise(np.array([1e6]), x, np.ones(8), x, np.array([1e3, 1e12]),
-                               {"mn": np.ones((7, 2))}, 6e9, shared=())
+                               {"mn": np.ones((7, 2))}, {"mn": np.ones(7)}, 6e9, shared=())
+
+
+def test_ring_phase_noise_shared_source_keeps_its_sign():
+    """A shared source that feeds the header while the node rises (h > 0) and the footer while it
+    falls (h < 0), h = h1 sin x and transfer sign(sin x), advances the phase in both halves:
+    near the carrier stages^2 (h1 <|sin x|>)^2 S / (2 pi f)^2 with <|sin x|> = 2 / pi. A sum of
+    |h a| halves that cancel would give nothing. The source is silent at the carrier, so nothing
+    folds down."""
+    x = np.linspace(0, 2 * np.pi, 240, endpoint=False) + np.pi / 240
+    h1, s = 1e14, 1e-24
+    f_noise = np.array([1e3, 1e8, 1e9, 1e12])
+    psd = {"bias": np.tile([s, s, s * 1e-30, s * 1e-30], (x.size, 1))}
+    f = np.array([1e5, 1e7])
+    out = noise.ring_phase_noise(f, x, h1 * np.sin(x), x, f_noise, psd,
+                                 {"bias": np.sign(np.sin(x))}, 6e9, shared=("bias",))
+    expect = 9 * (h1 * 2 / np.pi) ** 2 * s / (2 * np.pi * f) ** 2
+    assert out == pytest.approx(expect, rel=1e-3, abs=0)
+
+
+def test_ring_gain_of_a_known_transfer():
+    """A slow input with transfer T(x) = t1 sin x into a node of h = h1 sin x shifts a three-stage
+    ring by 3 <h T> / 2 pi = 3 h1 t1 / 4 pi Hz a unit."""
+    x = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+    h1, t1 = 2e13, 1e-3
+    gain = noise.ring_gain(x, h1 * np.sin(x), x, t1 * np.sin(x), 6e9)
+    assert gain == pytest.approx(3 * h1 * t1 / (4 * np.pi), rel=1e-6, abs=0)
+
+
+def test_ring_phase_noise_without_a_transfer_fails():
+    """A noisy device with no transfer into the node raises, and so does a transfer of the wrong
+    length."""
+    x = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    psd = {"mn": np.ones((8, 2))}
+    for transfer in ({}, {"mn": np.ones(7)}, {"mn": np.full(8, np.nan)}):
+        with pytest.raises(ValueError):
+            noise.ring_phase_noise(np.array([1e6]), x, np.ones(8), x, np.array([1e3, 1e12]), psd,
+                                   transfer, 6e9, shared=())
