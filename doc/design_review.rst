@@ -151,6 +151,13 @@ Review of the plan
      - not yet run
      - open (offset bench, halved-step spurs, input constraints with the flow); the
        synchronisers of lk, sk, sleep and rst_n are in the RTL
+   * - R7, ring noise
+     - ss: the ring noise sum dropped the bias path's sign, 6.98 ps.
+     - high
+     - Signed transfers; bias path at 8 x current.
+     - Kvco from the sum, 10 %.
+     - Model, CI rehearsal 2026-12-23, 20:38 UTC: 3.39 ps, ring 3.29.
+     - met at 4 ps; open at 2 ps
 
 Review of the first transistor loop
 -----------------------------------
@@ -356,7 +363,7 @@ Review of the corners stage
 ---------------------------
 
 Findings R19 to R24 come from the review of the corners stage, and R25 to R29 from the review of
-its plan. R22, R27 and R28 are built in the issues after the loaded nets, and stay open here.
+its plan. R22, R27 and R28 are built after the loaded nets, and stay open here.
 
 .. list-table::
    :header-rows: 1
@@ -493,9 +500,13 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        313 core-minutes; loop 63, wireload 96, model 43, vco 35, offset 30, delay 18, divider 6,
        logic 1, pump 2, planted faults 21. CI rehearsal of 2026-12-22, 04:05 UTC (.ci/run on a
        clean clone of aab5800): 2463 s and 297 core-minutes; loop 60, wireload 93, model 40,
-       vco 34, offset 29, delay 17, divider 6, logic 1, pump 1, planted faults 19.
-     - met for the whole of CI; open for the wireload, vco and delay benches, over their shares
-       at 04:05 UTC (signoff/pending, ci-bench-budgets)
+       vco 34, offset 29, delay 17, divider 6, logic 1, pump 1, planted faults 19. CI rehearsal
+       of 2026-12-23, 20:38 UTC (.ci/run on a clean clone of a4a2961), with the ring noise's
+       transfers and the crossings of the output range: 3123 s and 375 core-minutes; wireload 108,
+       loop 66, vco 62, model 52, offset 34, delay 19, divider 7, logic 1, pump 1, planted faults 21.
+     - open: the whole of CI over 360 core-minutes in the rehearsal of 20:38 UTC, and the
+       wireload, loop, vco, model and delay benches over their shares (signoff/pending,
+       ci-bench-budgets)
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
        second circuit fault waited for static_phase.
@@ -506,9 +517,9 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
        CI, 25 core-minutes since design review R33 (15 before it).
      - CI rehearsal of 2026-12-21, 13:52 UTC: the three faults caught, their reruns 17
        core-minutes (model bench at ss 8, divider bench at three corners 8, logic bench 1).
-       Model bench at ss on a copy with the C2 fault (development run of 2026-12-21): phase margin
-       17.44°, bandwidth 3.90 to 4.53 MHz, jitter 6.30 ps against 4 ps. Divider bench at tt on a
-       copy with the reset fault: 10 of 10 runs fail.
+       Model bench at ss on a copy with the C2 fault (CI rehearsal of 2026-12-23, 20:38 UTC on
+       a4a2961): phase margin 17.51°, bandwidth 3.83 to 4.29 MHz, jitter 8.45 ps against 4 ps.
+       Divider bench at tt on a copy with the reset fault: 10 of 10 runs fail.
      - met
    * - R27
      - The static phase budget converted at N = 24's slope and left the refbuf, bias and duty
@@ -538,7 +549,7 @@ its plan. R22, R27 and R28 are built in the issues after the loaded nets, and st
      - low
      - Split into a divider that starts with the CI cuts, and every net loaded with the model
        comparison.
-     - The order of the issues.
+     - The order of the work.
      - The divider and the CI cuts are this landing; every net loaded and the model comparison
        come next.
      - met
@@ -547,8 +558,8 @@ Review of the nets-and-model stage
 ----------------------------------
 
 Findings R30 to R33 and R38 come from the review of the nets-and-model stage, and R34 to R37 from
-the review of its plan. R31 and R36 belong to the sampler's issue, R37 to the release and R38 to
-the issue of the flow and the small machine, and stay open here.
+the review of its plan. R31 and R36 belong to the sampler's work, R37 to the release and R38 to
+the flow and the small machine, and stay open here.
 
 .. list-table::
    :header-rows: 1
@@ -576,7 +587,7 @@ the issue of the flow and the small machine, and stay open here.
        step by 3.2 to 3.9 ns and saturating near 50 nA; attempt 3
        (doc/notes/cp-offset-pump-in-the-loop.md) 3.08 / 3.14 / 3.14 mV with a coarse path and
        C2 at 0.1 pF, but its 56-fin pairs held Kpd 23 to 50 % down and the bandwidth at ss fell to
-       6.3 MHz. The static phase issue's attempt 2 (doc/notes/sspd-static-phase-attempt-2.md)
+       6.3 MHz. The static phase's attempt 2 (doc/notes/sspd-static-phase-attempt-2.md)
        gave 2.21 / 2.64 / 2.26 mV with cascoded pairs that hand over at their drains, with Gm · R
        from 8.14e-3 to 8.93e-3, but its loop did not lock within the bench.
      - open: the best figure waits for the sampler's hold nodes (R31)
@@ -588,7 +599,7 @@ the issue of the flow and the small machine, and stay open here.
        every hold.
      - Model bench with attempt 3's pump (development runs of 2026-12-22): Kpd at N = 28 fell from
        0.204 / 0.166 / 0.223 to 0.119 / 0.083 / 0.151 V/rad at tt / ss / ff. With the sampler's
-       switches of 8 fins and its drivers sized against them (the static phase issue's attempt 1,
+       switches of 8 fins and its drivers sized against them (the static phase's attempt 1,
        doc/notes/sspd-static-phase-attempt-1.md, development runs of 2026-12-22), Kpd came back to
        0.212 / 0.185 / 0.232 V/rad at N = 28, and the offset bench's nominal zero at N = 20 and
        vdd/2 was 0.46 / -0.83 / 1.18 ps at tt / ss / ff (1.57 / 0.29 / 2.68 ps at vdd - 0.18 V).

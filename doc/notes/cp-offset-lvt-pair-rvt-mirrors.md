@@ -105,4 +105,4 @@ loads' mismatch are the first things to design.
 The third attempt is the integration. It takes B2 with its tail centred, measures the pump's lag
 in the model bench and puts it into L(s) and the stepped model, moves C2 down to give the lag room,
 regenerates the trim table, adds a degenerated coarse path that conducts only beyond the 3σ static
-phase for pull-in, and sizes the sampler's hold nodes against the pair with the sampler's issue.
+phase for pull-in, and sizes the sampler's hold nodes against the pair with the sampler's work.

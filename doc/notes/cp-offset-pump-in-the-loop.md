@@ -6,7 +6,7 @@ offset and Gm · R rows at tt, ss and ff, but in the model bench its 56-fin pair
 sampler's Kpd down by 23 to 50 % and spread it over the corners, so the bandwidth at ss fell to
 6.3 MHz and acquisition at N = 28 did not lock at ss. `spice/cp.sp`, `spice/bias.sp` and
 `spice/lf.sp` keep the pump, bias and filter as they stood. The candidate is listed at the end,
-so that the sampler's issue can take it with the hold nodes sized against its pairs (R31). The
+so that the sampler's work can take it with the hold nodes sized against its pairs (R31). The
 first two attempts are in `cp-offset-undegenerated-pair.md` and `cp-offset-lvt-pair-rvt-mirrors.md`.
 
 ## What was run
@@ -71,7 +71,7 @@ about 4 ns against the 2 ns hold halves may explain (not looked into).
 ## What is next
 
 The pump offset row stays pending with this attempt's 3.08 / 3.14 / 3.14 mV as its best figure
-on its own bench, and 50.4 / 40.9 / 57.2 mV for the pump in use. The sampler's issue sizes the
+on its own bench, and 50.4 / 40.9 / 57.2 mV for the pump in use. The sampler's work sizes the
 switch, the hold capacitor and the tap against these pairs (R31, R36), or finds a pair that
 loads the hold nodes less, and can then take this pump and filter as they are listed here.
 

@@ -46,7 +46,7 @@ lines that ngspice writes to its log as the transient runs, and prints a progres
 ## Where the time goes
 
 An earlier count put about 90 s of each whole-deck run into its operating point (gmin stepping
-over the flops' and holds' floating nodes). In the runs of issue 13 a whole 5 ns fit run took
+over the flops' and holds' floating nodes). In the runs of the CI cut a whole 5 ns fit run took
 34 to 62 s of wall time and 36 to 50 s of core time, operating point included. Both the settling
 run and the whole deck take one time point every 3.3 ps, the largest step that the bench allows,
 so the settling run takes as many time points a ns as the whole deck at about half the cost a

@@ -2,7 +2,7 @@
 
 The settling run takes one time point every 3.3 ps (TMAX in bench/pll.py), 306 points a ns, since
 the largest time step and not the truncation error sets its step. A longer largest step would cut
-its cost in proportion, so it was tried while the settling run was cut to its budget (issue 13).
+its cost in proportion, so it was tried while the settling run was cut to its budget.
 The bench keeps 3.3 ps. This note says why.
 
 ## What was run

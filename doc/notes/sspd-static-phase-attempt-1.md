@@ -1,6 +1,6 @@
 # sspd and cp: attempt 1 at the static phase, the low-offset pump with a widened sampler
 
-This note records the first of the three recorded attempts that the static phase issue allows
+This note records the first of the three recorded attempts that the static phase row allows
 (design review R22, R31 and R36). The candidate took the static phase from about 25 ps to 4.3 to
 5.4 ps at 3 sigma, but its loop rings far more than the phase-domain model says, so model_match
 missed at tt and ff, and it is not adopted. `spice/` and `bench/` keep the design as it stood. The
@@ -9,7 +9,7 @@ note, so that the next attempt can apply it.
 
 ## The candidate
 
-- The pump of attempt 3 of the pump issue (`cp-offset-pump-in-the-loop.md`): an undegenerated lvt
+- The pump of attempt 3 at the pump's offset (`cp-offset-pump-in-the-loop.md`): an undegenerated lvt
   pair of 56 fins, rvt mirrors over source resistors, a coarse path, its own core in
   `spice/bias.sp`, and C2 at 0.1 pF in `spice/lf.sp`.
 - The sampler sized against the pump's gates (R31) and for its own sigma (R36). The tap inverter

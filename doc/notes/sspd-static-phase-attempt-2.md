@@ -1,6 +1,6 @@
 # sspd and cp: attempt 2 at the static phase, a drain-steered pump
 
-This note records the second of the three recorded attempts that the static phase issue allows
+This note records the second of the three recorded attempts that the static phase row allows
 (design review R22, R31 and R36). It first finds why attempt 1's loop rang beyond the model, then
 tries a pump whose pairs hand over at their drains. The pump met its offset with room, but the
 loop's gain fell to two thirds of the model's and the loop did not lock within the bench, so the

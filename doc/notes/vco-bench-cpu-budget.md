@@ -27,4 +27,4 @@ Not fixed in the bench. What you can do, with what each saves in a temperature r
 | the drift grid in the run at the corner's own temperature only (its figure is the same in all three) | 9 runs in two of three runs, about 20 % of a corner |
 | the slope grid (chord error, local Kvco) at the corner's own temperature only | about 25 % in two of three runs |
 | read all six ring edges of a period, so that a window needs about 2.2 periods rather than 3.3 | about 20 % |
-| a smaller vco deck (issue 6, item 4: the band bank has 203 devices) | in proportion to the devices |
+| a smaller vco deck (the band bank has 203 devices) | in proportion to the devices |

@@ -62,3 +62,16 @@ ps, N = 26). It also gave Kvco from the impulse sensitivity at 1.011 of the meas
 9.54 MHz, phase margin 62.46 deg, relock 856 ns and cold start 7.296 us (development run of
 2026-12-23). This was the first of the three attempts allowed. The stretch row (3 ps) still
 misses. The next largest terms are Nsum, Nvbn and Nsumc, and after them the stage devices.
+
+The CI rehearsal of 2026-12-23, 20:38 UTC (.ci/run on a clean clone of a4a2961) held every row that
+held before. It gave jitter 3.0494 / 3.3946 / 2.7690 ps and Kvco ratios 0.998 / 1.011 / 0.978 at
+tt / ss / ff, power 2.99 mW at tt (2.09 before), and drift 0.686 / 2.966 / 1.357 % (0.594 / 2.882 /
+1.289 before; ss stays pending).
+
+## Cost
+
+Each tf solves the operating point again, and the 12 transfer decks run about 800 of them. The
+model bench took 52 core-minutes over the three corners in that rehearsal, against 41 before. The
+transfer decks now start on source stepping (bench/noise.py, TRANSFER_OPTIONS). A deck of 40 tf
+runs then took 1.2 s in place of 3.0 s, with the same transfers. `make model CORNER=tt` on it gave
+the same jitter and Kvco ratio as the rehearsal.
