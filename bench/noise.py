@@ -21,8 +21,6 @@ ISF_STEPS = 200                     # least steps a ring cycle, as a jitter figu
 BIAS_POINTS = 12                    # bias points of the ring's cycle for .noise, a multiple of 3
 SHARED_RATIO = 2.0                  # noise into p1 and p0 this close: a device of the bias path
 KVCO_TOLERANCE = 0.10               # Kvco from the impulse sensitivity against the measured one
-# Each tf solves the operating point again; straight to source stepping it takes a third of the time
-TRANSFER_OPTIONS = spicerun.OPTION_SETS[0] + " gminsteps=0"
 REF_EDGE = 50e-12                   # reference source edges, 0 to 100 %
 REF_RS = 200                        # reference source resistance, Ohm (an ideal R: spreads)
 REF_CYCLES = 3                      # reference cycles of the edge run; the last rising edge is read
@@ -105,7 +103,7 @@ def run_transfers(ctx, title, body, output, sources, name, cells=""):
     path = os.path.join(ctx.dir, name + ".tf")
     if os.path.exists(path):
         os.remove(path)
-    ctx.run(name, "\n".join(lines), 1.0, first=TRANSFER_OPTIONS)
+    ctx.run(name, "\n".join(lines), 1.0)
     return read_transfers(path, len(sources))
 
 

@@ -71,7 +71,9 @@ tt / ss / ff, power 2.99 mW at tt (2.09 before), and drift 0.686 / 2.966 / 1.357
 ## Cost
 
 Each tf solves the operating point again, and the 12 transfer decks run about 800 of them. The
-model bench took 52 core-minutes over the three corners in that rehearsal, against 41 before. The
-transfer decks now start on source stepping (bench/noise.py, TRANSFER_OPTIONS). A deck of 40 tf
-runs then took 1.2 s in place of 3.0 s, with the same transfers. `make model CORNER=tt` on it gave
-the same jitter and Kvco ratio as the rehearsal.
+model bench took 52 core-minutes over the three corners in that rehearsal, against 41 before.
+Starting the transfer decks on source stepping (gminsteps=0) took a deck of 40 tf runs from 3.0 s to
+1.2 s at ss. It gave the same jitter and Kvco ratio at tt. In the CI rehearsal that followed, at
+ff, source stepping failed at some points. ngspice then fell back on a transient operating point,
+and one deck ran 32 minutes before it failed. The change was taken back, so the decks run on
+spicerun's option sets as in the rehearsal of 20:38 UTC.
