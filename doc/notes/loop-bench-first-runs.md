@@ -34,7 +34,7 @@ A bug in bench/pll.py: the loop that prints the oscillator run's bands reused th
 code, so the closed loop ran with the last band number listed instead of the code the bench
 printed: codes 11 at tt, 7 at ss and 11 at ff (the decks' gg parameters show it), while the log
 said 3, 15 and 0. Found by comparing a deck rebuilt from the fixed script with the rehearsal's;
-fixed (the listing uses its own name). With no time left in the session for another 65-minute
+fixed (the listing uses its own name). With no time left for another 65-minute
 run of the corrected stand-in at every corner, the stand-in was taken out: the bench runs at the
 nominal code 8, the architecture's Gm, until the gain trim of stage 2 sets the code.
 

@@ -267,7 +267,7 @@ folder outside the project, showed the cause. Without the detector's instance th
 on the first option set (rshunt 1e9). With it, it did not, and nor did it with the detector's
 integrating current held at zero at time 0. The detector's lossless delay lines and behavioural
 sources tip an operating point at ff that was already fragile. The start 20 ps early did not help
-either (5e8 rshunt, no detector: no operating point). There was no time left in that session to
+either (5e8 rshunt, no detector: no operating point). There was no time left then to
 find a detector that leaves the operating point alone and to run it at every corner, so the
 change was taken back whole.
 

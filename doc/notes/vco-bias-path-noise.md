@@ -77,3 +77,6 @@ Starting the transfer decks on source stepping (gminsteps=0) took a deck of 40 t
 ff, source stepping failed at some points. ngspice then fell back on a transient operating point,
 and one deck ran 32 minutes before it failed. The change was taken back, so the decks run on
 spicerun's option sets as in the rehearsal of 20:38 UTC.
+Two other ways were tried on one deck at ss and dropped. Nodesets from a first operating point
+made ngspice crash (signal 11) in the tf runs, and .sens stopped with an internal error on the OSDI
+devices.
