@@ -77,17 +77,19 @@ Review of the plan
      - high
      - The usable range is 0.18 V to vdd − 0.18 V for the pump, the helper and the vco bench.
        Per-band tuning is at least ±6.6 % about f(pre_mid) inside it, Gm about 1.05 µS, band steps
-       at most 6 %, and the span covers 5 to 7 GHz at every corner and temperature, and with the
-       passives crossed against the transistors, with 8 % margin. The binary bank that spans the
-       crossings has a top step of up to 10.8 %.
+       at most 6 %, and the span covers 5 to 7 GHz with 8 % margin at every corner and
+       temperature (R and C spread with the process as the corners pair them) and at the crossings
+       that the vco bench runs. The binary bank that spans the crossings has a top step of up to
+       10.8 %.
      - The vco bench over the usable range at the three temperatures of every corner and at the
        crossings (ss with R and C at −20 %, ff at 0.665 V with R and C at +20 %, tt cold with
        R and C at −20 %). Model relock with the worst band residual, ±1 % drift and the pump's
        range modelled.
-     - Schematic, vco bench, CI rehearsal of 2026-12-23, 14:11 UTC (.ci/run on a clean clone of
-       2969231). At the corners' own R and C, span 3.03 to 10.64 GHz, per-band tuning at least
-       8.82 % (ss, 125 C), band steps at most 10.77 % (ff), overlap at least 143 % of a step.
-       At the crossings, fmin at most 4.41 GHz and fmax at least 7.57 GHz. Model, ``make
+     - Schematic, vco bench, CI rehearsal of 2026-12-23, 22:40 UTC (.ci/run on a clean clone of
+       0ea9715). At the corners' own R and C, span 3.03 to 10.65 GHz, per-band tuning at least
+       8.82 % (ss, 125 C), band steps at most 10.78 % (ff), overlap at least 143 % of a step.
+       At the crossings, fmin at most 4.41 GHz, fmax at least 7.58 GHz and band steps at most
+       10.84 % (ff, 0.665 V, 125 C, R and C at +20 %). Model, ``make
        standby`` on the CI rehearsal's blocks (2026-12-21): relock at most 972 ns with the
        lock point 20 mV inside the range and 1 % drift toward it; whether vctl stays inside the
        range is not printed.
@@ -97,7 +99,7 @@ Review of the plan
      - high
      - Bank doubled, fixed load 40 fins.
      - fmin, fmax, band_overlap at the crossings.
-     - Schematic, CI rehearsal 2026-12-23: 4.41, 7.57 GHz.
+     - Schematic, CI rehearsal 2026-12-23, 22:40 UTC: 4.41, 7.58 GHz.
      - met
    * - R4
      - Standby at any N with ±1 % drift. A 20 µA helper gives a time constant of 210 to 233 ns,
