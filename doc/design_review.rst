@@ -506,12 +506,13 @@ its plan. R22, R27 and R28 are built after the loaded nets, and stay open here.
        of 2026-12-23, 20:38 UTC (.ci/run on a clean clone of a4a2961), with the ring noise's
        transfers and the crossings of the output range: 3123 s and 375 core-minutes; wireload 108,
        loop 66, vco 62, model 52, offset 34, delay 19, divider 7, logic 1, pump 1, planted faults 21.
-       CI rehearsal of 2026-12-24, 00:34 UTC (.ci/run on a clean clone of 3dc8348), the same
-       bench code: 2783 s and 333 core-minutes; wireload 94, loop 60, vco 56, model 50, offset 29,
-       delay 16, divider 6, logic 1, pump 1, planted faults 20.
-     - open: the whole of CI over 360 core-minutes at 20:38 UTC and under it at 00:34 UTC on the
-       same bench code, and the wireload, vco, model and delay benches over their shares
-       (signoff/pending, ci-bench-budgets)
+       On the same bench code, CI rehearsals of 2026-12-24 (.ci/run on clean clones): 00:34 UTC
+       on 3dc8348, 2783 s and 333 core-minutes; 01:27 UTC on 7055e66, 3296 s and 397
+       core-minutes (wireload 112, loop 69, vco 70, model 59, offset 35, delay 19, divider 6,
+       logic 1, pump 1, planted faults 26).
+     - open: the whole of CI over 360 core-minutes in three of the four rehearsals on the present
+       bench code, and the wireload, loop, vco, model and delay benches and the faults' reruns
+       over their shares at 01:27 UTC (signoff/pending, ci-bench-budgets)
    * - R26
      - The one model fault aimed at phase_margin reran the model bench at three corners, and the
        second circuit fault waited for static_phase.
